@@ -1,0 +1,1 @@
+"""gm/ID sizing, layout and characterisation of a folded-cascode OTA on SG13G2."""

@@ -1,0 +1,300 @@
+"""Rows of fingers on shared diffusion, Metal3 trunks and the tie ring, as Magic layer types in nm."""
+
+from dataclasses import dataclass, field
+
+from ..design import GRID_NM
+from . import rules as r
+
+TYPES = {
+    "n": {"diff": "hvndiff", "contact": "hvndc", "tie": "hvpsd", "tie_contact": "hvpsc"},
+    "p": {"diff": "hvpdiff", "contact": "hvpdc", "tie": "hvnsd", "tie_contact": "hvnsc"},
+}
+
+# Paint order: diffusion first so that poly composes the transistors, contacts before metal.
+PAINT_ORDER = ["nwell", "hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly", "hvndc", "hvpdc", "hvpsc", "hvnsc",
+               "pc", "metal1", "via1", "metal2", "via2", "metal3"]
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def moved(self, dx: int, dy: int) -> "Rect":
+        return Rect(self.layer, self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    rect: Rect
+    port: int
+
+
+@dataclass(frozen=True)
+class Gate:
+    """One finger: the gate over active, and its device (None for a dummy)."""
+    device: str | None
+    row: int
+    rect: Rect
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str | None
+    gate: str
+
+
+@dataclass
+class Island:
+    nets: list
+    fingers: list
+
+
+@dataclass
+class RowSpec:
+    polarity: str
+    w_nm: int
+    l_nm: int
+    islands: list
+    gate_side: dict                 # gate net -> "top" or "bottom"
+    strap_down: set = field(default_factory=set)   # nets tied by Metal1 to the ring below
+    island_gap: int = 420
+
+
+@dataclass
+class Line:
+    """A Metal2 run that ends on its net's trunk."""
+    net: str
+    y_center: int
+    x_right: int
+
+
+@dataclass
+class Cell:
+    name: str
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    lines: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
+
+    def paint(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> Rect:
+        if layer not in PAINT_ORDER:
+            raise LayoutError(f"unknown layer {layer}")
+        for value in (x1, y1, x2, y2):
+            if value % GRID_NM:
+                raise LayoutError(f"{layer} edge at {value} nm is off the {GRID_NM} nm grid")
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"empty {layer} rectangle {x1},{y1} {x2},{y2}")
+        rect = Rect(layer, x1, y1, x2, y2)
+        self.rects.append(rect)
+        return rect
+
+    def bbox(self, layers=None):
+        chosen = [rect for rect in self.rects if layers is None or rect.layer in layers]
+        if not chosen:
+            raise LayoutError(f"{self.name} has nothing on {layers}")
+        return (min(rect.x1 for rect in chosen), min(rect.y1 for rect in chosen),
+                max(rect.x2 for rect in chosen), max(rect.y2 for rect in chosen))
+
+    def move(self, dx: int, dy: int) -> None:
+        self.rects = [rect.moved(dx, dy) for rect in self.rects]
+        self.labels = [Label(label.text, label.rect.moved(dx, dy), label.port) for label in self.labels]
+        self.gates = [Gate(gate.device, gate.row, gate.rect.moved(dx, dy)) for gate in self.gates]
+
+
+def _half(value: int) -> int:
+    """Half a length, rounded down to the grid."""
+    return (value // (2 * GRID_NM)) * GRID_NM
+
+
+def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
+    """Draw one row with its active from y0 to y0 + W and return its lowest and highest drawn y."""
+    kinds = TYPES[spec.polarity]
+    w, length = spec.w_nm, spec.l_nm
+    if w < 2 * r.CONT_ACTIVE_ENCLOSURE + r.CONT:
+        raise LayoutError(f"a unit width of {w} nm leaves no room for a contact")
+    for side in spec.gate_side.values():
+        if side not in ("top", "bottom"):
+            raise LayoutError(f"gate side must be top or bottom, not {side}")
+    if "bottom" in spec.gate_side.values() and spec.strap_down:
+        raise LayoutError("a row with gates contacted below can't strap nets down to the ring")
+
+    strips = []          # (net, x of contact centre)
+    row_gates = []       # (gate over active, side of its contact, None for a dummy)
+    gate_centres = {}    # (net, side) -> [x]
+    dummies = []         # (x of gate centre, x of outer strip centre)
+    x = 0
+    for number, island in enumerate(spec.islands):
+        if len(island.nets) != len(island.fingers) + 1:
+            raise LayoutError("an island needs one more diffusion net than fingers")
+        if number:
+            x += spec.island_gap
+        start = x
+        centres = []
+        for index in range(len(island.nets)):
+            if index == 0:
+                centres.append(x + r.CONT_ACTIVE_ENCLOSURE + r.CONT // 2)
+                x += r.END_STRIP
+            else:
+                centres.append(x + r.CONT_TO_GATE + r.CONT // 2)
+                x += r.END_STRIP if index == len(island.nets) - 1 else r.INNER_STRIP
+            if index < len(island.fingers):
+                finger = island.fingers[index]
+                gate = Rect("poly", x, y0, x + length, y0 + w)
+                cell.gates.append(Gate(finger.device, row, gate))
+                centre = x + _half(length)
+                side = None
+                if finger.device is None:
+                    if index == 0:
+                        outer = centres[0]
+                    elif index == len(island.fingers) - 1:
+                        outer = None    # filled in once the last strip is placed
+                    else:
+                        raise LayoutError("a dummy finger must end its island")
+                    dummies.append([centre, outer, x])
+                else:
+                    side = spec.gate_side.get(finger.gate)
+                    if side is None:
+                        raise LayoutError(f"gate net {finger.gate} has no side")
+                    gate_centres.setdefault((finger.gate, side), []).append(centre)
+                row_gates.append((gate, side))
+                x += length
+        for dummy in dummies:
+            if dummy[1] is None:
+                dummy[1] = centres[-1]
+        strips.extend(zip(island.nets, centres))
+        cell.paint(kinds["diff"], start, y0, x, y0 + w)
+
+    # Gates, with a contact pad on the side of their net
+    for gate, side in row_gates:
+        centre = gate.x1 + _half(length)
+        top = r.GATE_PAD if side in ("top", None) else r.GATE_ENDCAP
+        bottom = r.GATE_PAD if side == "bottom" else r.GATE_ENDCAP
+        cell.paint("poly", gate.x1, y0 - bottom, gate.x2, y0 + w + top)
+        if side == "bottom":
+            cell.paint("pc", centre - r.CONT // 2, y0 - r.POLY_CONT_TO_ACTIVE - r.CONT,
+                       centre + r.CONT // 2, y0 - r.POLY_CONT_TO_ACTIVE)
+        else:
+            cell.paint("pc", centre - r.CONT // 2, y0 + w + r.POLY_CONT_TO_ACTIVE,
+                       centre + r.CONT // 2, y0 + w + r.POLY_CONT_TO_ACTIVE + r.CONT)
+
+    # Source and drain contact columns
+    for net, centre in strips:
+        cell.paint(kinds["contact"], centre - r.CONT // 2, y0 + r.CONT_ACTIVE_ENCLOSURE,
+                   centre + r.CONT // 2, y0 + w - r.CONT_ACTIVE_ENCLOSURE)
+        cell.paint("metal1", centre - r.STRIP // 2, y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP,
+                   centre + r.STRIP // 2, y0 + w - r.CONT_ACTIVE_ENCLOSURE + r.METAL1_ENDCAP)
+        if net in spec.strap_down:
+            cell.straps.append((centre, y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP))
+
+    # Dummies tied to their outer strip above the row
+    bar_low, bar_high = y0 + w + r.BAR_LOW, y0 + w + r.BAR_HIGH
+    for centre, outer, _ in dummies:
+        cell.paint("metal1", min(centre, outer) - r.STRIP // 2, bar_low, max(centre, outer) + r.STRIP // 2, bar_high)
+        cell.paint("metal1", outer - r.STRIP // 2, y0 + w - r.CONT_ACTIVE_ENCLOSURE, outer + r.STRIP // 2, bar_high)
+
+    # Gate bars, each leaving on Metal2 through a via at its left end
+    for (net, side), xs in sorted(gate_centres.items()):
+        if side == "top":
+            low, high = bar_low, bar_high
+        else:
+            low, high = y0 - r.BAR_HIGH, y0 - r.BAR_LOW
+        left, right = min(xs), max(xs)
+        cell.paint("metal1", left - r.VIA // 2 - r.VIA_ENDCAP, low, right + r.VIA // 2 + r.VIA_ENDCAP, high)
+        middle = (low + high) // 2
+        cell.paint("via1", left - r.VIA // 2, middle - r.VIA // 2, left + r.VIA // 2, middle + r.VIA // 2)
+        cell.lines.append(Line(net, middle, left + r.VIA // 2 + r.VIA_ENDCAP))
+
+    # Metal2 buses across the row, one per source or drain net
+    bus_nets = []
+    for net, _ in strips:
+        if net not in spec.strap_down and net not in bus_nets:
+            bus_nets.append(net)
+    pitch = r.LINE + r.METAL_SPACE
+    lowest = y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP + 20
+    highest = y0 + w - (r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP + 20)
+    span = len(bus_nets) * r.LINE + (len(bus_nets) - 1) * r.METAL_SPACE
+    if span > highest - lowest:
+        raise LayoutError(f"{len(bus_nets)} buses do not fit in a unit width of {w} nm")
+    first = lowest + _half(highest - lowest - span) + r.LINE // 2
+    first -= first % GRID_NM
+    for index, net in enumerate(bus_nets):
+        middle = first + index * pitch
+        xs = [centre for strip_net, centre in strips if strip_net == net]
+        for centre in xs:
+            cell.paint("via1", centre - r.VIA // 2, middle - r.VIA // 2, centre + r.VIA // 2, middle + r.VIA // 2)
+        cell.lines.append(Line(net, middle, max(xs) + r.VIA // 2 + r.VIA_ENDCAP))
+
+    low = y0 - (r.BAR_HIGH if "bottom" in spec.gate_side.values() else r.GATE_ENDCAP)
+    return low, y0 + w + r.BAR_HIGH
+
+
+def draw_trunks(cell: Cell, order: list, ports: list) -> None:
+    """Metal3 trunks left of the rows, one per net, each Metal2 line ending on its own."""
+    nets = {line.net for line in cell.lines}
+    missing = nets - set(order)
+    if missing:
+        raise LayoutError(f"no trunk for {', '.join(sorted(missing))}")
+    for index, net in enumerate(order):
+        centre = -700 - index * r.TRUNK_PITCH
+        ys = [line.y_center for line in cell.lines if line.net == net]
+        if not ys:
+            raise LayoutError(f"trunk {net} has no line")
+        for line in cell.lines:
+            if line.net == net:
+                cell.paint("metal2", centre - r.VIA // 2 - r.VIA_ENDCAP, line.y_center - r.LINE // 2,
+                           line.x_right, line.y_center + r.LINE // 2)
+                cell.paint("via2", centre - r.VIA // 2, line.y_center - r.VIA // 2,
+                           centre + r.VIA // 2, line.y_center + r.VIA // 2)
+        low, high = min(ys) - r.VIA // 2 - r.VIA_ENDCAP, max(ys) + r.VIA // 2 + r.VIA_ENDCAP
+        if high - low < 1000:   # Mn.d asks for 0.144 um2
+            low, high = (low + high) // 2 - 500, (low + high) // 2 + 500
+            low -= low % GRID_NM
+            high = low + 1000
+        trunk = cell.paint("metal3", centre - r.LINE // 2, low, centre + r.LINE // 2, high)
+        if net in ports:
+            cell.labels.append(Label(net, trunk, ports.index(net) + 1))
+
+
+def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tuple:
+    """Closed tie ring around everything drawn so far, at least gap from any active."""
+    kinds = TYPES[polarity]
+    active = cell.bbox({"hvndiff", "hvpdiff"})
+    drawn = cell.bbox()
+    margin = 600
+    x1 = min(active[0] - gap, drawn[0] - margin)
+    y1 = min(active[1] - gap, drawn[1] - margin)
+    x2 = max(active[2] + gap, drawn[2] + margin)
+    y2 = max(active[3] + gap, drawn[3] + margin)
+    x1, y1 = x1 - x1 % GRID_NM, y1 - y1 % GRID_NM
+    x2, y2 = x2 + (-x2) % GRID_NM, y2 + (-y2) % GRID_NM
+    width = r.RING_ACTIVE
+    ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
+    sides = [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
+    for side in sides:
+        cell.paint(kinds["tie"], *side)
+    inset, corner = r.CONT_ACTIVE_ENCLOSURE, width + r.CONT_ACTIVE_ENCLOSURE
+    cell.paint(kinds["tie_contact"], ox1 + corner, oy1 + inset, ox2 - corner, oy1 + inset + r.CONT)
+    cell.paint(kinds["tie_contact"], ox1 + corner, oy2 - inset - r.CONT, ox2 - corner, oy2 - inset)
+    cell.paint(kinds["tie_contact"], ox1 + inset, oy1 + corner, ox1 + inset + r.CONT, oy2 - corner)
+    cell.paint(kinds["tie_contact"], ox2 - inset - r.CONT, oy1 + corner, ox2 - inset, oy2 - corner)
+    edge = (r.RING_ACTIVE - r.RING_METAL) // 2
+    metal = [(ox1 + edge, oy1 + edge, ox2 - edge, oy1 + edge + r.RING_METAL),
+             (ox1 + edge, oy2 - edge - r.RING_METAL, ox2 - edge, oy2 - edge),
+             (ox1 + edge, oy1 + edge, ox1 + edge + r.RING_METAL, oy2 - edge),
+             (ox2 - edge - r.RING_METAL, oy1 + edge, ox2 - edge, oy2 - edge)]
+    rects = [cell.paint("metal1", *side) for side in metal]
+    for x, top in cell.straps:
+        cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, top)
+    if net in ports:
+        cell.labels.append(Label(net, rects[0], ports.index(net) + 1))
+    return ox1, oy1, ox2, oy2

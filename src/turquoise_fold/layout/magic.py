@@ -1,0 +1,26 @@
+"""Magic Tcl for a drawn cell."""
+
+from .geometry import PAINT_ORDER, Cell
+
+
+def _um(value: int) -> str:
+    return f"{value / 1000:.3f}um"
+
+
+def _box(rect) -> str:
+    return f"box {_um(rect.x1)} {_um(rect.y1)} {_um(rect.x2)} {_um(rect.y2)}"
+
+
+def cell_tcl(cell: Cell, command: str) -> str:
+    lines = [f"# {cell.name}, written by {command}", "drc off", f"load {cell.name}", ""]
+    for layer in PAINT_ORDER:
+        rects = [rect for rect in cell.rects if rect.layer == layer]
+        if rects:
+            lines.append(f"# {layer}")
+        for rect in rects:
+            lines += [_box(rect), f"paint {layer}"]
+    lines += ["", "# ports"]
+    for label in sorted(cell.labels, key=lambda label: label.port):
+        lines += [_box(label.rect), f"label {label.text} c {label.rect.layer}", f"port make {label.port}"]
+    lines += ["", f"gds write {cell.name}.gds", "quit -noprompt", ""]
+    return "\n".join(lines)

@@ -1,0 +1,45 @@
+"""Schematic netlists of the OTA's cells, rendered from the design file."""
+
+from pathlib import Path
+
+import jinja2
+
+from .design import Design
+
+CELLS = {
+    "fc_pair": ["Q1", "Q2"],
+    "fc_mirror": ["Q7", "Q8", "Q9", "Q10"],
+}
+
+
+def _environment() -> jinja2.Environment:
+    environment = jinja2.Environment(
+        loader=jinja2.PackageLoader("turquoise_fold", "templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    environment.filters["um"] = lambda value: f"{value:g}u"
+    return environment
+
+
+def render(design: Design, command: str, source: str) -> dict:
+    """Every cell's netlist text, keyed by file name; nothing is written here."""
+    environment = _environment()
+    texts = {}
+    for cell, names in CELLS.items():
+        devices = {name.lower(): design.device(name) for name in names}
+        template = environment.get_template(f"{cell}.spice.j2")
+        texts[f"{cell}.spice"] = template.render(command=command, source=source, **devices)
+    return texts
+
+
+def write(texts: dict, out: Path) -> list:
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        path = out / name
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(text)
+        temporary.replace(path)
+        paths.append(path)
+    return paths

@@ -1,0 +1,69 @@
+# turquoise-fold
+
+turquoise-fold sizes, lays out, signs off and characterises a wide-swing
+folded-cascode OTA with slew clamps, and the single bias network that feeds it,
+on the SG13G2 3.3 V devices sg13_hv_nmos and sg13_hv_pmos.
+
+## The design
+
+The OTA has an NMOS input pair Q1/Q2 on the tail source QT. Each drain folds
+into a PMOS branch, where Q3/Q4 source a fixed current from VDD and the PMOS
+cascodes Q5/Q6 carry the rest into the wide-swing NMOS mirror Q7 to Q10. The
+output is the drain of Q6 and Q8, and the 1 pF load is the dominant-pole
+compensation. The diode clamps Q12/Q13 hold the folding nodes up during a large
+step and raise the current of Q3/Q4 while it lasts. One bias network, fed by a
+10 uA reference into IREF, sets the tail current, the folding current and the
+cascode gate voltages VCP and VCN, so that their ratio holds over corners.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 3.3 V |
+| VSS | supply | ground and substrate |
+| INP | input | non-inverting input, gate of Q1 |
+| INN | input | inverting input, gate of Q2 |
+| OUT | output | drain of Q6 and Q8 |
+| IREF | input | 10 uA reference current into the bias network |
+
+The cells built so far are the two matching-critical ones. Everything that is
+not built or not met yet is listed in signoff/pending.
+
+| cell | holds | state |
+|---|---|---|
+| fc_pair | Q1/Q2 in two common-centroid rows, a dummy finger at each row end, in a closed P+ ring tied to VSS | laid out, DRC, LVS and extraction pass |
+| fc_mirror | Q9/Q10 in one common-centroid row, Q7/Q8 above in common-centroid islands, dummies and a P+ tie ring | laid out, DRC, LVS and extraction pass |
+| fc_core, fc_bias, fc_ota | the rest of the OTA, the bias network and the top cell | not built |
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+    make          # installs the package and runs the flow, ending in signoff run signoff/fc_ota.toml
+    make test     # installs the test extras and runs pytest
+
+The flow renders the schematic netlists from design/fc_ota.toml into
+build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
+write build/gds, and then runs the sign-off. `make update` copies the built
+netlists to cells/, where they are committed and compared with a fresh build.
+
+## Tools
+
+The project needs ngspice, Magic, KLayout and netgen, the IHP SG13G2 kit under
+PDK_ROOT, and the sign-off command `signoff`. The Python package uses numpy,
+scipy, pandas and jinja2, with pytest for the tests, all from PyPI. The
+Makefile sets PDK=ihp-sg13g2 for every tool that it runs.
+
+`signoff run signoff/fc_ota.toml` is the project's sign-off. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in signoff/pending, which CI prints at the end of every run.
+
+## Repository
+
+| path | contents |
+|---|---|
+| src/turquoise_fold/ | the package: command, kit, design file, netlists and the layout generator |
+| src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists |
+| design/fc_ota.toml | W, L and units of every device |
+| cells/ | schematic netlists, copied from build/cells |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/design_review.rst | the findings of the plan's review and what covers each |
+| tests/ | pytest, with tests/cases for the project's own inputs |
