@@ -1,25 +1,29 @@
 # turquoise-fold flow
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN = design/fc_ota.toml
 CELLS = fc_pair fc_mirror
 
-export PDK_ROOT
+# The flow runs the package from this tree, so that a fault's copy builds with its own patched sources.
+TF = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m turquoise_fold
+
 export PDK = ihp-sg13g2
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 
-.PHONY: all install cells layout gds update signoff test
+.PHONY: all install cells layout gds check-ring check-rules update signoff test
 
-all: install cells gds signoff
+all: install cells gds check-ring check-rules signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
 
 cells:
-	turquoise-fold netlist ota --design $(DESIGN) --out build/cells
+	$(TF) netlist ota --design $(DESIGN) --out build/cells
 
 layout:
-	turquoise-fold layout ota --design $(DESIGN) --out build/layout
+	$(TF) layout ota --design $(DESIGN) --out build/layout
 
 # Magic exits 0 even when a command in the script fails, so the GDS is removed first and checked after.
 gds: layout
@@ -29,6 +33,12 @@ gds: layout
 	  (cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$$cell.tcl > $$cell.magic.log 2>&1); \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/gds/$$cell.magic.log; exit 1; }; \
 	done
+
+check-ring:
+	$(TF) check ring --design $(DESIGN)
+
+check-rules:
+	$(TF) check rules
 
 update: cells
 	mkdir -p cells

@@ -89,7 +89,9 @@ Findings
        dummies inside the ring are counted against the design file, and
        finding nothing fails.
      - The two ring faults and a test on a layout with no pair.
-     - No (``check:guard_ring``, ``fault:ring_spacing``).
+     - Yes. The faults ``ring_spacing`` and ``ring_gap`` run in signoff's
+       faults check, and the planted cases in the tests include a ring with
+       no pair inside.
    * - R8
      - The swing bench with 1 MOhm feedback measured the feedback network more
        than the amplifier, and only reached half gain deep in triode.

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import netlist
 from .design import DesignError, load_design
+from .checks.gds import CheckError
 from .kit import KitError
 from .layout.cells import CELLS
 from .layout.geometry import LayoutError
@@ -28,6 +29,55 @@ def _layout(args) -> None:
         print(f"wrote {path}")
 
 
+def _layouts(config: Path) -> list:
+    """The GDS of every cell that the sign-off configuration lists."""
+    import tomllib
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"cannot read {config}: {error}") from None
+    library = data.get("library", {})
+    cells = list(library.get("cells", []))
+    own = {entry.get("name"): entry for entry in data.get("cell", [])}
+    cells += [name for name in own if name not in cells]
+    if not cells:
+        raise CheckError(f"{config} lists no cells")
+    paths = []
+    for cell in cells:
+        pattern = own.get(cell, {}).get("layout", library.get("layout"))
+        if not pattern:
+            raise CheckError(f"{config} gives no layout for {cell}")
+        paths.append(Path(pattern.replace("{cell}", cell)))
+    return paths
+
+
+def _finish(results) -> None:
+    for result in results:
+        print(result.report())
+    failed = [f"{result.check} {result.cell}" for result in results if result.status == "FAIL"]
+    if failed:
+        raise CheckError(f"{len(failed)} of {len(results)} checks failed: {', '.join(failed)}")
+    passed = sum(result.status == "PASS" for result in results)
+    print(f"CHECK PASS: {passed} passed, {len(results) - passed} not exercised")
+
+
+def _check(args) -> None:
+    if args.what == "ring":
+        from .checks.ring import check_ring, load_input
+        ring_input = load_input(args.input)
+        design = load_design(args.design, args.kit)
+        gds = args.gds or [Path(f"build/gds/{ring_input.cell}.gds")]
+        _finish([check_ring(path, design, ring_input) for path in gds])
+    else:
+        from .checks.lu_b import check_lu_b
+        from .checks.wide_metal import check_wide_metal
+        results = []
+        for path in args.gds or _layouts(args.config):
+            results.append(check_lu_b(path))
+            results.extend(check_wide_metal(path))
+        _finish(results)
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="turquoise-fold")
     steps = top.add_subparsers(dest="step", required=True)
@@ -41,6 +91,14 @@ def parser() -> argparse.ArgumentParser:
         command.add_argument("--kit", default="ihp-sg13g2")
         command.add_argument("--out", type=Path, default=Path(out))
         command.set_defaults(run=run)
+    check = steps.add_parser("check", help="own layout checks on the built GDS")
+    check.add_argument("what", choices=["ring", "rules"])
+    check.add_argument("--gds", type=Path, nargs="+", help="layouts to check instead of the configured ones")
+    check.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"))
+    check.add_argument("--kit", default="ihp-sg13g2")
+    check.add_argument("--input", type=Path, default=Path("checks/guard_ring.toml"))
+    check.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"))
+    check.set_defaults(run=_check)
     return top
 
 
@@ -48,7 +106,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError, LayoutError) as error:
+    except (DesignError, KitError, LayoutError, CheckError) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
     return 0

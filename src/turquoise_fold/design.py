@@ -41,15 +41,28 @@ class Device:
 
 
 @dataclass(frozen=True)
+class CellPlan:
+    name: str
+    dummies: int
+
+
+@dataclass(frozen=True)
 class Design:
     kit: Kit
     devices: dict
+    cells: dict
 
     def device(self, name: str) -> Device:
         try:
             return self.devices[name]
         except KeyError:
             raise DesignError(f"the design file has no device {name}") from None
+
+    def cell(self, name: str) -> CellPlan:
+        try:
+            return self.cells[name]
+        except KeyError:
+            raise DesignError(f"the design file has no [cell.{name}] table") from None
 
 
 def _to_nm(value, what: str) -> int:
@@ -90,6 +103,18 @@ def _device(name: str, entry, kit: Kit) -> Device:
     return Device(name, kind.name, kind.polarity, w_nm, l_nm, units)
 
 
+def _cell(name: str, entry) -> CellPlan:
+    if not isinstance(entry, dict):
+        raise DesignError(f"cell {name} must be a table")
+    unknown = set(entry) - {"dummies"}
+    if unknown:
+        raise DesignError(f"cell {name} has unknown keys: {', '.join(sorted(unknown))}")
+    dummies = entry.get("dummies")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise DesignError(f"dummies of cell {name} must be a whole number, not {dummies!r}")
+    return CellPlan(name, dummies)
+
+
 def load_design(path, kit_name: str | None = None) -> Design:
     path = Path(path)
     try:
@@ -113,4 +138,8 @@ def load_design(path, kit_name: str | None = None) -> Design:
     if not isinstance(entries, dict) or not entries:
         raise DesignError(f"the design file {path} has no [device.NAME] tables")
     devices = {name: _device(name, entry, kit) for name, entry in entries.items()}
-    return Design(kit, devices)
+    plans = data.get("cell", {})
+    if not isinstance(plans, dict):
+        raise DesignError(f"[cell] of the design file {path} must hold tables")
+    cells = {name: _cell(name, entry) for name, entry in plans.items()}
+    return Design(kit, devices, cells)

@@ -24,7 +24,12 @@ class Kit:
 
     @property
     def root(self) -> Path:
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.name
+        if not os.environ.get("PDK_ROOT"):
+            raise KitError("PDK_ROOT is not set")
+        root = Path(os.environ["PDK_ROOT"]) / self.name
+        if not root.is_dir():
+            raise KitError(f"{self.name} is not installed under PDK_ROOT")
+        return root
 
     @property
     def magicrc(self) -> Path:

@@ -39,3 +39,7 @@ model = "sg13_hv_nmos"
 w_um = 12.0
 l_um = 2.0
 units = 4
+
+# Dummy fingers, one at each end of both rows
+[cell.fc_pair]
+dummies = 4

@@ -49,6 +49,8 @@ def fc_pair(design: Design) -> Cell:
     q1, q2 = _matched(design, "Q1", "Q2")
     if q1.units % 4:
         raise DesignError(f"the pair needs a multiple of 4 units per device, not {q1.units}")
+    if design.cell("fc_pair").dummies != 4:
+        raise DesignError("fc_pair is drawn with one dummy at each end of its two rows, so dummies must be 4")
     pairs = q1.units // 4
     drains = {"Q1": "F1", "Q2": "F2"}
     gates = {"Q1": "INP", "Q2": "INN"}

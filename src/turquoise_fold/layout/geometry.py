@@ -279,22 +279,32 @@ def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tup
     x2, y2 = x2 + (-x2) % GRID_NM, y2 + (-y2) % GRID_NM
     width = r.RING_ACTIVE
     ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
-    sides = [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
-    for side in sides:
-        cell.paint(kinds["tie"], *side)
-    inset, corner = r.CONT_ACTIVE_ENCLOSURE, width + r.CONT_ACTIVE_ENCLOSURE
-    cell.paint(kinds["tie_contact"], ox1 + corner, oy1 + inset, ox2 - corner, oy1 + inset + r.CONT)
-    cell.paint(kinds["tie_contact"], ox1 + corner, oy2 - inset - r.CONT, ox2 - corner, oy2 - inset)
-    cell.paint(kinds["tie_contact"], ox1 + inset, oy1 + corner, ox1 + inset + r.CONT, oy2 - corner)
-    cell.paint(kinds["tie_contact"], ox2 - inset - r.CONT, oy1 + corner, ox2 - inset, oy2 - corner)
+    metal = []
+    metal.append(_ring_side(cell, kinds, (ox1, oy1, ox2, y1), horizontal=True))
+    metal.append(_ring_side(cell, kinds, (ox1, y2, ox2, oy2), horizontal=True))
+    metal.append(_ring_side(cell, kinds, (ox1, y1, x1, y2), horizontal=False))
+    metal.append(_ring_side(cell, kinds, (x2, y1, ox2, y2), horizontal=False))
     edge = (r.RING_ACTIVE - r.RING_METAL) // 2
-    metal = [(ox1 + edge, oy1 + edge, ox2 - edge, oy1 + edge + r.RING_METAL),
-             (ox1 + edge, oy2 - edge - r.RING_METAL, ox2 - edge, oy2 - edge),
-             (ox1 + edge, oy1 + edge, ox1 + edge + r.RING_METAL, oy2 - edge),
-             (ox2 - edge - r.RING_METAL, oy1 + edge, ox2 - edge, oy2 - edge)]
-    rects = [cell.paint("metal1", *side) for side in metal]
     for x, top in cell.straps:
         cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, top)
     if net in ports:
-        cell.labels.append(Label(net, rects[0], ports.index(net) + 1))
+        cell.labels.append(Label(net, metal[0], ports.index(net) + 1))
     return ox1, oy1, ox2, oy2
+
+
+def _ring_side(cell: Cell, kinds: dict, side: tuple, horizontal: bool) -> Rect:
+    """One side of the ring: tie active, a contact column and its Metal1.
+
+    The horizontal sides run the full width and the vertical ones fit between them, so the
+    contact columns stop short of the corners by the contact space.
+    """
+    x1, y1, x2, y2 = side
+    cell.paint(kinds["tie"], x1, y1, x2, y2)
+    across = r.CONT_ACTIVE_ENCLOSURE
+    edge = (r.RING_ACTIVE - r.RING_METAL) // 2
+    if horizontal:
+        along = r.RING_ACTIVE + r.CONT_ACTIVE_ENCLOSURE
+        cell.paint(kinds["tie_contact"], x1 + along, y1 + across, x2 - along, y2 - across)
+        return cell.paint("metal1", x1 + edge, y1 + edge, x2 - edge, y2 - edge)
+    cell.paint(kinds["tie_contact"], x1 + across, y1 + across, x2 - across, y2 - across)
+    return cell.paint("metal1", x1 + edge, y1 - r.RING_ACTIVE + edge, x2 - edge, y2 + r.RING_ACTIVE - edge)

@@ -42,8 +42,29 @@ On a fresh machine, from the repository's root:
 
 The flow renders the schematic netlists from design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
-write build/gds, and then runs the sign-off. `make update` copies the built
-netlists to cells/, where they are committed and compared with a fresh build.
+write build/gds, runs the project's own layout checks, and then runs the
+sign-off. `make update` copies the built netlists to cells/, where they are
+committed and compared with a fresh build.
+
+## Own layout checks
+
+signoff does not judge guard rings, so the project checks its layouts with
+KLayout Python of its own. `make check-ring` confirms the ring around the input
+pair, and `make check-rules` measures two of the kit's rules on every cell that
+signoff/fc_ota.toml lists. Each prints what it measured and fails when a layout
+can't be read.
+
+| check | passes when |
+|---|---|
+| guard ring | fc_pair has one closed loop of P+ active under contacted Metal1 labelled VSS, holding exactly the fingers and dummies that design/fc_ota.toml gives, at no less than the minimum space of checks/guard_ring.toml from the pair's active |
+| LU.b | every part of N+ active outside an N-well lies within 20 um of a contacted substrate tie |
+| wide-metal spacing | M1.e, M1.f, Mn.e, Mn.f and TM2.bR hold beside every wide line over a parallel run above the rule's length |
+
+A rule that finds nothing to measure in a layout is reported as not exercised.
+The present cells draw no wide metal, so the wide-metal rules are not
+exercised on them. The planted cases of the tests are drawn by
+tests/cases/draw_cases.py, and signoff's faults check plants a ring drawn too
+close to the pair and a ring with a gap.
 
 ## Tools
 
@@ -65,5 +86,6 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | design/fc_ota.toml | W, L and units of every device |
 | cells/ | schematic netlists, copied from build/cells |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
+| checks/guard_ring.toml | the guard-ring check's own input, with its minimum space |
 | doc/design_review.rst | the findings of the plan's review and what covers each |
-| tests/ | pytest, with tests/cases for the project's own inputs |
+| tests/ | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
