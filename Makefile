@@ -12,12 +12,15 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install cells layout gds check-ring check-rules update signoff test
+.PHONY: all install lut cells layout gds check-ring check-rules update signoff test
 
-all: install cells gds check-ring check-rules signoff
+all: install lut cells gds check-ring check-rules signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
+
+lut:
+	$(TF) lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss
 
 cells:
 	$(TF) netlist ota --design $(DESIGN) --out build/cells

@@ -59,7 +59,8 @@ Findings
        ITAIL is 50 uA and the pair starts at 40/1 um.
      - signoff's ugf row at ss and 125 C, and a test of the hot prediction
        against ngspice.
-     - No (``step:lut``, ``step:size``).
+     - The LUT holds the three temperatures. The sizing step and its test do
+       not exist yet (``step:size``).
    * - R5
      - Cascode bias diodes sized by the quarter-aspect rule at a quarter of the
        cascode current left Q9/Q10 and Q3/Q4 at zero headroom and the gain near
@@ -107,7 +108,8 @@ Findings
      - The LUT is compressed CSV from pandas, renamed into place only when
        complete.
      - The lut step in CI, and a test that no half-written table is left.
-     - No (``step:lut``).
+     - Yes. CI builds the tables with ``make lut``, and a test fails one of
+       two corners and finds no table left.
    * - R10
      - The supply budget counted the tail current twice.
      - budget error

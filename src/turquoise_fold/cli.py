@@ -1,6 +1,7 @@
 """The turquoise-fold command."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,8 @@ from .kit import KitError
 from .layout.cells import CELLS
 from .layout.geometry import LayoutError
 from .layout.magic import cell_tcl
+from .lut import LutError
+from .ngspice import NgspiceError
 
 
 def _netlist(args) -> None:
@@ -78,6 +81,18 @@ def _check(args) -> None:
         _finish(results)
 
 
+def _lut(args) -> None:
+    from . import lut
+    from .kit import get_kit
+    kit = get_kit(args.kit)
+    devices = lut.parse_list(args.dev, "--dev")
+    lengths = lut.parse_list(args.L, "--L", float)
+    corners = lut.parse_list(args.corners, "--corners")
+    temps = lut.parse_list(args.temps, "--temps", float)
+    for path in lut.build(kit, devices, lengths, corners, temps, args.out, args.jobs):
+        print(f"wrote {path}")
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="turquoise-fold")
     steps = top.add_subparsers(dest="step", required=True)
@@ -91,6 +106,15 @@ def parser() -> argparse.ArgumentParser:
         command.add_argument("--kit", default="ihp-sg13g2")
         command.add_argument("--out", type=Path, default=Path(out))
         command.set_defaults(run=run)
+    table = steps.add_parser("lut", help="device tables from ngspice, one process per corner")
+    table.add_argument("--kit", default="ihp-sg13g2")
+    table.add_argument("--dev", default="sg13_hv_nmos,sg13_hv_pmos")
+    table.add_argument("--L", default="0.5,1,2", help="lengths in um")
+    table.add_argument("--corners", default="typ,ff,ss")
+    table.add_argument("--temps", default="-40,27,125", help="temperatures in C")
+    table.add_argument("--out", type=Path, default=Path("build/lut"))
+    table.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners swept at once")
+    table.set_defaults(run=_lut)
     check = steps.add_parser("check", help="own layout checks on the built GDS")
     check.add_argument("what", choices=["ring", "rules"])
     check.add_argument("--gds", type=Path, nargs="+", help="layouts to check instead of the configured ones")
@@ -106,7 +130,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError, LayoutError, CheckError) as error:
+    except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
     return 0

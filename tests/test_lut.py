@@ -1,0 +1,143 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from turquoise_fold import lut
+from turquoise_fold.cli import main
+from turquoise_fold.kit import get_kit
+from turquoise_fold.lookup import Table
+from turquoise_fold.lut import LutError
+
+from conftest import CASES
+
+KIT = get_kit("ihp-sg13g2")
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+
+@pytest.fixture(scope="module")
+def table(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lut")
+    paths = lut.build(KIT, [NMOS, PMOS], [1.0], ["typ"], [27.0], out, 1)
+    assert [p.name for p in paths] == ["typ.csv.gz"]
+    return Table.load(paths[0])
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    """The same two devices at one bias each, from a deck of its own."""
+    folder = tmp_path_factory.mktemp("op")
+    shutil.copy(CASES / "op_point.sp", folder)
+    shutil.copy(KIT.root / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "op_point.sp"], cwd=folder, env=env, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    assert len(values) == 10, done.stdout
+    return {name: float(value) for name, value in values.items()}
+
+
+# (device, prefix in the deck, VGS, VDS, VSB) of the deck's two points, as magnitudes
+POINTS = [(NMOS, "n", 1.0, 1.5, 0.5), (PMOS, "p", 1.2, 1.0, 0.25)]
+
+
+@pytest.mark.parametrize("device, prefix, vgs, vds, vsb", POINTS)
+def test_table_point_against_operating_point(table, operating_point, device, prefix, vgs, vds, vsb):
+    ids = operating_point[f"{prefix}_ids"]
+    gm = operating_point[f"{prefix}_gm"]
+    gds = operating_point[f"{prefix}_gds"]
+    assert abs(operating_point[f"{prefix}_drain_current"]) == pytest.approx(ids, rel=1e-4)
+    at = dict(l_um=1.0, vgs=vgs, vds=vds, vsb=vsb, temp=27.0)
+    assert table.at_vgs(device, "id_w", **at) * lut.WIDTH_UM == pytest.approx(ids, rel=0.01)
+    assert table.at_vgs(device, "gm_id", **at) == pytest.approx(gm / ids, rel=0.01)
+    assert table.at_vgs(device, "gm_gds", **at) == pytest.approx(gm / gds, rel=0.01)
+
+
+@pytest.mark.parametrize("device, prefix, vgs, vds, vsb", POINTS)
+def test_ft_by_hand(table, operating_point, device, prefix, vgs, vds, vsb):
+    by_hand = operating_point[f"{prefix}_gm"] / (2 * math.pi * operating_point[f"{prefix}_cgg"])
+    assert table.at_vgs(device, "ft", 1.0, vgs, vds, vsb, 27.0) == pytest.approx(by_hand, rel=0.01)
+
+
+@pytest.mark.parametrize("device, prefix, vgs, vds, vsb", POINTS)
+def test_gm_id_against_the_slope_of_id(table, device, prefix, vgs, vds, vsb):
+    step = lut.VGS["step"]
+    above = table.at_vgs(device, "id_w", 1.0, vgs + step, vds, vsb, 27.0)
+    below = table.at_vgs(device, "id_w", 1.0, vgs - step, vds, vsb, 27.0)
+    slope = (math.log(above) - math.log(below)) / (2 * step)
+    assert table.at_vgs(device, "gm_id", 1.0, vgs, vds, vsb, 27.0) == pytest.approx(slope, rel=0.03)
+
+
+def test_devices_are_not_swapped(table, operating_point):
+    # the NMOS carries about 1.2 times the PMOS current here, at a lower gate drive
+    nmos = table.at_vgs(NMOS, "id_w", 1.0, 1.0, 1.5, 0.5, 27.0)
+    pmos = table.at_vgs(PMOS, "id_w", 1.0, 1.2, 1.0, 0.25, 27.0)
+    assert nmos * lut.WIDTH_UM == pytest.approx(operating_point["n_ids"], rel=0.01)
+    assert pmos * lut.WIDTH_UM == pytest.approx(operating_point["p_ids"], rel=0.01)
+    assert nmos / pmos == pytest.approx(operating_point["n_ids"] / operating_point["p_ids"], rel=0.02)
+
+
+def test_gm_id_round_trip(table):
+    target = table.at_vgs(NMOS, "gm_id", 1.0, 1.0, 1.0, 0.5, 27.0)
+    assert table.vgs_for(NMOS, target, 1.0, 1.0, 0.5, 27.0) == pytest.approx(1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("point", [
+    dict(l_um=0.5, vgs=1.0, vds=1.0, vsb=0.0, temp=27.0),
+    dict(l_um=1.0, vgs=3.4, vds=1.0, vsb=0.0, temp=27.0),
+    dict(l_um=1.0, vgs=1.0, vds=0.05, vsb=0.0, temp=27.0),
+    dict(l_um=1.0, vgs=1.0, vds=1.0, vsb=2.1, temp=27.0),
+    dict(l_um=1.0, vgs=1.0, vds=1.0, vsb=0.0, temp=125.0),
+    dict(l_um=1.0, vgs=float("nan"), vds=1.0, vsb=0.0, temp=27.0),
+])
+def test_point_outside_the_table_is_refused(table, point):
+    with pytest.raises(LutError, match="outside"):
+        table.at_vgs(NMOS, "gm_id", **point)
+
+
+def test_gm_id_outside_the_table_is_refused(table):
+    with pytest.raises(LutError, match="outside"):
+        table.vgs_for(NMOS, 60.0, 1.0, 1.0, 0.0, 27.0)
+    with pytest.raises(LutError):
+        table.at_vgs("sg13_hv_nfet", "gm_id", 1.0, 1.0, 1.0, 0.0, 27.0)
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--kit", "nokit"], "kit 'nokit' is not supported"),
+    (["--dev", "sg13_hv_nmos,sg13_hv_nfet"], "not a device of ihp-sg13g2"),
+    (["--dev", "sg13_hv_nmos", "--L", "0.449"], "below the minimum of 0.45 um"),
+    (["--dev", "sg13_hv_pmos", "--L", "0.399"], "below the minimum of 0.4 um"),
+    (["--L", "0.5,,1"], "comma-separated list"),
+    (["--L", "0.5,one"], "list of numbers"),
+    (["--temps", "27,nan"], "not finite"),
+    (["--corners", "typ,tt"], "corner 'tt' is not one of"),
+])
+def test_bad_options_leave_no_table(tmp_path, capsys, args, message):
+    out = tmp_path / "lut"
+    assert main(["lut", "--out", str(out)] + args) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_failed_ngspice_run_leaves_no_table(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", f"{CASES / 'failing_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    out = tmp_path / "lut"
+    code = main(["lut", "--dev", "sg13_hv_nmos", "--L", "1", "--corners", "typ,ff", "--temps", "27",
+                 "--out", str(out)])
+    assert code == 1
+    assert "ff: ngspice exited with 1" in capsys.readouterr().err
+    assert not list(out.glob("*.csv.gz*")) and not list(out.glob(".*partial"))
+
+
+def test_deck_loads_the_models_once():
+    instances = lut.plan(KIT, [NMOS, PMOS], [0.5, 1.0, 2.0], ["ss"], [-40.0, 27.0, 125.0])
+    deck = lut.render_deck("ss", instances, [-40.0, 27.0, 125.0])
+    assert deck.count(".lib cornerMOShv.lib mos_ss") == 1
+    assert deck.count(".lib cornerRES.lib res_wcs") == 1
+    assert deck.count("\ndc Vg") == 3 * len(lut.VSB)
+    assert len(instances) == 6

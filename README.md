@@ -40,11 +40,35 @@ On a fresh machine, from the repository's root:
     make          # installs the package and runs the flow, ending in signoff run signoff/fc_ota.toml
     make test     # installs the test extras and runs pytest
 
-The flow renders the schematic netlists from design/fc_ota.toml into
+The flow first sweeps both devices in ngspice into device tables, then
+renders the schematic netlists from design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
 write build/gds, runs the project's own layout checks, and then runs the
 sign-off. `make update` copies the built netlists to cells/, where they are
 committed and compared with a fresh build.
+
+## Device tables
+
+`make lut` runs `turquoise-fold lut`, which sweeps sg13_hv_nmos and
+sg13_hv_pmos at L of 0.5, 1 and 2 um over VGS, VDS and VSB at -40, 27 and
+125 C. Each corner (typ, ff, ss) is one ngspice process that loads the kit's
+corner libraries once and reads the PSP operating-point variables of every
+instance. The tables go to build/lut/CORNER.csv.gz as gzip-compressed CSV and
+appear only when every corner has finished. The module turquoise_fold.lookup
+interpolates any quantity at a VGS or a gm/ID and refuses a point outside the
+table.
+
+| column | meaning |
+|---|---|
+| device, l_um, temp, vgs, vds, vsb | the bias point, with PMOS voltages as magnitudes |
+| id_w | drain current per um of width |
+| gm_id, gm_gds, gmb_gm | gm/ID, intrinsic gain and body-effect ratio |
+| ft | gm / (2 pi cgg) |
+| vth, vdsat | threshold and saturation voltage |
+| cgg_w, cgs_w, cgd_w, cdd_w, cdb_w | capacitances per um of width |
+
+benchmarks/lut_benchmark.py times the full sweep against one ngspice process
+per bias point.
 
 ## Own layout checks
 
@@ -82,7 +106,8 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | path | contents |
 |---|---|
 | src/turquoise_fold/ | the package: command, kit, design file, netlists and the layout generator |
-| src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists |
+| src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists and the sweep deck |
+| benchmarks/ | the sweep's benchmark, run by hand |
 | design/fc_ota.toml | W, L and units of every device |
 | cells/ | schematic netlists, copied from build/cells |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
