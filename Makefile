@@ -12,15 +12,19 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut cells layout gds check-ring check-rules update signoff test
+.PHONY: all install lut size cells layout gds check-ring check-rules update signoff test
 
-all: install lut cells gds check-ring check-rules signoff
+all: install lut size cells gds check-ring check-rules signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
 
 lut:
-	$(TF) lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss
+	$(TF) lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss,sf,fs
+
+# Sizing writes build/design and then runs its prediction check in ngspice.
+size:
+	$(TF) size ota --spec specs/fc_ota.toml --cl 1p
 
 cells:
 	$(TF) netlist ota --design $(DESIGN) --out build/cells
@@ -43,8 +47,10 @@ check-ring:
 check-rules:
 	$(TF) check rules
 
-update: cells
-	mkdir -p cells
+update:
+	mkdir -p design cells
+	cp build/design/fc_ota.toml design/fc_ota.toml
+	$(TF) netlist ota --design $(DESIGN) --out build/cells
 	cp build/cells/*.spice cells/
 
 signoff:

@@ -29,7 +29,8 @@ Findings
      - ``turquoise-fold netlist ota`` renders the netlists from the committed
        design file. A fault rebuilds only what its patch touches.
      - The fault ``q11_half_width`` failing ``spec:dc_gain``.
-     - The netlist step exists. The fault does not (``fault:q11_half_width``).
+     - The netlist step renders every cell from the committed design file.
+       The fault does not exist yet (``fault:q11_half_width``).
    * - R2
      - Steps wrote straight to committed paths, so a ``[[rebuilt]]`` pair named
        one file twice, views came after sign-off, and the datasheet was to be
@@ -39,8 +40,8 @@ Findings
        copies, views are built before sign-off, and the datasheet is made after
        a run and is not rebuilt.
      - signoff's rebuilt check over ``cells/``, ``design/`` and ``views/``.
-     - For ``cells/`` only. ``design/`` follows with the sizing step and
-       ``views/`` with the views step.
+     - For ``cells/`` and ``design/``. ``views/`` follows with the views
+       step.
    * - R3
      - With the tail current equal to I3 the starved folding node never fell
        below the clamp threshold, so the clamps never conducted, and corners
@@ -59,8 +60,9 @@ Findings
        ITAIL is 50 uA and the pair starts at 40/1 um.
      - signoff's ugf row at ss and 125 C, and a test of the hot prediction
        against ngspice.
-     - The LUT holds the three temperatures. The sizing step and its test do
-       not exist yet (``step:size``).
+     - The LUT holds the three temperatures, and a test holds the sizing's
+       UGF at ss and 125 C within 20 % of the loop bench there. The signed
+       ugf row waits for the whole block (``fc_ota:spec:*``).
    * - R5
      - Cascode bias diodes sized by the quarter-aspect rule at a quarter of the
        cascode current left Q9/Q10 and Q3/Q4 at zero headroom and the gain near
@@ -70,7 +72,9 @@ Findings
        voltage for 100 mV of headroom at every corner.
      - A headroom report of sim at every corner, held in a test, and the
        dc_gain rows.
-     - No (``step:size``, ``step:sim``).
+     - The sizing sizes QB4 and QB6 this way and predicts the headroom at
+       every corner. The report of sim and its test do not exist yet
+       (``step:sim``).
    * - R6
      - With the NMOS table read for every PMOS device, the gain, UGF and slew
        predictions barely move, so the planted fault could pass. ngspice exits
@@ -80,7 +84,8 @@ Findings
        or non-numeric value is a miss.
      - The fault ``nmos_table_for_pmos`` and a test that a NaN or absent
        figure fails.
-     - No (``step:prediction_check``, ``fault:nmos_table_for_pmos``).
+     - Yes. The fault runs in signoff's faults check, and the tests hold
+       NaN, absent and garbled figures as misses.
    * - R7
      - The ring check read its minimum spacing from the drawn layout, so
        pulling the ring in lowered the limit too. A GDS with no recognised
@@ -115,7 +120,8 @@ Findings
      - budget error
      - The tail is counted once, as part of I3 + I4, for about 110 uA in all.
      - A test of the supply bench against the sum of branch currents.
-     - No (``bench:supply``).
+     - A test holds the sizing's supply prediction to the branch sum. The
+       bench does not exist yet (``bench:supply``).
    * - S1
      - The plan marks Metal4 and above as obstructions in the LEF and leaves
        Metal1 to Metal3 open, where the cell does its own routing. A router at

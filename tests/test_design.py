@@ -39,8 +39,8 @@ def test_minimum_length_is_accepted():
     assert design.device("Q1").l_nm == 450
 
 
-def test_committed_design_reads(design_file):
-    design = load_design(design_file)
+def test_design_reads():
+    design = load_design(CASES / "design_hand.toml")
     q1 = design.device("Q1")
     assert (q1.w_nm, q1.l_nm, q1.units, q1.unit_w_nm) == (40000, 1000, 8, 5000)
 

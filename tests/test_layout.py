@@ -2,6 +2,8 @@ from collections import defaultdict
 
 import pytest
 
+from conftest import CASES
+
 from turquoise_fold.design import load_design
 from turquoise_fold.layout.cells import CELLS
 from turquoise_fold.layout.geometry import Cell, Finger, Island, LayoutError, RowSpec, draw_row
@@ -41,10 +43,10 @@ def test_every_row_ends_in_a_dummy(drawn, cell):
         assert all(gate.device is not None for gate in gates[1:-1])
 
 
-def test_pair_gate_area_by_hand(drawn):
-    _, cells = drawn
+def test_pair_gate_area_by_hand():
+    cell = CELLS["fc_pair"](load_design(CASES / "design_hand.toml"))
     # Q1: 8 fingers of 5 um by 1 um
-    area = sum((g.rect.x2 - g.rect.x1) * (g.rect.y2 - g.rect.y1) for g in cells["fc_pair"].gates if g.device == "Q1")
+    area = sum((g.rect.x2 - g.rect.x1) * (g.rect.y2 - g.rect.y1) for g in cell.gates if g.device == "Q1")
     assert area / 1e6 == pytest.approx(40.0, abs=1e-9)
 
 

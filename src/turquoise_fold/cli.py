@@ -14,6 +14,8 @@ from .layout.geometry import LayoutError
 from .layout.magic import cell_tcl
 from .lut import LutError
 from .ngspice import NgspiceError
+from .predict import PredictionMiss
+from .size import SizingError
 
 
 def _netlist(args) -> None:
@@ -93,6 +95,47 @@ def _lut(args) -> None:
         print(f"wrote {path}")
 
 
+def _capacitance(text: str) -> float:
+    import re
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([pf]?)", text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a capacitance such as 1p")
+    scale = {"p": 1.0, "f": 1e-3, "": 1e12}[match.group(2)]
+    value = float(match.group(1)) * scale
+    if not 0 < value < 1e3:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a load between 0 and 1 nF")
+    return value
+
+
+def _size(args) -> None:
+    from . import predict, size
+    from .kit import get_kit
+    kit = get_kit(args.kit)
+    spec = size.load_spec(args.spec, args.cl)
+    sizer = size.Sizer(spec, size.load_tables(args.lut))
+    figures = sizer.run()
+    command = "turquoise-fold size ota"
+    text = size.design_text(sizer, figures, str(args.spec), command)
+    path = netlist.write({"fc_ota.toml": text}, args.out)[0]
+    print(size.report(sizer, figures))
+    print(f"wrote {path}")
+    missed = [name for name, _, _, met in sizer.budgets(figures) if not met]
+
+    # Prediction check on the typical buffer at 27 C
+    design = load_design(path, args.kit)
+    simulated = predict.simulate(design, kit, args.benches, args.work, str(path))
+    states = figures["operating_point"].states
+    predicted = dict(figures["typ_27"])
+    for name in predict.DEVICES:
+        predicted[f"gm_{name}"] = states[name]["gm"]
+        predicted[f"vgs_{name}"] = states[name]["vgs"]
+    rows = predict.compare(predicted, simulated)
+    print(predict.report(rows, simulated))
+    misses = [row.name for row in rows if row.miss]
+    if missed or misses:
+        raise predict.PredictionMiss(f"{len(misses)} prediction misses and {len(missed)} budgets missed")
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="turquoise-fold")
     steps = top.add_subparsers(dest="step", required=True)
@@ -115,6 +158,16 @@ def parser() -> argparse.ArgumentParser:
     table.add_argument("--out", type=Path, default=Path("build/lut"))
     table.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners swept at once")
     table.set_defaults(run=_lut)
+    sizing = steps.add_parser("size", help="gm/ID sizing and its prediction check")
+    sizing.add_argument("block", choices=["ota"])
+    sizing.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"))
+    sizing.add_argument("--cl", type=_capacitance, default=None, help="load capacitance, such as 1p")
+    sizing.add_argument("--kit", default="ihp-sg13g2")
+    sizing.add_argument("--lut", type=Path, default=Path("build/lut"))
+    sizing.add_argument("--out", type=Path, default=Path("build/design"))
+    sizing.add_argument("--benches", type=Path, default=Path("benches"))
+    sizing.add_argument("--work", type=Path, default=Path("build/predict"), help="run folder of the check")
+    sizing.set_defaults(run=_size)
     check = steps.add_parser("check", help="own layout checks on the built GDS")
     check.add_argument("what", choices=["ring", "rules"])
     check.add_argument("--gds", type=Path, nargs="+", help="layouts to check instead of the configured ones")
@@ -130,7 +183,8 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError) as error:
+    except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError, SizingError,
+            PredictionMiss) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -21,10 +21,8 @@ class Table:
             if int(np.prod(shape)) != len(rows):
                 raise LutError(f"{name}: the {device} rows are not a full grid over {', '.join(AXES)}")
             ordered = rows.sort_values(AXES)
-            values = {q: ordered[q].to_numpy(dtype=float).reshape(shape) for q in QUANTITIES}
-            interpolators = {q: RegularGridInterpolator(axes, v, method="linear", bounds_error=True)
-                             for q, v in values.items()}
-            self.grids[device] = (axes, interpolators)
+            values = ordered[QUANTITIES].to_numpy(dtype=float).reshape(shape + (len(QUANTITIES),))
+            self.grids[device] = (axes, RegularGridInterpolator(axes, values, method="linear", bounds_error=True))
 
     @classmethod
     def load(cls, path) -> "Table":
@@ -47,18 +45,11 @@ class Table:
                temp: float) -> float:
         if quantity not in QUANTITIES:
             raise LutError(f"{quantity} is not a quantity of the table")
-        point = {"temp": temp, "l_um": l_um, "vsb": vsb, "vds": vds, "vgs": vgs}
-        self._check(device, point)
-        _, interpolators = self._grid(device)
-        return float(interpolators[quantity]([[point[a] for a in AXES]])[0])
+        return self.point(device, l_um, vgs, vds, vsb, temp)[quantity]
 
     def vgs_for(self, device: str, gm_id: float, l_um: float, vds: float, vsb: float, temp: float) -> float:
         """VGS on the strong-inversion side of the gm/ID peak that gives the target gm/ID."""
-        axes, interpolators = self._grid(device)
-        self._check(device, {"temp": temp, "l_um": l_um, "vsb": vsb, "vds": vds, "vgs": axes[-1][0]})
-        vgs = axes[-1]
-        curve = interpolators["gm_id"](np.column_stack([np.full_like(vgs, temp), np.full_like(vgs, l_um),
-                                                        np.full_like(vgs, vsb), np.full_like(vgs, vds), vgs]))
+        vgs, curve = self._curve(device, "gm_id", l_um, vds, vsb, temp)
         peak = int(np.argmax(curve))
         branch, voltages = curve[peak:], vgs[peak:]
         if not np.all(np.diff(branch) < 0):
@@ -72,3 +63,37 @@ class Table:
                  temp: float) -> float:
         vgs = self.vgs_for(device, gm_id, l_um, vds, vsb, temp)
         return self.at_vgs(device, quantity, l_um, vgs, vds, vsb, temp)
+
+    def vgs_at_current(self, device: str, id_w: float, l_um: float, vds: float, vsb: float, temp: float) -> float:
+        """VGS that draws id_w per um of width, interpolated in log(ID)."""
+        vgs, curve = self._curve(device, "id_w", l_um, vds, vsb, temp)
+        falling = np.nonzero(np.diff(curve) <= 0)[0]
+        start = int(falling[-1]) + 1 if len(falling) else 0
+        branch, voltages = curve[start:], vgs[start:]
+        if not np.isfinite(id_w) or not branch[0] <= id_w <= branch[-1]:
+            raise LutError(f"ID/W = {id_w:.3g} A/um lies outside the {device} table "
+                           f"({branch[0]:.3g} to {branch[-1]:.3g} at L = {l_um} um, VDS = {vds:.3f} V, VSB = {vsb:.3f} V)")
+        return float(np.interp(np.log(id_w), np.log(branch), voltages))
+
+    def at_current(self, device: str, quantity: str, id_w: float, l_um: float, vds: float, vsb: float,
+                   temp: float) -> float:
+        vgs = self.vgs_at_current(device, id_w, l_um, vds, vsb, temp)
+        return self.at_vgs(device, quantity, l_um, vgs, vds, vsb, temp)
+
+
+    def point(self, device: str, l_um: float, vgs: float, vds: float, vsb: float, temp: float) -> dict:
+        """Every quantity of the table at one bias point."""
+        values = {"temp": temp, "l_um": l_um, "vsb": vsb, "vds": vds, "vgs": vgs}
+        self._check(device, values)
+        _, interpolator = self._grid(device)
+        found = interpolator([[values[a] for a in AXES]])[0]
+        return dict(zip(QUANTITIES, (float(value) for value in found)))
+
+    def _curve(self, device: str, quantity: str, l_um: float, vds: float, vsb: float, temp: float):
+        """A quantity over the table's VGS axis at one L, VDS, VSB and temperature."""
+        axes, interpolator = self._grid(device)
+        self._check(device, {"temp": temp, "l_um": l_um, "vsb": vsb, "vds": vds, "vgs": axes[-1][0]})
+        vgs = axes[-1]
+        where = np.column_stack([np.full_like(vgs, temp), np.full_like(vgs, l_um), np.full_like(vgs, vsb),
+                                 np.full_like(vgs, vds), vgs])
+        return vgs, interpolator(where)[:, QUANTITIES.index(quantity)]

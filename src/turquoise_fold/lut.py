@@ -25,9 +25,10 @@ WIDTH_UM = 5.0
 VGS = {"start": 0.0, "stop": 3.3, "step": 0.05}
 VDS = {"start": 0.1, "stop": 3.3, "step": 0.1}
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0)
-QUANTITIES = ["ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cdd", "cdb"]
+# PSP reports the overlap and junction capacitances apart from the intrinsic ones.
+QUANTITIES = ["ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cgdol", "cjd"]
 COLUMNS = ["device", "l_um", "temp", "vgs", "vds", "vsb", "id_w", "gm_id", "gm_gds", "ft", "vth", "vdsat",
-           "gmb_gm", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cdb_w"]
+           "gmb_gm", "cgg_w", "cgs_w", "cgd_w", "cgdol_w", "cjd_w"]
 
 
 class LutError(ValueError):
@@ -145,8 +146,8 @@ def _read_sweep(path: Path, instances: list, temp: float, vsb: float) -> pd.Data
                 "cgg_w": cgg / WIDTH_UM,
                 "cgs_w": np.abs(value("cgs")) / WIDTH_UM,
                 "cgd_w": np.abs(value("cgd")) / WIDTH_UM,
-                "cdd_w": np.abs(value("cdd")) / WIDTH_UM,
-                "cdb_w": np.abs(value("cdb")) / WIDTH_UM,
+                "cgdol_w": np.abs(value("cgdol")) / WIDTH_UM,
+                "cjd_w": np.abs(value("cjd")) / WIDTH_UM,
             })
         frames.append(frame)
     return pd.concat(frames, ignore_index=True)

@@ -9,6 +9,9 @@ from .design import Design
 CELLS = {
     "fc_pair": ["Q1", "Q2"],
     "fc_mirror": ["Q7", "Q8", "Q9", "Q10"],
+    "fc_core": ["Q3", "Q4", "Q5", "Q6", "Q11", "Q12", "Q13", "QT"],
+    "fc_bias": ["QB1", "QB2", "QB3", "QB4", "QB5", "QB6"],
+    "fc_ota": [],
 }
 
 
@@ -22,14 +25,14 @@ def _environment() -> jinja2.Environment:
     return environment
 
 
-def render(design: Design, command: str, source: str) -> dict:
+def render(design: Design, command: str, source: str, clamps: bool = True) -> dict:
     """Every cell's netlist text, keyed by file name; nothing is written here."""
     environment = _environment()
     texts = {}
     for cell, names in CELLS.items():
         devices = {name.lower(): design.device(name) for name in names}
         template = environment.get_template(f"{cell}.spice.j2")
-        texts[f"{cell}.spice"] = template.render(command=command, source=source, **devices)
+        texts[f"{cell}.spice"] = template.render(command=command, source=source, clamps=clamps, **devices)
     return texts
 
 

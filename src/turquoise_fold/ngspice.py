@@ -30,8 +30,12 @@ def environment(kit: Kit) -> dict:
     return env
 
 
-def run(deck: Path, kit: Kit, timeout: int = 600) -> str:
-    """Run a deck in its own folder and return its log; any error line fails the run."""
+def run(deck: Path, kit: Kit, timeout: int = 600, strict: bool = True) -> str:
+    """Run a deck in its own folder and return its log.
+
+    A strict run fails on any error line. A bench runs with strict off, because a failed
+    measure there shows up as a missing figure, which its caller counts as a miss.
+    """
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     try:
@@ -44,7 +48,7 @@ def run(deck: Path, kit: Kit, timeout: int = 600) -> str:
     if done.returncode != 0:
         raise NgspiceError(f"ngspice exited with {done.returncode} on {deck}: {_first_error(log)}")
     match = ERROR.search(log)
-    if match:
+    if match and strict:
         raise NgspiceError(f"ngspice reported an error on {deck}: {_first_error(log)}")
     return log
 

@@ -1,0 +1,181 @@
+"""The prediction check: the sizing's figures held against the typical buffer in ngspice."""
+
+import math
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import netlist, ngspice
+from .design import Design
+from .kit import Kit
+from .lut import CORNERS
+
+BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"]}
+
+# Node names of the buffer as the operating-point deck sees them
+NODES = {"VDD": "vdd", "VSS": "vss", "INP": "inp", "OUT": "out", "VBN": "iref", "VBP": "xdut.vbp",
+         "VCP": "xdut.vcp", "VCN": "xdut.vcn", "F1": "xdut.f1", "F2": "xdut.f2", "TAIL": "xdut.tail",
+         "MG": "xdut.mg", "S7": "xdut.xmirror.s7", "S8": "xdut.xmirror.s8"}
+
+# Device: instance of its cell in fc_ota, gate node, source node, polarity
+DEVICES = {
+    "Q1": ("xpair", "INP", "TAIL", "n"), "Q2": ("xpair", "OUT", "TAIL", "n"),
+    "Q3": ("xcore", "VBP", "VDD", "p"), "Q4": ("xcore", "VBP", "VDD", "p"),
+    "Q5": ("xcore", "VCP", "F1", "p"), "Q6": ("xcore", "VCP", "F2", "p"),
+    "Q7": ("xmirror", "VCN", "S7", "n"), "Q8": ("xmirror", "VCN", "S8", "n"),
+    "Q9": ("xmirror", "MG", "VSS", "n"), "Q10": ("xmirror", "MG", "VSS", "n"),
+    "Q11": ("xcore", "VBP", "VDD", "p"), "Q12": ("xcore", "VBP", "F1", "n"), "Q13": ("xcore", "VBP", "F2", "n"),
+    "QT": ("xcore", "VBN", "VSS", "n"),
+    "QB1": ("xbias", "VBN", "VSS", "n"), "QB2": ("xbias", "VBN", "VSS", "n"), "QB3": ("xbias", "VBN", "VSS", "n"),
+    "QB4": ("xbias", "VCP", "VDD", "p"), "QB5": ("xbias", "VBP", "VDD", "p"), "QB6": ("xbias", "VCN", "VSS", "n"),
+}
+# The clamps are off at rest, so their gm is not compared, only their VGS.
+OFF_AT_REST = {"Q12", "Q13"}
+
+TOLERANCES = {"gain_db": 3.0, "ugf": 0.20, "slew": 0.20, "gm": 0.15, "vgs_v": 0.050}
+
+
+class PredictionMiss(RuntimeError):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    predicted: float | None
+    simulated: float | None
+    kind: str          # "db", "relative" or "volts"
+    tolerance: float
+    miss: str = ""
+
+    def judge(self) -> "Row":
+        values = (self.predicted, self.simulated)
+        if any(value is None for value in values):
+            self.miss = "no value" if self.simulated is None else "no prediction"
+        elif any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                 for value in values):
+            self.miss = "not a finite number"
+        elif self.kind == "relative":
+            if self.simulated == 0 or abs(self.predicted - self.simulated) / abs(self.simulated) > self.tolerance:
+                self.miss = f"off by more than {self.tolerance:.0%}"
+        elif abs(self.predicted - self.simulated) > self.tolerance:
+            unit = "dB" if self.kind == "db" else "V"
+            self.miss = f"off by more than {self.tolerance:g} {unit}"
+        return self
+
+    def line(self) -> str:
+        def shown(value):
+            return f"{value:12.4g}" if isinstance(value, (int, float)) and not isinstance(value, bool) else f"{str(value):>12}"
+        return f"{self.name:<14}{shown(self.predicted)}{shown(self.simulated)}  {self.miss or 'ok'}"
+
+
+def parse_figures(log: str, names: list) -> dict:
+    """The last "name = value" of each name; a value that is not a number stays text."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+        if matches:
+            try:
+                found[name] = float(matches[-1])
+            except ValueError:
+                found[name] = matches[-1]
+    return found
+
+
+def bench_deck(text: str, cells: list, corner: str, temp: float) -> str:
+    """A bench with its own model and cell lines replaced by the run's."""
+    mos, res = CORNERS[corner]
+    lines = text.splitlines()
+    kept = [line for line in lines[1:] if not re.match(r"\s*\.(lib|include|inc)\b", line, re.I)]
+    head = [lines[0], f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}"]
+    head += [f".include {cell}" for cell in cells]
+    head.append(f".temp {temp:g}")
+    return "\n".join(head + kept) + "\n"
+
+
+def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str) -> dict:
+    """Figures of the loop and slew benches and the operating point, at tt and 27 C."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    cells = netlist.write(netlist.render(design, "turquoise-fold size ota", source), folder / "cells")
+    cells = [str(path.resolve()) for path in sorted(cells, key=_include_order)]
+    simulated = {}
+    for bench, names in BENCHES.items():
+        run = ngspice.prepare(folder / bench, kit)
+        deck = run / f"{bench}.sp"
+        deck.write_text(bench_deck((benches / f"{bench}.sp").read_text(), cells, "typ", 27.0))
+        try:
+            log = ngspice.run(deck, kit, timeout=600, strict=False)
+        except ngspice.NgspiceError as error:
+            simulated[f"{bench}_error"] = str(error)
+            continue
+        simulated.update(parse_figures(log, names))
+
+    run = ngspice.prepare(folder / "op", kit)
+    units = []
+    for name, (instance, _, _, polarity) in DEVICES.items():
+        device = design.device(name)
+        for unit in range(1, device.units + 1):
+            units.append((f"{name}_{unit}", f"xdut.{instance}.x{name.lower()}_{unit}.n{device.model}"))
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
+                                     undefined=jinja2.StrictUndefined)
+    mos, res = CORNERS["typ"]
+    deck = run / "op.sp"
+    deck.write_text(environment.get_template("op.sp.j2").render(
+        corner="tt", temp=27, mos=mos, res=res, cells=cells, vdd=3.3, vcm=1.65, iref="10u",
+        nodes=NODES, units=units))
+    try:
+        log = ngspice.run(deck, kit, timeout=600, strict=False)
+    except ngspice.NgspiceError as error:
+        simulated["op_error"] = str(error)
+        return simulated
+    values = parse_figures(log, [f"node_{node}" for node in NODES] + [f"gm_{unit}" for unit, _ in units])
+    nodes = {node: values.get(f"node_{node}") for node in NODES}
+    for name, (_, gate, source_node, polarity) in DEVICES.items():
+        gms = [values.get(f"gm_{name}_{unit}") for unit in range(1, design.device(name).units + 1)]
+        if all(isinstance(gm, float) for gm in gms):
+            simulated[f"gm_{name}"] = sum(abs(gm) for gm in gms)
+        g, s = nodes.get(gate), nodes.get(source_node)
+        if isinstance(g, float) and isinstance(s, float):
+            simulated[f"vgs_{name}"] = g - s if polarity == "n" else s - g
+    return simulated
+
+
+def _include_order(path: Path) -> int:
+    return 1 if path.stem == "fc_ota" else 0
+
+
+def compare(predicted: dict, simulated: dict) -> list:
+    """Rows of the check; predicted holds the typical figures and each device's gm and VGS."""
+    rows = [
+        Row("dc_gain_db", predicted.get("dc_gain_db"), simulated.get("dc_gain_db"), "db", TOLERANCES["gain_db"]),
+        Row("ugf_mhz", predicted.get("ugf_mhz"), simulated.get("ugf_mhz"), "relative", TOLERANCES["ugf"]),
+        Row("rise_vus", predicted.get("slew_vus"), simulated.get("rise_vus"), "relative", TOLERANCES["slew"]),
+        Row("fall_vus", predicted.get("slew_vus"), simulated.get("fall_vus"), "relative", TOLERANCES["slew"]),
+    ]
+    for name in DEVICES:
+        if name not in OFF_AT_REST:
+            rows.append(Row(f"gm_{name}", predicted.get(f"gm_{name}"), simulated.get(f"gm_{name}"), "relative",
+                            TOLERANCES["gm"]))
+        rows.append(Row(f"vgs_{name}", predicted.get(f"vgs_{name}"), simulated.get(f"vgs_{name}"), "volts",
+                        TOLERANCES["vgs_v"]))
+    return [row.judge() for row in rows]
+
+
+def report(rows: list, simulated: dict) -> str:
+    lines = ["check            predicted   simulated  verdict"] + [row.line() for row in rows]
+    for key in ("loop_error", "slew_error", "op_error"):
+        if key in simulated:
+            lines.append(f"{key}: {simulated[key]}")
+    if "pm_deg" in simulated:
+        lines.append(f"phase margin of the typical buffer {simulated['pm_deg']:.1f} deg (not predicted)")
+    misses = [row for row in rows if row.miss]
+    if misses:
+        lines.append(f"prediction check failed: {len(misses)} misses")
+        lines += [f"  miss {row.name}: {row.miss}" for row in misses]
+    else:
+        lines.append(f"prediction check passed: {len(rows)} figures within their tolerances")
+    return "\n".join(lines)

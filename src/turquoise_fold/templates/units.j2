@@ -1,0 +1,6 @@
+{#- One kit device per unit: d g s b of the device, named X<device>_<unit> -#}
+{% macro units(device, d, g, s, b) -%}
+{% for unit in range(1, device.units + 1) -%}
+X{{ device.name }}_{{ unit }} {{ d }} {{ g }} {{ s }} {{ b }} {{ device.model }} w={{ device.unit_w_um | um }} l={{ device.l_um | um }} ng=1
+{% endfor -%}
+{% endmacro %}

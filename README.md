@@ -40,12 +40,15 @@ On a fresh machine, from the repository's root:
     make          # installs the package and runs the flow, ending in signoff run signoff/fc_ota.toml
     make test     # installs the test extras and runs pytest
 
-The flow first sweeps both devices in ngspice into device tables, then
-renders the schematic netlists from design/fc_ota.toml into
+The flow first sweeps both devices in ngspice into device tables, sizes the
+OTA from them into build/design and checks the sizing against ngspice, then
+renders the schematic netlists from the committed design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
 write build/gds, runs the project's own layout checks, and then runs the
-sign-off. `make update` copies the built netlists to cells/, where they are
-committed and compared with a fresh build.
+sign-off. `make update` copies the sized design to design/fc_ota.toml and the
+built netlists to cells/, where they are committed and compared with a fresh
+build. The flow builds its netlists and layout from the committed design file,
+so a change of that file reaches both without a new sizing.
 
 ## Device tables
 
@@ -69,6 +72,60 @@ table.
 
 benchmarks/lut_benchmark.py times the full sweep against one ngspice process
 per bias point.
+
+## Sizing
+
+`make size` runs `turquoise-fold size ota --spec specs/fc_ota.toml --cl 1p`.
+Each device takes the gm/ID and L of its role, and its W follows from ID/W in
+the table of its own type at its own VDS and VSB. specs/fc_ota.toml holds the
+targets with their design margins and may pin a device's L, gm/ID or W.
+
+| role | devices | gm/ID at tt and 27 C | L (um) |
+|---|---|---|---|
+| input pair | Q1, Q2 | set by the UGF at ss and 125 C and by the offset budget | 1 (pinned) |
+| folding sources and their diode | Q3, Q4, Q11, QB5 | 8 | 1 |
+| PMOS cascodes | Q5, Q6 | 12 | 0.5 |
+| NMOS cascodes | Q7, Q8 | 12 | 1 |
+| mirror | Q9, Q10 | 8 | 2 |
+| tail and bias sinks | QT, QB1, QB2, QB3 | 8 | 2 |
+| cascode bias diodes | QB4, QB6 | set for the headroom of Q3/Q4 and Q9/Q10 at the worst corner | 2 |
+| clamps | Q12, Q13 | W of 2 um (pinned) | 1 |
+
+QB4 and QB6 carry a quarter of the cascode current, so they are sized at their
+own current for VDS - VDSAT of at least 0.1 V plus a margin of 0.05 V on Q3/Q4
+and Q9/Q10 at every corner and temperature of the tables, rather than by the
+quarter-aspect rule. The UGF and slew budgets are met at ss and 125 C and the
+gain budget at ff and 125 C.
+
+The prediction check then runs the typical unity-gain buffer at 27 C in
+ngspice through benches/loop.sp and benches/slew.sp and an operating point. The
+gain must fall within 3 dB, the UGF and slew rate within 20 %, and each
+device's gm within 15 % and VGS within 50 mV. A missing or non-numeric figure
+is a miss, and any miss makes the command fail. The clamps are off at rest, so
+only their VGS is compared. The figures below are from that command on the
+tables of `make lut`, as committed in design/fc_ota.toml.
+
+| figure | predicted, tt 27 C | ngspice, tt 27 C | predicted, worst corner |
+|---|---|---|---|
+| DC gain | 81.0 dB | 79.1 dB | 80.7 dB at ff and 125 C |
+| UGF | 53.2 MHz | 46.3 MHz | 42.8 MHz at ss and 125 C |
+| slew rate | 38.9 V/us | 44.1 rising, 41.1 falling | 38.8 V/us at ss and 125 C |
+| phase margin | not predicted | 70.2 deg | |
+| supply current | 110 uA | | |
+| offset sigma | 2.0 mV | | |
+
+The reference paper reports 47 dB and 0.770 mW for its OTA, in a 0.18 um node
+at 1.8 V. These are printed beside our figures for comparison only; at 3.3 V and
+110 uA our OTA draws 0.363 mW.
+
+The benches are plain ngspice decks that print "name = value". Each also runs
+alone from benches/ once the kit's .spiceinit is copied beside it and PDK is
+set to ihp-sg13g2.
+
+| bench | method | prints |
+|---|---|---|
+| loop | unity-gain buffer with a Tian probe between OUT and INN, one AC run with voltage and one with current injection, combined by Middlebrook's formula | dc_gain_db, ugf_mhz, pm_deg |
+| slew | 1.4 V to 2.4 V step and back with a 1 ns edge, slope between 20 % and 80 % of each output transition | rise_vus, fall_vus |
 
 ## Own layout checks
 
@@ -106,9 +163,11 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | path | contents |
 |---|---|
 | src/turquoise_fold/ | the package: command, kit, design file, netlists and the layout generator |
-| src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists and the sweep deck |
+| src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists, the sweep deck and the check's operating point |
 | benchmarks/ | the sweep's benchmark, run by hand |
-| design/fc_ota.toml | W, L and units of every device |
+| specs/fc_ota.toml | sizing targets and pins |
+| design/fc_ota.toml | W, L and units of every device with the predictions, written by the sizing step |
+| benches/ | ngspice benches |
 | cells/ | schematic netlists, copied from build/cells |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/guard_ring.toml | the guard-ring check's own input, with its minimum space |
