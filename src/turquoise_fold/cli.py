@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import netlist
+from . import netlist, tomlfile
 from .design import DesignError, load_design
 from .checks.gds import CheckError
 from .kit import KitError
@@ -36,11 +36,7 @@ def _layout(args) -> None:
 
 def _layouts(config: Path) -> list:
     """The GDS of every cell that the sign-off configuration lists."""
-    import tomllib
-    try:
-        data = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"cannot read {config}: {error}") from None
+    data = tomlfile.read(config, "the sign-off configuration", CheckError)
     library = data.get("library", {})
     cells = list(library.get("cells", []))
     own = {entry.get("name"): entry for entry in data.get("cell", [])}

@@ -1,10 +1,9 @@
 """The design file: W, L and units of every device."""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from . import tomlfile
 from .kit import Kit, KitError, get_kit
 
 GRID_NM = 5
@@ -116,15 +115,7 @@ def _cell(name: str, entry) -> CellPlan:
 
 
 def load_design(path, kit_name: str | None = None) -> Design:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"cannot read the design file {path}: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"the design file {path} is not valid TOML: {error}") from None
+    data = tomlfile.read(path, "the design file", DesignError)
     file_kit = data.get("kit")
     if not isinstance(file_kit, str):
         raise DesignError(f"the design file {path} names no kit")

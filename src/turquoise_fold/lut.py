@@ -123,6 +123,10 @@ def _read_sweep(path: Path, instances: list, temp: float, vsb: float) -> pd.Data
     if not np.all(np.isfinite(data)):
         raise LutError(f"{path.name} holds a value that is not finite")
     columns = {name: data[:, index] for index, name in enumerate(header)}
+    wanted = ["v(g)", "v(d)"] + [f"@n.x{i.name.lower()}.n{i.model}[{q}]" for i in instances for q in QUANTITIES]
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise LutError(f"{path.name} lacks {', '.join(missing[:3])}")
     frames = []
     for instance in instances:
         def value(quantity):

@@ -1,10 +1,10 @@
 """gm/ID sizing of the folded-cascode OTA and its bias network from the device tables."""
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import tomlfile
 from .design import GRID_NM
 from .kit import get_kit
 from .lookup import Table
@@ -79,15 +79,10 @@ class Spec:
 
 
 def load_spec(path, cl_pf: float | None = None) -> Spec:
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"cannot read the sizing targets {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"the sizing targets {path} are not valid TOML: {error}") from None
-    if data.get("kit") != "ihp-sg13g2":
-        get_kit(str(data.get("kit")))
+    data = tomlfile.read(path, "the sizing targets", SizingError)
+    if not isinstance(data.get("kit"), str):
+        raise SizingError(f"the sizing targets {path} name no kit")
+    get_kit(data["kit"])
     try:
         currents, targets = data["currents"], data["targets"]
         mismatch, layout = data["mismatch"], data["layout"]
@@ -147,11 +142,8 @@ class Sizer:
                 raise SizingError(f"the tables lack {needed[0]} at {needed[1]:g} C")
 
     def _temps(self):
-        temps = None
-        for table in self.tables.values():
-            axes, _ = table.grids[NMOS]
-            temps = [float(t) for t in axes[0]]
-        return temps
+        axes, _ = next(iter(self.tables.values())).grids[NMOS]
+        return [float(temp) for temp in axes[0]]
 
     def gm_id(self, name: str) -> float:
         pin = self.spec.pins.get(name, {})
@@ -274,7 +266,7 @@ class Sizer:
         """W of Q1/Q2 for the UGF target at ss and 125 C."""
         required = 2 * math.pi * self.spec.ugf * cl_total
         low, high = 1.0, 2000.0
-        for _ in range(50):
+        for _ in range(32):
             middle = math.sqrt(low * high)
             self.devices["Q1"].w_um = self.devices["Q2"].w_um = middle
             gm = self.bias(UGF_CORNER).states["Q1"]["gm"]
@@ -401,11 +393,10 @@ class Sizer:
             size = round(width / count * 1000 / GRID_NM) * GRID_NM / 1000
             return count, size
 
-        groups = [
-            (["Q1", "Q2"], 4, None), (["Q7", "Q8"], 4, None), (["Q9", "Q10"], 4, None),
-            (["Q5", "Q6"], 2, None), (["QB4"], 1, None), (["QB6"], 1, None), (["Q12"], 1, None), (["Q13"], 1, None),
-        ]
-        for names, step, _ in groups:
+        # Matched pairs in multiples of four units, for their common-centroid rows
+        groups = [(["Q1", "Q2"], 4), (["Q7", "Q8"], 4), (["Q9", "Q10"], 4), (["Q5", "Q6"], 2),
+                  (["QB4"], 1), (["QB6"], 1), (["Q12"], 1), (["Q13"], 1)]
+        for names, step in groups:
             count, size = unit(d[names[0]].w_um, step)
             for name in names:
                 d[name].units, d[name].w_um = count, round(count * size, 3)

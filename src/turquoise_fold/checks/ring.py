@@ -1,12 +1,11 @@
 """The P+ guard ring around the input pair."""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from .. import tomlfile
 from ..design import Design
 from .gds import LAYERS, CheckError, Gds, Result, place, um
 
@@ -19,13 +18,7 @@ class RingInput:
 
 
 def load_input(path) -> RingInput:
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CheckError(f"cannot read the ring check's input {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"the ring check's input {path} is not valid TOML: {error}") from None
+    data = tomlfile.read(path, "the ring check's input", CheckError)
     cell, space, gates = data.get("cell"), data.get("min_space_um"), data.get("gates")
     if not isinstance(cell, str):
         raise CheckError(f"{path} names no cell")

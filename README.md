@@ -164,7 +164,7 @@ is listed in signoff/pending, which CI prints at the end of every run.
 |---|---|
 | src/turquoise_fold/ | the package: command, kit, design file, netlists and the layout generator |
 | src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists, the sweep deck and the check's operating point |
-| benchmarks/ | the sweep's benchmark, run by hand |
+| benchmarks/ | the sweep's benchmark, which CI does not run |
 | specs/fc_ota.toml | sizing targets and pins |
 | design/fc_ota.toml | W, L and units of every device with the predictions, written by the sizing step |
 | benches/ | ngspice benches |
