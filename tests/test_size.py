@@ -135,3 +135,10 @@ def test_load_capacitance():
     for bad in ("one", "-1p", "0p"):
         with pytest.raises(Exception):
             _capacitance(bad)
+
+
+def test_a_loop_that_does_not_settle_is_an_error():
+    from turquoise_fold.size import settle
+    assert settle(lambda x: 0.5 * x + 1.0, 0.0, "a test loop", ("typ", 27.0)) == pytest.approx(2.0, abs=1e-5)
+    with pytest.raises(SizingError, match="a test loop did not settle at typ and 27 C"):
+        settle(lambda x: 2.0 * x + 1.0, 0.0, "a test loop", ("typ", 27.0), damping=1.0)

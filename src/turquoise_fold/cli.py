@@ -119,7 +119,8 @@ def _size(args) -> None:
 
     # Prediction check on the typical buffer at 27 C
     design = load_design(path, args.kit)
-    simulated = predict.simulate(design, kit, args.benches, args.work, str(path))
+    supply = {"vdd": spec.vdd, "vcm": spec.vcm, "iref": spec.iref}
+    simulated = predict.simulate(design, kit, args.benches, args.work, str(path), supply)
     states = figures["operating_point"].states
     predicted = dict(figures["typ_27"])
     for name in predict.DEVICES:

@@ -96,12 +96,16 @@ def bench_deck(text: str, cells: list, corner: str, temp: float) -> str:
     return "\n".join(head + kept) + "\n"
 
 
-def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str) -> dict:
-    """Figures of the loop and slew benches and the operating point, at tt and 27 C."""
+def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str, supply: dict) -> dict:
+    """Figures of the loop and slew benches and the operating point, at tt and 27 C.
+
+    supply holds vdd, vcm and iref of the sizing, for the operating point; the benches keep
+    their own, which are the specification's conditions.
+    """
     if folder.exists():
         shutil.rmtree(folder)
     cells = netlist.write(netlist.render(design, "turquoise-fold size ota", source), folder / "cells")
-    cells = [str(path.resolve()) for path in sorted(cells, key=_include_order)]
+    cells = [str(path.resolve()) for path in cells]
     simulated = {}
     for bench, names in BENCHES.items():
         run = ngspice.prepare(folder / bench, kit)
@@ -116,7 +120,7 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str)
 
     run = ngspice.prepare(folder / "op", kit)
     units = []
-    for name, (instance, _, _, polarity) in DEVICES.items():
+    for name, (instance, _, _, _) in DEVICES.items():
         device = design.device(name)
         for unit in range(1, device.units + 1):
             units.append((f"{name}_{unit}", f"xdut.{instance}.x{name.lower()}_{unit}.n{device.model}"))
@@ -125,8 +129,7 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str)
     mos, res = CORNERS["typ"]
     deck = run / "op.sp"
     deck.write_text(environment.get_template("op.sp.j2").render(
-        corner="tt", temp=27, mos=mos, res=res, cells=cells, vdd=3.3, vcm=1.65, iref="10u",
-        nodes=NODES, units=units))
+        corner="tt", temp=27, mos=mos, res=res, cells=cells, nodes=NODES, units=units, **supply))
     try:
         log = ngspice.run(deck, kit, timeout=600, strict=False)
     except ngspice.NgspiceError as error:
@@ -142,10 +145,6 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str)
         if isinstance(g, float) and isinstance(s, float):
             simulated[f"vgs_{name}"] = g - s if polarity == "n" else s - g
     return simulated
-
-
-def _include_order(path: Path) -> int:
-    return 1 if path.stem == "fc_ota" else 0
 
 
 def compare(predicted: dict, simulated: dict) -> list:

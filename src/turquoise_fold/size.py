@@ -1,6 +1,7 @@
 """gm/ID sizing of the folded-cascode OTA and its bias network from the device tables."""
 
 import math
+from fractions import Fraction
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,6 +47,19 @@ PAPER = {"dc_gain_db": 47.0, "power_mw": 0.770}
 
 class SizingError(ValueError):
     pass
+
+
+def settle(step, start: float, what: str, condition, damping: float = 0.5, floor: float | None = None) -> float:
+    """The fixed point of x = step(x); a value that does not settle is an error, never a result."""
+    value = start
+    for _ in range(80):
+        new = step(value)
+        if abs(new - value) < 1e-6:
+            return new
+        value += damping * (new - value)
+        if floor is not None:
+            value = max(floor, value)
+    raise SizingError(f"{what} did not settle at {condition[0]} and {condition[1]:g} C")
 
 
 def model(name: str) -> str:
@@ -168,13 +182,9 @@ class Sizer:
         return found
 
     def diode(self, condition, name: str, current: float) -> dict:
-        vgs = 1.0
-        for _ in range(40):
-            found = self.state(condition, name, current, vgs, 0.0)
-            if abs(found["vgs"] - vgs) < 1e-6:
-                return found
-            vgs = found["vgs"]
-        raise SizingError(f"the diode {name} did not settle at {condition[0]} and {condition[1]:g} C")
+        vgs = settle(lambda v: self.state(condition, name, current, v, 0.0)["vgs"], 1.0,
+                     f"the diode {name}", condition, damping=1.0)
+        return self.state(condition, name, current, vgs, 0.0)
 
     def width_at(self, condition, name: str, current: float, gm_id: float, vds: float, vsb: float) -> float:
         corner, temp = condition
@@ -209,15 +219,9 @@ class Sizer:
         n["OUT"] = spec.vcm
 
         # Folding nodes: F1 = VCP + VSG of Q5, with Q5's body effect
-        f1 = spec.vdd - 0.4
-        for _ in range(60):
-            s["Q5"] = self.state(condition, "Q5", folded, f1 - mg, spec.vdd - f1)
-            new = n["VCP"] + s["Q5"]["vgs"]
-            if abs(new - f1) < 1e-6:
-                break
-            f1 = 0.5 * (f1 + new)
-        else:
-            raise SizingError(f"the folding node did not settle at {condition[0]} and {condition[1]:g} C")
+        f1 = settle(lambda f: n["VCP"] + self.state(condition, "Q5", folded, f - mg, spec.vdd - f)["vgs"],
+                    spec.vdd - 0.4, "the folding node", condition)
+        s["Q5"] = self.state(condition, "Q5", folded, f1 - mg, spec.vdd - f1)
         n["F1"] = n["F2"] = f1
         s["Q6"] = self.state(condition, "Q6", folded, f1 - n["OUT"], spec.vdd - f1)
         s["Q3"] = self.state(condition, "Q3", spec.fold, spec.vdd - f1, 0.0)
@@ -226,15 +230,9 @@ class Sizer:
         s["Q8"] = self.state(condition, "Q8", folded, n["OUT"] - s7, s7)
 
         # Tail node follows the common mode
-        tail = 0.6
-        for _ in range(60):
-            s["Q1"] = self.state(condition, "Q1", half_tail, f1 - tail, tail)
-            new = spec.vcm - s["Q1"]["vgs"]
-            if abs(new - tail) < 1e-6:
-                break
-            tail = 0.5 * (tail + new)
-        else:
-            raise SizingError(f"the tail node did not settle at {condition[0]} and {condition[1]:g} C")
+        tail = settle(lambda t: spec.vcm - self.state(condition, "Q1", half_tail, f1 - t, t)["vgs"], 0.6,
+                      "the tail node", condition)
+        s["Q1"] = self.state(condition, "Q1", half_tail, f1 - tail, tail)
         n["TAIL"] = tail
         s["Q2"] = dict(s["Q1"])
         s["QT"] = self.state(condition, "QT", spec.tail, tail, 0.0)
@@ -250,60 +248,55 @@ class Sizer:
     def mirror(self, condition, vcn: float) -> tuple:
         """S7 and MG of the wide-swing mirror, with Q9 and Q7 at those."""
         folded = self.spec.fold - self.spec.tail / 2
-        s7 = 0.3
-        for _ in range(60):
+
+        def cascode_source(s7):
             q9 = self.state(condition, "Q9", folded, s7, 0.0)
-            q7 = self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)
-            new = vcn - q7["vgs"]
-            if abs(new - s7) < 1e-6:
-                return s7, q9["vgs"], q9, q7
-            s7 = max(0.1, 0.5 * (s7 + new))
-        raise SizingError(f"the mirror did not settle at {condition[0]} and {condition[1]:g} C")
+            return vcn - self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)["vgs"]
+
+        s7 = settle(cascode_source, 0.3, "the mirror", condition, floor=0.1)
+        q9 = self.state(condition, "Q9", folded, s7, 0.0)
+        q7 = self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)
+        return s7, q9["vgs"], q9, q7
 
     # Sizing steps
+
+    def narrowest_pair(self, fits, low: float, high: float, what: str) -> None:
+        """Set Q1/Q2 to the narrowest width from low to high at which fits() holds."""
+        d = self.devices
+
+        def at(width):
+            d["Q1"].w_um = d["Q2"].w_um = width
+            return fits()
+
+        if at(low):
+            return
+        if not at(high):
+            raise SizingError(f"no width of Q1/Q2 up to {high:.0f} um meets {what}")
+        for _ in range(32):
+            middle = math.sqrt(low * high)
+            if at(middle):
+                high = middle
+            else:
+                low = middle
+        at(high)
 
     def size_pair(self, cl_total: float) -> None:
         """W of Q1/Q2 for the UGF target at ss and 125 C."""
         required = 2 * math.pi * self.spec.ugf * cl_total
-        low, high = 1.0, 2000.0
-        for _ in range(32):
-            middle = math.sqrt(low * high)
-            self.devices["Q1"].w_um = self.devices["Q2"].w_um = middle
-            gm = self.bias(UGF_CORNER).states["Q1"]["gm"]
-            if gm < required:
-                low = middle
-            else:
-                high = middle
-        self.devices["Q1"].w_um = self.devices["Q2"].w_um = high
+        self.narrowest_pair(lambda: self.bias(UGF_CORNER).states["Q1"]["gm"] >= required, 1.0, 2000.0,
+                            "the UGF target at ss and 125 C")
 
     def widen_pair_for_offset(self) -> None:
         """Grow Q1/Q2 until the predicted offset sigma at tt and 27 C meets the budget."""
-        d = self.devices
-        if self.offset(self.bias(NOMINAL)) <= self.spec.offset_mv:
-            return
-        low, high = d["Q1"].w_um, 50 * d["Q1"].w_um
-        d["Q1"].w_um = d["Q2"].w_um = high
-        if self.offset(self.bias(NOMINAL)) > self.spec.offset_mv:
-            raise SizingError("no width of Q1/Q2 meets the offset budget; the mirror and folding sources take it all")
-        for _ in range(40):
-            middle = math.sqrt(low * high)
-            d["Q1"].w_um = d["Q2"].w_um = middle
-            if self.offset(self.bias(NOMINAL)) > self.spec.offset_mv:
-                low = middle
-            else:
-                high = middle
-        d["Q1"].w_um = d["Q2"].w_um = high
+        width = self.devices["Q1"].w_um
+        self.narrowest_pair(lambda: self.offset(self.bias(NOMINAL)) <= self.spec.offset_mv, width, 50 * width,
+                            "the offset budget; the mirror and folding sources take it all")
 
     def required_vcp_diode(self, condition, target: float) -> float:
         """VSG of QB4 that leaves Q3 the target VDS - VDSAT."""
         spec = self.spec
-        vsd3 = 0.4
-        for _ in range(40):
-            q3 = self.state(condition, "Q3", spec.fold, vsd3, 0.0)
-            new = q3["vdsat"] + target
-            if abs(new - vsd3) < 1e-6:
-                break
-            vsd3 = new
+        vsd3 = settle(lambda v: self.state(condition, "Q3", spec.fold, v, 0.0)["vdsat"] + target, 0.4,
+                      "the headroom of Q3", condition, damping=1.0)
         f1 = spec.vdd - vsd3
         _, mg, _, _ = self.mirror(condition, self.diode(condition, "QB6", spec.branch)["vgs"])
         q5 = self.state(condition, "Q5", spec.fold - spec.tail / 2, f1 - mg, vsd3)
@@ -312,13 +305,9 @@ class Sizer:
     def required_vcn_diode(self, condition, target: float) -> float:
         """VGS of QB6 that leaves Q9 the target VDS - VDSAT."""
         folded = self.spec.fold - self.spec.tail / 2
-        s7 = 0.3
-        for _ in range(40):
-            q9 = self.state(condition, "Q9", folded, s7, 0.0)
-            new = q9["vdsat"] + target
-            if abs(new - s7) < 1e-6:
-                break
-            s7 = new
+        s7 = settle(lambda v: self.state(condition, "Q9", folded, v, 0.0)["vdsat"] + target, 0.3,
+                    "the headroom of Q9", condition, damping=1.0)
+        q9 = self.state(condition, "Q9", folded, s7, 0.0)
         q7 = self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)
         return s7 + q7["vgs"]
 
@@ -401,17 +390,20 @@ class Sizer:
             for name in names:
                 d[name].units, d[name].w_um = count, round(count * size, 3)
 
-        # Q11 is two units, so that QB5 at half its current is one
-        count, size = unit(d["Q11"].w_um, 2)
-        scale = count // 2
-        for name, units in (("Q11", 2), ("QB5", 1), ("Q3", 8), ("Q4", 8)):
-            d[name].units, d[name].w_um = units * scale, round(units * scale * size, 3)
-
-        # QB1 is two units, QT ten, QB2 two and QB3 one
-        count, size = unit(d["QB1"].w_um, 2)
-        scale = count // 2
-        for name, units in (("QB1", 2), ("QB2", 2), ("QB3", 1), ("QT", 10)):
-            d[name].units, d[name].w_um = units * scale, round(units * scale * size, 3)
+        # Mirrors share the unit of their reference, in whole units at the spec's current ratios
+        mirrors = [("Q11", {"Q11": spec.iref, "Q3": spec.fold, "Q4": spec.fold, "QB5": spec.branch}),
+                   ("QB1", {"QB1": spec.iref, "QB2": spec.iref, "QB3": spec.branch, "QT": spec.tail})]
+        for reference, currents in mirrors:
+            ratios = {name: Fraction(current / currents[reference]).limit_denominator(20)
+                      for name, current in currents.items()}
+            for name, ratio in ratios.items():
+                if abs(float(ratio) * currents[reference] - currents[name]) > 1e-12:
+                    raise SizingError(f"the current of {name} is no simple ratio of {reference}'s")
+            step = math.lcm(*(ratio.denominator for ratio in ratios.values()))
+            count, size = unit(d[reference].w_um, step)
+            for name, ratio in ratios.items():
+                units = int(count * ratio)
+                d[name].units, d[name].w_um = units, round(units * size, 3)
 
         for name in ("Q7", "Q9", "Q1"):
             if d[name].w_um / d[name].units < spec.min_unit_um - 1e-9:
