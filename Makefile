@@ -20,7 +20,7 @@ install:
 	$(PYTHON) -m pip install --quiet -e .
 
 lut:
-	$(TF) lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss,sf,fs
+	$(TF) lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2,4,10 --W 2,2.5,5 --corners typ,ff,ss,sf,fs
 
 # Sizing writes build/design and then runs its prediction check in ngspice.
 size:

@@ -13,7 +13,7 @@ from turquoise_fold.kit import get_kit
 
 KIT = get_kit("ihp-sg13g2")
 DEVICES = ["sg13_hv_nmos", "sg13_hv_pmos"]
-LENGTHS = [0.5, 1.0, 2.0]
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 10.0]
 CORNERS = ["typ", "ff", "ss"]
 SUBSET = [0.6 + 0.1 * step for step in range(10)]
 
@@ -37,7 +37,10 @@ def full_sweep(folder: Path) -> tuple:
     start = time.perf_counter()
     paths = lut.build(KIT, DEVICES, LENGTHS, CORNERS, list(lut.TEMPS), folder, len(CORNERS))
     seconds = time.perf_counter() - start
-    points = sum(len(lut.read(path)) for path in paths)
+    points = 0
+    for path in paths:
+        arrays = lut.read(path)
+        points += sum(arrays[f"{device}.id_w"].size for device in arrays["devices"])
     return seconds, points
 
 

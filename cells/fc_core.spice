@@ -1,64 +1,78 @@
 * fc_core, written by turquoise-fold netlist ota from design/fc_ota.toml
 * Folding sources Q3/Q4 mirrored from the diode Q11, cascodes Q5/Q6, tail QT and the clamps Q12/Q13.
 .subckt fc_core VDD VSS VBP VBN VCP TAIL F1 F2 MG OUT
-XQ11_1 VBP VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ11_2 VBP VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ11_3 VBP VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ11_4 VBP VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_1 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_2 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_3 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_4 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_5 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_6 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_7 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_8 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_9 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_10 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_11 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_12 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_13 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_14 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_15 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ3_16 F1 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_1 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_2 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_3 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_4 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_5 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_6 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_7 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_8 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_9 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_10 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_11 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_12 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_13 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_14 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_15 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ4_16 F2 VBP VDD VDD sg13_hv_pmos w=3.2u l=1u ng=1
-XQ5_1 MG VCP F1 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ5_2 MG VCP F1 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ5_3 MG VCP F1 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ5_4 MG VCP F1 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ5_5 MG VCP F1 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ5_6 MG VCP F1 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ6_1 OUT VCP F2 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ6_2 OUT VCP F2 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ6_3 OUT VCP F2 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ6_4 OUT VCP F2 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ6_5 OUT VCP F2 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQ6_6 OUT VCP F2 VDD sg13_hv_pmos w=3.5u l=0.5u ng=1
-XQT_1 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_2 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_3 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_4 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_5 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_6 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_7 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_8 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_9 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
-XQT_10 TAIL VBN VSS VSS sg13_hv_nmos w=4.06u l=2u ng=1
+XQ11_1 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ11_2 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ11_3 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ11_4 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_1 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_2 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_3 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_4 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_5 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_6 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_7 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_8 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_9 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_10 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_11 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_12 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_13 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_14 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_15 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ3_16 F1 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_1 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_2 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_3 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_4 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_5 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_6 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_7 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_8 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_9 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_10 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_11 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_12 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_13 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_14 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_15 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ4_16 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQ5_1 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_2 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_3 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_4 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_5 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_6 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_7 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ5_8 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_1 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_2 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_3 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_4 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_5 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_6 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_7 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQ6_8 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XQT_1 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_2 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_3 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_4 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_5 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_6 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_7 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_8 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_9 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_10 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_11 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_12 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_13 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_14 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_15 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_16 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_17 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_18 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_19 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XQT_20 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
 XQ12_1 VBP VBP F1 VSS sg13_hv_nmos w=2u l=1u ng=1
 XQ13_1 VBP VBP F2 VSS sg13_hv_nmos w=2u l=1u ng=1
 .ends fc_core

@@ -72,9 +72,10 @@ Findings
        voltage for 100 mV of headroom at every corner.
      - A headroom report of sim at every corner, held in a test, and the
        dc_gain rows.
-     - The sizing sizes QB4 and QB6 this way and predicts the headroom at
-       every corner. The report of sim and its test do not exist yet
-       (``step:sim``).
+     - The sizing sizes QB4 and QB6 this way over the 15 points, and its
+       prediction check holds every device's VDS - VDSAT and the lines VBP,
+       VCP and VCN within 25 mV of ngspice at tt and 27 C. The report of sim
+       and its test do not exist yet (``step:sim``).
    * - R6
      - With the NMOS table read for every PMOS device, the gain, UGF and slew
        predictions barely move, so the planted fault could pass. ngspice exits
@@ -110,8 +111,10 @@ Findings
      - A parquet LUT needs pyarrow or fastparquet, which neither the machine
        nor the package provides.
      - breaks the flow
-     - The LUT is compressed CSV from pandas, renamed into place only when
-       complete.
+     - The LUT is a compressed NumPy archive, whose writer numpy is already
+       a dependency, renamed into place only when complete. It replaced the
+       compressed CSV of the plan once the tables grew a width axis and finer
+       grids, which CSV took a minute a corner to write.
      - The lut step in CI, and a test that no half-written table is left.
      - Yes. CI builds the tables with ``make lut``, and a test fails one of
        two corners and finds no table left.

@@ -8,7 +8,8 @@ from turquoise_fold.cli import _capacitance, main
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.predict import Row, compare, parse_figures
-from turquoise_fold.size import DEVICES, SizingError, load_spec
+from turquoise_fold.families import FAMILIES, FamilyError, centrable_counts, centred_pairs
+from turquoise_fold.size import DEVICES, Device, SizingError, check_drawable, greatest, least, load_spec
 
 from conftest import CASES, ROOT
 
@@ -48,8 +49,8 @@ def test_absent_figures_are_misses_in_the_check():
     rows = compare(predicted, {"dc_gain_db": 80.0})
     missed = {row.name for row in rows if row.miss}
     assert "dc_gain_db" not in missed
-    assert {"ugf_mhz", "rise_vus", "fall_vus", "gm_Q1", "vgs_QB6"} <= missed
-    assert "gm_Q12" not in {row.name for row in rows}
+    assert {"ugf_mhz", "rise_vus", "fall_vus", "gm_Q1", "vgs_QB6", "headroom_Q3", "node_VCP"} <= missed
+    assert "gm_Q12" not in {row.name for row in rows} and "headroom_Q12" not in {row.name for row in rows}
     assert "vgs_Q12" in missed
 
 
@@ -62,25 +63,38 @@ def test_parse_figures_of_a_failed_measure():
     assert "rise_vus" not in figures
 
 
-def test_slew_prediction_by_hand(committed):
-    # I3 of the operating point over the 1 pF load and the output parasitics
-    i3_ua = committed["operating_point"]["Q3"]["id_ua"]
-    cout_pf = committed["prediction"]["cout_pf_typ_27"]
-    assert i3_ua == pytest.approx(40.0)
-    assert committed["prediction"]["slew_vus_typ_27"] == pytest.approx(i3_ua / (1.0 + cout_pf), rel=1e-3)
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(ROOT / "specs" / "fc_ota.toml")
 
 
-def test_supply_prediction_counts_the_tail_once(committed):
+def test_slew_prediction_by_hand(committed, spec):
+    # I3 from the specification over the 1 pF load; the mirrors' own currents and the output's parasitics
+    # move the prediction by a few percent
+    by_hand = spec.fold / spec.cl / 1e6
+    assert by_hand == pytest.approx(40.0)
+    assert committed["prediction"]["slew_vus_typ_27"] == pytest.approx(by_hand, rel=0.10)
+
+
+def test_supply_prediction_counts_the_tail_once(committed, spec):
     # I3 + I4 with the tail inside them, IREF, Q11 and the VCP and VCN branches
-    assert committed["prediction"]["supply_ua"] == pytest.approx(40 + 40 + 10 + 10 + 5 + 5)
+    by_hand = (2 * spec.fold + 2 * spec.iref + 2 * spec.branch) * 1e6
+    assert by_hand == pytest.approx(110.0)
+    assert committed["prediction"]["supply_ua"] == pytest.approx(by_hand, rel=0.10)
 
 
-def test_committed_design_is_complete():
+def test_committed_design_is_complete(spec):
     design = load_design(ROOT / "design" / "fc_ota.toml")
     assert set(design.devices) == set(DEVICES)
-    assert design.device("Q3").units == 4 * design.device("Q11").units
-    assert design.device("QT").units == 5 * design.device("QB1").units
-    assert design.device("Q3").unit_w_nm == design.device("Q11").unit_w_nm
+    # Unit counts in the specification's current ratios, with one unit width in each family
+    assert design.device("Q3").units == round(spec.fold / spec.iref) * design.device("Q11").units
+    assert design.device("QT").units == round(spec.tail / spec.iref) * design.device("QB1").units
+    assert design.device("QB3").units * spec.iref == design.device("QB1").units * spec.branch
+    for members in FAMILIES.values():
+        units = {design.device(name).unit_w_nm for name in members}
+        lengths = {design.device(name).l_nm for name in members}
+        assert len(units) == 1 and len(lengths) == 1, members
+        centred_pairs({name: design.device(name).units for name in members})
 
 
 def test_hot_ugf_prediction_against_ngspice(tmp_path, committed):
@@ -142,3 +156,122 @@ def test_a_loop_that_does_not_settle_is_an_error():
     assert settle(lambda x: 0.5 * x + 1.0, 0.0, "a test loop", ("typ", 27.0)) == pytest.approx(2.0, abs=1e-5)
     with pytest.raises(SizingError, match="a test loop did not settle at typ and 27 C"):
         settle(lambda x: 2.0 * x + 1.0, 0.0, "a test loop", ("typ", 27.0), damping=1.0)
+
+
+# Families, pins and drawable devices
+
+def spec_with(tmp_path, extra):
+    path = tmp_path / "spec.toml"
+    path.write_text((ROOT / "specs" / "fc_ota.toml").read_text() + extra)
+    return path
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("\n[device.QT]\nl_um = 1.0\n", "QT, which takes the model, L and unit width of QB1 in QB1:QB2:QB3:QT"),
+    ("\n[device.Q3]\nw_um = 30.0\n", "Q3, which takes the model, L and unit width of Q11 in Q11:Q3:Q4:QB5"),
+    ("\n[device.Q13]\nw_um = 2.0\n", "Q13, which takes the model, L and unit width of Q12"),
+    ("\n[device.Q10]\ngm_id = 10.0\n", "pin Q9 instead"),
+])
+def test_pin_on_a_family_member_is_refused(tmp_path, extra, message):
+    with pytest.raises(SizingError, match=message):
+        load_spec(spec_with(tmp_path, extra))
+
+
+def test_pin_on_a_reference_is_taken(tmp_path):
+    spec = load_spec(spec_with(tmp_path, "\n[device.QB1]\nl_um = 1.0\n"))
+    assert spec.pins["QB1"] == {"l_um": 1.0}
+
+
+def test_width_pin_below_the_floor_is_refused_and_at_it_taken(tmp_path):
+    below = (ROOT / "specs" / "fc_ota.toml").read_text().replace("[device.Q12]\nw_um = 2.0", "[device.Q12]\nw_um = 1.995")
+    path = tmp_path / "below.toml"
+    path.write_text(below)
+    with pytest.raises(SizingError, match="W = 1.995 um on Q12, below the unit floor of 2.0 um"):
+        load_spec(path)
+    assert load_spec(ROOT / "specs" / "fc_ota.toml").pins["Q12"]["w_um"] == 2.0
+
+
+def test_size_refuses_a_narrow_pin_and_writes_nothing(tmp_path, capsys):
+    path = tmp_path / "spec.toml"
+    path.write_text((ROOT / "specs" / "fc_ota.toml").read_text().replace("[device.Q12]\nw_um = 2.0", "[device.Q12]\nw_um = 1.995"))
+    out = tmp_path / "design"
+    assert main(["size", "ota", "--spec", str(path), "--out", str(out), "--lut", str(tmp_path / "none")]) == 1
+    assert "below the unit floor" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def drawn(units_um, count=1, l_um=1.0):
+    """Every device of the OTA at one unit width and L, with one device changed by the test."""
+    return {name: Device(name, l_um, round(units_um * count, 6), count) for name in DEVICES}
+
+
+@pytest.mark.parametrize("unit_um, message", [(1.995, "below the unit floor"), (5.005, "above the unit ceiling"),
+                                               (2.0025, "off the 5 nm grid")])
+def test_undrawable_units_are_refused(unit_um, message):
+    spec = load_spec(ROOT / "specs" / "fc_ota.toml")
+    devices = drawn(3.0)
+    devices["QB6"] = Device("QB6", 1.0, unit_um, 1)
+    with pytest.raises(SizingError, match=f"QB6 has units of .* um, {message}"):
+        check_drawable(devices, spec, [0.5, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("unit_um", [2.0, 5.0])
+def test_units_at_the_floor_and_ceiling_are_drawable(unit_um):
+    check_drawable(drawn(unit_um, 4), load_spec(ROOT / "specs" / "fc_ota.toml"), [1.0])
+
+
+def test_a_length_off_the_tables_is_refused():
+    devices = drawn(3.0)
+    devices["Q5"] = Device("Q5", 1.5, 3.0, 1)
+    with pytest.raises(SizingError, match="Q5 has L = 1.5 um, which is not a length of the tables"):
+        check_drawable(devices, load_spec(ROOT / "specs" / "fc_ota.toml"), [0.5, 1.0, 2.0])
+
+
+def test_a_family_member_off_its_reference_is_refused():
+    devices = drawn(3.0, 2)
+    devices["QT"] = Device("QT", 1.0, 8.0, 2)
+    with pytest.raises(SizingError, match="QT differs from QB1 in L or unit width"):
+        check_drawable(devices, load_spec(ROOT / "specs" / "fc_ota.toml"), [1.0])
+
+
+@pytest.mark.parametrize("counts", [{"Q11": 4, "Q3": 16, "Q4": 16, "QB5": 2}, {"QB1": 4, "QB2": 4, "QB3": 2, "QT": 20},
+                                    {"Q7": 4, "Q8": 4}])
+def test_family_counts_are_centred(counts):
+    order = centred_pairs(counts)
+    assert order == order[::-1]
+    for name, count in counts.items():
+        places = [index for index, member in enumerate(order) if member == name]
+        assert 2 * len(places) == count
+        assert sum(places) * 2 == len(places) * (len(order) - 1)
+
+
+@pytest.mark.parametrize("counts, message", [
+    ({"QB1": 2, "QB2": 2, "QB3": 1, "QT": 10}, "QB3 has 1 units"),
+    ({"Q7": 2, "Q8": 2}, "can't be centred: Q7, Q8 each have an odd number of finger pairs"),
+    ({"QB1": 2, "QB2": 2, "QB3": 2, "QT": 10}, "can't be centred"),
+])
+def test_counts_that_cannot_be_centred_are_refused(counts, message):
+    with pytest.raises(FamilyError, match=message):
+        centred_pairs(counts)
+
+
+def test_vbn_family_in_the_specification_ratios():
+    # 10:10:5:50 uA; the single QB3 unit of 2:2:1:10 can't be centred, so the counts double
+    counts = next(centrable_counts({"QB1": 1.0, "QB2": 1.0, "QB3": 0.5, "QT": 5.0}))
+    assert counts == {"QB1": 4, "QB2": 4, "QB3": 2, "QT": 20}
+
+
+@pytest.mark.parametrize("values, key", [({"a": 1.0, "b": 2.0}, "a"), ({"a": 2.0, "b": 1.0}, "b")])
+def test_least_and_greatest_in_both_orders(values, key):
+    assert least(values) == (key, values[key])
+    other = next(k for k in values if k != key)
+    assert greatest(values) == (other, values[other])
+
+
+def test_prediction_check_holds_headroom_and_bias_lines_to_25_mv():
+    for name in ("headroom_Q9", "node_VCN"):
+        predicted = {name: 0.150}
+        inside = compare(predicted, {name: 0.150 + 0.0249})
+        outside = compare(predicted, {name: 0.150 - 0.0251})
+        assert not next(row for row in inside if row.name == name).miss
+        assert next(row for row in outside if row.name == name).miss

@@ -85,9 +85,10 @@ def _lut(args) -> None:
     kit = get_kit(args.kit)
     devices = lut.parse_list(args.dev, "--dev")
     lengths = lut.parse_list(args.L, "--L", float)
+    widths = lut.parse_list(args.W, "--W", float)
     corners = lut.parse_list(args.corners, "--corners")
     temps = lut.parse_list(args.temps, "--temps", float)
-    for path in lut.build(kit, devices, lengths, corners, temps, args.out, args.jobs):
+    for path in lut.build(kit, devices, lengths, corners, temps, args.out, args.jobs, widths):
         print(f"wrote {path}")
 
 
@@ -121,11 +122,15 @@ def _size(args) -> None:
     design = load_design(path, args.kit)
     supply = {"vdd": spec.vdd, "vcm": spec.vcm, "iref": spec.iref}
     simulated = predict.simulate(design, kit, args.benches, args.work, str(path), supply)
-    states = figures["operating_point"].states
+    bias = figures["operating_point"]
     predicted = dict(figures["typ_27"])
     for name in predict.DEVICES:
-        predicted[f"gm_{name}"] = states[name]["gm"]
-        predicted[f"vgs_{name}"] = states[name]["vgs"]
+        state = bias.states[name]
+        predicted[f"gm_{name}"] = state["gm"]
+        predicted[f"vgs_{name}"] = state["vgs"]
+        predicted[f"headroom_{name}"] = state["vds"] - state["vdsat"]
+    for node in predict.BIAS_LINES:
+        predicted[f"node_{node}"] = bias.nodes[node]
     rows = predict.compare(predicted, simulated)
     print(predict.report(rows, simulated))
     misses = [row.name for row in rows if row.miss]
@@ -149,7 +154,8 @@ def parser() -> argparse.ArgumentParser:
     table = steps.add_parser("lut", help="device tables from ngspice, one process per corner")
     table.add_argument("--kit", default="ihp-sg13g2")
     table.add_argument("--dev", default="sg13_hv_nmos,sg13_hv_pmos")
-    table.add_argument("--L", default="0.5,1,2", help="lengths in um")
+    table.add_argument("--L", default="0.5,1,2,4,10", help="lengths in um")
+    table.add_argument("--W", default="2,2.5,5", help="widths in um, from the unit floor to the unit ceiling")
     table.add_argument("--corners", default="typ,ff,ss")
     table.add_argument("--temps", default="-40,27,125", help="temperatures in C")
     table.add_argument("--out", type=Path, default=Path("build/lut"))

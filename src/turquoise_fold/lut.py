@@ -1,7 +1,7 @@
 """Device tables: gm/ID, ID/W, gm/gds, fT, VDSAT and capacitances over bias, L and temperature."""
 
 import math
-import re
+import zipfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,14 +21,17 @@ CORNERS = {
     "fs": ("mos_fs", "res_typ"),
 }
 TEMPS = (-40.0, 27.0, 125.0)
-WIDTH_UM = 5.0
+# The unit floor and ceiling, and 2.5 um, where the narrow-width slope of sg13_hv_nmos at L = 0.5 um turns.
+WIDTHS = (2.0, 2.5, 5.0)
 VGS = {"start": 0.0, "stop": 3.3, "step": 0.05}
-VDS = {"start": 0.1, "stop": 3.3, "step": 0.1}
-VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0)
+# VDS runs finer where gds changes fastest, near the knee; each segment is one dc sweep.
+VDS = ({"start": 0.1, "stop": 0.55, "step": 0.05}, {"start": 0.6, "stop": 3.3, "step": 0.1})
+VSB = tuple(step * 0.125 for step in range(17))
 # PSP reports the overlap and junction capacitances apart from the intrinsic ones.
-QUANTITIES = ["ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cgdol", "cjd"]
-COLUMNS = ["device", "l_um", "temp", "vgs", "vds", "vsb", "id_w", "gm_id", "gm_gds", "ft", "vth", "vdsat",
-           "gmb_gm", "cgg_w", "cgs_w", "cgd_w", "cgdol_w", "cjd_w"]
+QUANTITIES = ["ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd"]
+AXES = ["temp", "l_um", "w_um", "vsb", "vds", "vgs"]
+TABLE_QUANTITIES = ["id_w", "gm_id", "gm_gds", "ft", "vth", "vdsat", "gmb_gm", "cgg_w", "cgs_w", "cgd_w",
+                    "cgdol_w", "cjd_w"]
 
 
 class LutError(ValueError):
@@ -57,6 +60,7 @@ class Instance:
     model: str
     polarity: str
     l_um: float
+    w_um: float
 
     @property
     def drain(self):
@@ -71,7 +75,7 @@ class Instance:
         return "b" if self.polarity == "n" else "bp"
 
 
-def plan(kit: Kit, devices: list, lengths: list, corners: list, temps: list) -> list:
+def plan(kit: Kit, devices: list, lengths: list, corners: list, temps: list, widths: list = WIDTHS) -> list:
     """Check every option before anything runs, and return the instances."""
     for corner in corners:
         if corner not in CORNERS:
@@ -87,37 +91,51 @@ def plan(kit: Kit, devices: list, lengths: list, corners: list, temps: list) -> 
                 raise LutError(f"L = {length} um is below the minimum of {kind.min_l_um} um for {model}")
             if abs(length * 1000 - round(length * 1000 / 5) * 5) > 1e-6:
                 raise LutError(f"L = {length} um is off the 5 nm grid")
-            tag = f"{kind.polarity.upper()}{len(instances)}"
-            instances.append(Instance(tag, model, kind.polarity, length))
+            for width in widths:
+                if width < kind.min_w_um - 1e-9:
+                    raise LutError(f"W = {width} um is below the minimum of {kind.min_w_um} um for {model}")
+                if abs(width * 1000 - round(width * 1000 / 5) * 5) > 1e-6:
+                    raise LutError(f"W = {width} um is off the 5 nm grid")
+                tag = f"{kind.polarity.upper()}{len(instances)}"
+                instances.append(Instance(tag, model, kind.polarity, length, width))
     for temp in temps:
         if not -55 <= temp <= 150:
             raise LutError(f"temperature {temp} C is outside the models' range of -55 to 150 C")
     return instances
 
 
+def _points(sweep: dict) -> int:
+    return round((sweep["stop"] - sweep["start"]) / sweep["step"]) + 1
+
+
+def _runs(temps: list) -> list:
+    return [{"temp": temp, "vsb": vsb, "vds": vds, "file": f"sweep_{t}_{b}_{s}.txt"}
+            for t, temp in enumerate(temps) for b, vsb in enumerate(VSB) for s, vds in enumerate(VDS)]
+
+
 def render_deck(corner: str, instances: list, temps: list) -> str:
     mos, res = CORNERS[corner]
-    runs = [{"temp": temp, "vsb": vsb, "file": f"sweep_{t}_{b}.txt"}
-            for t, temp in enumerate(temps) for b, vsb in enumerate(VSB)]
+    runs = _runs(temps)
     environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
                                      undefined=jinja2.StrictUndefined)
     return environment.get_template("lut.sp.j2").render(
-        corner=corner, mos=mos, res=res, devices=instances, width_um=WIDTH_UM, quantities=QUANTITIES,
-        runs=runs, vgs=VGS, vds=VDS)
+        corner=corner, mos=mos, res=res, devices=instances, quantities=QUANTITIES,
+        runs=runs, vgs=VGS)
 
 
-def _read_sweep(path: Path, instances: list, temp: float, vsb: float) -> pd.DataFrame:
+def _read_sweep(path: Path, instances: list, vds: dict) -> tuple:
+    """VGS and VDS indices of every row, and each instance's quantities, from one dc sweep."""
     if not path.is_file():
         raise LutError(f"ngspice wrote no {path.name}")
     with path.open() as handle:
         header = handle.readline().split()
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
+        data = pd.read_csv(path, sep=r"\s+", skiprows=1, header=None, dtype=float, engine="c").to_numpy()
+    except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise LutError(f"{path.name} holds a line that is not numbers: {error}") from None
-    if data.shape[1] != len(header):
+    if data.ndim != 2 or data.shape[1] != len(header):
         raise LutError(f"{path.name} has {data.shape[1]} columns under {len(header)} names")
-    expected = round((VGS["stop"] - VGS["start"]) / VGS["step"] + 1) * round((VDS["stop"] - VDS["start"]) / VDS["step"] + 1)
+    expected = _points(VGS) * _points(vds)
     if data.shape[0] != expected:
         raise LutError(f"{path.name} has {data.shape[0]} points, not {expected}")
     if not np.all(np.isfinite(data)):
@@ -127,63 +145,92 @@ def _read_sweep(path: Path, instances: list, temp: float, vsb: float) -> pd.Data
     missing = [name for name in wanted if name not in columns]
     if missing:
         raise LutError(f"{path.name} lacks {', '.join(missing[:3])}")
-    frames = []
+    gate = np.rint((columns["v(g)"] - VGS["start"]) / VGS["step"]).astype(int)
+    drain = np.rint((columns["v(d)"] - vds["start"]) / vds["step"]).astype(int)
+    found = {}
     for instance in instances:
         def value(quantity):
-            return columns[f"@n.x{instance.name.lower()}.n{instance.model}[{quantity}]"]
-        ids, gm, gds, cgg = np.abs(value("ids")), np.abs(value("gm")), np.abs(value("gds")), np.abs(value("cgg"))
+            return np.abs(columns[f"@n.x{instance.name.lower()}.n{instance.model}[{quantity}]"])
+        ids, gm, gds = value("ids"), value("gm"), value("gds")
+        # The gate sees its overlap capacitances too; without them fT reads about 28 % high.
+        cgg = value("cgg") + value("cgsol") + value("cgdol")
+        width = instance.w_um
         with np.errstate(divide="ignore", invalid="ignore"):
-            frame = pd.DataFrame({
-                "device": instance.model,
-                "l_um": instance.l_um,
-                "temp": temp,
-                "vgs": np.round(columns["v(g)"], 6),
-                "vds": np.round(columns["v(d)"], 6),
-                "vsb": vsb,
-                "id_w": ids / WIDTH_UM,
+            found[instance] = {
+                "id_w": ids / width,
                 "gm_id": gm / ids,
                 "gm_gds": gm / gds,
                 "ft": gm / (2 * math.pi * cgg),
-                "vth": np.abs(value("vth")),
-                "vdsat": np.abs(value("vdss")),
-                "gmb_gm": np.abs(value("gmb")) / gm,
-                "cgg_w": cgg / WIDTH_UM,
-                "cgs_w": np.abs(value("cgs")) / WIDTH_UM,
-                "cgd_w": np.abs(value("cgd")) / WIDTH_UM,
-                "cgdol_w": np.abs(value("cgdol")) / WIDTH_UM,
-                "cjd_w": np.abs(value("cjd")) / WIDTH_UM,
-            })
-        frames.append(frame)
-    return pd.concat(frames, ignore_index=True)
+                "vth": value("vth"),
+                "vdsat": value("vdss"),
+                "gmb_gm": value("gmb") / gm,
+                "cgg_w": cgg / width,
+                "cgs_w": value("cgs") / width,
+                "cgd_w": value("cgd") / width,
+                "cgdol_w": value("cgdol") / width,
+                "cjd_w": value("cjd") / width,
+            }
+    return gate, drain, found
 
 
-def sweep_corner(kit: Kit, corner: str, instances: list, temps: list, folder: Path) -> pd.DataFrame:
-    """One ngspice process for the corner; the models load once."""
+def axes(lengths: list, widths: list, temps: list) -> dict:
+    """The table's axes in the order of its arrays."""
+    vds = np.concatenate([np.linspace(s["start"], s["stop"], _points(s)) for s in VDS])
+    return {"temp": np.array(sorted(temps), dtype=float), "l_um": np.array(sorted(lengths), dtype=float),
+            "w_um": np.array(sorted(widths), dtype=float), "vsb": np.array(VSB, dtype=float),
+            "vds": np.round(vds, 6), "vgs": np.round(np.linspace(VGS["start"], VGS["stop"], _points(VGS)), 6)}
+
+
+def sweep_corner(kit: Kit, corner: str, instances: list, temps: list, folder: Path) -> dict:
+    """One ngspice process for the corner; the models load once. Returns the table's arrays."""
     ngspice.prepare(folder, kit)
+    for stale in folder.glob("sweep_*.txt"):
+        stale.unlink()
     deck = folder / f"lut_{corner}.sp"
     deck.write_text(render_deck(corner, instances, temps))
-    ngspice.run(deck, kit, timeout=1200)
-    frames = [_read_sweep(folder / f"sweep_{t}_{b}.txt", instances, temp, vsb)
-              for t, temp in enumerate(temps) for b, vsb in enumerate(VSB)]
-    table = pd.concat(frames, ignore_index=True)
-    table["corner"] = corner
-    return table[["corner"] + COLUMNS]
+    ngspice.run(deck, kit, timeout=3600)
+    grid = axes(sorted({i.l_um for i in instances}), sorted({i.w_um for i in instances}), temps)
+    shape = tuple(len(axis) for axis in grid.values())
+    models = sorted({instance.model for instance in instances})
+    arrays = {f"{model}.{q}": np.full(shape, np.nan, dtype=np.float32) for model in models for q in TABLE_QUANTITIES}
+    offsets = np.cumsum([0] + [_points(s) for s in VDS])
+    for run in _runs(temps):
+        # Each sweep's text is read once and removed; a corner's would take about 1 GB.
+        gate, drain, found = _read_sweep(folder / run["file"], instances, run["vds"])
+        (folder / run["file"]).unlink()
+        drain = drain + offsets[VDS.index(run["vds"])]
+        t = list(grid["temp"]).index(run["temp"])
+        b = VSB.index(run["vsb"])
+        for instance, values in found.items():
+            l = list(grid["l_um"]).index(instance.l_um)
+            w = list(grid["w_um"]).index(instance.w_um)
+            for quantity, column in values.items():
+                arrays[f"{instance.model}.{quantity}"][t, l, w, b, drain, gate] = column
+    for name, array in arrays.items():
+        if not np.all(np.isfinite(array)):
+            raise LutError(f"the {corner} sweep left {np.count_nonzero(~np.isfinite(array))} points of {name} unset "
+                           "or not finite")
+    arrays.update({f"axis.{name}": axis for name, axis in grid.items()})
+    arrays["corner"] = np.array(corner)
+    arrays["devices"] = np.array(models)
+    return arrays
 
 
 def _corner_job(kit_name: str, corner: str, instances: list, temps: list, folder: Path, partial: Path) -> Path:
     """Sweep one corner and write its table under a temporary name."""
     from .kit import get_kit
-    table = sweep_corner(get_kit(kit_name), corner, instances, temps, folder)
-    table.to_csv(partial, index=False, float_format="%.6e",
-                 compression={"method": "gzip", "compresslevel": 1})
+    arrays = sweep_corner(get_kit(kit_name), corner, instances, temps, folder)
+    with partial.open("wb") as handle:
+        np.savez_compressed(handle, **arrays)
     return partial
 
 
-def build(kit: Kit, devices: list, lengths: list, corners: list, temps: list, out: Path, jobs: int) -> list:
-    """Sweep every corner into build/lut/CORNER.csv.gz; the tables appear only when all are complete."""
-    instances = plan(kit, devices, lengths, corners, temps)
+def build(kit: Kit, devices: list, lengths: list, corners: list, temps: list, out: Path, jobs: int,
+          widths: list = WIDTHS) -> list:
+    """Sweep every corner into build/lut/CORNER.npz; the tables appear only when all are complete."""
+    instances = plan(kit, devices, lengths, corners, temps, widths)
     out.mkdir(parents=True, exist_ok=True)
-    partials = {corner: out / f".{corner}.csv.gz.partial" for corner in corners}
+    partials = {corner: out / f".{corner}.npz.partial" for corner in corners}
     errors = []
     try:
         with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(corners)))) as pool:
@@ -203,28 +250,32 @@ def build(kit: Kit, devices: list, lengths: list, corners: list, temps: list, ou
         raise
     finals = []
     for corner, partial in partials.items():
-        final = out / f"{corner}.csv.gz"
+        final = out / f"{corner}.npz"
         partial.replace(final)
         finals.append(final)
     return finals
 
 
-def read(path) -> pd.DataFrame:
+def read(path) -> dict:
+    """A table's arrays, every quantity of every device over the full grid."""
     path = Path(path)
     if not path.is_file():
         raise LutError(f"no table at {path}")
     try:
-        table = pd.read_csv(path)
-    except (OSError, ValueError, EOFError) as error:
+        with np.load(path, allow_pickle=False) as archive:
+            arrays = {name: archive[name] for name in archive.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise LutError(f"cannot read {path}: {error}") from None
-    missing = set(COLUMNS) - set(table.columns)
+    needed = [f"axis.{name}" for name in AXES] + ["devices"]
+    missing = [name for name in needed if name not in arrays]
     if missing:
-        raise LutError(f"{path} lacks the columns {', '.join(sorted(missing))}")
-    return table
-
-
-def corner_of(path: Path) -> str:
-    match = re.fullmatch(r"(\w+)\.csv\.gz", path.name)
-    if not match:
-        raise LutError(f"{path} is not named CORNER.csv.gz")
-    return match.group(1)
+        raise LutError(f"{path} lacks {', '.join(missing)}")
+    shape = tuple(len(arrays[f"axis.{name}"]) for name in AXES)
+    for model in arrays["devices"]:
+        for quantity in TABLE_QUANTITIES:
+            array = arrays.get(f"{model}.{quantity}")
+            if array is None:
+                raise LutError(f"{path} lacks {quantity} of {model}")
+            if array.shape != shape:
+                raise LutError(f"{path}: {quantity} of {model} has the shape {array.shape}, not {shape}")
+    return arrays

@@ -32,10 +32,12 @@ DEVICES = {
     "QB1": ("xbias", "VBN", "VSS", "n"), "QB2": ("xbias", "VBN", "VSS", "n"), "QB3": ("xbias", "VBN", "VSS", "n"),
     "QB4": ("xbias", "VCP", "VDD", "p"), "QB5": ("xbias", "VBP", "VDD", "p"), "QB6": ("xbias", "VCN", "VSS", "n"),
 }
-# The clamps are off at rest, so their gm is not compared, only their VGS.
+# The clamps are off at rest, so their gm and headroom are not compared, only their VGS.
 OFF_AT_REST = {"Q12", "Q13"}
+BIAS_LINES = ("VBP", "VCP", "VCN")
 
-TOLERANCES = {"gain_db": 3.0, "ugf": 0.20, "slew": 0.20, "gm": 0.15, "vgs_v": 0.050}
+TOLERANCES = {"gain_db": 3.0, "ugf": 0.20, "slew": 0.20, "gm": 0.15, "vgs_v": 0.050, "headroom_v": 0.025,
+              "bias_v": 0.025}
 
 
 class PredictionMiss(RuntimeError):
@@ -119,24 +121,30 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str,
         simulated.update(parse_figures(log, names))
 
     run = ngspice.prepare(folder / "op", kit)
-    units = []
+    # gm of every unit, and VDS and VDSAT of each device's first unit
+    units, firsts = [], []
     for name, (instance, _, _, _) in DEVICES.items():
         device = design.device(name)
-        for unit in range(1, device.units + 1):
-            units.append((f"{name}_{unit}", f"xdut.{instance}.x{name.lower()}_{unit}.n{device.model}"))
+        paths = [f"xdut.{instance}.x{name.lower()}_{unit}.n{device.model}" for unit in range(1, device.units + 1)]
+        units += [(f"{name}_{unit}", path) for unit, path in enumerate(paths, 1)]
+        firsts.append((name, paths[0]))
     environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
                                      undefined=jinja2.StrictUndefined)
     mos, res = CORNERS["typ"]
     deck = run / "op.sp"
     deck.write_text(environment.get_template("op.sp.j2").render(
-        corner="tt", temp=27, mos=mos, res=res, cells=cells, nodes=NODES, units=units, **supply))
+        corner="tt", temp=27, mos=mos, res=res, cells=cells, nodes=NODES, units=units, firsts=firsts, **supply))
     try:
         log = ngspice.run(deck, kit, timeout=600, strict=False)
     except ngspice.NgspiceError as error:
         simulated["op_error"] = str(error)
         return simulated
-    values = parse_figures(log, [f"node_{node}" for node in NODES] + [f"gm_{unit}" for unit, _ in units])
+    values = parse_figures(log, [f"node_{node}" for node in NODES] + [f"gm_{unit}" for unit, _ in units]
+                           + [f"{what}_{name}" for name, _ in firsts for what in ("vds", "vdss")])
     nodes = {node: values.get(f"node_{node}") for node in NODES}
+    for node in BIAS_LINES:
+        if isinstance(nodes.get(node), float):
+            simulated[f"node_{node}"] = nodes[node]
     for name, (_, gate, source_node, polarity) in DEVICES.items():
         gms = [values.get(f"gm_{name}_{unit}") for unit in range(1, design.device(name).units + 1)]
         if all(isinstance(gm, float) for gm in gms):
@@ -144,11 +152,15 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str,
         g, s = nodes.get(gate), nodes.get(source_node)
         if isinstance(g, float) and isinstance(s, float):
             simulated[f"vgs_{name}"] = g - s if polarity == "n" else s - g
+        vds, vdss = values.get(f"vds_{name}"), values.get(f"vdss_{name}")
+        if isinstance(vds, float) and isinstance(vdss, float):
+            simulated[f"headroom_{name}"] = abs(vds) - abs(vdss)
     return simulated
 
 
 def compare(predicted: dict, simulated: dict) -> list:
-    """Rows of the check; predicted holds the typical figures and each device's gm and VGS."""
+    """Rows of the check; predicted holds the typical figures, each device's gm, VGS and VDS - VDSAT, and the
+    bias lines."""
     rows = [
         Row("dc_gain_db", predicted.get("dc_gain_db"), simulated.get("dc_gain_db"), "db", TOLERANCES["gain_db"]),
         Row("ugf_mhz", predicted.get("ugf_mhz"), simulated.get("ugf_mhz"), "relative", TOLERANCES["ugf"]),
@@ -161,6 +173,12 @@ def compare(predicted: dict, simulated: dict) -> list:
                             TOLERANCES["gm"]))
         rows.append(Row(f"vgs_{name}", predicted.get(f"vgs_{name}"), simulated.get(f"vgs_{name}"), "volts",
                         TOLERANCES["vgs_v"]))
+        if name not in OFF_AT_REST:
+            rows.append(Row(f"headroom_{name}", predicted.get(f"headroom_{name}"), simulated.get(f"headroom_{name}"),
+                            "volts", TOLERANCES["headroom_v"]))
+    for node in BIAS_LINES:
+        rows.append(Row(f"node_{node}", predicted.get(f"node_{node}"), simulated.get(f"node_{node}"), "volts",
+                        TOLERANCES["bias_v"]))
     return [row.judge() for row in rows]
 
 

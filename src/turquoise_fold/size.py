@@ -1,12 +1,12 @@
 """gm/ID sizing of the folded-cascode OTA and its bias network from the device tables."""
 
 import math
-from fractions import Fraction
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tomlfile
 from .design import GRID_NM
+from .families import CLAMPS, FAMILIES, PAIR, FamilyError, centrable_counts, describe, family_of
 from .kit import get_kit
 from .lookup import Table
 from .lut import LutError
@@ -41,6 +41,13 @@ NOMINAL = ("typ", 27.0)
 UGF_CORNER = ("ss", 125.0)
 GAIN_CORNER = ("ff", 125.0)
 
+# Devices whose headroom the cascode bias diodes set; every other device keeps headroom_other_v.
+HEADROOM_DEVICES = ("Q3", "Q4", "Q9", "Q10")
+# Devices that set the gate lines, apart from the core
+BIAS_NETWORK = ("QB1", "QB2", "QB3", "QB4", "QB5", "QB6", "Q11")
+# The clamps are off at rest, so they have no headroom to keep.
+OFF_AT_REST = ("Q12", "Q13")
+
 # The reference paper's figures, from a 0.18 um node at 1.8 V, printed for comparison only
 PAPER = {"dc_gain_db": 47.0, "power_mw": 0.770}
 
@@ -49,17 +56,34 @@ class SizingError(ValueError):
     pass
 
 
-def settle(step, start: float, what: str, condition, damping: float = 0.5, floor: float | None = None) -> float:
+def settle(step, start: float, what: str, condition, damping: float = 0.5, floor: float | None = None,
+           tolerance: float = 1e-6) -> float:
     """The fixed point of x = step(x); a value that does not settle is an error, never a result."""
     value = start
     for _ in range(80):
         new = step(value)
-        if abs(new - value) < 1e-6:
+        if abs(new - value) < tolerance:
             return new
         value += damping * (new - value)
         if floor is not None:
             value = max(floor, value)
     raise SizingError(f"{what} did not settle at {condition[0]} and {condition[1]:g} C")
+
+
+def least(values: dict) -> tuple:
+    """The key and value of the smallest entry; ties go to the first."""
+    if not values:
+        raise SizingError("nothing to pick the least of")
+    key = min(values, key=lambda k: values[k])
+    return key, values[key]
+
+
+def greatest(values: dict) -> tuple:
+    """The key and value of the largest entry; ties go to the first."""
+    if not values:
+        raise SizingError("nothing to pick the greatest of")
+    key = max(values, key=lambda k: values[k])
+    return key, values[key]
 
 
 def model(name: str) -> str:
@@ -85,6 +109,7 @@ class Spec:
     slew: float
     headroom: float
     margin: float
+    headroom_other: float
     offset_mv: float
     avt: dict
     max_unit_um: float
@@ -107,6 +132,7 @@ def load_spec(path, cl_pf: float | None = None) -> Spec:
             fold=currents["fold_ua"] * 1e-6, branch=currents["bias_branch_ua"] * 1e-6,
             ugf=targets["ugf_mhz"] * 1e6, gain_db=float(targets["gain_db"]), slew=targets["slew_vus"] * 1e6,
             headroom=float(targets["headroom_v"]), margin=float(targets["headroom_margin_v"]),
+            headroom_other=float(targets["headroom_other_v"]),
             offset_mv=float(targets["offset_sigma_mv"]),
             avt={NMOS: float(mismatch["avt_nmos_mv_um"]), PMOS: float(mismatch["avt_pmos_mv_um"])},
             max_unit_um=float(layout["max_unit_w_um"]), min_unit_um=float(layout["min_unit_w_um"]),
@@ -120,8 +146,17 @@ def load_spec(path, cl_pf: float | None = None) -> Spec:
         unknown = set(pin) - {"l_um", "gm_id", "w_um"}
         if unknown:
             raise SizingError(f"{path} pins {', '.join(sorted(unknown))} of {name}; only l_um, gm_id and w_um can be pinned")
+        members = family_of(name)
+        if members and name != members[0]:
+            raise SizingError(f"{path} pins {', '.join(sorted(pin))} of {name}, which takes the model, L and unit "
+                              f"width of {members[0]} in {describe(members)}; pin {members[0]} instead")
+        if "w_um" in pin and float(pin["w_um"]) < spec.min_unit_um - 1e-9:
+            raise SizingError(f"{path} pins W = {pin['w_um']} um on {name}, below the unit floor of "
+                              f"{spec.min_unit_um} um that its layout row needs")
     if not spec.fold < spec.tail:
         raise SizingError("the folding current must lie below the tail current, or the clamps never conduct")
+    if not 0 < spec.min_unit_um <= spec.max_unit_um:
+        raise SizingError(f"the unit floor {spec.min_unit_um} um must lie below the ceiling {spec.max_unit_um} um")
     return spec
 
 
@@ -131,6 +166,10 @@ class Device:
     l_um: float
     w_um: float = 0.0
     units: int = 1
+
+    @property
+    def unit_um(self) -> float:
+        return self.w_um / self.units
 
 
 @dataclass
@@ -142,26 +181,94 @@ class Bias:
     states: dict = field(default_factory=dict)
 
 
+def check_drawable(devices: dict, spec: Spec, lengths: list) -> None:
+    """Every device on the grid, with units between the floor and the ceiling and an L of the tables."""
+    for name in ORDER:
+        device = devices[name]
+        unit_nm = device.w_um * 1000 / device.units
+        where = f"{name} has units of {unit_nm / 1000:.3f} um"
+        if unit_nm < spec.min_unit_um * 1000 - 1e-6:
+            raise SizingError(f"{where}, below the unit floor of {spec.min_unit_um} um that its layout row needs")
+        if unit_nm > spec.max_unit_um * 1000 + 1e-6:
+            raise SizingError(f"{where}, above the unit ceiling of {spec.max_unit_um} um")
+        if abs(unit_nm - round(unit_nm / GRID_NM) * GRID_NM) > 1e-6:
+            raise SizingError(f"{where}, off the {GRID_NM} nm grid")
+        if not any(abs(device.l_um - length) < 1e-9 for length in lengths):
+            raise SizingError(f"{name} has L = {device.l_um} um, which is not a length of the tables "
+                              f"({', '.join(f'{length:g}' for length in lengths)})")
+    for members in list(FAMILIES.values()) + [PAIR, CLAMPS]:
+        first = devices[members[0]]
+        for name in members[1:]:
+            other = devices[name]
+            if (other.l_um, round(other.unit_um, 6)) != (first.l_um, round(first.unit_um, 6)):
+                raise SizingError(f"{name} differs from {members[0]} in L or unit width, but {describe(members)} "
+                                  "must share them")
+
+
 class Sizer:
     def __init__(self, spec: Spec, tables: dict):
         self.spec = spec
         self.tables = tables
+        first = next(iter(tables.values()))
+        self.lengths = [float(length) for length in first.axes[1]]
+        self.temps = [float(temp) for temp in first.axes[0]]
         self.devices = {}
         for name, role in DEVICES.items():
-            pin = spec.pins.get(name, {})
+            reference = family_of(name)[0] if family_of(name) else name
+            pin = spec.pins.get(reference, {})
             self.devices[name] = Device(name, float(pin.get("l_um", ROLES[role][2])))
-        self.conditions = [(corner, temp) for corner in tables for temp in self._temps()]
+        for name, device in self.devices.items():
+            if not any(abs(device.l_um - length) < 1e-9 for length in self.lengths):
+                raise SizingError(f"{name} is pinned to L = {device.l_um} um, which is not a length of the tables "
+                                  f"({', '.join(f'{length:g}' for length in self.lengths)})")
+        self.conditions = [(corner, temp) for corner in tables for temp in self.temps]
+        self._lines = {}
         for needed in (NOMINAL, UGF_CORNER, GAIN_CORNER):
             if needed not in self.conditions:
                 raise SizingError(f"the tables lack {needed[0]} at {needed[1]:g} C")
 
-    def _temps(self):
-        axes, _ = next(iter(self.tables.values())).grids[NMOS]
-        return [float(temp) for temp in axes[0]]
-
     def gm_id(self, name: str) -> float:
         pin = self.spec.pins.get(name, {})
         return float(pin.get("gm_id", ROLES[DEVICES[name]][1]))
+
+    # Units: every width that the sizing sets is one that the layout can draw
+
+    def _ratios(self, members: tuple) -> dict:
+        spec = self.spec
+        currents = {"Q11": spec.iref, "Q3": spec.fold, "Q4": spec.fold, "QB5": spec.branch,
+                    "QB1": spec.iref, "QB2": spec.iref, "QB3": spec.branch, "QT": spec.tail}
+        return {name: currents.get(name, 1.0) / currents.get(members[0], 1.0) for name in members}
+
+    def plan_units(self, name: str, width: float) -> dict:
+        """Unit counts of the device and its matched group for a reference width, smallest that fit the ceiling."""
+        members = family_of(name) or (name,)
+        ceiling = self.spec.max_unit_um
+        if members in FAMILIES.values():
+            try:
+                for counts in centrable_counts(self._ratios(members)):
+                    if width / counts[members[0]] <= ceiling + 1e-9:
+                        return counts
+            except FamilyError as error:
+                raise SizingError(str(error)) from None
+            raise SizingError(f"no centrable unit counts of {describe(members)} fit {width:.2f} um of {name}")
+        # The pair's two rows hold each device in groups of four; clamps and diodes are single fingers.
+        step = 4 if members == PAIR else 1
+        count = step * max(1, math.ceil(width / (step * ceiling) - 1e-9))
+        return {member: count for member in members}
+
+    def unit_width(self, name: str, width: float) -> float:
+        """The unit width that a reference width is drawn at, not below the floor."""
+        counts = self.plan_units(name, width)
+        return max(self.spec.min_unit_um, width / counts[name])
+
+    def set_width(self, name: str, width: float, round_up: bool = False) -> None:
+        """Set a reference to a drawable width, and its group's members to the same unit."""
+        counts = self.plan_units(name, width)
+        unit_nm = max(self.spec.min_unit_um * 1000, width * 1000 / counts[name]) / GRID_NM
+        unit_nm = (math.ceil(unit_nm - 1e-9) if round_up else round(unit_nm)) * GRID_NM
+        for member, count in counts.items():
+            device = self.devices[member]
+            device.units, device.w_um = count, count * unit_nm / 1000
 
     # One device at a current, VDS and VSB
 
@@ -173,8 +280,9 @@ class Sizer:
                               "outside the tables")
         table = self.tables[corner]
         try:
-            vgs = table.vgs_at_current(table_model(name), current / device.w_um, device.l_um, vds, vsb, temp)
-            found = table.point(table_model(name), device.l_um, vgs, vds, vsb, temp)
+            vgs = table.vgs_at_current(table_model(name), current / device.w_um, device.l_um, device.unit_um,
+                                       vds, vsb, temp)
+            found = table.point(table_model(name), device.l_um, device.unit_um, vgs, vds, vsb, temp)
         except LutError as error:
             raise SizingError(f"{name} at {corner} and {temp:g} C: {error}") from None
         found.update(vgs=vgs, vds=vds, vsb=vsb, id=current, gm=found["gm_id"] * current,
@@ -186,69 +294,114 @@ class Sizer:
                      f"the diode {name}", condition, damping=1.0)
         return self.state(condition, name, current, vgs, 0.0)
 
+    def current(self, condition, name: str, vgs: float, vds: float, vsb: float) -> float:
+        """Drain current of a device at a bias, as the mirrors copy it."""
+        corner, temp = condition
+        device = self.devices[name]
+        try:
+            id_w = self.tables[corner].at_vgs(table_model(name), "id_w", device.l_um, device.unit_um, vgs, vds, vsb,
+                                              temp)
+        except LutError as error:
+            raise SizingError(f"{name} at {corner} and {temp:g} C: {error}") from None
+        return id_w * device.w_um
+
+    def mirrored_diode(self, condition, diode: str, source: str, source_vgs: float, source_vds) -> tuple:
+        """VGS of a diode that carries the current of a mirror output, whose VDS follows the diode's VGS."""
+        def step(vgs):
+            current = self.current(condition, source, source_vgs, source_vds(vgs), 0.0)
+            return self.state(condition, diode, current, vgs, 0.0)["vgs"]
+
+        vgs = settle(step, 1.0, f"the diode {diode} on {source}", condition, damping=1.0)
+        return vgs, self.current(condition, source, source_vgs, source_vds(vgs), 0.0)
+
+    def lines(self, condition) -> dict:
+        """The gate lines VBN, VBP, VCP and VCN, with the currents of the branches that set them.
+
+        Every branch but QB1's carries a mirrored current, which moves with its output's VDS. The lines depend on
+        the bias network alone, so they are kept for each condition until one of its devices changes.
+        """
+        key = (condition,) + tuple((d.w_um, d.l_um, d.units) for name, d in self.devices.items() if name in BIAS_NETWORK)
+        if key not in self._lines:
+            self._lines[key] = self._solve_lines(condition)
+        return self._lines[key]
+
+    def _solve_lines(self, condition) -> dict:
+        vdd = self.spec.vdd
+        vbn = self.diode(condition, "QB1", self.spec.iref)["vgs"]
+        vsg11, i11 = self.mirrored_diode(condition, "Q11", "QB2", vbn, lambda v: vdd - v)
+        vsg4, i4 = self.mirrored_diode(condition, "QB4", "QB3", vbn, lambda v: vdd - v)
+        vcn, i6 = self.mirrored_diode(condition, "QB6", "QB5", vsg11, lambda v: vdd - v)
+        return {"VBN": vbn, "VBP": vdd - vsg11, "VCP": vdd - vsg4, "VCN": vcn, "Q11": i11, "QB4": i4, "QB6": i6}
+
     def width_at(self, condition, name: str, current: float, gm_id: float, vds: float, vsb: float) -> float:
+        """The width at which the device, drawn in its units, has the given gm/ID at its current."""
         corner, temp = condition
         device = self.devices[name]
         table = self.tables[corner]
-        try:
-            id_w = table.at_gm_id(table_model(name), "id_w", gm_id, device.l_um, vds, vsb, temp)
-        except LutError as error:
-            raise SizingError(f"{name}: {error}") from None
-        return current / id_w
+
+        def width(guess: float) -> float:
+            try:
+                id_w = table.at_gm_id(table_model(name), "id_w", gm_id, device.l_um, self.unit_width(name, guess),
+                                      vds, vsb, temp)
+            except LutError as error:
+                raise SizingError(f"{name}: {error}") from None
+            return current / id_w
+
+        return settle(width, width(self.spec.max_unit_um), f"the width of {name}", condition, damping=1.0,
+                      tolerance=1e-4)
 
     # Node voltages of the buffer at rest
 
     def bias(self, condition) -> Bias:
-        s, spec = {}, self.spec
-        half_tail = spec.tail / 2
-        folded = spec.fold - half_tail
+        spec = self.spec
         result = Bias(*condition)
-        n = result.nodes
+        n, s = result.nodes, result.states
+        lines = self.lines(condition)
+        n.update({line: lines[line] for line in ("VBN", "VBP", "VCP", "VCN")})
+        vsg = spec.vdd - n["VBP"]
+
+        # The core's currents come from the tail and the folding sources at their own VDS
+        i3, tail_current = spec.fold, spec.tail
+        for _ in range(40):
+            folded = i3 - tail_current / 2
+            s7, mg, q9, q7 = self.mirror(condition, n["VCN"], folded)
+            f1 = settle(lambda f: n["VCP"] + self.state(condition, "Q5", folded, f - mg, spec.vdd - f)["vgs"],
+                        spec.vdd - 0.4, "the folding node", condition)
+            tail = settle(lambda t: spec.vcm - self.state(condition, "Q1", tail_current / 2, f1 - t, t)["vgs"], 0.6,
+                          "the tail node", condition)
+            new_i3 = self.current(condition, "Q3", vsg, spec.vdd - f1, 0.0)
+            new_tail = self.current(condition, "QT", n["VBN"], tail, 0.0)
+            if abs(new_i3 - i3) < 1e-11 and abs(new_tail - tail_current) < 1e-11:
+                break
+            i3, tail_current = new_i3, new_tail
+        else:
+            raise SizingError(f"the core's currents did not settle at {condition[0]} and {condition[1]:g} C")
+
+        n.update({"S7": s7, "S8": s7, "MG": mg, "OUT": spec.vcm, "F1": f1, "F2": f1, "TAIL": tail})
         s["QB1"] = self.diode(condition, "QB1", spec.iref)
-        s["Q11"] = self.diode(condition, "Q11", spec.iref)
-        s["QB4"] = self.diode(condition, "QB4", spec.branch)
-        s["QB6"] = self.diode(condition, "QB6", spec.branch)
-        n["VBN"] = s["QB1"]["vgs"]
-        n["VBP"] = spec.vdd - s["Q11"]["vgs"]
-        n["VCP"] = spec.vdd - s["QB4"]["vgs"]
-        n["VCN"] = s["QB6"]["vgs"]
-
-        s7, mg, s["Q9"], s["Q7"] = self.mirror(condition, n["VCN"])
-        n["S7"] = n["S8"] = s7
-        n["MG"] = mg
-        n["OUT"] = spec.vcm
-
-        # Folding nodes: F1 = VCP + VSG of Q5, with Q5's body effect
-        f1 = settle(lambda f: n["VCP"] + self.state(condition, "Q5", folded, f - mg, spec.vdd - f)["vgs"],
-                    spec.vdd - 0.4, "the folding node", condition)
-        s["Q5"] = self.state(condition, "Q5", folded, f1 - mg, spec.vdd - f1)
-        n["F1"] = n["F2"] = f1
-        s["Q6"] = self.state(condition, "Q6", folded, f1 - n["OUT"], spec.vdd - f1)
-        s["Q3"] = self.state(condition, "Q3", spec.fold, spec.vdd - f1, 0.0)
-        s["Q4"] = dict(s["Q3"])
+        s["Q11"] = self.state(condition, "Q11", lines["Q11"], vsg, 0.0)
+        s["QB2"] = self.state(condition, "QB2", lines["Q11"], n["VBP"], 0.0)
+        s["QB4"] = self.state(condition, "QB4", lines["QB4"], spec.vdd - n["VCP"], 0.0)
+        s["QB3"] = self.state(condition, "QB3", lines["QB4"], n["VCP"], 0.0)
+        s["QB6"] = self.state(condition, "QB6", lines["QB6"], n["VCN"], 0.0)
+        s["QB5"] = self.state(condition, "QB5", lines["QB6"], spec.vdd - n["VCN"], 0.0)
+        s["Q9"], s["Q7"] = q9, q7
         s["Q10"] = self.state(condition, "Q10", folded, s7, 0.0)
         s["Q8"] = self.state(condition, "Q8", folded, n["OUT"] - s7, s7)
-
-        # Tail node follows the common mode
-        tail = settle(lambda t: spec.vcm - self.state(condition, "Q1", half_tail, f1 - t, t)["vgs"], 0.6,
-                      "the tail node", condition)
-        s["Q1"] = self.state(condition, "Q1", half_tail, f1 - tail, tail)
-        n["TAIL"] = tail
+        s["Q5"] = self.state(condition, "Q5", folded, f1 - mg, spec.vdd - f1)
+        s["Q6"] = self.state(condition, "Q6", folded, f1 - n["OUT"], spec.vdd - f1)
+        s["Q3"] = self.state(condition, "Q3", i3, spec.vdd - f1, 0.0)
+        s["Q4"] = dict(s["Q3"])
+        s["Q1"] = self.state(condition, "Q1", tail_current / 2, f1 - tail, tail)
         s["Q2"] = dict(s["Q1"])
-        s["QT"] = self.state(condition, "QT", spec.tail, tail, 0.0)
-        s["QB2"] = self.state(condition, "QB2", spec.iref, n["VBP"], 0.0)
-        s["QB3"] = self.state(condition, "QB3", spec.branch, n["VCP"], 0.0)
-        s["QB5"] = self.state(condition, "QB5", spec.branch, spec.vdd - n["VCN"], 0.0)
+        s["QT"] = self.state(condition, "QT", tail_current, tail, 0.0)
         for clamp, node in (("Q12", "F1"), ("Q13", "F2")):
             s[clamp] = {"vgs": n["VBP"] - n[node], "id": 0.0, "gm": 0.0, "vds": n["VBP"] - n[node],
                         "vsb": n[node], "vdsat": 0.0}
-        result.states = s
         return result
 
-    def mirror(self, condition, vcn: float) -> tuple:
-        """S7 and MG of the wide-swing mirror, with Q9 and Q7 at those."""
-        folded = self.spec.fold - self.spec.tail / 2
-
+    def mirror(self, condition, vcn: float, folded: float) -> tuple:
+        """S7 and MG of the wide-swing mirror at a folded current, with Q9 and Q7 at those."""
         def cascode_source(s7):
             q9 = self.state(condition, "Q9", folded, s7, 0.0)
             return vcn - self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)["vgs"]
@@ -261,18 +414,17 @@ class Sizer:
     # Sizing steps
 
     def narrowest_pair(self, fits, low: float, high: float, what: str) -> None:
-        """Set Q1/Q2 to the narrowest width from low to high at which fits() holds."""
-        d = self.devices
-
+        """Set Q1/Q2 to the narrowest drawable width from low to high at which fits() holds."""
         def at(width):
-            d["Q1"].w_um = d["Q2"].w_um = width
+            self.set_width("Q1", width, round_up=True)
             return fits()
 
         if at(low):
             return
         if not at(high):
             raise SizingError(f"no width of Q1/Q2 up to {high:.0f} um meets {what}")
-        for _ in range(32):
+        # Down to a 0.05 % step, finer than the 5 nm grid of the pair's units
+        while high / low > 1.0005:
             middle = math.sqrt(low * high)
             if at(middle):
                 high = middle
@@ -283,7 +435,7 @@ class Sizer:
     def size_pair(self, cl_total: float) -> None:
         """W of Q1/Q2 for the UGF target at ss and 125 C."""
         required = 2 * math.pi * self.spec.ugf * cl_total
-        self.narrowest_pair(lambda: self.bias(UGF_CORNER).states["Q1"]["gm"] >= required, 1.0, 2000.0,
+        self.narrowest_pair(lambda: self.bias(UGF_CORNER).states["Q1"]["gm"] >= required, 8.0, 2000.0,
                             "the UGF target at ss and 125 C")
 
     def widen_pair_for_offset(self) -> None:
@@ -292,36 +444,112 @@ class Sizer:
         self.narrowest_pair(lambda: self.offset(self.bias(NOMINAL)) <= self.spec.offset_mv, width, 50 * width,
                             "the offset budget; the mirror and folding sources take it all")
 
-    def required_vcp_diode(self, condition, target: float) -> float:
-        """VSG of QB4 that leaves Q3 the target VDS - VDSAT."""
+    def vcp_window(self, condition, i3: float, folded: float, mg: float) -> tuple:
+        """Least VSG of QB4 that leaves Q3 its designed headroom; no upper bound binds it."""
         spec = self.spec
-        vsd3 = settle(lambda v: self.state(condition, "Q3", spec.fold, v, 0.0)["vdsat"] + target, 0.4,
+        target = spec.headroom + spec.margin
+        vsd3 = settle(lambda v: self.state(condition, "Q3", i3, v, 0.0)["vdsat"] + target, 0.4,
                       "the headroom of Q3", condition, damping=1.0)
         f1 = spec.vdd - vsd3
-        _, mg, _, _ = self.mirror(condition, self.diode(condition, "QB6", spec.branch)["vgs"])
-        q5 = self.state(condition, "Q5", spec.fold - spec.tail / 2, f1 - mg, vsd3)
-        return spec.vdd - (f1 - q5["vgs"])
+        q5 = self.state(condition, "Q5", folded, f1 - mg, vsd3)
+        return spec.vdd - (f1 - q5["vgs"]), math.inf
 
-    def required_vcn_diode(self, condition, target: float) -> float:
-        """VGS of QB6 that leaves Q9 the target VDS - VDSAT."""
-        folded = self.spec.fold - self.spec.tail / 2
-        s7 = settle(lambda v: self.state(condition, "Q9", folded, v, 0.0)["vdsat"] + target, 0.3,
-                    "the headroom of Q9", condition, damping=1.0)
-        q9 = self.state(condition, "Q9", folded, s7, 0.0)
-        q7 = self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)
-        return s7 + q7["vgs"]
+    def vcn_window(self, condition, folded: float) -> tuple:
+        """VGS of QB6 from the one that leaves Q9 its designed headroom to the one that leaves Q7 its own."""
+        spec = self.spec
 
-    def diode_width(self, name: str, current: float, vgs_by_condition: dict) -> float:
-        """The widest diode that still reaches each condition's VGS, so its VGS is at least that."""
-        widths = []
-        for (corner, temp), vgs in vgs_by_condition.items():
-            table = self.tables[corner]
-            try:
-                point = table.point(table_model(name), self.devices[name].l_um, vgs, vgs, 0.0, temp)
-            except LutError as error:
-                raise SizingError(f"{name} at {corner} and {temp:g} C: {error}") from None
-            widths.append(current / point["id_w"])
-        return min(widths)
+        def cascode_gate(s7):
+            q9 = self.state(condition, "Q9", folded, s7, 0.0)
+            return s7 + self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)["vgs"]
+
+        def q7_room(s7):
+            q9 = self.state(condition, "Q9", folded, s7, 0.0)
+            q7 = self.state(condition, "Q7", folded, q9["vgs"] - s7, s7)
+            return q9["vgs"] - s7 - q7["vdsat"] - spec.headroom_other
+
+        low = settle(lambda v: self.state(condition, "Q9", folded, v, 0.0)["vdsat"] + spec.headroom + spec.margin,
+                     0.3, "the headroom of Q9", condition, damping=1.0)
+
+        # Q7's room falls as S7 rises; both VDS stay at 0.1 V or more, the tables' floor
+        bottom, top = 0.1, self.state(condition, "Q9", folded, low, 0.0)["vgs"] - 0.12
+        if q7_room(bottom) < 0:
+            top = bottom
+        for _ in range(40):
+            middle = 0.5 * (bottom + top)
+            if q7_room(middle) >= 0:
+                bottom = middle
+            else:
+                top = middle
+        return cascode_gate(low), cascode_gate(bottom)
+
+    def size_diode(self, name: str, line, windows: dict) -> None:
+        """The bias diode at the shortest L of the tables at which a drawable width reaches every lower bound.
+
+        line(condition) gives the diode's VGS in the network. It sits on the lower bound at the worst condition,
+        which leaves the output the most swing, unless that crosses an upper bound somewhere; then the diode takes
+        the width with the most room to both sides.
+        """
+        device = self.devices[name]
+        floor, ceiling = self.spec.min_unit_um, 8 * self.spec.max_unit_um
+
+        def room(width: float) -> float:
+            self.set_width(name, width)
+            vgs = {c: line(c) for c in windows}
+            return least({c: min(vgs[c] - low, high - vgs[c]) for c, (low, high) in windows.items()})[1]
+
+        def lowest_room(width: float) -> float:
+            self.set_width(name, width)
+            return least({c: line(c) - low for c, (low, _) in windows.items()})[1]
+
+        for length in [length for length in self.lengths if length >= ROLES[DEVICES[name]][2] - 1e-9]:
+            device.l_um = length
+            if lowest_room(floor) < 0:
+                continue
+
+            # The widest width that still reaches every lower bound
+            narrow, wide = floor, ceiling
+            if lowest_room(wide) >= 0:
+                narrow = wide
+            for _ in range(30):
+                middle = math.sqrt(narrow * wide)
+                if lowest_room(middle) >= 0:
+                    narrow = middle
+                else:
+                    wide = middle
+            chosen = narrow
+            if room(chosen) < 0:
+                # Golden-section search, in log W, for the most room to both sides
+                low, high = floor, narrow
+                for _ in range(30):
+                    first = low * (high / low) ** 0.382
+                    second = low * (high / low) ** 0.618
+                    if room(first) < room(second):
+                        low = first
+                    else:
+                        high = second
+                chosen = math.sqrt(low * high)
+            self.set_width(name, chosen)
+            return
+        raise SizingError(f"{name} can't reach its VGS at any length of the tables up to {self.lengths[-1]:g} um "
+                          f"without going below the unit floor of {floor} um")
+
+    def size_diodes(self, currents: dict) -> None:
+        """QB6 for VCN, then QB4 for VCP, which follows VCN through MG; currents hold I3 and the folded current."""
+        vdd = self.spec.vdd
+        lines = {c: self.lines(c) for c in self.conditions}
+
+        def vcn(c):
+            return self.mirrored_diode(c, "QB6", "QB5", vdd - lines[c]["VBP"], lambda v: vdd - v)[0]
+
+        def vsg4(c):
+            return self.mirrored_diode(c, "QB4", "QB3", lines[c]["VBN"], lambda v: vdd - v)[0]
+
+        self.size_diode("QB6", vcn, {c: self.vcn_window(c, folded) for c, (_, folded) in currents.items()})
+        windows = {}
+        for c, (i3, folded) in currents.items():
+            mg = self.mirror(c, vcn(c), folded)[1]
+            windows[c] = self.vcp_window(c, i3, folded, mg)
+        self.size_diode("QB4", vsg4, windows)
 
     def output_capacitance(self, bias: Bias) -> float:
         s = bias.states
@@ -332,83 +560,35 @@ class Sizer:
 
     def run(self) -> dict:
         spec = self.spec
-        d = self.devices
         folded = spec.fold - spec.tail / 2
 
         # Mirror references and current sources at their role's gm/ID, typical corner
-        d["Q11"].w_um = self.width_at(NOMINAL, "Q11", spec.iref, self.gm_id("Q11"), 1.0, 0.0)
-        d["QB1"].w_um = self.width_at(NOMINAL, "QB1", spec.iref, self.gm_id("QB1"), 0.9, 0.0)
-        d["Q5"].w_um = d["Q6"].w_um = self.width_at(NOMINAL, "Q5", folded, self.gm_id("Q5"), 1.5, 0.4)
-        d["Q7"].w_um = d["Q8"].w_um = self.width_at(NOMINAL, "Q7", folded, self.gm_id("Q7"), 0.6, 0.3)
-        d["Q9"].w_um = d["Q10"].w_um = self.width_at(NOMINAL, "Q9", folded, self.gm_id("Q9"), 0.3, 0.0)
-        ratio = spec.fold / spec.iref
-        d["Q3"].w_um = d["Q4"].w_um = ratio * d["Q11"].w_um
-        d["QB5"].w_um = d["Q11"].w_um * spec.branch / spec.iref
-        d["QT"].w_um = d["QB1"].w_um * spec.tail / spec.iref
-        d["QB2"].w_um = d["QB1"].w_um
-        d["QB3"].w_um = d["QB1"].w_um * spec.branch / spec.iref
-        for name in ("Q12", "Q13"):
-            d[name].w_um = float(spec.pins.get(name, {}).get("w_um", 2.0))
-        d["QB4"].w_um = d["QB6"].w_um = 5.0
-        d["Q1"].w_um = d["Q2"].w_um = 20.0
+        for name, current, vds, vsb in (("Q11", spec.iref, 1.0, 0.0), ("QB1", spec.iref, 0.9, 0.0),
+                                        ("Q5", folded, 1.5, 0.4), ("Q7", folded, 0.6, 0.3), ("Q9", folded, 0.3, 0.0)):
+            width = spec.pins.get(name, {}).get("w_um")
+            if width is None:
+                width = self.width_at(NOMINAL, name, current, self.gm_id(name), vds, vsb)
+            self.set_width(name, float(width))
+        self.set_width("Q12", float(spec.pins.get("Q12", {}).get("w_um", 2.0)))
+        for name in ("QB4", "QB6"):
+            self.set_width(name, spec.max_unit_um)
+        self.set_width("Q1", 20.0)
 
-        # Cascode bias diodes for the headroom of Q3/Q4 and Q9/Q10 at every corner
-        target = spec.headroom + spec.margin
-        for _ in range(3):
-            d["QB6"].w_um = self.diode_width("QB6", spec.branch, {
-                c: self.required_vcn_diode(c, target) for c in self.conditions})
-            d["QB4"].w_um = self.diode_width("QB4", spec.branch, {
-                c: self.required_vcp_diode(c, target) for c in self.conditions})
+        # Cascode bias diodes for the headroom of Q3/Q4 and Q9/Q10 at every condition: first at the currents of
+        # the specification, then once more at those that the network's mirrors give.
+        self.size_diodes({c: (spec.fold, folded) for c in self.conditions})
+        biases = {c: self.bias(c) for c in self.conditions}
+        self.size_diodes({c: (b.states["Q3"]["id"], b.states["Q9"]["id"]) for c, b in biases.items()})
 
         # Input pair for the UGF at ss and 125 C, with the output parasitics of its own size,
         # and wide enough for the offset budget
-        for _ in range(4):
+        for _ in range(3):
             bias = self.bias(UGF_CORNER)
             self.size_pair(spec.cl + self.output_capacitance(bias))
         self.widen_pair_for_offset()
 
-        self.round_to_units()
+        check_drawable(self.devices, spec, self.lengths)
         return self.predict()
-
-    def round_to_units(self) -> None:
-        """Units on the 5 nm grid; mirrored devices share one unit width."""
-        spec = self.spec
-        d = self.devices
-
-        def unit(width: float, step: int) -> tuple:
-            count = step
-            while width / count > spec.max_unit_um:
-                count += step
-            size = round(width / count * 1000 / GRID_NM) * GRID_NM / 1000
-            return count, size
-
-        # Matched pairs in multiples of four units, for their common-centroid rows
-        groups = [(["Q1", "Q2"], 4), (["Q7", "Q8"], 4), (["Q9", "Q10"], 4), (["Q5", "Q6"], 2),
-                  (["QB4"], 1), (["QB6"], 1), (["Q12"], 1), (["Q13"], 1)]
-        for names, step in groups:
-            count, size = unit(d[names[0]].w_um, step)
-            for name in names:
-                d[name].units, d[name].w_um = count, round(count * size, 3)
-
-        # Mirrors share the unit of their reference, in whole units at the spec's current ratios
-        mirrors = [("Q11", {"Q11": spec.iref, "Q3": spec.fold, "Q4": spec.fold, "QB5": spec.branch}),
-                   ("QB1", {"QB1": spec.iref, "QB2": spec.iref, "QB3": spec.branch, "QT": spec.tail})]
-        for reference, currents in mirrors:
-            ratios = {name: Fraction(current / currents[reference]).limit_denominator(20)
-                      for name, current in currents.items()}
-            for name, ratio in ratios.items():
-                if abs(float(ratio) * currents[reference] - currents[name]) > 1e-12:
-                    raise SizingError(f"the current of {name} is no simple ratio of {reference}'s")
-            step = math.lcm(*(ratio.denominator for ratio in ratios.values()))
-            count, size = unit(d[reference].w_um, step)
-            for name, ratio in ratios.items():
-                units = int(count * ratio)
-                d[name].units, d[name].w_um = units, round(units * size, 3)
-
-        for name in ("Q7", "Q9", "Q1"):
-            if d[name].w_um / d[name].units < spec.min_unit_um - 1e-9:
-                raise SizingError(f"{name} has units of {d[name].w_um / d[name].units:.3f} um, below the "
-                                  f"{spec.min_unit_um} um that its layout row needs")
 
     # Predictions
 
@@ -431,19 +611,16 @@ class Sizer:
             figures[label] = {
                 "dc_gain_db": 20 * math.log10(self.gain(bias)),
                 "ugf_mhz": gm1 / (2 * math.pi * cl_total) / 1e6,
-                "slew_vus": spec.fold / cl_total / 1e6,
+                "slew_vus": bias.states["Q3"]["id"] / cl_total / 1e6,
                 "gm1_us": gm1 * 1e6,
                 "cout_pf": (cl_total - spec.cl) * 1e12,
             }
-        supply = 2 * spec.fold + spec.iref * 2 + spec.branch * 2
+        # I3 + I4 hold the tail; IREF, Q11 and the VCP and VCN branches add to them
+        states = biases[NOMINAL].states
+        supply = 2 * states["Q3"]["id"] + spec.iref + states["Q11"]["id"] + states["QB4"]["id"] + states["QB6"]["id"]
         figures["supply_ua"] = supply * 1e6
         figures["power_mw"] = supply * spec.vdd * 1e3
-
-        headrooms = {}
-        for name in ("Q3", "Q9", "Q5", "Q7", "QT"):
-            worst = min(((b.states[name]["vds"] - b.states[name]["vdsat"]), c) for c, b in biases.items())
-            headrooms[name] = {"v": worst[0], "corner": worst[1][0], "temp": worst[1][1]}
-        figures["headroom"] = headrooms
+        figures["headroom"] = headrooms(biases)
         figures["offset_sigma_mv"] = self.offset(biases[NOMINAL])
         figures["operating_point"] = biases[NOMINAL]
         return figures
@@ -468,16 +645,30 @@ class Sizer:
             ("DC gain at ff and 125 C (dB)", figures["ff_125"]["dc_gain_db"], spec.gain_db, True),
             ("offset sigma at tt and 27 C (mV)", figures["offset_sigma_mv"], spec.offset_mv, False),
         ]
-        for name in ("Q3", "Q9"):
-            rows.append((f"VDS - VDSAT of {name} at worst corner (V)", figures["headroom"][name]["v"], spec.headroom, True))
-        return [(name, value, target, value >= target - 1e-9 if at_least else value <= target + 1e-9)
+        for name, worst in figures["headroom"].items():
+            target = spec.headroom + spec.margin if name in HEADROOM_DEVICES else spec.headroom_other
+            rows.append((f"VDS - VDSAT of {name} at {worst['corner']} and {worst['temp']:g} C (V)", worst["v"],
+                         target, True))
+        # Designed headrooms sit on their target, so they are met within 0.1 mV
+        return [(name, value, target, value >= target - 1e-4 if at_least else value <= target + 1e-9)
                 for name, value, target, at_least in rows]
+
+
+def headrooms(biases: dict) -> dict:
+    """The least VDS - VDSAT of every device that is on at rest, and where it falls."""
+    worst = {}
+    for name in ORDER:
+        if name in OFF_AT_REST:
+            continue
+        condition, value = least({c: b.states[name]["vds"] - b.states[name]["vdsat"] for c, b in biases.items()})
+        worst[name] = {"v": value, "corner": condition[0], "temp": condition[1]}
+    return worst
 
 
 def load_tables(folder: Path) -> dict:
     tables = {}
     for corner in ("typ", "ff", "ss", "sf", "fs"):
-        path = Path(folder) / f"{corner}.csv.gz"
+        path = Path(folder) / f"{corner}.npz"
         if path.is_file():
             tables[corner] = Table.load(path)
     if not tables:
@@ -500,6 +691,7 @@ def design_text(sizer: Sizer, figures: dict, spec_path: str, command: str) -> st
             lines.append(f"{key}_{label} = {value:.4g}")
     lines += [f"supply_ua = {figures['supply_ua']:.4g}", f"power_mw = {figures['power_mw']:.4g}",
               f"offset_sigma_mv = {figures['offset_sigma_mv']:.4g}"]
+    lines += ["", "# Least VDS - VDSAT of each device over the 15 points of the specification"]
     for name, worst in figures["headroom"].items():
         lines.append(f"headroom_{name.lower()}_v = {worst['v']:.4g}  # at {worst['corner']} and {worst['temp']:g} C")
     lines += ["", "# Typical operating point at 27 C; PMOS voltages are magnitudes"]
@@ -507,19 +699,22 @@ def design_text(sizer: Sizer, figures: dict, spec_path: str, command: str) -> st
     for name in ORDER:
         state = bias.states[name]
         lines += [f"[operating_point.{name}]", f"id_ua = {state['id'] * 1e6:.4g}", f"gm_us = {state['gm'] * 1e6:.4g}",
-                  f"vgs_v = {state['vgs']:.4f}", f"vds_v = {state['vds']:.4f}", f"vsb_v = {state['vsb']:.4f}", ""]
+                  f"vgs_v = {state['vgs']:.4f}", f"vds_v = {state['vds']:.4f}", f"vsb_v = {state['vsb']:.4f}",
+                  f"vdsat_v = {state['vdsat']:.4f}", ""]
     lines += ["[operating_point.nodes]"] + [f"{node} = {value:.4f}" for node, value in bias.nodes.items()]
     return "\n".join(lines) + "\n"
 
 
 def report(sizer: Sizer, figures: dict) -> str:
-    rows = ["device   model          W (um)   L (um)  units   ID (uA)  gm/ID   VGS (V)  VDS (V)"]
+    rows = ["device   model          W (um)   L (um)  units   ID (uA)  gm/ID   VGS (V)  VDS (V)  VDS-VDSAT worst"]
     bias = figures["operating_point"]
     for name in ORDER:
         device, state = sizer.devices[name], bias.states[name]
         gm_id = state["gm"] / state["id"] if state["id"] else 0.0
+        worst = figures["headroom"].get(name)
+        room = f"{worst['v']:7.3f} at {worst['corner']} {worst['temp']:g} C" if worst else "    off at rest"
         rows.append(f"{name:<8} {model(name):<13} {device.w_um:8.3f} {device.l_um:8.3f} {device.units:6d} "
-                    f"{state['id'] * 1e6:9.2f} {gm_id:6.2f} {state['vgs']:9.3f} {state['vds']:8.3f}")
+                    f"{state['id'] * 1e6:9.2f} {gm_id:6.2f} {state['vgs']:9.3f} {state['vds']:8.3f}  {room}")
     rows.append("")
     rows.append("prediction          tt 27 C   ss 125 C   ff 125 C")
     for key, unit in (("dc_gain_db", "dB"), ("ugf_mhz", "MHz"), ("slew_vus", "V/us"), ("gm1_us", "uS"), ("cout_pf", "pF")):

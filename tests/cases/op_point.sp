@@ -22,10 +22,14 @@ echo "n_ids = $&@n.xn.nsg13_hv_nmos[ids]"
 echo "n_gm = $&@n.xn.nsg13_hv_nmos[gm]"
 echo "n_gds = $&@n.xn.nsg13_hv_nmos[gds]"
 echo "n_cgg = $&@n.xn.nsg13_hv_nmos[cgg]"
+echo "n_cgsol = $&@n.xn.nsg13_hv_nmos[cgsol]"
+echo "n_cgdol = $&@n.xn.nsg13_hv_nmos[cgdol]"
 echo "p_ids = $&@n.xp.nsg13_hv_pmos[ids]"
 echo "p_gm = $&@n.xp.nsg13_hv_pmos[gm]"
 echo "p_gds = $&@n.xp.nsg13_hv_pmos[gds]"
 echo "p_cgg = $&@n.xp.nsg13_hv_pmos[cgg]"
+echo "p_cgsol = $&@n.xp.nsg13_hv_pmos[cgsol]"
+echo "p_cgdol = $&@n.xp.nsg13_hv_pmos[cgdol]"
 echo "n_drain_current = $&i(VdN)"
 echo "p_drain_current = $&i(VdP)"
 .endc

@@ -10,7 +10,7 @@ Egp gp 0 g 0 -1
 Edp dp 0 d 0 -1
 Ebp bp 0 b 0 -1
 {% for device in devices -%}
-X{{ device.name }} {{ device.drain }} {{ device.gate }} 0 {{ device.bulk }} {{ device.model }} w={{ width_um }}u l={{ device.l_um }}u ng=1
+X{{ device.name }} {{ device.drain }} {{ device.gate }} 0 {{ device.bulk }} {{ device.model }} w={{ device.w_um }}u l={{ device.l_um }}u ng=1
 {% endfor %}
 .control
 set num_threads=1
@@ -20,7 +20,7 @@ save v(g) v(d) {% for device in devices %}{% for quantity in quantities %}@n.x{{
 {% for run in runs %}
 option temp={{ run.temp }}
 alter Vb dc={{ -run.vsb }}
-dc Vg {{ vgs.start }} {{ vgs.stop }} {{ vgs.step }} Vd {{ vds.start }} {{ vds.stop }} {{ vds.step }}
+dc Vg {{ vgs.start }} {{ vgs.stop }} {{ vgs.step }} Vd {{ run.vds.start }} {{ run.vds.stop }} {{ run.vds.step }}
 wrdata {{ run.file }} v(g) v(d) {% for device in devices %}{% for quantity in quantities %}@n.x{{ device.name | lower }}.n{{ device.model }}[{{ quantity }}] {% endfor %}{% endfor %}
 destroy all
 {% endfor %}

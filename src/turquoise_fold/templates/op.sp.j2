@@ -21,5 +21,9 @@ echo "node_{{ node }} = $&v({{ vector }})"
 {% for unit, path in units -%}
 echo "gm_{{ unit }} = $&@n.{{ path }}[gm]"
 {% endfor -%}
+{% for name, path in firsts -%}
+echo "vds_{{ name }} = $&@n.{{ path }}[vds]"
+echo "vdss_{{ name }} = $&@n.{{ path }}[vdss]"
+{% endfor -%}
 .endc
 .end

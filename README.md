@@ -53,32 +53,47 @@ so a change of that file reaches both without a new sizing.
 ## Device tables
 
 `make lut` runs `turquoise-fold lut`, which sweeps sg13_hv_nmos and
-sg13_hv_pmos at L of 0.5, 1 and 2 um over VGS, VDS and VSB at -40, 27 and
-125 C. Each corner (typ, ff, ss) is one ngspice process that loads the kit's
-corner libraries once and reads the PSP operating-point variables of every
-instance. The tables go to build/lut/CORNER.csv.gz as gzip-compressed CSV and
-appear only when every corner has finished. The module turquoise_fold.lookup
-interpolates any quantity at a VGS or a gm/ID and refuses a point outside the
-table.
+sg13_hv_pmos at L of 0.5, 1, 2, 4 and 10 um and W of 2, 2.5 and 5 um over VGS,
+VDS and VSB at -40, 27 and 125 C. Each corner (typ, ff, ss, sf, fs) is one
+ngspice process that loads the kit's corner libraries once and reads the PSP
+operating-point variables of every instance. The tables go to
+build/lut/CORNER.npz as compressed NumPy arrays over the full grid, about
+135 MB a corner, and appear only when every corner has finished. The sweep's
+text output is removed as it is read.
 
-| column | meaning |
+| axis | grid |
 |---|---|
-| device, l_um, temp, vgs, vds, vsb | the bias point, with PMOS voltages as magnitudes |
+| VGS | 0 to 3.3 V in 50 mV steps |
+| VDS | 0.1 to 0.55 V in 50 mV steps, then to 3.3 V in 0.1 V steps |
+| VSB | 0 to 2 V in 125 mV steps |
+| W | 2 and 5 um, the unit floor and ceiling, and 2.5 um, where the narrow-width slope of sg13_hv_nmos at L = 0.5 um turns |
+
+| quantity | meaning |
+|---|---|
 | id_w | drain current per um of width |
 | gm_id, gm_gds, gmb_gm | gm/ID, intrinsic gain and body-effect ratio |
-| ft | gm / (2 pi cgg) |
+| ft | gm / (2 pi cgg), with the overlap capacitances in cgg |
 | vth, vdsat | threshold and saturation voltage |
-| cgg_w, cgs_w, cgd_w, cdd_w, cdb_w | capacitances per um of width |
+| cgg_w, cgs_w, cgd_w, cgdol_w, cjd_w | capacitances per um of width |
 
-benchmarks/lut_benchmark.py times the full sweep against one ngspice process
-per bias point.
+The module turquoise_fold.lookup interpolates linearly in temperature, L, 1/W
+and VSB, and along VDS and VGS with a monotone cubic (PCHIP). Quantities that
+change by decades (ID/W, gm/ID, gm/gds, fT and the capacitances) are
+interpolated as logarithms. It finds the VGS for a current or a gm/ID on the
+rising part of the curve above 1 pA/um, below which the swept currents are
+noise, and it refuses any point outside the table. doc/sizing.md gives its
+error against off-grid points.
+
+benchmarks/lut_benchmark.py times the sweep against one ngspice process per
+bias point.
 
 ## Sizing
 
 `make size` runs `turquoise-fold size ota --spec specs/fc_ota.toml --cl 1p`.
 Each device takes the gm/ID and L of its role, and its W follows from ID/W in
-the table of its own type at its own VDS and VSB. specs/fc_ota.toml holds the
-targets with their design margins and may pin a device's L, gm/ID or W.
+the table of its own type at its own VDS, VSB and unit width. specs/fc_ota.toml
+holds the targets with their design margins and may pin the L, gm/ID or W of a
+device that is the reference of its group.
 
 | role | devices | gm/ID at tt and 27 C | L (um) |
 |---|---|---|---|
@@ -88,35 +103,48 @@ targets with their design margins and may pin a device's L, gm/ID or W.
 | NMOS cascodes | Q7, Q8 | 12 | 1 |
 | mirror | Q9, Q10 | 8 | 2 |
 | tail and bias sinks | QT, QB1, QB2, QB3 | 8 | 2 |
-| cascode bias diodes | QB4, QB6 | set for the headroom of Q3/Q4 and Q9/Q10 at the worst corner | 2 |
+| cascode bias diodes | QB4, QB6 | set for the headroom of Q3/Q4 and Q9/Q10 | the shortest of the tables from 2 up that reaches the unit floor |
 | clamps | Q12, Q13 | W of 2 um (pinned) | 1 |
 
-QB4 and QB6 carry a quarter of the cascode current, so they are sized at their
-own current for VDS - VDSAT of at least 0.1 V plus a margin of 0.05 V on Q3/Q4
-and Q9/Q10 at every corner and temperature of the tables, rather than by the
-quarter-aspect rule. The UGF and slew budgets are met at ss and 125 C and the
-gain budget at ff and 125 C.
+The mirror families Q11:Q3:Q4:QB5 and QB1:QB2:QB3:QT, and the matched groups
+Q7:Q8, Q9:Q10 and Q5:Q6, are defined once in turquoise_fold.families. Every
+member takes the model, L and unit width of the first, in whole units at the
+specification's current ratios. Fingers are drawn in pairs that share a drain,
+so each member's count is even, and at most one member may have an odd number
+of pairs, which then takes the middle of the array. Q1/Q2 come in groups of
+four units for their two rows. A pin on any member but the first is refused,
+and so is a count that can't be centred. Every device is checked before
+anything is written: each unit lies between the floor of 2 um and the ceiling of
+5 um on the 5 nm grid, and each L is a length of the tables.
+
+The sizing solves the network's operating point at each of the 15 points of the
+specification (5 corners at -40, 27 and 125 C) with the mirrors' own currents,
+which follow each output's VDS. QB6 and QB4 are sized so that Q9/Q10 and Q3/Q4
+keep VDS - VDSAT of 0.1 V plus a margin of 0.05 V at their worst point, and
+every other device that is on at rest keeps 0.05 V. The UGF and slew budgets are
+met at ss and 125 C and the gain budget at ff and 125 C.
 
 The prediction check then runs the typical unity-gain buffer at 27 C in
 ngspice through benches/loop.sp and benches/slew.sp and an operating point. The
-gain must fall within 3 dB, the UGF and slew rate within 20 %, and each
-device's gm within 15 % and VGS within 50 mV. A missing or non-numeric figure
-is a miss, and any miss makes the command fail. The clamps are off at rest, so
-only their VGS is compared. The figures below are from that command on the
-tables of `make lut`, as committed in design/fc_ota.toml.
+gain must fall within 3 dB, the UGF and slew rate within 20 %, each device's gm
+within 15 %, VGS within 50 mV and VDS - VDSAT within 25 mV, and VBP, VCP and
+VCN within 25 mV. A missing or non-numeric figure is a miss, and any miss makes
+the command fail. The clamps are off at rest, so only their VGS is compared.
+The figures below are from that command on the tables of `make lut`, as
+committed in design/fc_ota.toml.
 
-| figure | predicted, tt 27 C | ngspice, tt 27 C | predicted, worst corner |
+| figure | predicted, tt 27 C | ngspice, tt 27 C | predicted at the budget's corner |
 |---|---|---|---|
-| DC gain | 81.0 dB | 79.1 dB | 80.7 dB at ff and 125 C |
-| UGF | 53.2 MHz | 46.3 MHz | 42.8 MHz at ss and 125 C |
-| slew rate | 38.9 V/us | 44.1 rising, 41.1 falling | 38.8 V/us at ss and 125 C |
-| phase margin | not predicted | 70.2 deg | |
-| supply current | 110 uA | | |
+| DC gain | 80.0 dB | 79.9 dB | 79.7 dB at ff and 125 C |
+| UGF | 53.5 MHz | 46.6 MHz | 43.0 MHz at ss and 125 C |
+| slew rate | 40.7 V/us | 44.0 rising, 40.9 falling | 40.3 V/us at ss and 125 C |
+| phase margin | not predicted | 70.1 deg | |
+| supply current | 115.4 uA | | |
 | offset sigma | 2.0 mV | | |
 
 The reference paper reports 47 dB and 0.770 mW for its OTA, in a 0.18 um node
 at 1.8 V. These are printed beside our figures for comparison only; at 3.3 V and
-110 uA our OTA draws 0.363 mW.
+115 uA our OTA draws 0.381 mW.
 
 The benches are plain ngspice decks that print "name = value". Each also runs
 alone from benches/ once the kit's .spiceinit is copied beside it and PDK is
@@ -162,7 +190,7 @@ is listed in signoff/pending, which CI prints at the end of every run.
 
 | path | contents |
 |---|---|
-| src/turquoise_fold/ | the package: command, kit, design file, netlists and the layout generator |
+| src/turquoise_fold/ | the package: command, kit, tables and lookup, families, sizing, design file, netlists and the layout generator |
 | src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists, the sweep deck and the check's operating point |
 | benchmarks/ | the sweep's benchmark, which CI does not run |
 | specs/fc_ota.toml | sizing targets and pins |
@@ -172,4 +200,5 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/guard_ring.toml | the guard-ring check's own input, with its minimum space |
 | doc/design_review.rst | the findings of the plan's review and what covers each |
+| doc/sizing.md | the lookup's accuracy, the bias diodes and the headroom of the sizing |
 | tests/ | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
