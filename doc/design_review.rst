@@ -6,7 +6,8 @@ requirements and the plan alone. Each finding was worked as a concrete case and
 the plan was changed for every one. No limit of the specification was changed.
 The table below keeps the findings in the project, with the test or run that
 covers each and whether that test exists yet. A second reading of the plan
-added case S1.
+added case S1. Two later reviews, of the whole-block layout and of the cell
+partition by mirror family, follow in tables of the same form.
 
 Findings
 --------
@@ -135,6 +136,162 @@ Findings
        the pins and their access, and puts no obstruction on Metal4 and above.
      - The views step's LEF and signoff's lef check.
      - No (``view:lef``, ``step:views``).
+
+Second review: the whole-block layout and the post-layout path
+--------------------------------------------------------------
+
+This review was held before the layout of the rest of the block, from the plan,
+the specification and the committed netlists, with short ngspice runs on the
+schematic. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists yet
+   * - L1
+     - Q11 cut from 4 to 2 units left the DC gain at 60.9 to 63.1 dB over the
+       15 points, because QB5 hangs on VBP and lifts VCN with I3, which keeps
+       Q9/Q10 saturated. The fault would pass spec:dc_gain.
+     - the fault may go uncaught
+     - None to the bias, since VCN that tracks I3 is the more robust design. The
+       fault is planted as written with fails = spec:dc_gain, and stays on
+       signoff/pending as a listed miss with its figures where the design
+       tolerates it. A second entry catches the same patch with the headroom
+       report (Q3 below 100 mV).
+     - ``[[fault]]`` entries q11_half_width (spec:dc_gain) and
+       q11_half_width_headroom (the own headroom report).
+     - No. Both come with the faults of the sim step, and the headroom report
+       with its headroom part (``fault:q11_half_width``,
+       ``fault:q11_half_width_headroom``, ``check:headroom``).
+   * - L2
+     - The placer needed unit counts divisible by 4 and one unit width a row,
+       single-finger gate bars missed M1.d, QB6 was sized at 0.495 um below the
+       unit floor that the sizing checked for three devices only, and QT sat in
+       another cell than the QB1 it mirrors.
+     - blocks the layout
+     - Every device is sized in drawable units between the floor and the
+       ceiling, and the sizing refuses any other. QB6 takes the shortest L of
+       the tables at which it reaches the floor (now 2.71/10 um). Placement for
+       any unit count, families as one array each, and single-finger bars that
+       keep M1.d belong to the layout generator.
+     - A test that the sizing refuses a device it can't draw; signoff's drc and
+       lvs of the new cells.
+     - The sizing's part, yes: tests/test_size.py refuses units below the
+       floor, above the ceiling, off the grid and at an L outside the tables,
+       and takes units at the floor. The layout's part, no; it comes with the
+       generator for the whole block (``cell:fc_fold``, ``cell:fc_bias``).
+   * - L3
+     - The P+ ring was drawn 0.60 um outside the cell, but an N-well needs
+       0.62 um to a thick-oxide P+ tie (NW.f1), inside a cell and between cells.
+     - kit DRC fails
+     - Clearances per layer in the rules module, used by the ring and by the
+       placer of the top cell.
+     - A test that draws a ring around a well and passes the kit's DRC;
+       signoff's drc of fc_fold and fc_ota.
+     - No. Both come with the generator for the whole block and its first
+       PMOS cell (``cell:fc_fold``).
+   * - L4
+     - At ff and -40 C the phase margin falls by 0.061 deg per fF on F1 or F2,
+       0.12 deg per fF of F1-F2 coupling and 0.038 deg per fF on MG. The leaf
+       cells and the routes were estimated to leave 62.6 to 64.9 deg against
+       the goal of 65 deg.
+     - goal margin lost
+     - A VDD or VBP line between the F1 and F2 buses, the MG route kept
+       shortest, and the cells extracted and the phase margin estimated before
+       the top cell is assembled.
+     - signoff's phase_margin row on the extracted netlist at ff and -40 C.
+     - No. The estimate comes with fc_bias and fc_clamp, the signed row with
+       the top cell (``fc_ota:spec:phase_margin``, ``cell:fc_ota``).
+   * - L5
+     - The extracted netlist is flat and renumbered, so the headroom report
+       and the slew cross-check, which read the schematic's device names, can't
+       run on it, and under a layout fault only nets labelled in the top cell
+       can be probed.
+     - a report can't run after layout
+     - Device-level reports run on the schematic only and say so. F1, F2, MG,
+       TAIL, VBP, VCP and VCN are labelled in the top cell.
+     - The sim step's tests; signoff's spec rows with --post-layout.
+     - No. The reports come with the sim step, the labels with the top cell
+       (``step:sim``, ``step:post_layout``).
+
+Third review: the cell partition by mirror family
+-------------------------------------------------
+
+This review was held after the partition changed to fc_fold and fc_bias, from
+the plan, the specification, the committed netlists and the layout code, with
+the kit's Magic extraction coefficients for capacitance. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists yet
+   * - P1
+     - Q12/Q13 drawn in fc_pair failed the ring check, drawn inside the ring
+       they counted as dummies, and as a loose cell they had no tie. In fc_bias
+       each 10 um of F1/F2 stub cost about 0.3 deg.
+     - blocks the layout, or margin lost
+     - A cell fc_clamp holds Q12/Q13 in the order F1, Q12, VBP, Q13, F2 with
+       its own P+ tie, outside the pair's ring on the F1/F2 route.
+     - signoff's drc, lvs and pex of fc_clamp; the ring check of fc_pair
+       unchanged.
+     - No. The subcircuit comes with the sim step, the cell with fc_bias and
+       fc_clamp (``cell:fc_clamp``).
+   * - P2
+     - F1 ran beside F2, 0.21 um apart over 10.4 um in each row of fc_pair
+       (5.9 fF, about 0.7 deg), and the same code would give 51 um side by side
+       in a 40-finger VBP row.
+     - goal margin lost
+     - Every row takes an explicit bus order, TAIL between F1 and F2 in fc_pair
+       and VDD between them in fc_fold.
+     - A layout test that measures every F1-F2 parallel run per cell; the
+       coupling in signoff's extracted netlists.
+     - No. It comes with the generator for the whole block.
+   * - P3
+     - The Q11 fault cut 4 units to 2 but kept the total width, so it drew two
+       units of twice the width, I3 stayed at 40 uA and no check fired.
+     - the fault tests nothing
+     - The patch halves the width and the units together, so the unit stays the
+       family's (now 6.37 um in 2 units of 3.185 um).
+     - The faults q11_half_width and q11_half_width_headroom, with a test of the
+       patched netlist that finds two XQ11 units of the family's width.
+     - No. It comes with the faults of the sim step.
+   * - P4
+     - A pin of L or W on a family member was kept by the sizer and then
+       overwritten by the unit rounding; QT pinned to L = 1 um gave about
+       100 uA of tail against 80 uA of I3 + I4.
+     - wrong circuit, unclear failure
+     - Each family is defined once, in turquoise_fold.families, with the
+       reference's model, L and unit width for every member, and a pin on any
+       other member is refused. The layout checks the same before it draws an
+       array.
+     - Tests of both refusals.
+     - The sizing's part, yes: tests/test_size.py refuses pins on QT, Q3, Q13
+       and Q10 and takes one on QB1. The layout's part, no; it comes with the
+       generator for the whole block.
+   * - P5
+     - Fingers come in pairs that share a drain, and the VBN family at
+       2:2:1:10 had a single QB3 unit, so QB1's centroid landed a pair pitch
+       from QT's.
+     - matching claim lost, LVS risk
+     - Counts are taken where every member has an even count and at most one
+       member an odd number of pairs. The VBN family is now 4:4:2:20 of
+       2.075 um, and counts that can't be centred are refused.
+     - The centroid test from the GDS at the sized counts.
+     - The counts, yes: tests/test_size.py refuses 2:2:1:10, 2:2 and 2:2:2:10
+       and centres the committed families. The centroid test from the GDS, no;
+       it comes with the generator for the whole block.
 
 Checked and found sound
 -----------------------

@@ -105,7 +105,48 @@ def test_wide_metal_run_of_exactly_one_um_is_not_measured(cases):
 def test_wide_metal_reports_the_worse_of_two(cases, case, where):
     result = _rule(check_wide_metal(cases[case]), "M1.e", "metal1")
     assert result.status == "FAIL"
-    assert "smallest space 0.200 um at " + where in _lines(result)
+    assert "smallest space 0.200 um over a run of 1.100 um at " + where in _lines(result)
+
+
+@pytest.mark.parametrize("case, name, layer, status, space", [
+    ("m1_e_pair_inside", "M1.e", "metal1", "PASS", "0.221 um"),
+    ("m1_e_pair_outside", "M1.e", "metal1", "FAIL", "0.219 um"),
+    ("m2_e_pair_inside", "Mn.e", "metal2", "PASS", "0.241 um"),
+    ("m2_e_pair_outside", "Mn.e", "metal2", "FAIL", "0.239 um"),
+    ("m5_e_pair_inside", "Mn.e", "metal5", "PASS", "0.241 um"),
+    ("m5_e_pair_outside", "Mn.e", "metal5", "FAIL", "0.239 um"),
+    ("m1_e_notch_inside", "M1.e", "metal1", "PASS", "0.221 um"),
+    ("m1_e_notch_outside", "M1.e", "metal1", "FAIL", "0.219 um"),
+    ("m2_e_notch_inside", "Mn.e", "metal2", "PASS", "0.241 um"),
+    ("m2_e_notch_outside", "Mn.e", "metal2", "FAIL", "0.239 um"),
+    ("m5_e_notch_inside", "Mn.e", "metal5", "PASS", "0.241 um"),
+    ("m5_e_notch_outside", "Mn.e", "metal5", "FAIL", "0.239 um"),
+    ("m5_f_pair_inside", "Mn.f", "metal5", "PASS", "0.610 um"),
+    ("m5_f_pair_outside", "Mn.f", "metal5", "FAIL", "0.590 um"),
+    ("tm2_pair_inside", "TM2.bR", "topmetal2", "PASS", "5.010 um"),
+    ("tm2_pair_outside", "TM2.bR", "topmetal2", "FAIL", "4.990 um"),
+    ("m1_e_hook_inside", "M1.e", "metal1", "PASS", "0.221 um"),
+    ("m1_e_hook_outside", "M1.e", "metal1", "FAIL", "0.219 um"),
+    ("m1_e_jog_inside", "M1.e", "metal1", "PASS", "0.221 um"),
+    ("m1_e_jog_outside", "M1.e", "metal1", "FAIL", "0.219 um"),
+    ("m2_e_pieces_outside", "Mn.e", "metal2", "FAIL", "0.239 um"),
+    ("m1_e_thin_pieces_outside", "M1.e", "metal1", "FAIL", "0.219 um"),
+    ("m1_e_steps_outside", "M1.e", "metal1", "FAIL", "0.219 um over a run of 2.400 um"),
+    ("m1_e_steps_inside", "M1.e", "metal1", "PASS", "0.226 um over a run of 2.400 um"),
+    ("probe_m1_pair", "M1.e", "metal1", "FAIL", "0.200 um"),
+    ("probe_m5_f_pair", "Mn.f", "metal5", "FAIL", "0.500 um"),
+    ("probe_m1_notch", "M1.e", "metal1", "FAIL", "0.200 um"),
+])
+def test_wide_metal_beside_wide_metal_and_itself(cases, case, name, layer, status, space):
+    result = _rule(check_wide_metal(cases[case]), name, layer)
+    assert result.status == status, result.report()
+    assert f"smallest space {space}" in _lines(result)
+
+
+def test_wide_pair_on_metal5_meets_mn_e_and_misses_mn_f(cases):
+    results = check_wide_metal(cases["m5_f_pair_outside"])
+    assert _rule(results, "Mn.e", "metal5").status == "PASS"
+    assert _rule(results, "Mn.f", "metal5").status == "FAIL"
 
 
 def test_m1_f_case_meets_m1_e(cases):

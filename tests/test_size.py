@@ -9,7 +9,8 @@ from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.predict import Row, compare, parse_figures
 from turquoise_fold.families import FAMILIES, FamilyError, centrable_counts, centred_pairs
-from turquoise_fold.size import DEVICES, Device, SizingError, check_drawable, greatest, least, load_spec
+from turquoise_fold.size import (DEVICES, Bias, Device, SizingError, check_drawable, greatest, headrooms, least,
+                                 least_room, load_spec)
 
 from conftest import CASES, ROOT
 
@@ -275,3 +276,38 @@ def test_prediction_check_holds_headroom_and_bias_lines_to_25_mv():
         outside = compare(predicted, {name: 0.150 - 0.0251})
         assert not next(row for row in inside if row.name == name).miss
         assert next(row for row in outside if row.name == name).miss
+
+
+def bias_with(condition, headroom_q3):
+    """A bias at one condition in which every device keeps 1 V but Q3, which keeps the given headroom."""
+    bias = Bias(*condition)
+    for name in DEVICES:
+        bias.states[name] = {"vds": 1.2, "vdsat": 0.2}
+    bias.states["Q3"] = {"vds": 0.2 + headroom_q3, "vdsat": 0.2}
+    return bias
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.15, 0.20, ("ss", -40.0)), (0.20, 0.15, ("ff", 125.0))])
+def test_headroom_picks_the_least_condition_in_both_orders(first, second, worst):
+    biases = {("ss", -40.0): bias_with(("ss", -40.0), first), ("ff", 125.0): bias_with(("ff", 125.0), second)}
+    found = headrooms(biases)["Q3"]
+    assert (found["corner"], found["temp"]) == worst
+    assert found["v"] == pytest.approx(min(first, second))
+    assert "Q12" not in headrooms(biases)
+
+
+@pytest.mark.parametrize("vgs, tightest, room", [
+    ({"a": 1.20, "b": 1.25}, "a", 0.05),     # a sits nearer its lower bound
+    ({"a": 1.25, "b": 1.20}, "b", 0.05),
+    ({"a": 1.38, "b": 1.30}, "a", 0.02),     # a sits nearer its upper bound
+    ({"a": 1.30, "b": 1.38}, "b", 0.02),
+])
+def test_diode_room_picks_the_tightest_condition_in_both_orders(vgs, tightest, room):
+    windows = {"a": (1.15, 1.40), "b": (1.15, 1.40)}
+    condition, found = least_room(vgs, windows)
+    assert condition == tightest
+    assert found == pytest.approx(room)
+
+
+def test_diode_room_is_negative_outside_the_window():
+    assert least_room({"a": 1.10, "b": 1.30}, {"a": (1.15, 1.40), "b": (1.15, 1.40)}) == ("a", pytest.approx(-0.05))

@@ -492,14 +492,14 @@ class Sizer:
         device = self.devices[name]
         floor, ceiling = self.spec.min_unit_um, 8 * self.spec.max_unit_um
 
-        def room(width: float) -> float:
+        lower_bounds = {c: (low, math.inf) for c, (low, _) in windows.items()}
+
+        def room(width: float, bounds: dict = windows) -> float:
             self.set_width(name, width)
-            vgs = {c: line(c) for c in windows}
-            return least({c: min(vgs[c] - low, high - vgs[c]) for c, (low, high) in windows.items()})[1]
+            return least_room({c: line(c) for c in bounds}, bounds)[1]
 
         def lowest_room(width: float) -> float:
-            self.set_width(name, width)
-            return least({c: line(c) - low for c, (low, _) in windows.items()})[1]
+            return room(width, lower_bounds)
 
         for length in [length for length in self.lengths if length >= ROLES[DEVICES[name]][2] - 1e-9]:
             device.l_um = length
@@ -652,6 +652,11 @@ class Sizer:
         # Designed headrooms sit on their target, so they are met within 0.1 mV
         return [(name, value, target, value >= target - 1e-4 if at_least else value <= target + 1e-9)
                 for name, value, target, at_least in rows]
+
+
+def least_room(vgs: dict, windows: dict) -> tuple:
+    """The condition whose VGS lies closest to, or furthest beyond, an end of its window, and that room."""
+    return least({c: min(vgs[c] - low, high - vgs[c]) for c, (low, high) in windows.items()})
 
 
 def headrooms(biases: dict) -> dict:

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, METAL2, PSD, TOPMETAL2 = (
-    (1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (10, 0), (14, 0), (134, 0))
+ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, METAL2, PSD, METAL5, TOPMETAL2 = (
+    (1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (10, 0), (14, 0), (67, 0), (134, 0))
 
 
 class Drawing:
@@ -58,6 +58,73 @@ def wide(out, name, layer, width, run, spaces, neighbour=0.3):
         drawing.box(layer, -left - neighbour, 0, -left, run)
     if right is not None:
         drawing.box(layer, width + right, 0, width + right + neighbour, run)
+    return drawing.write(out / f"{name}.gds")
+
+
+def wide_pair(out, name, layer, width, run, space):
+    """Two wide lines side by side."""
+    drawing = Drawing(name)
+    drawing.box(layer, 0, 0, width, run)
+    drawing.box(layer, width + space, 0, 2 * width + space, run)
+    return drawing.write(out / f"{name}.gds")
+
+
+def notch(out, name, layer, arm, run, gap):
+    """One polygon shaped as a U, whose two wide arms face each other across the gap."""
+    drawing = Drawing(name)
+    drawing.box(layer, 0, 0, 2 * arm + gap, arm)
+    drawing.box(layer, 0, arm, arm, arm + run)
+    drawing.box(layer, arm + gap, arm, 2 * arm + gap, arm + run)
+    return drawing.write(out / f"{name}.gds")
+
+
+def hook(out, name, layer, width, run, gap, finger=0.2):
+    """A wide line whose own thin finger turns back beside it."""
+    drawing = Drawing(name)
+    drawing.box(layer, 0, 0, width, run)
+    drawing.box(layer, 0, run, width + gap + finger, run + finger)
+    drawing.box(layer, width + gap, 0, width + gap + finger, run)
+    return drawing.write(out / f"{name}.gds")
+
+
+def jog(out, name, layer, width, run, spaces, neighbour=0.3):
+    """A wide line whose edge steps back halfway along a thin neighbour, spaces (lower, upper) from it."""
+    drawing = Drawing(name)
+    lower, upper = spaces
+    right = width + min(lower, upper)
+    drawing.box(layer, 0, 0, right - lower, run / 2)
+    drawing.box(layer, 0, run / 2, right - upper, run)
+    drawing.box(layer, right, 0, right + neighbour, run)
+    return drawing.write(out / f"{name}.gds")
+
+
+def steps(out, name, layer, width, spaces, step=0.8, neighbour=0.3):
+    """A wide line whose edge steps back and forth every `step` um along a thin neighbour, at the given spaces."""
+    drawing = Drawing(name)
+    right = width + min(spaces)
+    for index, space in enumerate(spaces):
+        drawing.box(layer, 0, index * step, right - space, (index + 1) * step)
+    drawing.box(layer, right, 0, right + neighbour, len(spaces) * step)
+    return drawing.write(out / f"{name}.gds")
+
+
+def thin_pieces(out, name, layer, width, run, space, neighbour=0.3):
+    """A wide line beside a thin line drawn in short overlapping pieces."""
+    drawing = Drawing(name)
+    drawing.box(layer, 0, 0, width, run)
+    start = 0.0
+    while start < run:
+        drawing.box(layer, width + space, start, width + space + neighbour, min(run, start + 0.6))
+        start += 0.5
+    return drawing.write(out / f"{name}.gds")
+
+
+def pieces(out, name, layer, width, run, space, neighbour=0.3):
+    """A wide line drawn as three overlapping boxes beside a thin line."""
+    drawing = Drawing(name)
+    for start in (0.0, run / 3 - 0.1, 2 * run / 3 - 0.1):
+        drawing.box(layer, 0, start, width, min(run, start + run / 3 + 0.2))
+    drawing.box(layer, width + space, 0, width + space + neighbour, run)
     return drawing.write(out / f"{name}.gds")
 
 
@@ -120,6 +187,36 @@ def draw_all(out: Path) -> dict:
         "m2_e_not_wide": wide(out, "m2_e_not_wide", METAL2, 0.39, 1.1, (None, 0.21)),
         "tm2_inside": wide(out, "tm2_inside", TOPMETAL2, 5.1, 50.1, (None, 5.01), neighbour=2.0),
         "tm2_outside": wide(out, "tm2_outside", TOPMETAL2, 5.1, 50.1, (None, 4.99), neighbour=2.0),
+        # Two wide lines facing each other, and one wide polygon facing itself across a notch
+        "m1_e_pair_inside": wide_pair(out, "m1_e_pair_inside", METAL1, 0.5, 3.0, 0.221),
+        "m1_e_pair_outside": wide_pair(out, "m1_e_pair_outside", METAL1, 0.5, 3.0, 0.219),
+        "m2_e_pair_inside": wide_pair(out, "m2_e_pair_inside", METAL2, 0.5, 3.0, 0.241),
+        "m2_e_pair_outside": wide_pair(out, "m2_e_pair_outside", METAL2, 0.5, 3.0, 0.239),
+        "m5_e_pair_inside": wide_pair(out, "m5_e_pair_inside", METAL5, 0.5, 3.0, 0.241),
+        "m5_e_pair_outside": wide_pair(out, "m5_e_pair_outside", METAL5, 0.5, 3.0, 0.239),
+        "m1_e_notch_inside": notch(out, "m1_e_notch_inside", METAL1, 0.5, 3.0, 0.221),
+        "m1_e_notch_outside": notch(out, "m1_e_notch_outside", METAL1, 0.5, 3.0, 0.219),
+        "m2_e_notch_inside": notch(out, "m2_e_notch_inside", METAL2, 0.5, 3.0, 0.241),
+        "m2_e_notch_outside": notch(out, "m2_e_notch_outside", METAL2, 0.5, 3.0, 0.239),
+        "m5_e_notch_inside": notch(out, "m5_e_notch_inside", METAL5, 0.5, 3.0, 0.241),
+        "m5_e_notch_outside": notch(out, "m5_e_notch_outside", METAL5, 0.5, 3.0, 0.239),
+        "m5_f_pair_inside": wide_pair(out, "m5_f_pair_inside", METAL5, 11.0, 11.0, 0.61),
+        "m5_f_pair_outside": wide_pair(out, "m5_f_pair_outside", METAL5, 11.0, 11.0, 0.59),
+        "tm2_pair_inside": wide_pair(out, "tm2_pair_inside", TOPMETAL2, 5.1, 50.1, 5.01),
+        "tm2_pair_outside": wide_pair(out, "tm2_pair_outside", TOPMETAL2, 5.1, 50.1, 4.99),
+        "m1_e_hook_inside": hook(out, "m1_e_hook_inside", METAL1, 0.5, 3.0, 0.221),
+        "m1_e_hook_outside": hook(out, "m1_e_hook_outside", METAL1, 0.5, 3.0, 0.219),
+        "m1_e_jog_outside": jog(out, "m1_e_jog_outside", METAL1, 0.5, 3.0, (0.23, 0.219)),
+        "m1_e_jog_inside": jog(out, "m1_e_jog_inside", METAL1, 0.5, 3.0, (0.23, 0.221)),
+        "m2_e_pieces_outside": pieces(out, "m2_e_pieces_outside", METAL2, 0.5, 3.0, 0.239),
+        "m1_e_thin_pieces_outside": thin_pieces(out, "m1_e_thin_pieces_outside", METAL1, 0.5, 3.0, 0.219),
+        # Three stretches of 0.8 um, none long enough alone, that run on across 5 nm steps
+        "m1_e_steps_outside": steps(out, "m1_e_steps_outside", METAL1, 0.5, (0.219, 0.214, 0.219)),
+        "m1_e_steps_inside": steps(out, "m1_e_steps_inside", METAL1, 0.5, (0.226, 0.221, 0.226)),
+        # The probes that found the blind spots, as they were drawn
+        "probe_m1_pair": wide_pair(out, "probe_m1_pair", METAL1, 0.5, 3.0, 0.20),
+        "probe_m5_f_pair": wide_pair(out, "probe_m5_f_pair", METAL5, 11.0, 11.0, 0.5),
+        "probe_m1_notch": notch(out, "probe_m1_notch", METAL1, 0.5, 3.0, 0.20),
         "ring_good": ring(out, "ring_good"),
         "ring_just_inside": ring(out, "ring_just_inside", spaces=(1.2, 1.001, 1.2, 1.2)),
         "ring_just_outside": ring(out, "ring_just_outside", spaces=(1.2, 0.999, 1.2, 1.2)),

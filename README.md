@@ -167,7 +167,15 @@ can't be read.
 |---|---|
 | guard ring | fc_pair has one closed loop of P+ active under contacted Metal1 labelled VSS, holding exactly the fingers and dummies that design/fc_ota.toml gives, at no less than the minimum space of checks/guard_ring.toml from the pair's active |
 | LU.b | every part of N+ active outside an N-well lies within 20 um of a contacted substrate tie |
-| wide-metal spacing | M1.e, M1.f, Mn.e, Mn.f and TM2.bR hold beside every wide line over a parallel run above the rule's length |
+| wide-metal spacing | M1.e, M1.f, Mn.e, Mn.f and TM2.bR hold on Metal1 to Metal5 and TopMetal2 wherever a wide part faces a thin line, another wide line or itself across a notch, over a parallel run above the rule's length |
+
+The wide-metal check takes every space and notch of a layer, keeps the
+stretches that lie beside a wide part, and joins stretches that touch, so a run
+continues across a step of a few nanometres. The run counts only along the wide
+part. The kit's KLayout deck, which signoff's drc runs, finds a wide line beside
+a thin one but neither two wide lines facing each other nor a notch. The planted
+pairs and notches on Metal1, Metal2, Metal5 and TopMetal2 that break the rules
+pass it. This check stands in for those, and signoff/pending keeps the gap open.
 
 A rule that finds nothing to measure in a layout is reported as not exercised.
 The present cells draw no wide metal, so the wide-metal rules are not
@@ -179,7 +187,7 @@ close to the pair and a ring with a gap.
 
 The project needs ngspice, Magic, KLayout and netgen, the IHP SG13G2 kit under
 PDK_ROOT, and the sign-off command `signoff`. The Python package uses numpy,
-scipy, pandas and jinja2, with pytest for the tests, all from PyPI. The
+scipy, pandas, jinja2 and klayout, with pytest for the tests, all from PyPI. The
 Makefile sets PDK=ihp-sg13g2 for every tool that it runs.
 
 `signoff run signoff/fc_ota.toml` is the project's sign-off. Only a last line
