@@ -12,9 +12,9 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds check-ring check-rules update signoff test
+.PHONY: all install lut size cells layout gds check-ring check-rules check-headroom sim mc-long update signoff test
 
-all: install lut size cells gds check-ring check-rules signoff
+all: install lut size cells gds check-ring check-rules check-headroom signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -46,6 +46,20 @@ check-ring:
 
 check-rules:
 	$(TF) check rules
+
+# Operating points of the schematic at the 15 points of the specification, through signoff sim
+check-headroom: cells
+	$(TF) check headroom
+
+# The rows' benches at the 15 points, 40 mismatch samples for the offset
+sim: cells
+	$(TF) sim ota --corners all --mc 40 --seed 11
+
+# 1000 offset samples at tt and 27 C, outside CI; the sigma goes to build/mc_long/summary.txt with the command
+mc-long: cells
+	mkdir -p build/mc_long
+	$(TF) sim ota --bench offset --corners tt --temps 27 --mc 1000 --seed 1 --out build/mc_long \
+	  > build/mc_long/summary.txt; status=$$?; cat build/mc_long/summary.txt; exit $$status
 
 update:
 	mkdir -p design cells

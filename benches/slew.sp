@@ -4,8 +4,9 @@
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
 .include ../cells/fc_mirror.spice
-.include ../cells/fc_core.spice
+.include ../cells/fc_fold.spice
 .include ../cells/fc_bias.spice
+.include ../cells/fc_clamp.spice
 .include ../cells/fc_ota.spice
 
 VDD vdd 0 {vdd}

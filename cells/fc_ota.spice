@@ -3,6 +3,7 @@
 .subckt fc_ota VDD VSS INP INN OUT IREF
 Xpair INP INN F1 F2 TAIL VSS fc_pair
 Xmirror MG OUT VCN VSS fc_mirror
-Xcore VDD VSS VBP IREF VCP TAIL F1 F2 MG OUT fc_core
-Xbias VDD VSS IREF VBP VCP VCN fc_bias
+Xfold VDD VBP VCP VCN F1 F2 MG OUT fc_fold
+Xbias VSS IREF VBP VCP VCN TAIL fc_bias
+Xclamp F1 VBP F2 VSS fc_clamp
 .ends fc_ota

@@ -73,10 +73,14 @@ Findings
        voltage for 100 mV of headroom at every corner.
      - A headroom report of sim at every corner, held in a test, and the
        dc_gain rows.
-     - The sizing sizes QB4 and QB6 this way over the 15 points, and its
+     - Yes. The sizing sizes QB4 and QB6 this way over the 15 points, and its
        prediction check holds every device's VDS - VDSAT and the lines VBP,
-       VCP and VCN within 25 mV of ngspice at tt and 27 C. The report of sim
-       and its test do not exist yet (``step:sim``).
+       VCP and VCN within 25 mV of ngspice at tt and 27 C. ``make
+       check-headroom`` runs the headroom report at the 15 points in CI, and
+       tests/test_sim.py holds it with test_headroom_limits,
+       test_headroom_reports_the_least_in_both_orders,
+       test_headroom_of_the_committed_design and
+       test_report_vdsat_against_the_knee_of_a_sweep.
    * - R6
      - With the NMOS table read for every PMOS device, the gain, UGF and slew
        predictions barely move, so the planted fault could pass. ngspice exits
@@ -124,8 +128,11 @@ Findings
      - budget error
      - The tail is counted once, as part of I3 + I4, for about 110 uA in all.
      - A test of the supply bench against the sum of branch currents.
-     - A test holds the sizing's supply prediction to the branch sum. The
-       bench does not exist yet (``bench:supply``).
+     - Yes. test_supply_bench_against_the_branch_currents in
+       tests/test_sim.py holds the supply bench to the branch currents of the
+       operating point within 0.5 %, and test_supply_prediction_counts_the_tail_once
+       in tests/test_size.py holds the sizing's prediction to the
+       specification's currents.
    * - S1
      - The plan marks Metal4 and above as obstructions in the LEF and leaves
        Metal1 to Metal3 open, where the cell does its own routing. A router at
@@ -166,9 +173,10 @@ schematic. No limit was changed.
        report (Q3 below 100 mV).
      - ``[[fault]]`` entries q11_half_width (spec:dc_gain) and
        q11_half_width_headroom (the own headroom report).
-     - No. Both come with the faults of the sim step, and the headroom report
-       with its headroom part (``fault:q11_half_width``,
-       ``fault:q11_half_width_headroom``, ``check:headroom``).
+     - Yes. Both run in signoff's faults check. The design tolerates the
+       patch for the gain (62.9 dB at ss and 125 C on the schematic), so
+       ``fc_ota:faults:q11_half_width`` stays open with its figures, and
+       q11_half_width_headroom catches it (Q3 at 14 mV).
    * - L2
      - The placer needed unit counts divisible by 4 and one unit width a row,
        single-finger gate bars missed M1.d, QB6 was sized at 0.495 um below the
@@ -217,8 +225,9 @@ schematic. No limit was changed.
      - Device-level reports run on the schematic only and say so. F1, F2, MG,
        TAIL, VBP, VCP and VCN are labelled in the top cell.
      - The sim step's tests; signoff's spec rows with --post-layout.
-     - No. The reports come with the sim step, the labels with the top cell
-       (``step:sim``, ``step:post_layout``).
+     - The reports, yes: the headroom report and the slew cross-check read the
+       schematic's operating point and say so. The labels, no; they come with
+       the top cell (``step:post_layout``).
 
 Third review: the cell partition by mirror family
 -------------------------------------------------
@@ -246,8 +255,8 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        its own P+ tie, outside the pair's ring on the F1/F2 route.
      - signoff's drc, lvs and pex of fc_clamp; the ring check of fc_pair
        unchanged.
-     - No. The subcircuit comes with the sim step, the cell with fc_bias and
-       fc_clamp (``cell:fc_clamp``).
+     - The subcircuit fc_clamp, yes. The cell's layout, no; it comes with
+       fc_bias and fc_clamp (``cell:fc_clamp``).
    * - P2
      - F1 ran beside F2, 0.21 um apart over 10.4 um in each row of fc_pair
        (5.9 fF, about 0.7 deg), and the same code would give 51 um side by side
@@ -266,7 +275,8 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        family's (now 6.37 um in 2 units of 3.185 um).
      - The faults q11_half_width and q11_half_width_headroom, with a test of the
        patched netlist that finds two XQ11 units of the family's width.
-     - No. It comes with the faults of the sim step.
+     - Yes. test_half_width_q11_fault_keeps_the_family_unit in
+       tests/test_netlist.py, and both faults in signoff's faults check.
    * - P4
      - A pin of L or W on a family member was kept by the sizer and then
        overwritten by the unit rounding; QT pinned to L = 1 um gave about

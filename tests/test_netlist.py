@@ -9,8 +9,8 @@ def test_one_instance_per_unit(design_file):
     design = load_design(design_file)
     texts = render(design, "test", "design/fc_ota.toml")
     cells = {"fc_pair.spice": ["Q1", "Q2"], "fc_mirror.spice": ["Q7", "Q8", "Q9", "Q10"],
-             "fc_core.spice": ["Q3", "Q4", "Q5", "Q6", "Q11", "Q12", "Q13", "QT"],
-             "fc_bias.spice": ["QB1", "QB2", "QB3", "QB4", "QB5", "QB6"]}
+             "fc_fold.spice": ["Q11", "Q3", "Q4", "QB5", "Q5", "Q6", "QB4"],
+             "fc_bias.spice": ["QB1", "QB2", "QB3", "QT", "QB6"], "fc_clamp.spice": ["Q12", "Q13"]}
     for cell, devices in cells.items():
         for name in devices:
             device = design.device(name)
@@ -24,7 +24,7 @@ def test_commands_write_their_files(tmp_path, design_file):
     assert main(["netlist", "ota", "--design", str(design_file), "--out", str(tmp_path / "cells")]) == 0
     assert main(["layout", "ota", "--design", str(design_file), "--out", str(tmp_path / "layout")]) == 0
     assert sorted(p.name for p in (tmp_path / "cells").iterdir()) == [
-        "fc_bias.spice", "fc_core.spice", "fc_mirror.spice", "fc_ota.spice", "fc_pair.spice"]
+        "fc_bias.spice", "fc_clamp.spice", "fc_fold.spice", "fc_mirror.spice", "fc_ota.spice", "fc_pair.spice"]
     tcl = (tmp_path / "layout" / "fc_pair.tcl").read_text()
     assert tcl.splitlines()[0].startswith("# fc_pair, written by turquoise-fold layout ota")
     assert "gds write fc_pair.gds" in tcl
@@ -32,7 +32,32 @@ def test_commands_write_their_files(tmp_path, design_file):
 
 def test_clamps_can_be_left_out(design_file):
     design = load_design(design_file)
-    with_clamps = render(design, "test", "design/fc_ota.toml")["fc_core.spice"]
-    without = render(design, "test", "design/fc_ota.toml", clamps=False)["fc_core.spice"]
-    assert "XQ12_1 VBP VBP F1 VSS" in with_clamps and "XQ13_1 VBP VBP F2 VSS" in with_clamps
-    assert "XQ12" not in without and "XQ13" not in without
+    with_clamps = render(design, "test", "design/fc_ota.toml")
+    without = render(design, "test", "design/fc_ota.toml", clamps=False)
+    assert "XQ12_1 VBP VBP F1 VSS" in with_clamps["fc_clamp.spice"]
+    assert "XQ13_1 VBP VBP F2 VSS" in with_clamps["fc_clamp.spice"]
+    assert "Xclamp F1 VBP F2 VSS fc_clamp" in with_clamps["fc_ota.spice"]
+    assert "fc_clamp" not in without["fc_ota.spice"]
+
+
+def test_every_family_sits_in_one_cell(design_file):
+    from turquoise_fold.families import FAMILIES
+    from turquoise_fold.netlist import CELLS
+    for members in FAMILIES.values():
+        homes = {cell for cell, names in CELLS.items() for name in members if name in names}
+        assert len(homes) == 1, members
+
+
+def test_half_width_q11_fault_keeps_the_family_unit(tmp_path, design_file):
+    """Design review P3: the patched design draws two units of the VBP family's width, not two of twice it."""
+    import subprocess
+    patched = tmp_path / "design" / "fc_ota.toml"
+    patched.parent.mkdir()
+    patched.write_text(design_file.read_text())
+    fault = design_file.parent.parent / "tests" / "faults" / "q11_half_width.patch"
+    subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=tmp_path, check=True, capture_output=True)
+    design = load_design(patched)
+    fold = render(design, "test", "design/fc_ota.toml")["fc_fold.spice"]
+    units = re.findall(r"^XQ11_\d+ .* w=(\S+) ", fold, re.M)
+    assert units == [f"{design.device('Q3').unit_w_um:g}u"] * 2
+    assert load_design(design_file).device("Q11").units == 4

@@ -103,7 +103,7 @@ def test_hot_ugf_prediction_against_ngspice(tmp_path, committed):
     kit = get_kit("ihp-sg13g2")
     from turquoise_fold import ngspice
     run = ngspice.prepare(tmp_path / "loop", kit)
-    cells = [str(ROOT / "cells" / f"{cell}.spice") for cell in ("fc_pair", "fc_mirror", "fc_core", "fc_bias", "fc_ota")]
+    cells = [str(path) for path in sorted((ROOT / "cells").glob("*.spice"))]
     deck = run / "loop.sp"
     deck.write_text(predict.bench_deck((ROOT / "benches" / "loop.sp").read_text(), cells, "ss", 125.0))
     figures = parse_figures(ngspice.run(deck, kit, strict=False), ["ugf_mhz", "dc_gain_db"])

@@ -15,6 +15,7 @@ from .layout.magic import cell_tcl
 from .lut import LutError
 from .ngspice import NgspiceError
 from .predict import PredictionMiss
+from .sim import SimError
 from .size import SizingError
 
 
@@ -62,8 +63,85 @@ def _finish(results) -> None:
     print(f"CHECK PASS: {passed} passed, {len(results) - passed} not exercised")
 
 
+def _points(args, setup) -> tuple:
+    from . import sim
+    corners = setup.corners if args.corners == "all" else sim.parse_list(args.corners, "--corners", setup.corners)
+    temps = setup.temps if args.temps == "all" else [float(t) for t in sim.parse_list(args.temps, "--temps")]
+    return corners, temps
+
+
+def _runs(setup, bench: str, names: list, out: Path, corners: list, temps: list, jobs: int) -> dict:
+    """A bench that feeds no row, on the schematic at every corner and temperature, read back run by run."""
+    from . import sim
+    if sim.run_signoff(setup, bench, out, corners, temps, jobs=jobs) != 0:
+        raise CheckError(f"the runs of the {bench} bench failed; see {out}")
+    try:
+        runs = sim.read_runs(out / "spec" / bench, names)
+    except sim.SimError as error:
+        raise CheckError(str(error)) from None
+    wanted = {(corner, float(temp)) for corner in corners for temp in temps}
+    if set(runs) != wanted:
+        raise CheckError(f"the {bench} bench ran at {len(runs)} points, not the {len(wanted)} asked for")
+    return runs
+
+
+def _headroom(args) -> None:
+    from . import sim
+    from .checks.headroom import NAMES, check_headroom
+    setup = sim.load_setup(args.config)
+    corners, temps = _points(args, setup)
+    runs = _runs(setup, "operating_point", NAMES, args.out or Path("build/headroom"), corners, temps, args.jobs)
+    _finish([check_headroom(runs)])
+
+
+def _cross(args) -> None:
+    from . import sim, size
+    from .checks.cross import slew_rows, ugf_rows
+    setup = sim.load_setup(args.config)
+    corners, temps = _points(args, setup)
+    out = args.out or Path("build/cross")
+    design = load_design(args.design, args.kit)
+    load_f = size.load_spec(args.spec).cl
+
+    # The rows' worst points come from the loop and slew benches at every point
+    values = []
+    for bench in ("loop", "slew"):
+        if sim.run_signoff(setup, bench, out / bench, corners, temps, jobs=args.jobs) != 0:
+            raise CheckError(f"the runs of the {bench} bench failed; see {out / bench}")
+        values += sim.read_values(out / bench / "spec" / "values.csv")
+    rows = {row.name: row for row in setup.rows}
+    points = {("tt", 27.0)}
+    for name in ("ugf", "slew_rise", "slew_fall"):
+        found = sim.worst(rows[name], values)
+        if found is None:
+            raise CheckError(f"the {name} row has no values")
+        points.add((found.corner, found.temp))
+
+    def at(row, point):
+        found = [v.value for v in values if v.row == row and (v.corner, v.temp) == point]
+        if len(found) != 1:
+            raise CheckError(f"the {row} row has {len(found)} values at {point[0]} {point[1]:g} C")
+        return found[0]
+
+    needed_corners = sorted({corner for corner, _ in points})
+    needed_temps = sorted({temp for _, temp in points})
+    operating = _runs(setup, "operating_point", ["ids_q3", "ids_qt"], out / "operating_point", needed_corners,
+                      needed_temps, args.jobs)
+    step = _runs(setup, "step", ["tau_ns"], out / "step", needed_corners, needed_temps, args.jobs)
+    points = sorted(points)
+    currents = {p: {"i3": abs(operating[p]["ids_q3"]) * design.device("Q3").units,
+                    "tail": abs(operating[p]["ids_qt"]) * design.device("QT").units} for p in points}
+    slew = {p: {"rise_vus": at("slew_rise", p), "fall_vus": at("slew_fall", p)} for p in points}
+    _finish([slew_rows(points, slew, currents, load_f),
+             ugf_rows(points, {p: at("ugf", p) for p in points}, {p: step[p]["tau_ns"] for p in points})])
+
+
 def _check(args) -> None:
-    if args.what == "ring":
+    if args.what == "headroom":
+        _headroom(args)
+    elif args.what == "cross":
+        _cross(args)
+    elif args.what == "ring":
         from .checks.ring import check_ring, load_input
         ring_input = load_input(args.input)
         design = load_design(args.design, args.kit)
@@ -138,6 +216,11 @@ def _size(args) -> None:
         raise predict.PredictionMiss(f"{len(misses)} prediction misses and {len(missed)} budgets missed")
 
 
+def _sim(args) -> int:
+    from . import sim
+    return sim.main(args)
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="turquoise-fold")
     steps = top.add_subparsers(dest="step", required=True)
@@ -171,13 +254,31 @@ def parser() -> argparse.ArgumentParser:
     sizing.add_argument("--benches", type=Path, default=Path("benches"))
     sizing.add_argument("--work", type=Path, default=Path("build/predict"), help="run folder of the check")
     sizing.set_defaults(run=_size)
-    check = steps.add_parser("check", help="own layout checks on the built GDS")
-    check.add_argument("what", choices=["ring", "rules"])
+    simulation = steps.add_parser("sim", help="the benches at the corners through signoff sim")
+    simulation.add_argument("block", choices=["ota"])
+    simulation.add_argument("--corners", default="all", help="all, or corners of the limits file with commas")
+    simulation.add_argument("--temps", default="all", help="all, or temperatures in C with commas")
+    simulation.add_argument("--bench", default="all", help="all benches that feed a row, or names with commas")
+    simulation.add_argument("--mc", type=int, default=None, help="mismatch samples for the rows that have any")
+    simulation.add_argument("--seed", type=int, default=None, help="first seed of the samples")
+    simulation.add_argument("--post-layout", action="store_true", help="the extracted netlist of fc_ota")
+    simulation.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cores to share")
+    simulation.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"))
+    simulation.add_argument("--out", type=Path, default=Path("build/sim"))
+    simulation.set_defaults(run=_sim)
+    check = steps.add_parser("check", help="own checks: layout checks on the built GDS, and the headroom and "
+                             "cross-check reports on the schematic")
+    check.add_argument("what", choices=["ring", "rules", "headroom", "cross"])
     check.add_argument("--gds", type=Path, nargs="+", help="layouts to check instead of the configured ones")
     check.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"))
     check.add_argument("--kit", default="ihp-sg13g2")
     check.add_argument("--input", type=Path, default=Path("checks/guard_ring.toml"))
     check.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"))
+    check.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"), help="the load of the cross-check")
+    check.add_argument("--corners", default="all", help="headroom and cross: all, or corners with commas")
+    check.add_argument("--temps", default="all", help="headroom and cross: all, or temperatures with commas")
+    check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cores to share")
+    check.add_argument("--out", type=Path, default=None, help="run folder of the headroom or cross-check runs")
     check.set_defaults(run=_check)
     return top
 
@@ -185,12 +286,11 @@ def parser() -> argparse.ArgumentParser:
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
     except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError, SizingError,
-            PredictionMiss) as error:
+            PredictionMiss, SimError) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

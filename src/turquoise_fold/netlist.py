@@ -6,11 +6,13 @@ import jinja2
 
 from .design import Design
 
+# The subcircuits follow the layout's cells, each mirror family in one of them.
 CELLS = {
     "fc_pair": ["Q1", "Q2"],
     "fc_mirror": ["Q7", "Q8", "Q9", "Q10"],
-    "fc_core": ["Q3", "Q4", "Q5", "Q6", "Q11", "Q12", "Q13", "QT"],
-    "fc_bias": ["QB1", "QB2", "QB3", "QB4", "QB5", "QB6"],
+    "fc_fold": ["Q11", "Q3", "Q4", "QB5", "Q5", "Q6", "QB4"],
+    "fc_bias": ["QB1", "QB2", "QB3", "QT", "QB6"],
+    "fc_clamp": ["Q12", "Q13"],
     "fc_ota": [],
 }
 

@@ -23,14 +23,14 @@ NODES = {"VDD": "vdd", "VSS": "vss", "INP": "inp", "OUT": "out", "VBN": "iref", 
 # Device: instance of its cell in fc_ota, gate node, source node, polarity
 DEVICES = {
     "Q1": ("xpair", "INP", "TAIL", "n"), "Q2": ("xpair", "OUT", "TAIL", "n"),
-    "Q3": ("xcore", "VBP", "VDD", "p"), "Q4": ("xcore", "VBP", "VDD", "p"),
-    "Q5": ("xcore", "VCP", "F1", "p"), "Q6": ("xcore", "VCP", "F2", "p"),
+    "Q3": ("xfold", "VBP", "VDD", "p"), "Q4": ("xfold", "VBP", "VDD", "p"),
+    "Q5": ("xfold", "VCP", "F1", "p"), "Q6": ("xfold", "VCP", "F2", "p"),
     "Q7": ("xmirror", "VCN", "S7", "n"), "Q8": ("xmirror", "VCN", "S8", "n"),
     "Q9": ("xmirror", "MG", "VSS", "n"), "Q10": ("xmirror", "MG", "VSS", "n"),
-    "Q11": ("xcore", "VBP", "VDD", "p"), "Q12": ("xcore", "VBP", "F1", "n"), "Q13": ("xcore", "VBP", "F2", "n"),
-    "QT": ("xcore", "VBN", "VSS", "n"),
+    "Q11": ("xfold", "VBP", "VDD", "p"), "Q12": ("xclamp", "VBP", "F1", "n"), "Q13": ("xclamp", "VBP", "F2", "n"),
+    "QT": ("xbias", "VBN", "VSS", "n"),
     "QB1": ("xbias", "VBN", "VSS", "n"), "QB2": ("xbias", "VBN", "VSS", "n"), "QB3": ("xbias", "VBN", "VSS", "n"),
-    "QB4": ("xbias", "VCP", "VDD", "p"), "QB5": ("xbias", "VBP", "VDD", "p"), "QB6": ("xbias", "VCN", "VSS", "n"),
+    "QB4": ("xfold", "VCP", "VDD", "p"), "QB5": ("xfold", "VBP", "VDD", "p"), "QB6": ("xbias", "VCN", "VSS", "n"),
 }
 # The clamps are off at rest, so their gm and headroom are not compared, only their VGS.
 OFF_AT_REST = {"Q12", "Q13"}

@@ -1,6 +1,6 @@
-* fc_core, written by turquoise-fold netlist ota from design/fc_ota.toml
-* Folding sources Q3/Q4 mirrored from the diode Q11, cascodes Q5/Q6, tail QT and the clamps Q12/Q13.
-.subckt fc_core VDD VSS VBP VBN VCP TAIL F1 F2 MG OUT
+* fc_fold, written by turquoise-fold netlist ota from design/fc_ota.toml
+* One n-well: the VBP family Q11, Q3, Q4 and QB5, the cascodes Q5/Q6 and the VCP diode QB4.
+.subckt fc_fold VDD VBP VCP VCN F1 F2 MG OUT
 XQ11_1 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ11_2 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ11_3 VBP VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
@@ -37,6 +37,8 @@ XQ4_13 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ4_14 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ4_15 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ4_16 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQB5_1 VCN VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XQB5_2 VCN VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ5_1 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ5_2 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ5_3 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
@@ -53,26 +55,5 @@ XQ6_5 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ6_6 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ6_7 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ6_8 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQT_1 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_2 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_3 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_4 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_5 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_6 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_7 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_8 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_9 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_10 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_11 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_12 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_13 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_14 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_15 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_16 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_17 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_18 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_19 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQT_20 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XQ12_1 VBP VBP F1 VSS sg13_hv_nmos w=2u l=1u ng=1
-XQ13_1 VBP VBP F2 VSS sg13_hv_nmos w=2u l=1u ng=1
-.ends fc_core
+XQB4_1 VCP VCP VDD VDD sg13_hv_pmos w=2.11u l=2u ng=1
+.ends fc_fold

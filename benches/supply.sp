@@ -1,0 +1,26 @@
+* Supply current of the unity-gain buffer at rest, the reference current counted
+.param vdd=3.3
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../cells/fc_pair.spice
+.include ../cells/fc_mirror.spice
+.include ../cells/fc_fold.spice
+.include ../cells/fc_bias.spice
+.include ../cells/fc_clamp.spice
+.include ../cells/fc_ota.spice
+
+* IREF comes from VDD, so the current through VDD holds it
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VINP inp 0 1.65
+IREF vdd iref 10u
+XDUT vdd vss inp out out iref fc_ota
+CL out 0 1p
+
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd) * 1e6
+print idd_ua
+.endc
+.end

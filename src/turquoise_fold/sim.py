@@ -1,0 +1,273 @@
+"""The sim step: the benches at the corners of the specification through `signoff sim`, and their figures."""
+
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import tomlfile
+from .predict import parse_figures
+
+# signoff sim names each run's folder CORNER_temp_T, and CORNER_temp_T_sample_N under mismatch
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>[a-z]+) temp=(?P<temp>-?\d+(?:\.\d+)?)(?:, (?P<statistic>.+))?$")
+EXTRACTED = Path("build/extracted/fc_ota.spice")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    """A row of the specification: its figure, its limit and whether it gates anything."""
+    name: str
+    bench: str
+    figure: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+    temps: tuple
+
+    def verdict(self, value: float) -> str:
+        if self.minimum is None and self.maximum is None:
+            return "printed"
+        met = ((self.minimum is None or value >= self.minimum) and (self.maximum is None or value <= self.maximum))
+        if met:
+            return "met"
+        return "missed (stretch)" if self.stretch else "MISSED"
+
+    def limit(self) -> str:
+        parts = []
+        if self.minimum is not None:
+            parts.append(f">= {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"<= {self.maximum:g}")
+        return " and ".join(parts) or "printed"
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    temp: float
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What the sign-off configuration gives the sim step: benches, rows, corners and temperatures."""
+    config: Path
+    benches: dict
+    rows: list
+    corners: list
+    temps: list
+
+
+def load_setup(config: Path) -> Setup:
+    data = tomlfile.read(config, "the sign-off configuration", SimError)
+    benches = {}
+    for bench in data.get("bench", []):
+        if not isinstance(bench, dict) or "name" not in bench or "deck" not in bench:
+            raise SimError(f"{config} has a [[bench]] without a name and a deck")
+        benches[bench["name"]] = Path(bench["deck"])
+    included = data.get("include")
+    if not isinstance(included, str):
+        raise SimError(f"{config} includes no limits file")
+    limits = tomlfile.read(Path(included), "the limits file", SimError)
+    corners = [corner.get("name") for corner in limits.get("corner", [])]
+    if not corners or not all(isinstance(corner, str) for corner in corners):
+        raise SimError(f"{included} names no corners")
+    rows, temps = [], set()
+    for entry in limits.get("spec", []):
+        try:
+            bench, _ = entry["figure"].split(".", 1)
+            at = tuple(float(temp) for temp in entry.get("at", {}).get("temp", []))
+            rows.append(Row(entry["name"], bench, entry["figure"], entry.get("unit", ""),
+                            _number(entry.get("min")), _number(entry.get("max")), bool(entry.get("stretch", False)), at))
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise SimError(f"{included} has a [[spec]] row that can't be read: {error}") from None
+        temps.update(at)
+    if not rows or not temps:
+        raise SimError(f"{included} holds no rows with temperatures")
+    return Setup(config, benches, rows, corners, sorted(temps))
+
+
+def _number(value) -> float | None:
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"limit {value!r} is not a number")
+    return float(value)
+
+
+def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list, samples: int | None = None,
+                seed: int | None = None, schematic: bool = True, jobs: int = 1, echo=print) -> int:
+    """One `signoff sim` of a bench; its lines are passed on as they come, and its exit code returned."""
+    if shutil.which("signoff") is None:
+        raise SimError("signoff is not on PATH")
+    if bench not in setup.benches:
+        raise SimError(f"{setup.config} has no [[bench]] named {bench}")
+    command = ["signoff", "sim", str(setup.config), bench, "--corner", ",".join(corners),
+               "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps), "-j", str(jobs), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    if seed is not None:
+        command += ["--seed", str(seed)]
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for line in process.stdout:
+        line = line.rstrip()
+        echo(f"  {line[:157]}..." if len(line) > 160 else f"  {line}")
+    return process.wait()
+
+
+def read_values(path: Path) -> list:
+    """The rows' values that a signoff sim left in spec/values.csv; an unreadable line is an error."""
+    if not path.is_file():
+        raise SimError(f"signoff sim left no {path}")
+    values = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise SimError(f"{path} does not have the columns row, where, value, unit and netlist")
+        for line in reader:
+            where = WHERE.match(line["where"] or "")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if where is None or not math.isfinite(value):
+                raise SimError(f"{path} holds a line that can't be read: {line}")
+            values.append(Value(line["row"], where["corner"], float(where["temp"]), value, line["unit"],
+                                line["netlist"]))
+    return values
+
+
+def read_runs(folder: Path, names: list) -> dict:
+    """The printed figures of every run of a bench that has no row, keyed by (corner, temperature)."""
+    if not folder.is_dir():
+        raise SimError(f"signoff sim left no runs in {folder}")
+    runs = {}
+    for run in sorted(folder.iterdir()):
+        match = RUN_FOLDER.match(run.name)
+        if match is None or match["sample"] is not None:
+            raise SimError(f"{run} is not a run folder of one corner and temperature")
+        log = run / "run.log"
+        if not log.is_file():
+            raise SimError(f"{run} holds no run.log")
+        figures = parse_figures(log.read_text(errors="replace"), names)
+        bad = [name for name in names if not isinstance(figures.get(name), float) or not math.isfinite(figures[name])]
+        if bad:
+            raise SimError(f"{log} gives no number for {', '.join(bad[:4])}")
+        runs[(match["corner"], float(match["temp"]))] = figures
+    if not runs:
+        raise SimError(f"signoff sim left no runs in {folder}")
+    return runs
+
+
+def worst(row: Row, values: list) -> Value | None:
+    """The value nearest to failing the row: the least for a lower limit, the greatest for an upper one."""
+    mine = [value for value in values if value.row == row.name]
+    if not mine:
+        return None
+    if row.minimum is not None:
+        return min(mine, key=lambda value: value.value)
+    return max(mine, key=lambda value: value.value)
+
+
+def corner_tables(rows: list, values: list, temps: list) -> str:
+    """One table a corner: each row's value at each temperature."""
+    lines = []
+    for corner in sorted({value.corner for value in values}, key=_corner_order):
+        lines.append(f"{corner}" + "".join(f"{temp:>12g} C" for temp in temps))
+        for row in rows:
+            cells = []
+            for temp in temps:
+                found = [v.value for v in values if v.row == row.name and v.corner == corner and v.temp == temp]
+                cells.append(f"{found[0]:14.4g}" if found else f"{'-':>14}")
+            if any(cell.strip() != "-" for cell in cells):
+                lines.append(f"  {row.name:<15}" + "".join(cells) + f"  {row.unit}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def worst_table(rows: list, values: list) -> str:
+    lines = [f"{'row':<16}{'worst':>12}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
+    for row in rows:
+        found = worst(row, values)
+        if found is None:
+            continue
+        lines.append(f"{row.name:<16}{found.value:12.4g}  {row.unit:<8}{found.corner + ' ' + format(found.temp, 'g') + ' C':<16}"
+                     f"{row.limit():<14}{row.verdict(found.value)}")
+    return "\n".join(lines)
+
+
+def _corner_order(corner: str) -> int:
+    order = ["tt", "ss", "ff", "sf", "fs"]
+    return order.index(corner) if corner in order else len(order)
+
+
+def parse_list(text: str, what: str, allowed: list | None = None) -> list:
+    items = [item.strip() for item in text.split(",")]
+    if not items or any(not item for item in items):
+        raise SimError(f"{what} must be a comma-separated list, not '{text}'")
+    if allowed is not None:
+        unknown = [item for item in items if item not in allowed]
+        if unknown:
+            raise SimError(f"{what} names {', '.join(unknown)}, which the configuration does not have "
+                           f"({', '.join(allowed)})")
+    return items
+
+
+def simulate(setup: Setup, benches: list, corners: list, temps: list, out: Path, samples: int | None,
+             seed: int | None, post_layout: bool, jobs: int, echo=print) -> tuple:
+    """Run each bench through signoff sim; returns the rows' values and the benches whose runs failed."""
+    if post_layout and not EXTRACTED.is_file():
+        raise SimError(f"--post-layout needs the extracted netlist of fc_ota ({EXTRACTED}), which does not exist "
+                       "yet: fc_ota has no layout")
+    values, failed = [], []
+    for number, bench in enumerate(benches, 1):
+        echo(f"[{number}/{len(benches)}] {bench} at {', '.join(corners)} and {', '.join(f'{t:g}' for t in temps)} C"
+             + (f", {samples} samples from seed {seed if seed is not None else 1}" if samples else ""))
+        folder = out / bench
+        code = run_signoff(setup, bench, folder, corners, temps, samples, seed, not post_layout, jobs, echo)
+        if code != 0:
+            failed.append(bench)
+        if any(row.bench == bench for row in setup.rows):
+            try:
+                values += read_values(folder / "spec" / "values.csv")
+            except SimError as error:
+                echo(f"  {error}")
+                failed.append(bench)
+    return values, sorted(set(failed))
+
+
+def main(args) -> int:
+    setup = load_setup(args.config)
+    corners = setup.corners if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
+    temps = setup.temps if args.temps == "all" else [float(t) for t in parse_list(args.temps, "--temps")]
+    if args.bench == "all":
+        benches = [bench for bench in setup.benches if any(row.bench == bench for row in setup.rows)]
+    else:
+        benches = parse_list(args.bench, "--bench", list(setup.benches))
+    values, failed = simulate(setup, benches, corners, temps, args.out, args.mc, args.seed, args.post_layout,
+                              args.jobs)
+    rows = [row for row in setup.rows if row.bench in benches]
+    print()
+    print(f"Figures on the {'extracted netlist' if args.post_layout else 'schematic'}, by corner")
+    print(corner_tables(rows, values, temps))
+    print("Worst point of each row")
+    print(worst_table(rows, values))
+    if failed:
+        print(f"simulations failed in {', '.join(failed)}; see {args.out}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,326 @@
+import math
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from turquoise_fold import ngspice, sim
+from turquoise_fold.checks.cross import slew_rows, ugf_rows
+from turquoise_fold.checks.gds import CheckError
+from turquoise_fold.checks.headroom import LIMITS, NAMES, check_headroom
+from turquoise_fold.cli import main
+from turquoise_fold.design import load_design
+from turquoise_fold.kit import get_kit
+from turquoise_fold.sim import Row, SimError, Value, load_setup, read_runs, read_values, worst
+
+from conftest import CASES, ROOT
+
+CONFIG = ROOT / "signoff" / "fc_ota.toml"
+
+
+@pytest.fixture
+def at_root(monkeypatch, built_cells):
+    monkeypatch.chdir(ROOT)
+
+
+# The sign-off configuration as the sim step reads it
+
+def test_setup_of_the_committed_configuration(at_root):
+    setup = load_setup(CONFIG)
+    assert {"loop", "supply", "slew", "offset", "operating_point", "step"} <= set(setup.benches)
+    assert setup.corners == ["tt", "ss", "ff", "sf", "fs"]
+    assert setup.temps == [-40.0, 27.0, 125.0]
+    rows = {row.name: row for row in setup.rows}
+    assert rows["dc_gain"].minimum == 60 and rows["dc_gain"].bench == "loop"
+    assert rows["supply_current"].maximum == 250 and not rows["supply_current"].stretch
+    assert rows["noise_10k"].stretch
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[bench]]\nname = 'loop'\ndeck = 'benches/loop.sp'\n", "includes no limits file"),
+    ("include = 'signoff/none.toml'\n", "cannot read the limits file"),
+    ("include = 'signoff/fc_ota.toml'\n[[bench]]\nname = 'loop'\n", "without a name and a deck"),
+    ("include = [\n", "not valid TOML"),
+])
+def test_garbled_configuration_fails(tmp_path, at_root, text, message):
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    with pytest.raises(SimError, match=message):
+        load_setup(path)
+
+
+# Rows, their worst points and their verdicts
+
+GAIN = Row("dc_gain", "loop", "loop.dc_gain_db", "dB", 60.0, None, False, (27.0,))
+SUPPLY = Row("supply_current", "supply", "supply.idd_ua", "uA", None, 250.0, False, (27.0,))
+NOISE = Row("noise_10k", "noise", "noise.vn_10k_nv", "nV/rtHz", None, 40.0, True, (27.0,))
+SWING = Row("swing_high", "swing", "swing.out_high_v", "V", None, None, True, (27.0,))
+
+
+@pytest.mark.parametrize("row, value, verdict", [
+    (GAIN, 60.0, "met"), (GAIN, 59.99, "MISSED"), (SUPPLY, 250.0, "met"), (SUPPLY, 250.01, "MISSED"),
+    (NOISE, 40.01, "missed (stretch)"), (NOISE, 39.99, "met"), (SWING, 2.5, "printed"),
+])
+def test_verdict_at_the_limits(row, value, verdict):
+    assert row.verdict(value) == verdict
+
+
+def values_of(name, numbers):
+    return [Value(name, corner, 27.0, number, "", "schematic") for corner, number in zip(("tt", "ss"), numbers)]
+
+
+@pytest.mark.parametrize("numbers, corner", [((70.0, 65.0), "ss"), ((65.0, 70.0), "tt")])
+def test_worst_of_a_lower_limit_is_the_least_in_both_orders(numbers, corner):
+    assert worst(GAIN, values_of("dc_gain", numbers)).corner == corner
+
+
+@pytest.mark.parametrize("numbers, corner", [((110.0, 120.0), "ss"), ((120.0, 110.0), "tt")])
+def test_worst_of_an_upper_limit_is_the_greatest_in_both_orders(numbers, corner):
+    assert worst(SUPPLY, values_of("supply_current", numbers)).corner == corner
+
+
+def test_worst_of_a_row_without_values_is_none():
+    assert worst(GAIN, values_of("ugf", (1.0, 2.0))) is None
+
+
+# What signoff sim leaves behind
+
+VALUES = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("dc_gain,tt temp=27,79.9,dB,schematic\n", None),
+    ("offset_sigma,\"tt temp=27, sigma of 40 samples\",1.7,mV,schematic\n", None),
+    ("dc_gain,tt at 27,79.9,dB,schematic\n", "can't be read"),
+    ("dc_gain,tt temp=27,nan,dB,schematic\n", "can't be read"),
+    ("dc_gain,tt temp=27,failed,dB,schematic\n", "can't be read"),
+])
+def test_values_are_read_or_refused(tmp_path, lines, message):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + lines)
+    if message is None:
+        assert read_values(path)[0].temp == 27.0
+    else:
+        with pytest.raises(SimError, match=message):
+            read_values(path)
+
+
+def test_missing_or_headless_values_fail(tmp_path):
+    with pytest.raises(SimError, match="left no"):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,value\ndc_gain,79\n")
+    with pytest.raises(SimError, match="columns"):
+        read_values(tmp_path / "values.csv")
+
+
+def run_folder(root, name, log):
+    folder = root / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
+
+
+def test_runs_are_read_by_corner_and_temperature(tmp_path):
+    run_folder(tmp_path, "tt_temp_27.0", "tau_ns = 3.5\n")
+    run_folder(tmp_path, "ss_temp_-40", "tau_ns = 4.5\n")
+    assert read_runs(tmp_path, ["tau_ns"]) == {("tt", 27.0): {"tau_ns": 3.5}, ("ss", -40.0): {"tau_ns": 4.5}}
+
+
+@pytest.mark.parametrize("name, log, message", [
+    ("tt_temp_27", "tau_ns = nan\n", "no number for tau_ns"),
+    ("tt_temp_27", "other = 1\n", "no number for tau_ns"),
+    ("tt_temp_27_sample_3", "tau_ns = 3\n", "not a run folder"),
+    ("corner27", "tau_ns = 3\n", "not a run folder"),
+])
+def test_garbled_runs_fail(tmp_path, name, log, message):
+    run_folder(tmp_path, name, log)
+    with pytest.raises(SimError, match=message):
+        read_runs(tmp_path, ["tau_ns"])
+
+
+def test_no_runs_fail(tmp_path):
+    with pytest.raises(SimError, match="no runs"):
+        read_runs(tmp_path / "none", ["tau_ns"])
+    with pytest.raises(SimError, match="no runs"):
+        read_runs(tmp_path, ["tau_ns"])
+
+
+# The sim command
+
+def test_post_layout_needs_the_extracted_netlist(at_root, capsys):
+    assert main(["sim", "ota", "--post-layout", "--bench", "supply", "--out", "build/test_sim"]) == 1
+    assert "extracted netlist of fc_ota" in capsys.readouterr().err
+
+
+def test_unknown_corner_or_bench_is_refused(at_root, capsys):
+    assert main(["sim", "ota", "--corners", "tt,nokit", "--out", "build/test_sim"]) == 1
+    assert "names nokit" in capsys.readouterr().err
+    assert main(["sim", "ota", "--bench", "noise", "--out", "build/test_sim"]) == 1
+    assert "names noise" in capsys.readouterr().err
+
+
+def figures(capsys):
+    return capsys.readouterr().out
+
+
+def test_supply_bench_against_the_branch_currents(at_root, tmp_path, capsys):
+    """Design review R10: the supply bench holds the tail once, inside I3 + I4."""
+    out = tmp_path / "sim"
+    assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1",
+                 "--out", str(out)]) == 0
+    idd = read_values(out / "supply" / "spec" / "values.csv")[0].value
+    setup = load_setup(CONFIG)
+    assert sim.run_signoff(setup, "operating_point", out / "op", ["tt"], [27.0], echo=lambda line: None) == 0
+    op = read_runs(out / "op" / "spec" / "operating_point", NAMES + ["ids_q3", "ids_q11", "ids_qb4", "ids_qb6"])
+    point = op[("tt", 27.0)]
+    design = load_design(ROOT / "design" / "fc_ota.toml")
+    branches = (2 * abs(point["ids_q3"]) * design.device("Q3").units + 10.0e-6
+                + sum(abs(point[f"ids_{name.lower()}"]) * design.device(name).units for name in ("Q11", "QB4", "QB6")))
+    assert idd == pytest.approx(branches * 1e6, rel=0.005)
+
+
+def offset_sigma(out):
+    return read_values(out / "offset" / "spec" / "values.csv")[0].value
+
+
+def test_monte_carlo_repeats_with_its_seed(at_root, tmp_path):
+    runs = {}
+    for label, seed in (("first", 11), ("again", 11), ("other", 12)):
+        out = tmp_path / label
+        assert main(["sim", "ota", "--bench", "offset", "--corners", "tt", "--temps", "27", "--mc", "4",
+                     "--seed", str(seed), "-j", "2", "--out", str(out)]) == 0
+        runs[label] = offset_sigma(out)
+    assert runs["first"] == runs["again"]
+    assert runs["first"] != runs["other"]
+
+
+def test_a_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys, built_cells):
+    for folder in ("signoff", "benches", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copytree(ROOT / "build" / "cells", tmp_path / "build" / "cells")
+    deck = tmp_path / "benches" / "supply.sp"
+    deck.write_text(deck.read_text().replace("let idd_ua = -i(vdd) * 1e6", "let idd_ua = -i(vdd) * v(nowhere)"))
+    monkeypatch.chdir(tmp_path)
+    assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1"]) == 1
+    assert "simulations failed in supply" in capsys.readouterr().err
+
+
+# The headroom report
+
+def runs_with(headrooms):
+    """Operating points at which every device keeps 1 V but those given."""
+    runs = {}
+    for point, changed in headrooms.items():
+        figures = {}
+        for name in LIMITS:
+            figures[f"vds_{name.lower()}"], figures[f"vdss_{name.lower()}"] = 1.2, 0.2
+        for name, room in changed.items():
+            figures[f"vds_{name.lower()}"] = -(0.2 + room) if name.startswith(("Q3", "Q4", "Q5", "Q6", "Q11",
+                                                                                "QB4", "QB5")) else 0.2 + room
+        runs[point] = figures
+    return runs
+
+
+@pytest.mark.parametrize("name, room, status", [
+    ("Q3", 0.0999, "FAIL"), ("Q3", 0.1001, "PASS"), ("Q10", 0.0999, "FAIL"), ("Q10", 0.1001, "PASS"),
+    ("QT", 0.0499, "FAIL"), ("QT", 0.0501, "PASS"), ("Q7", 0.0499, "FAIL"), ("Q7", 0.0501, "PASS"),
+])
+def test_headroom_limits(name, room, status):
+    assert check_headroom(runs_with({("tt", 27.0): {name: room}})).status == status
+
+
+@pytest.mark.parametrize("first, second, where", [(0.12, 0.15, "tt 27 C"), (0.15, 0.12, "ff -40 C")])
+def test_headroom_reports_the_least_in_both_orders(first, second, where):
+    result = check_headroom(runs_with({("tt", 27.0): {"Q9": first}, ("ff", -40.0): {"Q9": second}}))
+    assert f"Q9    least VDS - VDSAT   120.0 mV at {where}" in "\n".join(result.lines)
+
+
+def test_headroom_without_a_device_or_a_point_fails():
+    runs = runs_with({("tt", 27.0): {}})
+    del runs[("tt", 27.0)]["vdss_q9"]
+    with pytest.raises(CheckError, match="Q9"):
+        check_headroom(runs)
+    with pytest.raises(CheckError, match="no operating point"):
+        check_headroom({})
+
+
+def test_headroom_of_the_committed_design(at_root, tmp_path, capsys):
+    assert main(["check", "headroom", "-j", "2", "--out", str(tmp_path / "headroom")]) == 0
+    assert "CHECK PASS" in capsys.readouterr().out
+
+
+def knee(run, model, vg, vb, w_um, l_um):
+    """VDS at which ID reaches 95 % of the saturation line extrapolated back from 1.5 V."""
+    sign = 1 if model.endswith("nmos") else -1
+    deck = run / "knee.sp"
+    deck.write_text((CASES / "knee.sp").read_text().format(model=model, vg=sign * vg, vb=-sign * vb, w=w_um, l=l_um,
+                                                          vd_stop=sign * 1.5, vd_step=sign * 0.002))
+    ngspice.run(deck, get_kit("ihp-sg13g2"))
+    data = np.loadtxt(run / "knee.txt")
+    vds, current = np.abs(data[:, 0]), data[:, 1]
+    slope = np.gradient(current, vds)
+    line = current[-1] - slope[-1] * (vds[-1] - vds)
+    return float(vds[np.argmax(current >= 0.95 * line)])
+
+
+@pytest.mark.parametrize("name", ["Q9", "Q3"])
+def test_report_vdsat_against_the_knee_of_a_sweep(at_root, tmp_path, name):
+    setup = load_setup(CONFIG)
+    assert sim.run_signoff(setup, "operating_point", tmp_path / "op", ["tt"], [27.0], echo=lambda line: None) == 0
+    lower = name.lower()
+    point = read_runs(tmp_path / "op" / "spec" / "operating_point", [f"vgs_{lower}", f"vsb_{lower}",
+                                                                    f"vdss_{lower}"])[("tt", 27.0)]
+    device = load_design(ROOT / "design" / "fc_ota.toml").device(name)
+    run = ngspice.prepare(tmp_path / "knee", get_kit("ihp-sg13g2"))
+    found = knee(run, device.model, abs(point[f"vgs_{lower}"]), abs(point[f"vsb_{lower}"]), device.unit_w_um,
+                 device.l_um)
+    assert found == pytest.approx(abs(point[f"vdss_{lower}"]), rel=0.15)
+
+
+# The cross-checks
+
+def slew_case(rise, fall, i3=40e-6, tail=50e-6):
+    point = ("tt", 27.0)
+    return [point], {point: {"rise_vus": rise, "fall_vus": fall}}, {point: {"i3": i3, "tail": tail}}
+
+
+@pytest.mark.parametrize("rate, status", [(29.9, "FAIL"), (30.1, "PASS"), (49.9, "PASS"), (50.1, "FAIL")])
+def test_slew_ratio_limits(rate, status):
+    # 1 pF and 50 uA: 30 V/us is a ratio of 0.6, 50 V/us one of 1.0
+    assert slew_rows(*slew_case(rate, 40.0), 1e-12).status == status
+    assert slew_rows(*slew_case(40.0, rate), 1e-12).status == status
+
+
+def test_slew_ratio_states_both_currents():
+    result = slew_rows(*slew_case(40.0, 40.0), 1e-12)
+    assert "SR x CL / ITAIL 0.800, SR x CL / I3 1.000 (I3 / ITAIL 0.800)" in "\n".join(result.lines)
+
+
+@pytest.mark.parametrize("case", [slew_case(float("nan"), 40.0), slew_case(40.0, 40.0, i3=-1.0),
+                                  ([("ss", 27.0)], *slew_case(40.0, 40.0)[1:])])
+def test_garbled_slew_figures_fail(case):
+    with pytest.raises(CheckError):
+        slew_rows(*case, 1e-12)
+
+
+@pytest.mark.parametrize("tau_ns, status", [(3.18, "FAIL"), (3.19, "PASS"), (5.29, "PASS"), (5.31, "FAIL")])
+def test_ugf_against_the_time_constant(tau_ns, status):
+    # 40 MHz: 1 / (2 pi tau) is 25 % above it at tau = 3.183 ns and 25 % below at tau = 5.305 ns
+    point = ("tt", 27.0)
+    assert ugf_rows([point], {point: 40.0}, {point: tau_ns}).status == status
+
+
+def test_garbled_ugf_figures_fail():
+    point = ("tt", 27.0)
+    with pytest.raises(CheckError):
+        ugf_rows([point], {point: 40.0}, {point: float("inf")})
+    with pytest.raises(CheckError):
+        ugf_rows([point], {point: 40.0}, {})
+
+
+def test_cross_checks_of_the_committed_design(at_root, tmp_path, capsys):
+    """At tt and 27 C and at the worst points of the ugf, slew_rise and slew_fall rows."""
+    assert main(["check", "cross", "-j", "2", "--out", str(tmp_path / "cross")]) == 0
+    out = capsys.readouterr().out
+    assert "tt 27 C rise: SR x CL / ITAIL" in out and "tt 27 C: loop UGF" in out
+    assert "CHECK PASS: 2 passed" in out

@@ -24,14 +24,18 @@ cascode gate voltages VCP and VCN, so that their ratio holds over corners.
 | OUT | output | drain of Q6 and Q8 |
 | IREF | input | 10 uA reference current into the bias network |
 
-The cells built so far are the two matching-critical ones. Everything that is
-not built or not met yet is listed in signoff/pending.
+The schematic's subcircuits follow the layout's cells, with each mirror family
+in one cell. The two matching-critical cells are laid out so far. Everything
+that is not built or not met yet is listed in signoff/pending.
 
 | cell | holds | state |
 |---|---|---|
 | fc_pair | Q1/Q2 in two common-centroid rows, a dummy finger at each row end, in a closed P+ ring tied to VSS | laid out, DRC, LVS and extraction pass |
 | fc_mirror | Q9/Q10 in one common-centroid row, Q7/Q8 above in common-centroid islands, dummies and a P+ tie ring | laid out, DRC, LVS and extraction pass |
-| fc_core, fc_bias, fc_ota | the rest of the OTA, the bias network and the top cell | not built |
+| fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5, the cascodes Q5/Q6 and the VCP diode QB4 | schematic only |
+| fc_bias | the VBN family QB1, QB2, QB3 and QT, and the VCN diode QB6 | schematic only |
+| fc_clamp | the clamps Q12/Q13 in the order F1, Q12, VBP, Q13, F2 | schematic only |
+| fc_ota | the five cells and the pins | schematic only |
 
 ## Getting started
 
@@ -44,8 +48,8 @@ The flow first sweeps both devices in ngspice into device tables, sizes the
 OTA from them into build/design and checks the sizing against ngspice, then
 renders the schematic netlists from the committed design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
-write build/gds, runs the project's own layout checks, and then runs the
-sign-off. `make update` copies the sized design to design/fc_ota.toml and the
+write build/gds, runs the project's own layout checks and the headroom report,
+and then runs the sign-off. `make update` copies the sized design to design/fc_ota.toml and the
 built netlists to cells/, where they are committed and compared with a fresh
 build. The flow builds its netlists and layout from the committed design file,
 so a change of that file reaches both without a new sizing.
@@ -153,7 +157,34 @@ set to ihp-sg13g2.
 | bench | method | prints |
 |---|---|---|
 | loop | unity-gain buffer with a Tian probe between OUT and INN, one AC run with voltage and one with current injection, combined by Middlebrook's formula | dc_gain_db, ugf_mhz, pm_deg |
+| supply | operating point of the buffer, with IREF drawn from VDD | idd_ua |
 | slew | 1.4 V to 2.4 V step and back with a 1 ns edge, slope between 20 % and 80 % of each output transition | rise_vus, fall_vus |
+| offset | operating point of the buffer in one mismatch sample, VOUT - VINP | vos_mv |
+| operating_point | operating point of the buffer, VDS, VDSAT, VGS, VSB and ID of each device's first unit, read by the schematic's instance names | vds_q3, vdss_q3 and so on |
+| step | 10 mV step of the buffer, time from the input edge to 63.2 % of the output's step | tau_ns |
+
+## Simulation and characterisation
+
+`turquoise-fold sim ota --corners all --mc 40 --seed 11` runs the benches of
+the specification's rows through `signoff sim`, on the schematic, at the 5
+corners of the locked limits file and at -40, 27 and 125 C. --mc and --seed set
+the number of mismatch samples and the first seed, --bench picks benches and -j
+shares the cores, with one ngspice thread a run. It prints each bench's runs as
+they finish, then a table per corner and the worst point of each row with the
+specification's limit, and it exits non-zero only when a simulation fails.
+--post-layout runs the extracted netlist of fc_ota and refuses to start until
+that netlist exists. `make sim` runs the command above and `make mc-long` runs
+1000 offset samples at tt and 27 C.
+
+Two own reports read the operating points of the schematic, whose instance names
+the extracted netlist does not keep. `make check-headroom` runs the
+operating_point bench at the 15 points and fails when Q3/Q4 or Q9/Q10 keep
+less than 100 mV of VDS - VDSAT, or any other device that is on at rest less
+than 50 mV. `turquoise-fold check cross` holds the slew bench against I3 and the
+tail current over CL, with SR x CL / ITAIL between 0.6 and 1.0, and the loop
+bench's UGF against 1 / (2 pi tau) of the step bench within 25 %, at tt and
+27 C and at the worst points of the ugf, slew_rise and slew_fall rows. The
+tests run it. doc/characterisation.md gives the figures of these runs.
 
 ## Own layout checks
 
@@ -209,4 +240,5 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | checks/guard_ring.toml | the guard-ring check's own input, with its minimum space |
 | doc/design_review.rst | the findings of the plan's review and what covers each |
 | doc/sizing.md | the lookup's accuracy, the bias diodes and the headroom of the sizing |
+| doc/characterisation.md | how each figure is measured, and the figures of the schematic at the 15 points |
 | tests/ | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
