@@ -244,3 +244,26 @@ def test_drawn_pair_passes(built_pair, design_file, ring_input):
     result = check_ring(built_pair, load_design(design_file), ring_input)
     assert result.status == "PASS", result.report()
     assert "Q1 8 fingers, Q2 8 fingers, 4 dummies" in _lines(result)
+
+
+# The cells that the rule checks take from the sign-off configuration
+
+@pytest.mark.parametrize("text, message", [
+    ("[library]\ncells = ['a']\n", "gives no layout for a"),
+    ("[library]\ncells = ['a']\nlayout = ''\n", "lists no cell with a layout"),
+    ("[library]\ncells = []\n", "lists no cells"),
+])
+def test_configuration_without_layouts_fails(tmp_path, text, message):
+    from turquoise_fold.cli import _layouts
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        _layouts(path)
+
+
+def test_cells_not_drawn_yet_are_named_and_left_out(tmp_path, capsys):
+    from turquoise_fold.cli import _layouts
+    path = tmp_path / "config.toml"
+    path.write_text("[library]\ncells = ['a']\nlayout = 'build/gds/{cell}.gds'\n[[cell]]\nname = 'b'\nlayout = ''\n")
+    assert _layouts(path) == [Path("build/gds/a.gds")]
+    assert "b is not laid out yet, so not checked" in capsys.readouterr().out

@@ -47,9 +47,15 @@ def _layouts(config: Path) -> list:
     paths = []
     for cell in cells:
         pattern = own.get(cell, {}).get("layout", library.get("layout"))
-        if not pattern:
+        if pattern == "":
+            # signoff's mark of a cell that is not drawn yet; signoff/pending lists it as cell:NAME
+            print(f"{cell} is not laid out yet, so not checked")
+            continue
+        if not isinstance(pattern, str):
             raise CheckError(f"{config} gives no layout for {cell}")
         paths.append(Path(pattern.replace("{cell}", cell)))
+    if not paths:
+        raise CheckError(f"{config} lists no cell with a layout")
     return paths
 
 
