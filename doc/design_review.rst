@@ -52,7 +52,10 @@ Findings
        study, never by a signed bench.
      - The clamp study at every corner with and without Q12/Q13, and a test
        that the clamps conduct at tt.
-     - No (``bench:slew_without_clamps``, ``step:sim``).
+     - Yes. ``turquoise-fold sim ota --study clamps`` runs at the 15 points,
+       and doc/characterisation.md gives its figures; Q12 lifts F1 by 50 to
+       260 mV on the rising edge at every point. test_clamps_conduct_at_tt in
+       tests/test_benches.py holds the lift at tt and 27 C.
    * - R4
      - gm/ID falls by about a fifth at 125 C, so the first pair gave a UGF close
        to the 25 MHz limit at ss, and a LUT at 27 C could not show it.
@@ -111,7 +114,9 @@ Findings
      - 1 GOhm resistors, with the open-loop gain taken from VOUT against
        VINP - VINN.
      - A test that the swing gain at one level equals the loop bench's DC gain.
-     - No (``bench:swing``).
+     - Yes. test_swing_gain_at_mid_rail_against_the_loop_gain in
+       tests/test_benches.py holds the swing bench's gain at 1.65 V within
+       3 dB of the loop bench's DC gain.
    * - R9
      - A parquet LUT needs pyarrow or fastparquet, which neither the machine
        nor the package provides.

@@ -106,6 +106,23 @@ def test_values_are_read_or_refused(tmp_path, lines, message):
             read_values(path)
 
 
+def test_values_and_runs_at_another_supply(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + "ugf,ff temp=125.0 vdd=3.0,39.2,MHz,schematic\n")
+    assert read_values(path)[0].vdd == 3.0
+    run_folder(tmp_path / "runs", "ff_temp_125.0_vdd_3.0", "tau_ns = 4\n")
+    assert read_runs(tmp_path / "runs", ["tau_ns"]) == {("ff", 125.0, 3.0): {"tau_ns": 4.0}}
+
+
+def test_crossing_table_marks_a_miss():
+    from turquoise_fold import study
+    values = [Value("dc_gain", corner, temp, 59.0 if corner == "ff" else 70.0, "dB", "schematic",
+                    vdd if vdd != 3.3 else None) for corner, temp, vdd in study.CROSSINGS]
+    table = study.crossing_table([GAIN], values)
+    assert "ff   125 C  3.0 V        59.00 !! " in table
+    assert table.count(" !! ") == 1
+
+
 def test_missing_or_headless_values_fail(tmp_path):
     with pytest.raises(SimError, match="left no"):
         read_values(tmp_path / "values.csv")
@@ -155,8 +172,8 @@ def test_post_layout_needs_the_extracted_netlist(at_root, capsys):
 def test_unknown_corner_or_bench_is_refused(at_root, capsys):
     assert main(["sim", "ota", "--corners", "tt,nokit", "--out", "build/test_sim"]) == 1
     assert "names nokit" in capsys.readouterr().err
-    assert main(["sim", "ota", "--bench", "noise", "--out", "build/test_sim"]) == 1
-    assert "names noise" in capsys.readouterr().err
+    assert main(["sim", "ota", "--bench", "loop,hum", "--out", "build/test_sim"]) == 1
+    assert "names hum" in capsys.readouterr().err
 
 
 def figures(capsys):

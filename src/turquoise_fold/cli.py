@@ -269,6 +269,8 @@ def parser() -> argparse.ArgumentParser:
     simulation.add_argument("--seed", type=int, default=None, help="first seed of the samples")
     simulation.add_argument("--post-layout", action="store_true", help="the extracted netlist of fc_ota")
     simulation.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cores to share")
+    simulation.add_argument("--study", choices=["clamps", "crossings"], help="a study outside sign-off")
+    simulation.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"), help="for the clamp study")
     simulation.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"))
     simulation.add_argument("--out", type=Path, default=Path("build/sim"))
     simulation.set_defaults(run=_sim)

@@ -13,8 +13,10 @@ from . import tomlfile
 from .predict import parse_figures
 
 # signoff sim names each run's folder CORNER_temp_T, and CORNER_temp_T_sample_N under mismatch
-RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?$")
-WHERE = re.compile(r"^(?P<corner>[a-z]+) temp=(?P<temp>-?\d+(?:\.\d+)?)(?:, (?P<statistic>.+))?$")
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)(?:_vdd_(?P<vdd>\d+(?:\.\d+)?))?"
+                        r"(?:_sample_(?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>[a-z]+) temp=(?P<temp>-?\d+(?:\.\d+)?)(?: vdd=(?P<vdd>\d+(?:\.\d+)?))?"
+                   r"(?:, (?P<statistic>.+))?$")
 EXTRACTED = Path("build/extracted/fc_ota.spice")
 
 
@@ -59,6 +61,7 @@ class Value:
     value: float
     unit: str
     netlist: str
+    vdd: float | None = None
 
 
 @dataclass(frozen=True)
@@ -109,7 +112,8 @@ def _number(value) -> float | None:
 
 
 def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list, samples: int | None = None,
-                seed: int | None = None, schematic: bool = True, jobs: int = 1, echo=print) -> int:
+                seed: int | None = None, schematic: bool = True, jobs: int = 1, echo=print, vdd: float | None = None,
+                schematics: Path | None = None) -> int:
     """One `signoff sim` of a bench; its lines are passed on as they come, and its exit code returned."""
     if shutil.which("signoff") is None:
         raise SimError("signoff is not on PATH")
@@ -117,6 +121,10 @@ def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list,
         raise SimError(f"{setup.config} has no [[bench]] named {bench}")
     command = ["signoff", "sim", str(setup.config), bench, "--corner", ",".join(corners),
                "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps), "-j", str(jobs), "--out", str(out)]
+    if vdd is not None:
+        command += ["--at", f"vdd={vdd:g}"]
+    if schematics is not None:
+        command += ["-D", f"schematics={schematics}"]
     if schematic:
         command.append("--schematic")
     if samples is not None:
@@ -148,7 +156,7 @@ def read_values(path: Path) -> list:
             if where is None or not math.isfinite(value):
                 raise SimError(f"{path} holds a line that can't be read: {line}")
             values.append(Value(line["row"], where["corner"], float(where["temp"]), value, line["unit"],
-                                line["netlist"]))
+                                line["netlist"], float(where["vdd"]) if where["vdd"] else None))
     return values
 
 
@@ -168,7 +176,8 @@ def read_runs(folder: Path, names: list) -> dict:
         bad = [name for name in names if not isinstance(figures.get(name), float) or not math.isfinite(figures[name])]
         if bad:
             raise SimError(f"{log} gives no number for {', '.join(bad[:4])}")
-        runs[(match["corner"], float(match["temp"]))] = figures
+        point = (match["corner"], float(match["temp"]))
+        runs[point + ((float(match["vdd"]),) if match["vdd"] else ())] = figures
     if not runs:
         raise SimError(f"signoff sim left no runs in {folder}")
     return runs
@@ -201,11 +210,17 @@ def corner_tables(rows: list, values: list, temps: list) -> str:
 
 
 def worst_table(rows: list, values: list) -> str:
+    """The worst point of each row with a limit; a printed row gives its range instead."""
     lines = [f"{'row':<16}{'worst':>12}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
     for row in rows:
-        found = worst(row, values)
-        if found is None:
+        mine = [value.value for value in values if value.row == row.name]
+        if not mine:
             continue
+        if row.minimum is None and row.maximum is None:
+            lines.append(f"{row.name:<16}{'':>12}  {row.unit:<8}{'':<16}{'printed':<14}"
+                         f"from {min(mine):.4g} to {max(mine):.4g}")
+            continue
+        found = worst(row, values)
         lines.append(f"{row.name:<16}{found.value:12.4g}  {row.unit:<8}{found.corner + ' ' + format(found.temp, 'g') + ' C':<16}"
                      f"{row.limit():<14}{row.verdict(found.value)}")
     return "\n".join(lines)
@@ -255,6 +270,8 @@ def main(args) -> int:
     setup = load_setup(args.config)
     corners = setup.corners if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
     temps = setup.temps if args.temps == "all" else [float(t) for t in parse_list(args.temps, "--temps")]
+    if args.study:
+        return study(args, setup, corners, temps)
     if args.bench == "all":
         benches = [bench for bench in setup.benches if any(row.bench == bench for row in setup.rows)]
     else:
@@ -270,4 +287,22 @@ def main(args) -> int:
     if failed:
         print(f"simulations failed in {', '.join(failed)}; see {args.out}", file=sys.stderr)
         return 1
+    return 0
+
+
+def study(args, setup: Setup, corners: list, temps: list) -> int:
+    from . import study as studies
+    if args.post_layout:
+        raise SimError("the studies run on the schematic only")
+    out = args.out / "study" / args.study
+    if args.study == "clamps":
+        found = studies.clamps(setup, args.design, corners, temps, out, args.jobs)
+        print()
+        print("The slew step with and without the clamps Q12/Q13, on the schematic")
+        print(studies.clamp_table(found))
+    else:
+        values = studies.crossings(setup, out, args.jobs)
+        print()
+        print("The loop and slew rows at the crossings, on the schematic")
+        print(studies.crossing_table(setup.rows, values))
     return 0

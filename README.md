@@ -160,8 +160,17 @@ set to ihp-sg13g2.
 | supply | operating point of the buffer, with IREF drawn from VDD | idd_ua |
 | slew | 1.4 V to 2.4 V step and back with a 1 ns edge, slope between 20 % and 80 % of each output transition | rise_vus, fall_vus |
 | offset | operating point of the buffer in one mismatch sample, VOUT - VINP | vos_mv |
-| operating_point | operating point of the buffer, VDS, VDSAT, VGS, VSB and ID of each device's first unit, read by the schematic's instance names | vds_q3, vdss_q3 and so on |
+| noise | .noise of the buffer, referred to the input, one frequency a run | vn_10k_nv, vn_1m_nv |
+| psrr | AC source on VDD, output referred to the input | psrr_1k_db |
+| cmrr | AC common-mode source in series with both inputs | cmrr_db |
+| settle | step from 1.4 V to 1.9 V, time from the input edge to the last exit from a band of 0.5 mV around the final value | t_settle_ns |
+| swing | gain of -1 with 1 GOhm resistors, DC sweep, open-loop gain from VOUT against VINP - VINN, the output range where it stays above half its peak | out_high_v, out_low_v, gain_mid_db |
+| startup | VDD, VINP and IREF ramped together from 0 over 10 us, time until the supply current stays within 5 % of its final value, and the times at which VBP, VCP and VCN reach 95 % of theirs | t_start_us, t_vbp_us, t_vcp_us, t_vcn_us |
+| operating_point | operating point of the buffer, VDS, VDSAT, VGS, VSB, ID and gm of each device's first unit, read by the schematic's instance names | vds_q3, vdss_q3 and so on |
 | step | 10 mV step of the buffer, time from the input edge to 63.2 % of the output's step | tau_ns |
+| clamps | the slew step with F1 and F2 watched, for the clamp study | rise_vus, fall_vus, the lowest voltage and the recovery time of each folding node after each edge |
+
+A bench whose measure finds nothing fails its run rather than printing a zero.
 
 ## Simulation and characterisation
 
@@ -175,6 +184,13 @@ specification's limit, and it exits non-zero only when a simulation fails.
 --post-layout runs the extracted netlist of fc_ota and refuses to start until
 that netlist exists. `make sim` runs the command above and `make mc-long` runs
 1000 offset samples at tt and 27 C.
+
+Two studies run outside sign-off and CI. `turquoise-fold sim ota --study
+clamps` runs the clamps bench at the 15 points with Q12/Q13 and on netlists
+rendered without them, which signoff sim reads through the configuration's
+schematics variable. `turquoise-fold sim ota --study crossings` runs the loop
+and slew benches at ss and -40 C, at ff and 125 C with VDD at 3.0 V, and at sf
+and fs at -40 and 125 C.
 
 Two own reports read the operating points of the schematic, whose instance names
 the extracted netlist does not keep. `make check-headroom` runs the

@@ -14,6 +14,15 @@ schematic, since fc_ota has no layout yet.
 | supply_current | supply | The current from VDD at the operating point, which holds IREF because the reference is drawn from VDD. The tail current flows through Q3/Q4 and is counted once. |
 | slew_rise, slew_fall | slew | A step from 1.4 V to 2.4 V and back with a 1 ns edge. Each rate is the slope between 20 % and 80 % of the output's transition. Falling slew is printed as a positive number. |
 | offset_sigma | offset | VOUT - VINP of the buffer at its operating point, one mismatch sample a run. signoff takes the sigma of 40 samples with fixed seeds at each point. |
+| noise_10k | noise | .noise of the buffer from VINP to OUT, one frequency a run, referred to the input. The bench also prints the density at 1 MHz. |
+| psrr_1k | psrr | An AC source of 1 V on VDD. The buffer's gain is one, so the output's response is the input-referred one, and PSRR is its inverse at 1 kHz. |
+| cmrr | cmrr | An AC source in series with each input, so that both move together while the loop holds the differential input. CMRR is the inverse of the output's response at 10 Hz. |
+| settling | settle | A step from 1.4 V to 1.9 V with a 1 ns edge, a 50 ps time step. The time runs from the input edge to the last exit from a band of 0.5 mV around the value at 290 ns. |
+| swing_high, swing_low | swing | The OTA in a gain of -1 with 1 GOhm resistors, a DC sweep of the input. The open-loop gain is dVOUT / d(VINP - VINN) along the sweep, and the swing is the output range over which it stays above half its peak. |
+| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current stays within 5 % of its value at 39 us. |
+
+A bench whose measure finds nothing, such as a settling band that the output
+never leaves, fails its run; none of them prints a zero in its place.
 
 `signoff run signoff/fc_ota.toml` runs these benches, and `turquoise-fold sim
 ota` runs them through `signoff sim` while designing. Two more benches feed no
@@ -54,7 +63,54 @@ schematic, with 40 samples for the offset. Each row's ROW/schematic item passed.
 | slew rate, falling | 40.43 V/us | ss -40 C | at least 20 V/us |
 | offset sigma | 1.79 mV | sf 125 C | at most 3 mV |
 
-The stretch rows have no bench yet, so they are not measured.
+## Stretch rows at the 15 points
+
+These figures are from the same run. The stretch rows are measured and
+printed, and gate nothing.
+
+| point | noise at 10 kHz (nV/rtHz) | PSRR at 1 kHz (dB) | CMRR (dB) | settling (ns) | swing high (V) | swing low (V) | start-up (us) |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 54.42 | 123.45 | 113.37 | 25.59 | 2.585 | 0.591 | 9.54 |
+| tt 27 C | 62.64 | 116.58 | 114.80 | 27.32 | 2.559 | 0.640 | 9.54 |
+| tt 125 C | 74.45 | 109.40 | 118.47 | 30.97 | 2.497 | 0.737 | 9.53 |
+| ss -40 C | 56.51 | 122.04 | 112.49 | 26.07 | 2.588 | 0.599 | 9.54 |
+| ss 27 C | 65.04 | 115.70 | 113.87 | 27.77 | 2.560 | 0.649 | 9.53 |
+| ss 125 C | 77.29 | 108.69 | 117.18 | 31.33 | 2.496 | 0.748 | 9.53 |
+| ff -40 C | 52.31 | 125.88 | 114.38 | 25.11 | 2.583 | 0.583 | 9.54 |
+| ff 27 C | 60.23 | 118.10 | 115.75 | 26.88 | 2.557 | 0.631 | 9.54 |
+| ff 125 C | 71.60 | 110.87 | 119.65 | 30.63 | 2.496 | 0.726 | 9.53 |
+| sf -40 C | 55.36 | 123.75 | 113.45 | 25.72 | 2.587 | 0.597 | 9.54 |
+| sf 27 C | 63.71 | 116.85 | 114.86 | 27.45 | 2.560 | 0.647 | 9.54 |
+| sf 125 C | 75.70 | 109.59 | 118.47 | 31.08 | 2.499 | 0.744 | 9.53 |
+| fs -40 C | 53.47 | 123.32 | 113.29 | 25.46 | 2.584 | 0.585 | 9.54 |
+| fs 27 C | 61.56 | 116.42 | 114.71 | 27.19 | 2.556 | 0.634 | 9.54 |
+| fs 125 C | 73.19 | 109.30 | 118.36 | 30.88 | 2.494 | 0.730 | 9.53 |
+
+The noise row misses its goal of 40 nV/rtHz at every point, by 31 % at ff and
+-40 C (52.31 nV/rtHz) to 93 % at ss and 125 C (77.29 nV/rtHz). At 10 kHz the
+input pair's flicker noise dominates; the white floor at 1 MHz is 14.9 nV/rtHz
+at tt and 27 C. PSRR, CMRR and settling meet their goals at every point. The
+output swings from 0.58 V to 2.59 V at best and from 0.75 V to 2.49 V at
+worst, narrowest at 125 C. The start-up time follows the 10 us ramp of IREF.
+
+## Second methods
+
+Each bench of a stretch row is held once at tt and 27 C against a second method
+in tests/test_benches.py, with the figures of that run below.
+
+| bench | bench's figure | second method | its figure | held within |
+|---|---|---|---|---|
+| noise | 14.92 nV/rtHz at 1 MHz | 2 x 4kT n (2/3) / gm1 x (1 + gm3 / gm1 + gm9 / gm1), with n = 1.3 and gm1, gm3 and gm9 of 346.8, 327.0 and 131.0 uS from the operating point | 13.87 nV/rtHz | 25 % |
+| psrr | 116.58 dB | a 0.1 V, 1 kHz ripple on VDD in a transient run, the output's 1 kHz component | 116.70 dB | 1 dB |
+| cmrr | 114.80 dB | the output's change over a DC common-mode sweep of +-0.1 V | 114.65 dB | 2 dB |
+| swing | 79.68 dB of open-loop gain at 1.65 V | the loop bench's DC gain | 79.93 dB | 3 dB |
+| settle | 27.316 ns | the same bench with a 5 ps step | 27.317 ns | 2 % |
+| startup | 9.54 us | the times at which VBP, VCP and VCN reach 95 % of their final values | 9.61, 9.65 and 8.28 us | same order, and no later |
+
+The start-up case misses its second condition. VBP and VCP sit 0.86 V and
+1.24 V below VDD and follow its ramp, so they reach 95 % of their final values
+later than the supply current reaches 95 % of its own, which follows IREF's
+ramp. Both stay on signoff/pending as listed misses.
 
 ## Offset with 1000 samples
 
@@ -91,8 +147,7 @@ phase margin near 70 deg that estimate reads about 13 % low on a two-pole loop.
 | ss 125 C | 37.66 MHz | 4.519 ns | 35.22 MHz | -6.5 % |
 
 The rising edge runs 2 to 5 % faster than I3 / CL and the falling edge 3 to
-4 % slower. What the clamps Q12/Q13 add to each edge is the clamp study's, which
-is not run yet (bench:slew_without_clamps on signoff/pending).
+4 % slower. The clamp study below shows what the clamps add to each edge.
 
 ## Headroom
 
@@ -133,3 +188,75 @@ at 11.8 mV at ss and 125 C. QB5 hangs on VBP, so VCN rises with I3 and keeps
 Q9/Q10 saturated (design review L1). signoff's faults check confirms that the
 gain row does not catch the patch, which stays on signoff/pending, and the
 headroom report does.
+
+## Clamp study
+
+`turquoise-fold sim ota --study clamps` runs the clamps bench, the slew step of
+the slew bench with F1 and F2 watched, at the 15 points on the schematic, once
+with Q12/Q13 and once on netlists rendered without them. It prints both slew
+rates, the lowest voltage of each folding node after each edge, and the time
+until the node last leaves a band of 50 mV around its value at rest, zero when
+it never leaves it. The figures below are from that command at this commit.
+
+| point | rise with / without (V/us) | fall with / without (V/us) | F1 low on the rise (V) | F2 low on the fall (V) | F1 recovery on the rise (ns) | F2 recovery on the fall (ns) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 43.74 / 41.84 (+4.5 %) | 40.81 / 40.76 (+0.1 %) | 1.345 / 1.261 | 1.551 / 1.490 | 28.5 / 31.0 | 30.7 / 30.8 |
+| tt 27 C | 43.97 / 40.55 (+8.4 %) | 40.88 / 40.83 (+0.1 %) | 1.395 / 1.265 | 1.483 / 1.405 | 28.1 / 31.5 | 30.9 / 31.1 |
+| tt 125 C | 43.84 / 38.03 (+15.3 %) | 40.92 / 40.86 (+0.1 %) | 1.490 / 1.279 | 1.527 / 1.308 | 27.7 / 32.5 | 30.2 / 31.5 |
+| ss -40 C | 42.68 / 41.47 (+2.9 %) | 40.43 / 40.38 (+0.1 %) | 1.265 / 1.219 | 1.554 / 1.494 | 29.9 / 31.5 | 31.1 / 31.2 |
+| ss 27 C | 42.85 / 40.27 (+6.4 %) | 40.52 / 40.47 (+0.1 %) | 1.306 / 1.223 | 1.472 / 1.410 | 29.3 / 32.0 | 31.4 / 31.5 |
+| ss 125 C | 42.96 / 37.88 (+13.4 %) | 40.54 / 40.50 (+0.1 %) | 1.400 / 1.239 | 1.456 / 1.315 | 28.6 / 32.9 | 31.0 / 31.9 |
+| ff -40 C | 44.81 / 42.25 (+6.1 %) | 41.21 / 41.17 (+0.1 %) | 1.440 / 1.305 | 1.553 / 1.488 | 27.4 / 30.5 | 30.4 / 30.5 |
+| ff 27 C | 44.90 / 40.83 (+10.0 %) | 41.25 / 41.23 (+0.0 %) | 1.493 / 1.308 | 1.535 / 1.402 | 27.2 / 31.1 | 30.1 / 30.8 |
+| ff 125 C | 44.54 / 38.19 (+16.6 %) | 41.39 / 41.25 (+0.3 %) | 1.579 / 1.321 | 1.615 / 1.303 | 26.9 / 32.0 | 29.4 / 31.2 |
+| sf -40 C | 43.88 / 42.04 (+4.4 %) | 40.77 / 40.72 (+0.1 %) | 1.344 / 1.247 | 1.586 / 1.527 | 28.4 / 30.9 | 30.6 / 30.7 |
+| sf 27 C | 44.09 / 40.80 (+8.1 %) | 40.85 / 40.80 (+0.1 %) | 1.396 / 1.250 | 1.508 / 1.440 | 28.0 / 31.4 | 30.8 / 31.0 |
+| sf 125 C | 43.90 / 38.30 (+14.6 %) | 40.87 / 40.83 (+0.1 %) | 1.490 / 1.264 | 1.534 / 1.340 | 27.6 / 32.3 | 30.2 / 31.4 |
+| fs -40 C | 43.56 / 41.63 (+4.6 %) | 40.86 / 40.81 (+0.1 %) | 1.347 / 1.276 | 1.516 / 1.452 | 28.8 / 31.1 | 30.9 / 31.0 |
+| fs 27 C | 43.78 / 40.29 (+8.7 %) | 40.92 / 40.88 (+0.1 %) | 1.396 / 1.280 | 1.462 / 1.369 | 28.2 / 31.6 | 30.9 / 31.2 |
+| fs 125 C | 43.75 / 37.75 (+15.9 %) | 40.97 / 40.90 (+0.2 %) | 1.491 / 1.295 | 1.522 / 1.275 | 27.7 / 32.6 | 30.1 / 31.7 |
+
+On the rising edge Q1 takes the whole tail current and F1 is starved, since Q3
+gives it only 40 uA of the 50 uA that Q1 draws. In a buffer the tail node
+follows the higher input gate, here INP, which has already jumped to 2.4 V, so
+the tail sits near 1.3 V for the whole transition. Q5 carries no current and
+its drain, MG, sits low, so nothing holds F1 up until Q1 reaches triode, at
+1.22 to 1.32 V without the clamps. F1 passes the clamp's turn-on level, VBP less about
+1 V, early in the step, Q12 conducts for the whole transition, and the current
+that it draws through VBP raises I3 and I4. I4 charges the output through Q6,
+so the rising rate rises by 3 to 17 %, most at 125 C, where the rate without
+the clamps is lowest.
+
+On the falling edge Q2 takes the tail current and F2 is starved. Q6 now carries
+no current, so F2 is held to the output, and the tail node follows INN, which
+is the output too. F2 therefore falls only as fast as the output itself and
+passes the clamp's turn-on level only when the output nears the end of its
+step. Q13 then holds F2 up by 60 to 310 mV, but too late to move the rate,
+which is within 0.3 % with and without the clamps. The output falls with the
+current that the mirror copies from F1's branch, and a late lift of VBP adds
+little to it.
+
+The clamps thus act on both folding nodes but buy slew rate on the rising edge
+only. The recovery that they buy is 1.6 to 5.1 ns on F1 after the rising edge,
+out of about 31 ns, and 0.1 to 1.8 ns on F2 after the falling edge. To act on the
+falling edge, a clamp would have to turn on while F2 still sits near the output
+at 2.4 V, about 1 V above where Q13 turns on. VBP lies 0.86 V below VDD and the
+clamp's threshold with its body effect is about 1 V, so no size of Q12/Q13 or
+choice of their bias line within this network reaches that, and the design is
+not changed.
+
+## Crossings
+
+`turquoise-fold sim ota --study crossings` runs the loop and slew benches at
+the crossings that the specification allows beyond its 15 points, on the
+schematic. The figures are from that command at this commit, and every
+crossing meets every row.
+
+| crossing | DC gain (dB) | UGF (MHz) | phase margin (deg) | slew rise (V/us) | slew fall (V/us) |
+|---|---|---|---|---|---|
+| ss, -40 C, 3.3 V | 79.97 | 51.26 | 69.96 | 42.68 | 40.43 |
+| ff, 125 C, 3.0 V | 79.24 | 39.25 | 70.06 | 41.25 | 41.32 |
+| sf, -40 C, 3.3 V | 80.04 | 51.96 | 70.01 | 43.88 | 40.77 |
+| sf, 125 C, 3.3 V | 79.60 | 38.14 | 70.74 | 43.90 | 40.87 |
+| fs, -40 C, 3.3 V | 80.01 | 53.04 | 69.44 | 43.56 | 40.86 |
+| fs, 125 C, 3.3 V | 79.59 | 38.91 | 70.20 | 43.75 | 40.97 |
