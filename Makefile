@@ -2,7 +2,7 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN = design/fc_ota.toml
-CELLS = fc_pair fc_mirror
+CELLS = fc_pair fc_mirror fc_fold
 
 # The flow runs the package from this tree, so that a fault's copy builds with its own patched sources.
 TF = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m turquoise_fold

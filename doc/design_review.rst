@@ -197,8 +197,10 @@ schematic. No limit was changed.
        lvs of the new cells.
      - The sizing's part, yes: tests/test_size.py refuses units below the
        floor, above the ceiling, off the grid and at an L outside the tables,
-       and takes units at the floor. The layout's part, no; it comes with the
-       generator for the whole block (``cell:fc_fold``, ``cell:fc_bias``).
+       and takes units at the floor. The generator draws arrays of any
+       centrable count and single fingers that keep M1.d
+       (tests/test_generator.py), and fc_fold passes signoff's drc and lvs.
+       fc_bias is not drawn yet (``cell:fc_bias``).
    * - L3
      - The P+ ring was drawn 0.60 um outside the cell, but an N-well needs
        0.62 um to a thick-oxide P+ tie (NW.f1), inside a cell and between cells.
@@ -207,8 +209,10 @@ schematic. No limit was changed.
        placer of the top cell.
      - A test that draws a ring around a well and passes the kit's DRC;
        signoff's drc of fc_fold and fc_ota.
-     - No. Both come with the generator for the whole block and its first
-       PMOS cell (``cell:fc_fold``).
+     - Yes. test_a_tie_ring_around_a_well_passes_the_kits_drc in
+       tests/test_generator.py runs the kit's deck on a well, its N+ ring and a
+       P+ ring around it, and fc_fold passes signoff's drc. fc_ota is not
+       drawn yet (``cell:fc_ota``).
    * - L4
      - At ff and -40 C the phase margin falls by 0.061 deg per fF on F1 or F2,
        0.12 deg per fF of F1-F2 coupling and 0.038 deg per fF on MG. The leaf
@@ -271,7 +275,10 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        and VDD between them in fc_fold.
      - A layout test that measures every F1-F2 parallel run per cell; the
        coupling in signoff's extracted netlists.
-     - No. It comes with the generator for the whole block.
+     - Yes. test_f1_and_f2_never_run_side_by_side in tests/test_generator.py
+       extracts the nets of fc_pair and fc_fold from their GDS and finds no
+       F1-F2 run on Metal1 to Metal3 closer than 0.68 um. fc_fold's extracted
+       netlist holds 0.40 fF of F1-F2 coupling.
    * - P3
      - The Q11 fault cut 4 units to 2 but kept the total width, so it drew two
        units of twice the width, I3 stayed at 40 uA and no check fired.
@@ -292,9 +299,9 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        other member is refused. The layout checks the same before it draws an
        array.
      - Tests of both refusals.
-     - The sizing's part, yes: tests/test_size.py refuses pins on QT, Q3, Q13
-       and Q10 and takes one on QB1. The layout's part, no; it comes with the
-       generator for the whole block.
+     - Yes. tests/test_size.py refuses pins on QT, Q3, Q13 and Q10 and takes
+       one on QB1, and tests/test_generator.py holds the generator's refusal of
+       an array whose members differ in model, L or unit width.
    * - P5
      - Fingers come in pairs that share a drain, and the VBN family at
        2:2:1:10 had a single QB3 unit, so QB1's centroid landed a pair pitch
@@ -304,9 +311,11 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        member an odd number of pairs. The VBN family is now 4:4:2:20 of
        2.075 um, and counts that can't be centred are refused.
      - The centroid test from the GDS at the sized counts.
-     - The counts, yes: tests/test_size.py refuses 2:2:1:10, 2:2 and 2:2:2:10
-       and centres the committed families. The centroid test from the GDS, no;
-       it comes with the generator for the whole block.
+     - Yes. tests/test_size.py refuses 2:2:1:10, 2:2 and 2:2:2:10 and
+       centres the committed families, and tests/test_generator.py extracts the
+       fingers of the VBP family at 4:16:16:2 and of the VBN family at
+       4:4:2:20 from their GDS, where each member's centroid lies within 1 nm
+       of the others'.
 
 Checked and found sound
 -----------------------

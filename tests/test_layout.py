@@ -51,7 +51,9 @@ def test_pair_gate_area_by_hand():
 
 
 @pytest.mark.parametrize("cell, device", [("fc_pair", "Q1"), ("fc_pair", "Q2"), ("fc_mirror", "Q7"),
-                                          ("fc_mirror", "Q8"), ("fc_mirror", "Q9"), ("fc_mirror", "Q10")])
+                                          ("fc_mirror", "Q8"), ("fc_mirror", "Q9"), ("fc_mirror", "Q10"),
+                                          ("fc_fold", "Q11"), ("fc_fold", "Q3"), ("fc_fold", "Q4"), ("fc_fold", "QB5"),
+                                          ("fc_fold", "Q5"), ("fc_fold", "Q6"), ("fc_fold", "QB4")])
 def test_gate_area_is_w_times_l(drawn, cell, device):
     design, cells = drawn
     gates = [g.rect for g in cells[cell].gates if g.device == device]
@@ -65,6 +67,7 @@ def test_ports_are_labelled(drawn):
     _, cells = drawn
     assert {label.text for label in cells["fc_pair"].labels} == {"INP", "INN", "F1", "F2", "TAIL", "VSS"}
     assert {label.text for label in cells["fc_mirror"].labels} == {"MG", "OUT", "VCN", "VSS"}
+    assert {label.text for label in cells["fc_fold"].labels} == {"VDD", "VBP", "VCP", "VCN", "F1", "F2", "MG", "OUT"}
 
 
 def test_buses_that_do_not_fit_are_refused():
@@ -78,3 +81,4 @@ def test_buses_that_do_not_fit_are_refused():
 def test_off_grid_paint_is_refused():
     with pytest.raises(LayoutError, match="off the 5 nm grid"):
         Cell("grid").paint("metal1", 0, 0, 162, 1000)
+

@@ -7,6 +7,7 @@ import klayout.db as db
 
 ACTIV, GATPOLY, CONT, METAL1, METAL1_TEXT, METAL2, PSD, METAL5, TOPMETAL2 = (
     (1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (10, 0), (14, 0), (67, 0), (134, 0))
+VIA2, METAL3, METAL3_TEXT = (29, 0), (30, 0), (30, 25)
 
 
 class Drawing:
@@ -128,6 +129,22 @@ def pieces(out, name, layer, width, run, space, neighbour=0.3):
     return drawing.write(out / f"{name}.gds")
 
 
+# Folding nodes: two Metal2 lines, each tied through Via2 to a labelled Metal3 pad
+
+def folding_lines(out, name, space, run=3.0, shield=False):
+    """F1 and F2 side by side on Metal2, space apart over run, with a VDD line between them if asked."""
+    drawing = Drawing(name)
+    nets = [("F1", 0.0), ("F2", 0.26 + space)]
+    if shield:
+        nets.append(("VDD", 0.26 + (space - 0.26) / 2))
+    for net, x in nets:
+        drawing.box(METAL2, x, 0, x + 0.26, run)
+        drawing.box(VIA2, x + 0.03, run - 0.23, x + 0.23, run - 0.03)
+        drawing.box(METAL3, x, run - 0.5, x + 0.26, run + 0.5)
+        drawing.text(METAL3_TEXT, net, x + 0.13, run)
+    return drawing.write(out / f"{name}.gds")
+
+
 # Guard ring: a small pair with two units per device and a dummy at each end
 
 def ring(out, name, spaces=(1.2, 1.2, 1.2, 1.2), gap=False, drawn=True, pair=True, fingers=4,
@@ -217,6 +234,9 @@ def draw_all(out: Path) -> dict:
         "probe_m1_pair": wide_pair(out, "probe_m1_pair", METAL1, 0.5, 3.0, 0.20),
         "probe_m5_f_pair": wide_pair(out, "probe_m5_f_pair", METAL5, 11.0, 11.0, 0.5),
         "probe_m1_notch": notch(out, "probe_m1_notch", METAL1, 0.5, 3.0, 0.20),
+        "folding_close": folding_lines(out, "folding_close", 0.675),
+        "folding_track": folding_lines(out, "folding_track", 0.68),
+        "folding_shielded": folding_lines(out, "folding_shielded", 0.68, shield=True),
         "ring_good": ring(out, "ring_good"),
         "ring_just_inside": ring(out, "ring_just_inside", spaces=(1.2, 1.001, 1.2, 1.2)),
         "ring_just_outside": ring(out, "ring_just_outside", spaces=(1.2, 0.999, 1.2, 1.2)),

@@ -1,15 +1,18 @@
 """Placement of the OTA's cells: which finger goes where."""
 
 from ..design import Design, DesignError
+from ..families import FamilyError, centred_pairs
 from .rules import BAR_HIGH, GATE_ENDCAP
-from .geometry import Cell, Finger, Island, RowSpec, draw_ring, draw_row, draw_trunks
+from .geometry import Cell, Finger, Island, LayoutError, RowSpec, draw_ring, draw_row, draw_trunks
 
 ROW_GAP = 400
 RING_GAP = 1000   # drawn space from the pair's active to its ring
+WELL_RING_GAP = 700   # drawn space from PMOS active to the N+ ring of its well
 
 PORTS = {
     "fc_pair": ["INP", "INN", "F1", "F2", "TAIL", "VSS"],
     "fc_mirror": ["MG", "OUT", "VCN", "VSS"],
+    "fc_fold": ["VDD", "VBP", "VCP", "VCN", "F1", "F2", "MG", "OUT"],
 }
 
 
@@ -32,6 +35,37 @@ def _pairs(sequence, drains, source):
 def _with_dummies(nets, fingers, left_net, right_net):
     return ([left_net] + nets + [right_net],
             [Finger(None, left_net)] + fingers + [Finger(None, right_net)])
+
+
+def array_order(design: Design, members: tuple) -> list:
+    """The common-centroid order of finger pairs of an array; its members must share model, L and unit width."""
+    devices = [design.device(name) for name in members]
+    shapes = {(device.model, device.l_nm, device.unit_w_nm) for device in devices}
+    if len(shapes) != 1:
+        raise LayoutError(f"the array {':'.join(members)} mixes devices of different model, L or unit width; "
+                          "one array draws one of each")
+    try:
+        return centred_pairs({device.name: device.units for device in devices})
+    except FamilyError as error:
+        raise LayoutError(f"the array {':'.join(members)} can't be drawn: {error}") from None
+
+
+def family_row(design: Design, members: tuple, gate: str, source: str, drains: dict, **row) -> RowSpec:
+    """A family as one island: pairs that share a drain, on a common source and gate, dummies at both ends."""
+    nets, fingers = _pairs(array_order(design, members), drains, source)
+    nets, fingers = _with_dummies(nets, [Finger(f.device, gate) for f in fingers], source, source)
+    first = design.device(members[0])
+    polarity = "p" if first.polarity == "p" else "n"
+    return RowSpec(polarity, first.unit_w_nm, first.l_nm, [Island(nets, fingers)], **row)
+
+
+def single_row(design: Design, name: str, gate: str, source: str, drain: str, **row) -> RowSpec:
+    """One device of one finger, its dummies tied to the strip beside them."""
+    device = design.device(name)
+    if device.units != 1:
+        raise LayoutError(f"{name} has {device.units} units; a single row draws one")
+    nets, fingers = _with_dummies([source, drain], [Finger(name, gate)], source, drain)
+    return RowSpec(device.polarity, device.unit_w_nm, device.l_nm, [Island(nets, fingers)], **row)
 
 
 def _stack(cell: Cell, specs) -> None:
@@ -61,34 +95,26 @@ def fc_pair(design: Design) -> Cell:
         fingers = [Finger(f.device, gates[f.device]) for f in fingers]
         nets, fingers = _with_dummies(nets, fingers, "TAIL", "TAIL")
         specs.append(RowSpec("n", q1.unit_w_nm, q1.l_nm, [Island(nets, fingers)],
-                             gate_side={"INP": "top", "INN": "bottom"}))
+                             gate_side={"INP": "top", "INN": "bottom"}, bus_order=("F1", "TAIL", "F2")))
     cell = Cell("fc_pair")
     _stack(cell, specs)
-    draw_trunks(cell, ["INP", "INN", "F1", "F2", "TAIL"], PORTS["fc_pair"])
+    draw_trunks(cell, ["INP", "INN", "F1", "TAIL", "F2"], PORTS["fc_pair"])
     draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_pair"])
     _to_origin(cell)
     return cell
 
 
 def fc_mirror(design: Design) -> Cell:
-    """Q9/Q10 in one ABBA row on VSS, Q7/Q8 above in ABBA islands, dummies at the row ends, inside a P+ ring."""
-    q9, q10 = _matched(design, "Q9", "Q10")
-    q7, q8 = _matched(design, "Q7", "Q8")
-    for device in (q9, q7):
-        if device.units % 4:
-            raise DesignError(f"the mirror needs a multiple of 4 units per device, not {device.units} for {device.name}")
-
-    # Bottom devices share VSS across the whole row
-    nets, fingers = _pairs(["Q9", "Q10", "Q10", "Q9"] * (q9.units // 4), {"Q9": "S7", "Q10": "S8"}, "VSS")
-    fingers = [Finger(f.device, "MG") for f in fingers]
-    nets, fingers = _with_dummies(nets, fingers, "VSS", "VSS")
-    bottom = RowSpec("n", q9.unit_w_nm, q9.l_nm, [Island(nets, fingers)],
-                     gate_side={"MG": "top"}, strap_down={"VSS"})
+    """Q9/Q10 in one common-centroid row on VSS, Q7/Q8 above in islands of the same order, inside a P+ ring."""
+    _matched(design, "Q9", "Q10")
+    q7, _ = _matched(design, "Q7", "Q8")
+    bottom = family_row(design, ("Q9", "Q10"), "MG", "VSS", {"Q9": "S7", "Q10": "S8"},
+                        gate_side={"MG": "top"}, strap_down={"VSS"})
 
     # Cascodes have separate sources, so each pair of fingers is an island of its own
     sources, drains = {"Q7": "S7", "Q8": "S8"}, {"Q7": "MG", "Q8": "OUT"}
     islands = []
-    for device in ["Q7", "Q8", "Q8", "Q7"] * (q7.units // 4):
+    for device in array_order(design, ("Q7", "Q8")):
         nets, fingers = _pairs([device], drains, sources[device])
         islands.append(Island(nets, [Finger(f.device, "VCN") for f in fingers]))
     first, last = islands[0], islands[-1]
@@ -106,9 +132,30 @@ def fc_mirror(design: Design) -> Cell:
     return cell
 
 
+def fc_fold(design: Design) -> Cell:
+    """One n-well: the VBP family as one array, the cascodes Q5 and Q6 a row each, and QB4, in an N+ ring.
+
+    F1 and F2 never lie side by side: VDD runs between them in the family's buses and among the trunks, and
+    the cascodes' rows keep other buses between theirs.
+    """
+    _matched(design, "Q5", "Q6")
+    family = family_row(design, ("Q11", "Q3", "Q4", "QB5"), "VBP", "VDD",
+                        {"Q11": "VBP", "Q3": "F1", "Q4": "F2", "QB5": "VCN"},
+                        gate_side={"VBP": "top"}, strap_down={"VDD"}, bus_order=("F1", "VDD", "F2", "VCN", "VBP"))
+    q5 = family_row(design, ("Q5",), "VCP", "F1", {"Q5": "MG"}, gate_side={"VCP": "top"}, bus_order=("F1", "MG"))
+    q6 = family_row(design, ("Q6",), "VCP", "F2", {"Q6": "OUT"}, gate_side={"VCP": "top"}, bus_order=("OUT", "F2"))
+    qb4 = single_row(design, "QB4", "VCP", "VDD", "VCP", gate_side={"VCP": "top"})
+    cell = Cell("fc_fold")
+    _stack(cell, [family, q5, qb4, q6])
+    draw_trunks(cell, ["VBP", "VCN", "F1", "VDD", "F2", "MG", "OUT", "VCP"], PORTS["fc_fold"])
+    draw_ring(cell, "p", WELL_RING_GAP, "VDD", PORTS["fc_fold"])
+    _to_origin(cell)
+    return cell
+
+
 def _to_origin(cell: Cell) -> None:
     x1, y1, _, _ = cell.bbox()
     cell.move(-x1, -y1)
 
 
-CELLS = {"fc_pair": fc_pair, "fc_mirror": fc_mirror}
+CELLS = {"fc_pair": fc_pair, "fc_mirror": fc_mirror, "fc_fold": fc_fold}

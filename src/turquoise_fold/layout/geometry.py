@@ -67,6 +67,8 @@ class RowSpec:
     gate_side: dict                 # gate net -> "top" or "bottom"
     strap_down: set = field(default_factory=set)   # nets tied by Metal1 to the ring below
     island_gap: int = 420
+    # Metal2 buses from the bottom of the row up; a net of no strip here is drawn as a shield line
+    bus_order: tuple = ()
 
 
 @dataclass
@@ -78,6 +80,14 @@ class Line:
 
 
 @dataclass
+class Placement:
+    """An instance of another cell, with its origin at (x, y) of the holder."""
+    cell: "Cell"
+    x: int
+    y: int
+
+
+@dataclass
 class Cell:
     name: str
     rects: list = field(default_factory=list)
@@ -85,6 +95,14 @@ class Cell:
     gates: list = field(default_factory=list)
     lines: list = field(default_factory=list)
     straps: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def place(self, other: "Cell", x: int, y: int) -> Placement:
+        if x % GRID_NM or y % GRID_NM:
+            raise LayoutError(f"{other.name} placed at {x}, {y} nm is off the {GRID_NM} nm grid")
+        placement = Placement(other, x, y)
+        self.instances.append(placement)
+        return placement
 
     def paint(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> Rect:
         if layer not in PAINT_ORDER:
@@ -98,22 +116,38 @@ class Cell:
         self.rects.append(rect)
         return rect
 
+    def flat_rects(self, dx: int = 0, dy: int = 0) -> list:
+        """Every rectangle of the cell and of the cells it holds, in this cell's coordinates."""
+        found = [rect.moved(dx, dy) for rect in self.rects]
+        for placement in self.instances:
+            found += placement.cell.flat_rects(dx + placement.x, dy + placement.y)
+        return found
+
     def bbox(self, layers=None):
-        chosen = [rect for rect in self.rects if layers is None or rect.layer in layers]
+        chosen = [rect for rect in self.flat_rects() if layers is None or rect.layer in layers]
         if not chosen:
             raise LayoutError(f"{self.name} has nothing on {layers}")
         return (min(rect.x1 for rect in chosen), min(rect.y1 for rect in chosen),
                 max(rect.x2 for rect in chosen), max(rect.y2 for rect in chosen))
 
     def move(self, dx: int, dy: int) -> None:
+        """Move everything that the cell holds: shapes, labels, gates, pending lines and straps, and instances."""
         self.rects = [rect.moved(dx, dy) for rect in self.rects]
         self.labels = [Label(label.text, label.rect.moved(dx, dy), label.port) for label in self.labels]
         self.gates = [Gate(gate.device, gate.row, gate.rect.moved(dx, dy)) for gate in self.gates]
+        self.lines = [Line(line.net, line.y_center + dy, line.x_right + dx) for line in self.lines]
+        self.straps = [(x + dx, y + dy) for x, y in self.straps]
+        self.instances = [Placement(p.cell, p.x + dx, p.y + dy) for p in self.instances]
 
 
 def _half(value: int) -> int:
     """Half a length, rounded down to the grid."""
     return (value // (2 * GRID_NM)) * GRID_NM
+
+
+def _up(value: int) -> int:
+    """A length rounded up to the grid."""
+    return -(-value // GRID_NM) * GRID_NM
 
 
 def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
@@ -209,16 +243,20 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
         else:
             low, high = y0 - r.BAR_HIGH, y0 - r.BAR_LOW
         left, right = min(xs), max(xs)
-        cell.paint("metal1", left - r.VIA // 2 - r.VIA_ENDCAP, low, right + r.VIA // 2 + r.VIA_ENDCAP, high)
+        start = left - r.VIA // 2 - r.VIA_ENDCAP
+        # A single finger's bar would miss M1.d, so it runs on to the right
+        end = max(right + r.VIA // 2 + r.VIA_ENDCAP, start + _up(-(-r.M1_AREA // (high - low))))
+        cell.paint("metal1", start, low, end, high)
         middle = (low + high) // 2
         cell.paint("via1", left - r.VIA // 2, middle - r.VIA // 2, left + r.VIA // 2, middle + r.VIA // 2)
         cell.lines.append(Line(net, middle, left + r.VIA // 2 + r.VIA_ENDCAP))
 
-    # Metal2 buses across the row, one per source or drain net
+    # Metal2 buses across the row, one per source or drain net, in the row's order
     bus_nets = []
     for net, _ in strips:
         if net not in spec.strap_down and net not in bus_nets:
             bus_nets.append(net)
+    bus_nets = list(spec.bus_order) + [net for net in bus_nets if net not in spec.bus_order]
     pitch = r.LINE + r.METAL_SPACE
     lowest = y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP + 20
     highest = y0 + w - (r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP + 20)
@@ -227,12 +265,13 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
         raise LayoutError(f"{len(bus_nets)} buses do not fit in a unit width of {w} nm")
     first = lowest + _half(highest - lowest - span) + r.LINE // 2
     first -= first % GRID_NM
+    row_right = max(centre for _, centre in strips) + r.VIA // 2 + r.VIA_ENDCAP
     for index, net in enumerate(bus_nets):
         middle = first + index * pitch
         xs = [centre for strip_net, centre in strips if strip_net == net]
         for centre in xs:
             cell.paint("via1", centre - r.VIA // 2, middle - r.VIA // 2, centre + r.VIA // 2, middle + r.VIA // 2)
-        cell.lines.append(Line(net, middle, max(xs) + r.VIA // 2 + r.VIA_ENDCAP))
+        cell.lines.append(Line(net, middle, max(xs) + r.VIA // 2 + r.VIA_ENDCAP if xs else row_right))
 
     low = y0 - (r.BAR_HIGH if "bottom" in spec.gate_side.values() else r.GATE_ENDCAP)
     return low, y0 + w + r.BAR_HIGH
@@ -266,7 +305,10 @@ def draw_trunks(cell: Cell, order: list, ports: list) -> None:
 
 
 def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tuple:
-    """Closed tie ring around everything drawn so far, at least gap from any active."""
+    """Closed tie ring around everything drawn so far, at least gap from any active.
+
+    Around PMOS rows the ring is of N+ well ties, and one n-well covers it with NW.e1 to spare.
+    """
     kinds = TYPES[polarity]
     active = cell.bbox({"hvndiff", "hvpdiff"})
     drawn = cell.bbox()
@@ -275,6 +317,11 @@ def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tup
     y1 = min(active[1] - gap, drawn[1] - margin)
     x2 = max(active[2] + gap, drawn[2] + margin)
     y2 = max(active[3] + gap, drawn[3] + margin)
+    if polarity == "n" and any(rect.layer == "nwell" for rect in cell.flat_rects()):
+        # A P+ tie keeps NW.f1 from every n-well inside it
+        well = cell.bbox({"nwell"})
+        x1, y1 = min(x1, well[0] - r.NWELL_TO_TIE), min(y1, well[1] - r.NWELL_TO_TIE)
+        x2, y2 = max(x2, well[2] + r.NWELL_TO_TIE), max(y2, well[3] + r.NWELL_TO_TIE)
     x1, y1 = x1 - x1 % GRID_NM, y1 - y1 % GRID_NM
     x2, y2 = x2 + (-x2) % GRID_NM, y2 + (-y2) % GRID_NM
     width = r.RING_ACTIVE
@@ -287,8 +334,12 @@ def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tup
     edge = (r.RING_ACTIVE - r.RING_METAL) // 2
     for x, top in cell.straps:
         cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, top)
-    if net in ports:
+    cell.straps = []
+    if net in ports and not any(label.text == net for label in cell.labels):
         cell.labels.append(Label(net, metal[0], ports.index(net) + 1))
+    if polarity == "p":
+        well = r.NWELL_ENCLOSURE
+        cell.paint("nwell", ox1 - well, oy1 - well, ox2 + well, oy2 + well)
     return ox1, oy1, ox2, oy2
 
 
@@ -308,3 +359,33 @@ def _ring_side(cell: Cell, kinds: dict, side: tuple, horizontal: bool) -> Rect:
         return cell.paint("metal1", x1 + edge, y1 + edge, x2 - edge, y2 - edge)
     cell.paint(kinds["tie_contact"], x1 + across, y1 + across, x2 - across, y2 - across)
     return cell.paint("metal1", x1 + edge, y1 - r.RING_ACTIVE + edge, x2 - edge, y2 + r.RING_ACTIVE - edge)
+
+
+# Metal layers that routes use, and the via between each and the next
+ROUTE_LAYERS = ["metal1", "metal2", "metal3"]
+VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2"}
+
+
+def route(cell: Cell, points: list, layer: str, width: int = r.LINE) -> None:
+    """A path of one metal through the points, each segment along x or y, ends squared off by half its width."""
+    if layer not in ROUTE_LAYERS:
+        raise LayoutError(f"routes run on {', '.join(ROUTE_LAYERS)}, not {layer}")
+    if len(points) < 2:
+        raise LayoutError("a route needs two points")
+    half = _half(width)
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise LayoutError(f"a route's segment from {x1},{y1} to {x2},{y2} runs along neither x nor y")
+        cell.paint(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(cell: Cell, x: int, y: int, low: str, high: str) -> None:
+    """A stack of vias at (x, y) from one metal up to another, with a landing pad on each metal between."""
+    start, stop = ROUTE_LAYERS.index(low), ROUTE_LAYERS.index(high)
+    if stop <= start:
+        raise LayoutError(f"a via runs from a lower metal to a higher one, not from {low} to {high}")
+    pad = r.VIA // 2 + r.VIA_ENDCAP
+    for lower, upper in zip(ROUTE_LAYERS[start:stop], ROUTE_LAYERS[start + 1:stop + 1]):
+        cell.paint(VIAS[(lower, upper)], x - r.VIA // 2, y - r.VIA // 2, x + r.VIA // 2, y + r.VIA // 2)
+    for metal in ROUTE_LAYERS[start:stop + 1]:
+        cell.paint(metal, x - pad, y - pad, x + pad, y + pad)

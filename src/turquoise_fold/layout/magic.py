@@ -12,7 +12,16 @@ def _box(rect) -> str:
 
 
 def cell_tcl(cell: Cell, command: str) -> str:
+    """Magic Tcl that draws the cell, saves it for the cells above it and writes its GDS.
+
+    The cells that it holds must have been saved by their own scripts before this one runs.
+    """
     lines = [f"# {cell.name}, written by {command}", "drc off", f"load {cell.name}", ""]
+    if cell.instances:
+        lines.append("# instances")
+    for placement in cell.instances:
+        lines += [f"box {_um(placement.x)} {_um(placement.y)} {_um(placement.x)} {_um(placement.y)}",
+                  f"getcell {placement.cell.name}"]
     for layer in PAINT_ORDER:
         rects = [rect for rect in cell.rects if rect.layer == layer]
         if rects:
@@ -22,5 +31,5 @@ def cell_tcl(cell: Cell, command: str) -> str:
     lines += ["", "# ports"]
     for label in sorted(cell.labels, key=lambda label: label.port):
         lines += [_box(label.rect), f"label {label.text} c {label.rect.layer}", f"port make {label.port}"]
-    lines += ["", f"gds write {cell.name}.gds", "quit -noprompt", ""]
+    lines += ["", f"save {cell.name}", f"gds write {cell.name}.gds", "quit -noprompt", ""]
     return "\n".join(lines)

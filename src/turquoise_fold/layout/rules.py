@@ -11,6 +11,10 @@ METAL_SPACE = 210          # Mn.b, also above M1.b
 VIA = 200                  # Magic's via region; the cut is 190 (V1.a, Vn.a)
 VIA_ENDCAP = 50            # V1.c1, Vn.c1
 ACTIVE_SPACE = 210         # Act.b
+M1_AREA = 90000            # M1.d, in nm2
+NWELL_ENCLOSURE = 620      # NW.c1 and NW.e1: P+ active and an N+ tie, both inside ThickGateOx
+NWELL_TO_TIE = 620         # NW.f1: a substrate tie in P+ active inside ThickGateOx
+NWELL_TO_NACTIVE = 620     # NW.d1: N+ active inside ThickGateOx outside the well
 
 # Drawn widths of the generator's own wires.
 STRIP = 260                # source and drain Metal1 over a contact column

@@ -1,0 +1,206 @@
+"""The layout generator for the whole block: wells, arrays of any count, hierarchy, routes and the folding nodes."""
+
+import importlib.util
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from collections import Counter, defaultdict
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from turquoise_fold.checks.nets import Nets, facing_runs
+from turquoise_fold.design import load_design
+from turquoise_fold.kit import get_kit
+from turquoise_fold.layout import rules
+from turquoise_fold.layout.cells import CELLS, _stack, array_order, family_row, single_row
+from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
+from turquoise_fold.layout.magic import cell_tcl
+
+from conftest import CASES
+
+KIT = get_kit("ihp-sg13g2")
+# Any F1 and F2 on one metal must leave room for a line of another net between them: two spaces and a line
+TRACK_NM = 2 * rules.METAL_SPACE + rules.LINE
+
+
+def build(cells, folder):
+    """Magic Tcl of each cell run in order in one folder, as `make gds` does; returns each GDS."""
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for cell in cells:
+        (folder / f"{cell.name}.tcl").write_text(cell_tcl(cell, "a test"))
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT.magicrc), f"{cell.name}.tcl"],
+                       cwd=folder, check=True, capture_output=True, timeout=300)
+        paths[cell.name] = folder / f"{cell.name}.gds"
+        assert paths[cell.name].stat().st_size > 0
+    return paths
+
+
+def kit_drc(gds, topcell, run_dir) -> Counter:
+    """Markers of the kit's KLayout deck, density rules aside, by rule."""
+    script = KIT.root / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    done = subprocess.run([sys.executable, str(script), f"--path={gds}", f"--run_dir={run_dir}",
+                           f"--topcell={topcell}", "--no_density"], capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    reports = list(run_dir.glob("*_full.lyrdb"))
+    assert reports, done.stdout[-2000:]
+    root = ElementTree.parse(reports[0]).getroot()
+    return Counter(item.findtext("category").strip("'") for item in root.iter("item"))
+
+
+@pytest.fixture(scope="module")
+def design(design_file):
+    return load_design(design_file)
+
+
+@pytest.fixture(scope="module")
+def drawn_cells(design, tmp_path_factory):
+    """The committed design's cells, built with Magic."""
+    return build([build_cell(design) for build_cell in CELLS.values()], tmp_path_factory.mktemp("gds"))
+
+
+# Wells and their ties
+
+def test_a_tie_ring_around_a_well_passes_the_kits_drc(tmp_path, design):
+    """Design review L3: an n-well with its N+ ring, then a P+ ring that keeps NW.f1 from the well."""
+    cell = Cell("well_ring")
+    _stack(cell, [single_row(design, "QB4", "VCP", "VDD", "VCP", gate_side={"VCP": "top"}, strap_down={"VDD"})])
+    draw_trunks(cell, ["VCP"], ["VCP"])
+    draw_ring(cell, "p", 700, "VDD", ["VCP", "VDD"])
+    draw_ring(cell, "n", 700, "VSS", ["VCP", "VDD", "VSS"])
+    gds = build([cell], tmp_path / "gds")["well_ring"]
+    assert kit_drc(gds, "well_ring", tmp_path / "drc") == Counter()
+
+
+def test_single_finger_keeps_the_metal1_area(design):
+    cell = Cell("single")
+    _stack(cell, [single_row(design, "QB4", "VCP", "VDD", "VCP", gate_side={"VCP": "top"})])
+    metal = [rect for rect in cell.rects if rect.layer == "metal1"]
+    assert min((r.x2 - r.x1) * (r.y2 - r.y1) for r in metal) >= rules.M1_AREA
+
+
+# Arrays of any count
+
+def test_arrays_refuse_a_count_they_cannot_centre(design):
+    odd = dict(design.devices, QB3=replace(design.device("QB3"), units=1, w_nm=design.device("QB3").unit_w_nm))
+    with pytest.raises(LayoutError, match="can't be drawn: QB3 has 1 units"):
+        array_order(replace(design, devices=odd), ("QB1", "QB2", "QB3", "QT"))
+
+
+@pytest.mark.parametrize("change", [dict(l_nm=2000), dict(model="sg13_hv_nmos"), dict(w_nm=16 * 3000, units=16)])
+def test_arrays_refuse_members_that_differ(design, change):
+    mixed = dict(design.devices, Q3=replace(design.device("Q3"), **change))
+    with pytest.raises(LayoutError, match="mixes devices of different model, L or unit width"):
+        array_order(replace(design, devices=mixed), ("Q11", "Q3", "Q4", "QB5"))
+
+
+def centroids(fingers, gate):
+    """Each member's centroid and finger count, the member named by its terminal other than the shared source."""
+    mine = [finger for finger in fingers if finger.gate == gate]
+    terminals = Counter(net for finger in mine for net in {finger.source, finger.drain})
+    common, count = terminals.most_common(1)[0]
+    assert count == len(mine), "the array's fingers share no source"
+    places = defaultdict(list)
+    for finger in mine:
+        member = finger.drain if finger.source == common else finger.source
+        places[member].append((finger.x, finger.y))
+    return {member: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots), len(spots))
+            for member, spots in places.items()}
+
+
+def test_vbp_family_shares_one_centroid_in_the_gds(drawn_cells, design):
+    found = centroids(Nets(drawn_cells["fc_fold"]).fingers(), "VBP")
+    counts = {net: found[net][2] for net in found}
+    assert counts == {"VBP": design.device("Q11").units, "F1": design.device("Q3").units,
+                      "F2": design.device("Q4").units, "VCN": design.device("QB5").units}
+    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
+    assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
+
+
+def test_vbn_family_at_the_sized_counts_shares_one_centroid_in_the_gds(tmp_path, design):
+    row = family_row(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
+                     {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"}, gate_side={"VBN": "top"},
+                     strap_down={"VSS"})
+    cell = Cell("vbn_family")
+    _stack(cell, [row])
+    draw_trunks(cell, ["VBN", "VBP", "VCP", "TAIL"], ["VBN", "VBP", "VCP", "TAIL"])
+    draw_ring(cell, "n", 700, "VSS", ["VBN", "VBP", "VCP", "TAIL", "VSS"])
+    found = centroids(Nets(build([cell], tmp_path)["vbn_family"]).fingers(), "VBN")
+    assert {net: found[net][2] for net in found} == {"VBN": 4, "VBP": 4, "VCP": 2, "TAIL": 20}
+    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
+    assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
+
+
+# Hierarchy and routes
+
+def test_moving_a_cell_moves_all_it_holds(design):
+    inner = Cell("inner")
+    inner.paint("metal1", 0, 0, 1000, 1000)
+    holder = Cell("holder")
+    holder.place(inner, 5000, 7000)
+    holder.paint("metal2", 0, 0, 500, 500)
+    holder.straps.append((100, 200))
+    assert holder.bbox() == (0, 0, 6000, 8000)
+    holder.move(-1000, 2000)
+    assert holder.bbox() == (-1000, 2000, 5000, 10000)
+    assert (holder.instances[0].x, holder.instances[0].y) == (4000, 9000)
+    assert holder.straps == [(-900, 2200)]
+
+
+def test_instances_land_where_they_are_placed(tmp_path):
+    inner = Cell("inner_cell")
+    inner.paint("metal1", 0, 0, 1000, 1000)
+    holder = Cell("holder_cell")
+    holder.place(inner, 5000, 7000)
+    holder.place(inner, 20000, 3000)
+    gds = build([inner, holder], tmp_path)["holder_cell"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("holder_cell")
+    assert sorted((i.cell.name, i.trans.disp.x, i.trans.disp.y) for i in top.each_inst()) == [
+        ("inner_cell", 5000, 7000), ("inner_cell", 20000, 3000)]
+
+
+def test_routes_and_vias():
+    cell = Cell("routes")
+    route(cell, [(0, 0), (2000, 0), (2000, 3000)], "metal2")
+    via(cell, 2000, 3000, "metal1", "metal3")
+    layers = Counter(rect.layer for rect in cell.rects)
+    assert layers == Counter({"metal2": 3, "via1": 1, "via2": 1, "metal1": 1, "metal3": 1})
+    assert cell.bbox({"metal2"}) == (-130, -130, 2150, 3150)
+    with pytest.raises(LayoutError, match="neither x nor y"):
+        route(cell, [(0, 0), (100, 100)], "metal1")
+    with pytest.raises(LayoutError, match="not metal4"):
+        route(cell, [(0, 0), (100, 0)], "metal4")
+    with pytest.raises(LayoutError, match="lower metal to a higher"):
+        via(cell, 0, 0, "metal3", "metal1")
+
+
+# The folding nodes never run side by side
+
+@pytest.fixture(scope="module")
+def folding_cases(tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("draw_cases", CASES / "draw_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.draw_all(tmp_path_factory.mktemp("cases"))
+
+
+@pytest.mark.parametrize("case, runs", [("folding_close", 1), ("folding_track", 0), ("folding_shielded", 0)])
+def test_facing_runs_at_a_track(folding_cases, case, runs):
+    found = facing_runs(Nets(folding_cases[case]), "F1", "F2", "metal2", TRACK_NM)
+    assert len(found) == runs
+    if runs:
+        assert found[0][0] == 675 and found[0][1] == 3000
+
+
+@pytest.mark.parametrize("cell", ["fc_pair", "fc_fold"])
+@pytest.mark.parametrize("layer", ["metal1", "metal2", "metal3"])
+def test_f1_and_f2_never_run_side_by_side(drawn_cells, cell, layer):
+    """Design review L4 and P2: every F1-F2 run of a cell leaves room for a line between them."""
+    assert facing_runs(Nets(drawn_cells[cell]), "F1", "F2", layer, TRACK_NM) == []

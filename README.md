@@ -25,14 +25,14 @@ cascode gate voltages VCP and VCN, so that their ratio holds over corners.
 | IREF | input | 10 uA reference current into the bias network |
 
 The schematic's subcircuits follow the layout's cells, with each mirror family
-in one cell. The two matching-critical cells are laid out so far. Everything
-that is not built or not met yet is listed in signoff/pending.
+in one cell. Three cells are laid out so far. Everything that is not built or
+not met yet is listed in signoff/pending.
 
 | cell | holds | state |
 |---|---|---|
 | fc_pair | Q1/Q2 in two common-centroid rows, a dummy finger at each row end, in a closed P+ ring tied to VSS | laid out, DRC, LVS and extraction pass |
 | fc_mirror | Q9/Q10 in one common-centroid row, Q7/Q8 above in common-centroid islands, dummies and a P+ tie ring | laid out, DRC, LVS and extraction pass |
-| fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5, the cascodes Q5/Q6 and the VCP diode QB4 | schematic only |
+| fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5 as one common-centroid array, the cascodes Q5 and Q6 a row each with QB4 between them, and a ring of N+ well ties | laid out, DRC, LVS and extraction pass |
 | fc_bias | the VBN family QB1, QB2, QB3 and QT, and the VCN diode QB6 | schematic only |
 | fc_clamp | the clamps Q12/Q13 in the order F1, Q12, VBP, Q13, F2 | schematic only |
 | fc_ota | the five cells and the pins | schematic only |
@@ -201,6 +201,27 @@ tail current over CL, with SR x CL / ITAIL between 0.6 and 1.0, and the loop
 bench's UGF against 1 / (2 pi tau) of the step bench within 25 %, at tt and
 27 C and at the worst points of the ugf, slew_rise and slew_fall rows. The
 tests run it. doc/characterisation.md gives the figures of these runs.
+
+## Layout
+
+`turquoise-fold layout ota` writes Magic Tcl for each cell into build/layout,
+and `make gds` runs Magic on each in turn, which saves the cell for the cells
+above it and writes its GDS. Transistors are rows of fingers on shared
+diffusion, in pairs that share a drain, with a dummy at each end of every row.
+A family is one array whose pairs follow a palindrome, so that every member's
+centroid is the array's; the generator refuses members that differ in model, L
+or unit width and counts that it can't centre. A single finger's gate bar keeps
+M1.d. Each row's sources and drains reach Metal2 buses in an order that the cell
+gives, and Metal3 trunks to the left carry each net to the cell's port. NMOS
+cells sit in a P+ tie ring and PMOS cells in an n-well inside a ring of N+ ties,
+and a P+ ring around a well keeps NW.f1 from it. A cell may hold instances of
+other cells, moved with it, and routes on Metal1 to Metal3 with vias between.
+
+F1 and F2 never run side by side. In fc_pair TAIL lies between their buses and
+trunks, in fc_fold VDD lies between them in the family's buses and among the
+trunks, and the QB4 row lies between the rows of Q5 and Q6. A test extracts the
+nets of each built cell with KLayout and fails on any F1 and F2 shapes on one
+metal closer than a track of another line, 0.68 um.
 
 ## Own layout checks
 
