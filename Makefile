@@ -2,7 +2,7 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN = design/fc_ota.toml
-CELLS = fc_pair fc_mirror fc_fold
+CELLS = fc_pair fc_mirror fc_fold fc_bias fc_clamp
 
 # The flow runs the package from this tree, so that a fault's copy builds with its own patched sources.
 TF = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m turquoise_fold
@@ -12,9 +12,9 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds check-ring check-rules check-headroom sim mc-long update signoff test
+.PHONY: all install lut size cells layout gds check-margin check-ring check-rules check-headroom sim mc-long update signoff test
 
-all: install lut size cells gds check-ring check-rules check-headroom signoff
+all: install lut size cells gds check-ring check-rules check-headroom check-margin signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -40,6 +40,10 @@ gds: layout
 	  (cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$$cell.tcl > $$cell.magic.log 2>&1); \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/gds/$$cell.magic.log; exit 1; }; \
 	done
+
+# The phase margin at ff and -40 C predicted from the extracted cells and the floorplan's routes
+check-margin: cells gds
+	$(TF) check margin
 
 check-ring:
 	$(TF) check ring --design $(DESIGN)

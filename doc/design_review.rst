@@ -199,8 +199,8 @@ schematic. No limit was changed.
        floor, above the ceiling, off the grid and at an L outside the tables,
        and takes units at the floor. The generator draws arrays of any
        centrable count and single fingers that keep M1.d
-       (tests/test_generator.py), and fc_fold passes signoff's drc and lvs.
-       fc_bias is not drawn yet (``cell:fc_bias``).
+       (tests/test_generator.py), and fc_fold and fc_bias pass signoff's drc
+       and lvs.
    * - L3
      - The P+ ring was drawn 0.60 um outside the cell, but an N-well needs
        0.62 um to a thick-oxide P+ tie (NW.f1), inside a cell and between cells.
@@ -223,8 +223,11 @@ schematic. No limit was changed.
        shortest, and the cells extracted and the phase margin estimated before
        the top cell is assembled.
      - signoff's phase_margin row on the extracted netlist at ff and -40 C.
-     - No. The estimate comes with fc_bias and fc_clamp, the signed row with
-       the top cell (``fc_ota:spec:phase_margin``, ``cell:fc_ota``).
+     - The estimate, yes. ``make check-margin`` gives 65.10 deg from signoff's
+       extraction of the five cells and the floorplan's Metal3 columns, and
+       66.97 deg from the loop bench with the same capacitance added
+       (doc/layout.md). The signed row, no; it comes with the top cell
+       (``fc_ota:spec:phase_margin``, ``cell:fc_ota``).
    * - L5
      - The extracted netlist is flat and renumbered, so the headroom report
        and the slew cross-check, which read the schematic's device names, can't
@@ -264,8 +267,10 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        its own P+ tie, outside the pair's ring on the F1/F2 route.
      - signoff's drc, lvs and pex of fc_clamp; the ring check of fc_pair
        unchanged.
-     - The subcircuit fc_clamp, yes. The cell's layout, no; it comes with
-       fc_bias and fc_clamp (``cell:fc_clamp``).
+     - Yes. fc_clamp passes signoff's drc, lvs and pex, and
+       test_clamps_lie_between_the_folding_nodes in tests/test_generator.py
+       finds Q12 on F1 left of Q13 on F2 in its GDS. The ring check of fc_pair
+       still finds 8 fingers of Q1, 8 of Q2 and 4 dummies inside the ring.
    * - P2
      - F1 ran beside F2, 0.21 um apart over 10.4 um in each row of fc_pair
        (5.9 fF, about 0.7 deg), and the same code would give 51 um side by side
@@ -276,9 +281,10 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
      - A layout test that measures every F1-F2 parallel run per cell; the
        coupling in signoff's extracted netlists.
      - Yes. test_f1_and_f2_never_run_side_by_side in tests/test_generator.py
-       extracts the nets of fc_pair and fc_fold from their GDS and finds no
-       F1-F2 run on Metal1 to Metal3 closer than 0.68 um. fc_fold's extracted
-       netlist holds 0.40 fF of F1-F2 coupling.
+       extracts the nets of fc_pair, fc_fold and fc_clamp from their GDS and
+       finds no F1-F2 run on Metal1 to Metal3 closer than 0.68 um. signoff's
+       extraction gives 0.48 fF of F1-F2 coupling in fc_pair, 0.66 fF in
+       fc_fold and 0.07 fF in fc_clamp (doc/layout.md).
    * - P3
      - The Q11 fault cut 4 units to 2 but kept the total width, so it drew two
        units of twice the width, I3 stayed at 40 uA and no check fired.

@@ -15,7 +15,8 @@ from turquoise_fold.checks.nets import Nets, facing_runs
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.layout import rules
-from turquoise_fold.layout.cells import CELLS, _stack, array_order, family_row, single_row
+from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, STACK, _stack, array_order, family_row, floorplan,
+                                         single_row, trunks)
 from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
 from turquoise_fold.layout.magic import cell_tcl
 
@@ -136,6 +137,40 @@ def test_vbn_family_at_the_sized_counts_shares_one_centroid_in_the_gds(tmp_path,
     assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
 
 
+def test_bias_cell_holds_the_vbn_family_and_the_vcn_diode(drawn_cells, design):
+    fingers = Nets(drawn_cells["fc_bias"]).fingers()
+    found = centroids(fingers, "VBN")
+    assert {net: found[net][2] for net in found} == {"VBN": 4, "VBP": 4, "VCP": 2, "TAIL": 20}
+    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
+    assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
+    # The ring's net carries no label here, so the diode is told by its one terminal off VCN
+    diode = [finger for finger in fingers if finger.gate == "VCN" and finger.source != finger.drain]
+    assert len(diode) == design.device("QB6").units
+    assert all("VCN" in (finger.source, finger.drain) for finger in diode)
+
+
+def test_clamps_lie_between_the_folding_nodes(drawn_cells):
+    """Design review P1: F1, Q12, VBP, Q13, F2 from left to right, VBP between the folding nodes."""
+    clamps = sorted((finger for finger in Nets(drawn_cells["fc_clamp"]).fingers() if finger.gate == "VBP"),
+                    key=lambda finger: finger.x)
+    assert [{finger.source, finger.drain} for finger in clamps] == [{"F1", "VBP"}, {"VBP", "F2"}]
+
+
+def test_floorplan_lines_up_the_trunks_and_keeps_the_gaps(design):
+    cells = {name: build_cell(design) for name, build_cell in CELLS.items()}
+    places = floorplan(cells)
+    column = {}
+    for name, net, under in ALIGN[1:]:
+        for cell in (name, under):
+            column.setdefault((net, cell), trunks(cells[cell])[net][0] + places[cell][0])
+        assert column[(net, name)] == column[(net, under)]
+    for name in ("fc_clamp", "fc_fold"):
+        assert trunks(cells[name])["F2"][0] + places[name][0] == trunks(cells["fc_pair"])["F2"][0]
+    boxes = [(name, [a + b for a, b in zip(cells[name].bbox(), places[name] * 2)]) for name in STACK]
+    for (_, below), (_, above) in zip(boxes, boxes[1:]):
+        assert above[1] - below[3] == CELL_GAP
+
+
 # Hierarchy and routes
 
 def test_moving_a_cell_moves_all_it_holds(design):
@@ -144,12 +179,12 @@ def test_moving_a_cell_moves_all_it_holds(design):
     holder = Cell("holder")
     holder.place(inner, 5000, 7000)
     holder.paint("metal2", 0, 0, 500, 500)
-    holder.straps.append((100, 200))
+    holder.straps.append((100, 200, "down"))
     assert holder.bbox() == (0, 0, 6000, 8000)
     holder.move(-1000, 2000)
     assert holder.bbox() == (-1000, 2000, 5000, 10000)
     assert (holder.instances[0].x, holder.instances[0].y) == (4000, 9000)
-    assert holder.straps == [(-900, 2200)]
+    assert holder.straps == [(-900, 2200, "down")]
 
 
 def test_instances_land_where_they_are_placed(tmp_path):
@@ -175,8 +210,8 @@ def test_routes_and_vias():
     assert cell.bbox({"metal2"}) == (-130, -130, 2150, 3150)
     with pytest.raises(LayoutError, match="neither x nor y"):
         route(cell, [(0, 0), (100, 100)], "metal1")
-    with pytest.raises(LayoutError, match="not metal4"):
-        route(cell, [(0, 0), (100, 0)], "metal4")
+    with pytest.raises(LayoutError, match="not topmetal1"):
+        route(cell, [(0, 0), (100, 0)], "topmetal1")
     with pytest.raises(LayoutError, match="lower metal to a higher"):
         via(cell, 0, 0, "metal3", "metal1")
 
@@ -199,7 +234,7 @@ def test_facing_runs_at_a_track(folding_cases, case, runs):
         assert found[0][0] == 675 and found[0][1] == 3000
 
 
-@pytest.mark.parametrize("cell", ["fc_pair", "fc_fold"])
+@pytest.mark.parametrize("cell", ["fc_pair", "fc_fold", "fc_clamp"])
 @pytest.mark.parametrize("layer", ["metal1", "metal2", "metal3"])
 def test_f1_and_f2_never_run_side_by_side(drawn_cells, cell, layer):
     """Design review L4 and P2: every F1-F2 run of a cell leaves room for a line between them."""

@@ -142,8 +142,86 @@ def _cross(args) -> None:
              ugf_rows(points, {p: at("ugf", p) for p in points}, {p: step[p]["tau_ns"] for p in points})])
 
 
+def _margin(args) -> None:
+    import shutil
+    import subprocess
+    from . import margin, netlist, sim
+    from .layout.cells import CELLS, PORTS, floorplan, trunks
+    setup = sim.load_setup(args.config)
+    out = args.out or Path("build/margin")
+
+    # Wiring of the drawn cells, from signoff's extraction
+    done = subprocess.run(["signoff", "extract", str(args.config)] + margin.CELLS, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CheckError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    try:
+        capacitance = margin.wiring({cell: Path("build/extracted") / f"{cell}.spice" for cell in margin.CELLS},
+                                    {cell: PORTS[cell] for cell in margin.CELLS})
+    except margin.MarginError as error:
+        raise CheckError(str(error)) from None
+
+    # Routes of the first floorplan, trunk to trunk
+    design = load_design(args.design, args.kit)
+    cells = {name: CELLS[name](design) for name in margin.CELLS}
+    ends = {(name, net): span for name, cell in cells.items() for net, span in trunks(cell).items()}
+    routing = margin.routes(floorplan(cells), ends)
+
+    def loop_pm(schematics, folder) -> float:
+        shutil.rmtree(folder, ignore_errors=True)
+        code = sim.run_signoff(setup, "loop", folder, [margin.CORNER[0]], [margin.CORNER[1]], jobs=1,
+                               schematics=schematics, echo=lambda line: None)
+        values = [v for v in sim.read_values(folder / "spec" / "values.csv") if v.row == "phase_margin"]
+        if code != 0 or len(values) != 1:
+            raise CheckError(f"the loop bench failed at ff and -40 C; see {folder}")
+        return values[0].value
+
+    schematic = loop_pm(None, out / "schematic")
+    estimated, added = margin.estimate(schematic, capacitance, routing)
+
+    # The second simulation: the same capacitance as capacitors on the schematic, and OUT's too
+    def route_ff(net):
+        return routing[net].length * margin.ROUTE_FF_PER_UM if net in routing else 0.0
+
+    out_ff = sum(capacitance.nodes["OUT"].values()) + route_ff("OUT")
+    loads = {"F1": ("F1", "VSS", added["F1"]), "F2": ("F2", "VSS", added["F2"]), "MG": ("MG", "VSS", added["MG"]),
+             "F1F2": ("F1", "F2", added["F1-F2"]), "OUT": ("OUT", "VSS", out_ff)}
+    netlist.write(netlist.render(design, "turquoise-fold check margin", str(args.design), loads=loads),
+                  out / "loaded_cells")
+    simulated = loop_pm(out / "loaded_cells", out / "loaded")
+
+    # This design's own sensitivities, 10 fF on one term at a time, to set beside those of design review L4
+    probes = {"F1": ("F1", "VSS"), "F2": ("F2", "VSS"), "MG": ("MG", "VSS"), "F1-F2": ("F1", "F2")}
+    measured = {}
+    for term, (first, second) in probes.items():
+        name = f"probe_{term.replace('-', '')}"
+        texts = netlist.render(design, "turquoise-fold check margin", str(args.design),
+                               loads={"PROBE": (first, second, 10.0)})
+        netlist.write(texts, out / f"{name}_cells")
+        measured[term] = (schematic - loop_pm(out / f"{name}_cells", out / name)) / 10.0
+
+    print(f"{'node':<7}" + "".join(f"{cell:>11}" for cell in margin.CELLS) + f"{'routes':>11}{'added':>11}  fF")
+    for node in ("F1", "F2", "MG", "OUT"):
+        total = added.get(node, out_ff)
+        print(f"{node:<7}" + "".join(f"{capacitance.nodes[node].get(cell, 0.0):11.2f}" for cell in margin.CELLS)
+              + f"{route_ff(node):11.2f}{total:11.2f}")
+    route_coupling = added["F1-F2"] - sum(capacitance.coupling.values())
+    print(f"{'F1-F2':<7}" + "".join(f"{capacitance.coupling.get(cell, 0.0):11.2f}" for cell in margin.CELLS)
+          + f"{route_coupling:11.2f}{added['F1-F2']:11.2f}")
+    print("routes (um): " + ", ".join(f"{net} {route.length:.1f}" for net, route in sorted(routing.items())))
+    print("loss in deg per fF, design review L4 and measured here: " + ", ".join(
+        f"{term} {margin.SENSITIVITY[term]:.3f} and {measured[term]:.3f}" for term in probes))
+    print(f"phase margin at ff and -40 C: schematic {schematic:.2f} deg, estimated {estimated:.2f} deg, "
+          f"schematic with the capacitance added {simulated:.2f} deg ({estimated - simulated:+.2f} deg)")
+    if not margin.verdict(estimated):
+        raise CheckError(f"the estimated phase margin {estimated:.2f} deg lies under the goal of "
+                         f"{margin.GOAL_DEG:g} deg")
+    print(f"CHECK PASS: the estimate meets the goal of {margin.GOAL_DEG:g} deg")
+
+
 def _check(args) -> None:
-    if args.what == "headroom":
+    if args.what == "margin":
+        _margin(args)
+    elif args.what == "headroom":
         _headroom(args)
     elif args.what == "cross":
         _cross(args)
@@ -276,7 +354,7 @@ def parser() -> argparse.ArgumentParser:
     simulation.set_defaults(run=_sim)
     check = steps.add_parser("check", help="own checks: layout checks on the built GDS, and the headroom and "
                              "cross-check reports on the schematic")
-    check.add_argument("what", choices=["ring", "rules", "headroom", "cross"])
+    check.add_argument("what", choices=["ring", "rules", "headroom", "cross", "margin"])
     check.add_argument("--gds", type=Path, nargs="+", help="layouts to check instead of the configured ones")
     check.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"))
     check.add_argument("--kit", default="ihp-sg13g2")

@@ -27,14 +27,18 @@ def _environment() -> jinja2.Environment:
     return environment
 
 
-def render(design: Design, command: str, source: str, clamps: bool = True) -> dict:
-    """Every cell's netlist text, keyed by file name; nothing is written here."""
+def render(design: Design, command: str, source: str, clamps: bool = True, loads: dict | None = None) -> dict:
+    """Every cell's netlist text, keyed by file name; nothing is written here.
+
+    loads adds capacitors to fc_ota, name -> (net, net, fF), for estimates of the layout's share.
+    """
     environment = _environment()
     texts = {}
     for cell, names in CELLS.items():
         devices = {name.lower(): design.device(name) for name in names}
         template = environment.get_template(f"{cell}.spice.j2")
-        texts[f"{cell}.spice"] = template.render(command=command, source=source, clamps=clamps, **devices)
+        texts[f"{cell}.spice"] = template.render(command=command, source=source, clamps=clamps, loads=loads or {},
+                                                 **devices)
     return texts
 
 

@@ -13,6 +13,8 @@ PORTS = {
     "fc_pair": ["INP", "INN", "F1", "F2", "TAIL", "VSS"],
     "fc_mirror": ["MG", "OUT", "VCN", "VSS"],
     "fc_fold": ["VDD", "VBP", "VCP", "VCN", "F1", "F2", "MG", "OUT"],
+    "fc_bias": ["VSS", "VBN", "VBP", "VCP", "VCN", "TAIL"],
+    "fc_clamp": ["F1", "VBP", "F2", "VSS"],
 }
 
 
@@ -98,7 +100,7 @@ def fc_pair(design: Design) -> Cell:
                              gate_side={"INP": "top", "INN": "bottom"}, bus_order=("F1", "TAIL", "F2")))
     cell = Cell("fc_pair")
     _stack(cell, specs)
-    draw_trunks(cell, ["INP", "INN", "F1", "TAIL", "F2"], PORTS["fc_pair"])
+    draw_trunks(cell, ["INP", "F1", "INN", "TAIL", "F2"], PORTS["fc_pair"])
     draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_pair"])
     _to_origin(cell)
     return cell
@@ -141,16 +143,80 @@ def fc_fold(design: Design) -> Cell:
     _matched(design, "Q5", "Q6")
     family = family_row(design, ("Q11", "Q3", "Q4", "QB5"), "VBP", "VDD",
                         {"Q11": "VBP", "Q3": "F1", "Q4": "F2", "QB5": "VCN"},
-                        gate_side={"VBP": "top"}, strap_down={"VDD"}, bus_order=("F1", "VDD", "F2", "VCN", "VBP"))
+                        gate_side={"VBP": "top"}, strap_down={"VDD"}, bus_order=("F1", "VCN", "VDD", "VBP", "F2"))
     q5 = family_row(design, ("Q5",), "VCP", "F1", {"Q5": "MG"}, gate_side={"VCP": "top"}, bus_order=("F1", "MG"))
     q6 = family_row(design, ("Q6",), "VCP", "F2", {"Q6": "OUT"}, gate_side={"VCP": "top"}, bus_order=("OUT", "F2"))
     qb4 = single_row(design, "QB4", "VCP", "VDD", "VCP", gate_side={"VCP": "top"})
     cell = Cell("fc_fold")
     _stack(cell, [family, q5, qb4, q6])
-    draw_trunks(cell, ["VBP", "VCN", "F1", "VDD", "F2", "MG", "OUT", "VCP"], PORTS["fc_fold"])
+    draw_trunks(cell, ["VBP", "F1", "VCN", "VDD", "F2", "MG", "OUT", "VCP"], PORTS["fc_fold"])
     draw_ring(cell, "p", WELL_RING_GAP, "VDD", PORTS["fc_fold"])
     _to_origin(cell)
     return cell
+
+
+def fc_bias(design: Design) -> Cell:
+    """The VCN diode QB6 in a row below the VBN family's array, each strapped to its side of a P+ ring."""
+    qb6 = single_row(design, "QB6", "VCN", "VSS", "VCN", gate_side={"VCN": "top"}, strap_down={"VSS"})
+    family = family_row(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
+                        {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"},
+                        gate_side={"VBN": "bottom"}, strap_up={"VSS"}, bus_order=("TAIL", "VCP", "VBP", "VBN"))
+    cell = Cell("fc_bias")
+    _stack(cell, [qb6, family])
+    draw_trunks(cell, ["VCN", "VBN", "VBP", "VCP", "TAIL"], PORTS["fc_bias"])
+    draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_bias"])
+    _to_origin(cell)
+    return cell
+
+
+def fc_clamp(design: Design) -> Cell:
+    """Q12/Q13 as one island in the order F1, Q12, VBP, Q13, F2, so that VBP lies between the folding nodes."""
+    q12, _ = _matched(design, "Q12", "Q13")
+    if q12.units != 1:
+        raise LayoutError(f"the clamps are drawn as one finger each, not {q12.units}")
+    nets, fingers = _with_dummies(["F1", "VBP", "F2"], [Finger("Q12", "VBP"), Finger("Q13", "VBP")], "F1", "F2")
+    row = RowSpec(q12.polarity, q12.unit_w_nm, q12.l_nm, [Island(nets, fingers)], gate_side={"VBP": "top"},
+                  bus_order=("F1", "VBP", "F2"))
+    cell = Cell("fc_clamp")
+    _stack(cell, [row])
+    draw_trunks(cell, ["F1", "VBP", None, "F2"], PORTS["fc_clamp"])
+    draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_clamp"])
+    _to_origin(cell)
+    return cell
+
+
+# The top cell stacks its cells from VSS up to VDD, so that their ports, which all sit at the left, face each
+# other across the gaps; F1 and F2 pass from fc_pair through fc_clamp into fc_fold.
+STACK = ["fc_bias", "fc_pair", "fc_clamp", "fc_fold", "fc_mirror"]
+CELL_GAP = 2000   # between the cells' outer edges, above NW.f1 and the ring's own spaces
+
+# Each cell is shifted sideways until one of its trunks lies in line with the same trunk of a cell already
+# placed, so that a straight Metal3 column joins them across the gap. The trunk orders put F2 three tracks
+# from F1 in fc_pair, fc_clamp and fc_fold, so one shift lines up both folding nodes.
+ALIGN = [("fc_pair", None, None), ("fc_clamp", "F1", "fc_pair"), ("fc_fold", "F1", "fc_clamp"),
+         ("fc_mirror", "MG", "fc_fold"), ("fc_bias", "TAIL", "fc_pair")]
+
+
+def trunks(cell: Cell) -> dict:
+    """Each port's Metal3 trunk in the cell: net -> (x, low y, high y) in nm."""
+    return {label.text: ((label.rect.x1 + label.rect.x2) // 2, label.rect.y1, label.rect.y2)
+            for label in cell.labels if label.rect.layer == "metal3"}
+
+
+def floorplan(cells: dict) -> dict:
+    """Each cell's origin in the top cell: stacked bottom to top, shifted to line up the trunks of ALIGN."""
+    ys, y = {}, 0
+    for name in STACK:
+        x1, y1, x2, y2 = cells[name].bbox()
+        ys[name] = y - y1
+        y += (y2 - y1) + CELL_GAP
+    xs = {}
+    for name, net, under in ALIGN:
+        if net is None:
+            xs[name] = -cells[name].bbox()[0]
+            continue
+        xs[name] = xs[under] + trunks(cells[under])[net][0] - trunks(cells[name])[net][0]
+    return {name: (xs[name], ys[name]) for name in STACK}
 
 
 def _to_origin(cell: Cell) -> None:
@@ -158,4 +224,4 @@ def _to_origin(cell: Cell) -> None:
     cell.move(-x1, -y1)
 
 
-CELLS = {"fc_pair": fc_pair, "fc_mirror": fc_mirror, "fc_fold": fc_fold}
+CELLS = {"fc_pair": fc_pair, "fc_mirror": fc_mirror, "fc_fold": fc_fold, "fc_bias": fc_bias, "fc_clamp": fc_clamp}

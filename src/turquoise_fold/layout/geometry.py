@@ -12,7 +12,7 @@ TYPES = {
 
 # Paint order: diffusion first so that poly composes the transistors, contacts before metal.
 PAINT_ORDER = ["nwell", "hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly", "hvndc", "hvpdc", "hvpsc", "hvnsc",
-               "pc", "metal1", "via1", "metal2", "via2", "metal3"]
+               "pc", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"]
 
 
 class LayoutError(ValueError):
@@ -66,6 +66,7 @@ class RowSpec:
     islands: list
     gate_side: dict                 # gate net -> "top" or "bottom"
     strap_down: set = field(default_factory=set)   # nets tied by Metal1 to the ring below
+    strap_up: set = field(default_factory=set)     # nets tied by Metal1 to the ring above
     island_gap: int = 420
     # Metal2 buses from the bottom of the row up; a net of no strip here is drawn as a shield line
     bus_order: tuple = ()
@@ -136,7 +137,7 @@ class Cell:
         self.labels = [Label(label.text, label.rect.moved(dx, dy), label.port) for label in self.labels]
         self.gates = [Gate(gate.device, gate.row, gate.rect.moved(dx, dy)) for gate in self.gates]
         self.lines = [Line(line.net, line.y_center + dy, line.x_right + dx) for line in self.lines]
-        self.straps = [(x + dx, y + dy) for x, y in self.straps]
+        self.straps = [(x + dx, y + dy, side) for x, y, side in self.straps]
         self.instances = [Placement(p.cell, p.x + dx, p.y + dy) for p in self.instances]
 
 
@@ -161,6 +162,8 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
             raise LayoutError(f"gate side must be top or bottom, not {side}")
     if "bottom" in spec.gate_side.values() and spec.strap_down:
         raise LayoutError("a row with gates contacted below can't strap nets down to the ring")
+    if "top" in spec.gate_side.values() and spec.strap_up:
+        raise LayoutError("a row with gates contacted above can't strap nets up to the ring")
 
     strips = []          # (net, x of contact centre)
     row_gates = []       # (gate over active, side of its contact, None for a dummy)
@@ -228,7 +231,9 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
         cell.paint("metal1", centre - r.STRIP // 2, y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP,
                    centre + r.STRIP // 2, y0 + w - r.CONT_ACTIVE_ENCLOSURE + r.METAL1_ENDCAP)
         if net in spec.strap_down:
-            cell.straps.append((centre, y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP))
+            cell.straps.append((centre, y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP, "down"))
+        if net in spec.strap_up:
+            cell.straps.append((centre, y0 + w - r.CONT_ACTIVE_ENCLOSURE + r.METAL1_ENDCAP, "up"))
 
     # Dummies tied to their outer strip above the row
     bar_low, bar_high = y0 + w + r.BAR_LOW, y0 + w + r.BAR_HIGH
@@ -254,13 +259,16 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
     # Metal2 buses across the row, one per source or drain net, in the row's order
     bus_nets = []
     for net, _ in strips:
-        if net not in spec.strap_down and net not in bus_nets:
+        if net not in spec.strap_down | spec.strap_up and net not in bus_nets:
             bus_nets.append(net)
     bus_nets = list(spec.bus_order) + [net for net in bus_nets if net not in spec.bus_order]
     pitch = r.LINE + r.METAL_SPACE
     lowest = y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP + 20
     highest = y0 + w - (r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP + 20)
-    span = len(bus_nets) * r.LINE + (len(bus_nets) - 1) * r.METAL_SPACE
+    if len(bus_nets) > 1:
+        # Buses spread over the row's height couple less to each other along the row
+        pitch = max(pitch, (highest - lowest - r.LINE) // (len(bus_nets) - 1) // GRID_NM * GRID_NM)
+    span = (len(bus_nets) - 1) * pitch + r.LINE
     if span > highest - lowest:
         raise LayoutError(f"{len(bus_nets)} buses do not fit in a unit width of {w} nm")
     first = lowest + _half(highest - lowest - span) + r.LINE // 2
@@ -278,12 +286,14 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
 
 
 def draw_trunks(cell: Cell, order: list, ports: list) -> None:
-    """Metal3 trunks left of the rows, one per net, each Metal2 line ending on its own."""
+    """Metal3 trunks left of the rows, one per net, each Metal2 line ending on its own; None leaves a track free."""
     nets = {line.net for line in cell.lines}
     missing = nets - set(order)
     if missing:
         raise LayoutError(f"no trunk for {', '.join(sorted(missing))}")
     for index, net in enumerate(order):
+        if net is None:
+            continue
         centre = -700 - index * r.TRUNK_PITCH
         ys = [line.y_center for line in cell.lines if line.net == net]
         if not ys:
@@ -332,8 +342,11 @@ def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tup
     metal.append(_ring_side(cell, kinds, (ox1, y1, x1, y2), horizontal=False))
     metal.append(_ring_side(cell, kinds, (x2, y1, ox2, y2), horizontal=False))
     edge = (r.RING_ACTIVE - r.RING_METAL) // 2
-    for x, top in cell.straps:
-        cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, top)
+    for x, end, side in cell.straps:
+        if side == "down":
+            cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, end)
+        else:
+            cell.paint("metal1", x - r.STRIP // 2, end, x + r.STRIP // 2, oy2 - edge)
     cell.straps = []
     if net in ports and not any(label.text == net for label in cell.labels):
         cell.labels.append(Label(net, metal[0], ports.index(net) + 1))
@@ -362,8 +375,9 @@ def _ring_side(cell: Cell, kinds: dict, side: tuple, horizontal: bool) -> Rect:
 
 
 # Metal layers that routes use, and the via between each and the next
-ROUTE_LAYERS = ["metal1", "metal2", "metal3"]
-VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2"}
+ROUTE_LAYERS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
+        ("metal4", "metal5"): "via4"}
 
 
 def route(cell: Cell, points: list, layer: str, width: int = r.LINE) -> None:

@@ -16,7 +16,9 @@ def cell_tcl(cell: Cell, command: str) -> str:
 
     The cells that it holds must have been saved by their own scripts before this one runs.
     """
-    lines = [f"# {cell.name}, written by {command}", "drc off", f"load {cell.name}", ""]
+    # A saved copy from an earlier run would be loaded and painted over, so it goes first
+    lines = [f"# {cell.name}, written by {command}", "drc off", f"file delete -force {cell.name}.mag",
+             f"load {cell.name}", ""]
     if cell.instances:
         lines.append("# instances")
     for placement in cell.instances:

@@ -19,7 +19,7 @@ NWELL_TO_NACTIVE = 620     # NW.d1: N+ active inside ThickGateOx outside the wel
 # Drawn widths of the generator's own wires.
 STRIP = 260                # source and drain Metal1 over a contact column
 LINE = 260                 # Metal2 buses and exits, Metal3 trunks
-TRUNK_PITCH = 500
+TRUNK_PITCH = 700           # wider than the line and its space, so that trunks couple less
 RING_ACTIVE = 340          # P+ ring width; the ThickGateOx band over it then passes TGO.f
 RING_METAL = 260           # kept below 300 so that the ring is not a wide Metal1 line (M1.e)
 

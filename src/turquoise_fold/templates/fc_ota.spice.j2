@@ -8,4 +8,7 @@ Xbias VSS IREF VBP VCP VCN TAIL fc_bias
 {% if clamps -%}
 Xclamp F1 VBP F2 VSS fc_clamp
 {% endif -%}
+{% for name, (first, second, value) in loads.items() -%}
+C{{ name }} {{ first }} {{ second }} {{ "%.4g" | format(value) }}f
+{% endfor -%}
 .ends fc_ota

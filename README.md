@@ -25,16 +25,16 @@ cascode gate voltages VCP and VCN, so that their ratio holds over corners.
 | IREF | input | 10 uA reference current into the bias network |
 
 The schematic's subcircuits follow the layout's cells, with each mirror family
-in one cell. Three cells are laid out so far. Everything that is not built or
-not met yet is listed in signoff/pending.
+in one cell. The five leaf cells are laid out, and the top cell is not yet.
+Everything that is not built or not met yet is listed in signoff/pending.
 
 | cell | holds | state |
 |---|---|---|
 | fc_pair | Q1/Q2 in two common-centroid rows, a dummy finger at each row end, in a closed P+ ring tied to VSS | laid out, DRC, LVS and extraction pass |
 | fc_mirror | Q9/Q10 in one common-centroid row, Q7/Q8 above in common-centroid islands, dummies and a P+ tie ring | laid out, DRC, LVS and extraction pass |
 | fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5 as one common-centroid array, the cascodes Q5 and Q6 a row each with QB4 between them, and a ring of N+ well ties | laid out, DRC, LVS and extraction pass |
-| fc_bias | the VBN family QB1, QB2, QB3 and QT, and the VCN diode QB6 | schematic only |
-| fc_clamp | the clamps Q12/Q13 in the order F1, Q12, VBP, Q13, F2 | schematic only |
+| fc_bias | the VBN family QB1, QB2, QB3 and QT as one common-centroid array, the VCN diode QB6 in a row below it, and a P+ tie ring | laid out, DRC, LVS and extraction pass |
+| fc_clamp | the clamps Q12/Q13 as one island in the order F1, Q12, VBP, Q13, F2, in a P+ tie ring of their own | laid out, DRC, LVS and extraction pass |
 | fc_ota | the five cells and the pins | schematic only |
 
 ## Getting started
@@ -48,8 +48,8 @@ The flow first sweeps both devices in ngspice into device tables, sizes the
 OTA from them into build/design and checks the sizing against ngspice, then
 renders the schematic netlists from the committed design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
-write build/gds, runs the project's own layout checks and the headroom report,
-and then runs the sign-off. `make update` copies the sized design to design/fc_ota.toml and the
+write build/gds, runs the project's own layout checks, the headroom report and
+the phase-margin estimate, and then runs the sign-off. `make update` copies the sized design to design/fc_ota.toml and the
 built netlists to cells/, where they are committed and compared with a fresh
 build. The flow builds its netlists and layout from the committed design file,
 so a change of that file reaches both without a new sizing.
@@ -217,11 +217,22 @@ cells sit in a P+ tie ring and PMOS cells in an n-well inside a ring of N+ ties,
 and a P+ ring around a well keeps NW.f1 from it. A cell may hold instances of
 other cells, moved with it, and routes on Metal1 to Metal3 with vias between.
 
-F1 and F2 never run side by side. In fc_pair TAIL lies between their buses and
-trunks, in fc_fold VDD lies between them in the family's buses and among the
-trunks, and the QB4 row lies between the rows of Q5 and Q6. A test extracts the
-nets of each built cell with KLayout and fails on any F1 and F2 shapes on one
-metal closer than a track of another line, 0.68 um.
+F1 and F2 never run side by side. In fc_pair TAIL lies between their buses,
+in fc_fold VDD and VBP lie between them in the family's buses, VBP lies between
+them in fc_clamp, and the QB4 row lies between the rows of Q5 and Q6. Their
+trunks are three tracks apart in every cell that carries both. A test extracts
+the nets of each built cell with KLayout and fails on any F1 and F2 shapes on
+one metal closer than a track of another line, 0.68 um.
+
+The top cell stacks fc_bias, fc_pair, fc_clamp, fc_fold and fc_mirror from the
+bottom up, and shifts each cell sideways so that its F1, MG or TAIL trunk lies
+in line with the same trunk of the cell below. Straight Metal3 columns then
+join F1, F2 and MG across the gaps, and Metal4 and above stay free for the level
+above. `make check-margin` estimates the phase margin at ff and -40 C from
+signoff's extraction of the five cells and the columns of this floorplan, with
+the sensitivities of the design review, checks the estimate against the loop
+bench with the same capacitance added, and fails under the goal of 65 deg.
+doc/layout.md gives the cells' patterns, the floorplan and the figures.
 
 ## Own layout checks
 
@@ -278,4 +289,5 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | doc/design_review.rst | the findings of the plan's review and what covers each |
 | doc/sizing.md | the lookup's accuracy, the bias diodes and the headroom of the sizing |
 | doc/characterisation.md | how each figure is measured, and the figures of the schematic at the 15 points |
+| doc/layout.md | the cells' array patterns, the floorplan, the extracted capacitance and the phase-margin estimate |
 | tests/ | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
