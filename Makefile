@@ -2,7 +2,7 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN = design/fc_ota.toml
-CELLS = fc_pair fc_mirror fc_fold fc_bias fc_clamp
+CELLS = fc_pair fc_mirror fc_fold fc_bias fc_clamp fc_ota
 
 # The flow runs the package from this tree, so that a fault's copy builds with its own patched sources.
 TF = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m turquoise_fold
@@ -12,7 +12,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds check-margin check-ring check-rules check-headroom sim mc-long update signoff test
+.PHONY: all install lut size cells layout gds drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long update signoff test
 
 all: install lut size cells gds check-ring check-rules check-headroom check-margin signoff
 
@@ -59,6 +59,11 @@ check-headroom: cells
 sim: cells
 	$(TF) sim ota --corners all --mc 40 --seed 11
 
+# The same on the extracted netlist of the laid-out block
+sim-post: cells gds
+	signoff extract signoff/fc_ota.toml fc_ota
+	$(TF) sim ota --post-layout --corners all --mc 40 --seed 11
+
 # 1000 offset samples at tt and 27 C, outside CI; the sigma goes to build/mc_long/summary.txt with the command
 mc-long: cells
 	mkdir -p build/mc_long
@@ -73,6 +78,12 @@ update:
 
 signoff:
 	signoff run signoff/fc_ota.toml
+
+drc:
+	signoff run signoff/fc_ota.toml --only drc
+
+lvs:
+	signoff run signoff/fc_ota.toml --only lvs
 
 test:
 	$(PYTHON) -m pip install --quiet -e ".[test]"

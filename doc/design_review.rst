@@ -178,10 +178,13 @@ schematic. No limit was changed.
        report (Q3 below 100 mV).
      - ``[[fault]]`` entries q11_half_width (spec:dc_gain) and
        q11_half_width_headroom (the own headroom report).
-     - Yes. Both run in signoff's faults check. The design tolerates the
-       patch for the gain (62.9 dB at ss and 125 C on the schematic), so
-       ``fc_ota:faults:q11_half_width`` stays open with its figures, and
-       q11_half_width_headroom catches it (Q3 at 14 mV).
+     - Yes. Both run in signoff's faults check. On the schematic the design
+       tolerates the patch for the gain (62.9 dB at ss and 125 C), and
+       q11_half_width_headroom catches it (Q3 at 14 mV). Since fc_ota is laid
+       out, the gain is judged on the extracted block, but the patched VBP
+       array at 2:16:16:2 can't be centred, so the layout step refuses it and
+       the fault's build fails. q11_half_width_layout catches that refusal,
+       and ``fc_ota:faults:q11_half_width`` stays open with its figures.
    * - L2
      - The placer needed unit counts divisible by 4 and one unit width a row,
        single-finger gate bars missed M1.d, QB6 was sized at 0.495 um below the
@@ -211,8 +214,7 @@ schematic. No limit was changed.
        signoff's drc of fc_fold and fc_ota.
      - Yes. test_a_tie_ring_around_a_well_passes_the_kits_drc in
        tests/test_generator.py runs the kit's deck on a well, its N+ ring and a
-       P+ ring around it, and fc_fold passes signoff's drc. fc_ota is not
-       drawn yet (``cell:fc_ota``).
+       P+ ring around it, and fc_fold and fc_ota pass signoff's drc.
    * - L4
      - At ff and -40 C the phase margin falls by 0.061 deg per fF on F1 or F2,
        0.12 deg per fF of F1-F2 coupling and 0.038 deg per fF on MG. The leaf
@@ -226,8 +228,8 @@ schematic. No limit was changed.
      - The estimate, yes. ``make check-margin`` gives 65.10 deg from signoff's
        extraction of the five cells and the floorplan's Metal3 columns, and
        66.97 deg from the loop bench with the same capacitance added
-       (doc/layout.md). The signed row, no; it comes with the top cell
-       (``fc_ota:spec:phase_margin``, ``cell:fc_ota``).
+       (doc/layout.md). The signed row passes on the extracted block, with
+       69.10 deg at ff and -40 C and 69.00 deg at fs and -40 C as its worst.
    * - L5
      - The extracted netlist is flat and renumbered, so the headroom report
        and the slew cross-check, which read the schematic's device names, can't
@@ -237,9 +239,10 @@ schematic. No limit was changed.
      - Device-level reports run on the schematic only and say so. F1, F2, MG,
        TAIL, VBP, VCP and VCN are labelled in the top cell.
      - The sim step's tests; signoff's spec rows with --post-layout.
-     - The reports, yes: the headroom report and the slew cross-check read the
-       schematic's operating point and say so. The labels, no; they come with
-       the top cell (``step:post_layout``).
+     - Yes. The headroom report and the slew cross-check read the schematic's
+       operating point and say so. fc_ota labels F1, F2, MG, TAIL, VBP, VCP
+       and VCN on their Metal3 columns, and ``turquoise-fold sim ota
+       --post-layout`` runs every row's bench on the extracted netlist.
 
 Third review: the cell partition by mirror family
 -------------------------------------------------

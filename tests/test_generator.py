@@ -14,7 +14,7 @@ import pytest
 from turquoise_fold.checks.nets import Nets, facing_runs
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
-from turquoise_fold.layout import rules
+from turquoise_fold.layout import rules, top
 from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, STACK, _stack, array_order, family_row, floorplan,
                                          single_row, trunks)
 from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
@@ -239,3 +239,24 @@ def test_facing_runs_at_a_track(folding_cases, case, runs):
 def test_f1_and_f2_never_run_side_by_side(drawn_cells, cell, layer):
     """Design review L4 and P2: every F1-F2 run of a cell leaves room for a line between them."""
     assert facing_runs(Nets(drawn_cells[cell]), "F1", "F2", layer, TRACK_NM) == []
+
+
+# The top cell
+
+def test_top_cell_pins_at_its_edge_and_probes(design):
+    block = top.fc_ota(design)
+    x1, _, _, _ = block.bbox()
+    pins = {label.text: label for label in block.labels if label.port}
+    assert sorted(pins) == sorted(top.PINS)
+    assert [pins[name].port for name in top.PINS] == list(range(1, 7))
+    assert all(label.rect.layer == "metal2" and label.rect.x1 == x1 for label in pins.values())
+    probes = {label.text: label.rect.layer for label in block.labels if not label.port}
+    assert probes == {name: "metal3" for name in top.PROBES}
+    assert {placement.cell.name for placement in block.instances} == set(STACK)
+
+
+def test_a_gap_that_cannot_hold_its_stubs_is_refused(design, monkeypatch):
+    crowded = top.EXITS + [("fc_mirror", "MG", "down")]
+    monkeypatch.setattr(top, "EXITS", crowded)
+    with pytest.raises(LayoutError, match="gap below fc_mirror can't hold"):
+        top.fc_ota(design)

@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -164,9 +165,24 @@ def test_no_runs_fail(tmp_path):
 
 # The sim command
 
-def test_post_layout_needs_the_extracted_netlist(at_root, capsys):
+def test_post_layout_needs_the_extracted_netlist(at_root, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path / "fc_ota.spice")
     assert main(["sim", "ota", "--post-layout", "--bench", "supply", "--out", "build/test_sim"]) == 1
     assert "extracted netlist of fc_ota" in capsys.readouterr().err
+
+
+def test_samples_only_for_rows_that_have_them(at_root, monkeypatch, tmp_path):
+    asked = {}
+
+    def record(setup, bench, out, corners, temps, samples=None, *rest, **options):
+        asked[bench] = samples
+        return 0
+
+    monkeypatch.setattr(sim, "run_signoff", record)
+    setup = sim.load_setup(Path("signoff/fc_ota.toml"))
+    sim.simulate(setup, ["loop", "offset", "slew"], ["tt"], [27.0], tmp_path, 40, 11, False, 1,
+                 echo=lambda line: None)
+    assert asked == {"loop": None, "offset": 40, "slew": None}
 
 
 def test_unknown_corner_or_bench_is_refused(at_root, capsys):

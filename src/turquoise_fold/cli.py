@@ -9,6 +9,7 @@ from . import netlist, tomlfile
 from .design import DesignError, load_design
 from .checks.gds import CheckError
 from .kit import KitError
+from .layout import top
 from .layout.cells import CELLS
 from .layout.geometry import LayoutError
 from .layout.magic import cell_tcl
@@ -31,6 +32,7 @@ def _layout(args) -> None:
     design = load_design(args.design, args.kit)
     command = "turquoise-fold layout ota"
     scripts = {f"{name}.tcl": cell_tcl(build(design), command) for name, build in CELLS.items()}
+    scripts["fc_ota.tcl"] = cell_tcl(top.fc_ota(design), command)
     for path in netlist.write(scripts, args.out):
         print(f"wrote {path}")
 

@@ -35,6 +35,7 @@ class Row:
     maximum: float | None
     stretch: bool
     temps: tuple
+    samples: int | None = None
 
     def verdict(self, value: float) -> str:
         if self.minimum is None and self.maximum is None:
@@ -94,7 +95,8 @@ def load_setup(config: Path) -> Setup:
             bench, _ = entry["figure"].split(".", 1)
             at = tuple(float(temp) for temp in entry.get("at", {}).get("temp", []))
             rows.append(Row(entry["name"], bench, entry["figure"], entry.get("unit", ""),
-                            _number(entry.get("min")), _number(entry.get("max")), bool(entry.get("stretch", False)), at))
+                            _number(entry.get("min")), _number(entry.get("max")), bool(entry.get("stretch", False)), at,
+                            entry.get("samples")))
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise SimError(f"{included} has a [[spec]] row that can't be read: {error}") from None
         temps.update(at)
@@ -251,10 +253,12 @@ def simulate(setup: Setup, benches: list, corners: list, temps: list, out: Path,
                        "yet: fc_ota has no layout")
     values, failed = [], []
     for number, bench in enumerate(benches, 1):
+        # Mismatch samples only for the benches of rows that have them, as signoff's spec check runs them
+        sampled = samples if any(row.bench == bench and row.samples for row in setup.rows) else None
         echo(f"[{number}/{len(benches)}] {bench} at {', '.join(corners)} and {', '.join(f'{t:g}' for t in temps)} C"
-             + (f", {samples} samples from seed {seed if seed is not None else 1}" if samples else ""))
+             + (f", {sampled} samples from seed {seed if seed is not None else 1}" if sampled else ""))
         folder = out / bench
-        code = run_signoff(setup, bench, folder, corners, temps, samples, seed, not post_layout, jobs, echo)
+        code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, echo)
         if code != 0:
             failed.append(bench)
         if any(row.bench == bench for row in setup.rows):

@@ -80,6 +80,16 @@ def _stack(cell: Cell, specs) -> None:
             y0 = high + ROW_GAP + below
 
 
+def _assemble(name: str, specs: list, trunk_order: list, polarity: str, gap: int, tie: str) -> Cell:
+    """A cell of rows, trunks in the given order and a tie ring, moved to the origin."""
+    cell = Cell(name)
+    _stack(cell, specs)
+    draw_trunks(cell, trunk_order, PORTS[name])
+    draw_ring(cell, polarity, gap, tie, PORTS[name])
+    _to_origin(cell)
+    return cell
+
+
 def fc_pair(design: Design) -> Cell:
     """Q1/Q2 in two common-centroid rows: AABB... over BBAA..., dummies at both ends, inside a P+ ring."""
     q1, q2 = _matched(design, "Q1", "Q2")
@@ -98,12 +108,7 @@ def fc_pair(design: Design) -> Cell:
         nets, fingers = _with_dummies(nets, fingers, "TAIL", "TAIL")
         specs.append(RowSpec("n", q1.unit_w_nm, q1.l_nm, [Island(nets, fingers)],
                              gate_side={"INP": "top", "INN": "bottom"}, bus_order=("F1", "TAIL", "F2")))
-    cell = Cell("fc_pair")
-    _stack(cell, specs)
-    draw_trunks(cell, ["INP", "F1", "INN", "TAIL", "F2"], PORTS["fc_pair"])
-    draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_pair"])
-    _to_origin(cell)
-    return cell
+    return _assemble("fc_pair", specs, ["INP", "F1", "INN", "TAIL", "F2"], "n", RING_GAP, "VSS")
 
 
 def fc_mirror(design: Design) -> Cell:
@@ -126,12 +131,7 @@ def fc_mirror(design: Design) -> Cell:
     last.nets, last.fingers = last.nets[1:], last.fingers[1:]
     top = RowSpec("n", q7.unit_w_nm, q7.l_nm, islands, gate_side={"VCN": "top"})
 
-    cell = Cell("fc_mirror")
-    _stack(cell, [bottom, top])
-    draw_trunks(cell, ["MG", "OUT", "VCN", "S7", "S8"], PORTS["fc_mirror"])
-    draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_mirror"])
-    _to_origin(cell)
-    return cell
+    return _assemble("fc_mirror", [bottom, top], ["MG", "OUT", "VCN", "S7", "S8"], "n", RING_GAP, "VSS")
 
 
 def fc_fold(design: Design) -> Cell:
@@ -147,12 +147,8 @@ def fc_fold(design: Design) -> Cell:
     q5 = family_row(design, ("Q5",), "VCP", "F1", {"Q5": "MG"}, gate_side={"VCP": "top"}, bus_order=("F1", "MG"))
     q6 = family_row(design, ("Q6",), "VCP", "F2", {"Q6": "OUT"}, gate_side={"VCP": "top"}, bus_order=("OUT", "F2"))
     qb4 = single_row(design, "QB4", "VCP", "VDD", "VCP", gate_side={"VCP": "top"})
-    cell = Cell("fc_fold")
-    _stack(cell, [family, q5, qb4, q6])
-    draw_trunks(cell, ["VBP", "F1", "VCN", "VDD", "F2", "MG", "OUT", "VCP"], PORTS["fc_fold"])
-    draw_ring(cell, "p", WELL_RING_GAP, "VDD", PORTS["fc_fold"])
-    _to_origin(cell)
-    return cell
+    return _assemble("fc_fold", [family, q5, qb4, q6], ["VBP", "F1", "VCN", "VDD", "F2", "MG", "OUT", "VCP"],
+                     "p", WELL_RING_GAP, "VDD")
 
 
 def fc_bias(design: Design) -> Cell:
@@ -161,12 +157,7 @@ def fc_bias(design: Design) -> Cell:
     family = family_row(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
                         {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"},
                         gate_side={"VBN": "bottom"}, strap_up={"VSS"}, bus_order=("TAIL", "VCP", "VBP", "VBN"))
-    cell = Cell("fc_bias")
-    _stack(cell, [qb6, family])
-    draw_trunks(cell, ["VCN", "VBN", "VBP", "VCP", "TAIL"], PORTS["fc_bias"])
-    draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_bias"])
-    _to_origin(cell)
-    return cell
+    return _assemble("fc_bias", [qb6, family], ["VCN", "VBN", "VBP", "VCP", "TAIL"], "n", RING_GAP, "VSS")
 
 
 def fc_clamp(design: Design) -> Cell:
@@ -177,12 +168,7 @@ def fc_clamp(design: Design) -> Cell:
     nets, fingers = _with_dummies(["F1", "VBP", "F2"], [Finger("Q12", "VBP"), Finger("Q13", "VBP")], "F1", "F2")
     row = RowSpec(q12.polarity, q12.unit_w_nm, q12.l_nm, [Island(nets, fingers)], gate_side={"VBP": "top"},
                   bus_order=("F1", "VBP", "F2"))
-    cell = Cell("fc_clamp")
-    _stack(cell, [row])
-    draw_trunks(cell, ["F1", "VBP", None, "F2"], PORTS["fc_clamp"])
-    draw_ring(cell, "n", RING_GAP, "VSS", PORTS["fc_clamp"])
-    _to_origin(cell)
-    return cell
+    return _assemble("fc_clamp", [row], ["F1", "VBP", None, "F2"], "n", RING_GAP, "VSS")
 
 
 # The top cell stacks its cells from VSS up to VDD, so that their ports, which all sit at the left, face each

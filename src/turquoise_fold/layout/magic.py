@@ -30,8 +30,10 @@ def cell_tcl(cell: Cell, command: str) -> str:
             lines.append(f"# {layer}")
         for rect in rects:
             lines += [_box(rect), f"paint {layer}"]
-    lines += ["", "# ports"]
+    lines += ["", "# ports and probes"]
     for label in sorted(cell.labels, key=lambda label: label.port):
-        lines += [_box(label.rect), f"label {label.text} c {label.rect.layer}", f"port make {label.port}"]
+        lines += [_box(label.rect), f"label {label.text} c {label.rect.layer}"]
+        if label.port:
+            lines.append(f"port make {label.port}")
     lines += ["", f"save {cell.name}", f"gds write {cell.name}.gds", "quit -noprompt", ""]
     return "\n".join(lines)

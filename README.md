@@ -25,8 +25,8 @@ cascode gate voltages VCP and VCN, so that their ratio holds over corners.
 | IREF | input | 10 uA reference current into the bias network |
 
 The schematic's subcircuits follow the layout's cells, with each mirror family
-in one cell. The five leaf cells are laid out, and the top cell is not yet.
-Everything that is not built or not met yet is listed in signoff/pending.
+in one cell. Everything that is not built or not met yet is listed in
+signoff/pending.
 
 | cell | holds | state |
 |---|---|---|
@@ -35,7 +35,7 @@ Everything that is not built or not met yet is listed in signoff/pending.
 | fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5 as one common-centroid array, the cascodes Q5 and Q6 a row each with QB4 between them, and a ring of N+ well ties | laid out, DRC, LVS and extraction pass |
 | fc_bias | the VBN family QB1, QB2, QB3 and QT as one common-centroid array, the VCN diode QB6 in a row below it, and a P+ tie ring | laid out, DRC, LVS and extraction pass |
 | fc_clamp | the clamps Q12/Q13 as one island in the order F1, Q12, VBP, Q13, F2, in a P+ tie ring of their own | laid out, DRC, LVS and extraction pass |
-| fc_ota | the five cells and the pins | schematic only |
+| fc_ota | the five cells stacked, their routes on Metal1 to Metal3, the pins on Metal2 at the left edge | laid out, DRC, LVS and extraction pass |
 
 ## Getting started
 
@@ -177,13 +177,15 @@ A bench whose measure finds nothing fails its run rather than printing a zero.
 `turquoise-fold sim ota --corners all --mc 40 --seed 11` runs the benches of
 the specification's rows through `signoff sim`, on the schematic, at the 5
 corners of the locked limits file and at -40, 27 and 125 C. --mc and --seed set
-the number of mismatch samples and the first seed, --bench picks benches and -j
+the number of mismatch samples and the first seed for the benches of rows that
+take samples, as signoff's spec check does, --bench picks benches and -j
 shares the cores, with one ngspice thread a run. It prints each bench's runs as
 they finish, then a table per corner and the worst point of each row with the
 specification's limit, and it exits non-zero only when a simulation fails.
 --post-layout runs the extracted netlist of fc_ota and refuses to start until
-that netlist exists. `make sim` runs the command above and `make mc-long` runs
-1000 offset samples at tt and 27 C.
+that netlist exists. `make sim` runs the command above, `make sim-post` runs it
+on the extracted block, and `make mc-long` runs 1000 offset samples at tt and
+27 C.
 
 Two studies run outside sign-off and CI. `turquoise-fold sim ota --study
 clamps` runs the clamps bench at the 15 points with Q12/Q13 and on netlists
@@ -224,11 +226,21 @@ trunks are three tracks apart in every cell that carries both. A test extracts
 the nets of each built cell with KLayout and fails on any F1 and F2 shapes on
 one metal closer than a track of another line, 0.68 um.
 
-The top cell stacks fc_bias, fc_pair, fc_clamp, fc_fold and fc_mirror from the
-bottom up, and shifts each cell sideways so that its F1, MG or TAIL trunk lies
-in line with the same trunk of the cell below. Straight Metal3 columns then
-join F1, F2 and MG across the gaps, and Metal4 and above stay free for the level
-above. `make check-margin` estimates the phase margin at ff and -40 C from
+The top cell fc_ota stacks fc_bias, fc_pair, fc_clamp, fc_fold and fc_mirror
+from the bottom up, and shifts each cell sideways so that its F1, MG or TAIL
+trunk lies in line with the same trunk of the cell below. Straight Metal3
+columns then join F1, F2, MG, OUT and TAIL across the gaps. VBP, VCP and VCN
+run in Metal3 columns of a channel left of the cells, each trunk joined to its
+column by a Metal2 stub in the gap beside its cell. VSS is a 1 um Metal3 column
+beyond them, joined to each P+ ring by a 1 um Metal2 strap, and a strap of the
+same width takes VDD from the ring of fc_fold. The pins are on Metal2 at the
+block's left edge, and F1, F2, MG, TAIL, VBP, VCP and VCN are labelled on their
+columns so that benches can probe them in the flat extracted netlist. Metal4
+and above stay free for the level above.
+
+    turquoise-fold layout ota && make gds drc lvs
+    make sim-post     # signoff extract of fc_ota, then sim ota --post-layout at the 15 points
+ `make check-margin` estimates the phase margin at ff and -40 C from
 signoff's extraction of the five cells and the columns of this floorplan, with
 the sensitivities of the design review, checks the estimate against the loop
 bench with the same capacitance added, and fails under the goal of 65 deg.
@@ -257,10 +269,14 @@ pairs and notches on Metal1, Metal2, Metal5 and TopMetal2 that break the rules
 pass it. This check stands in for those, and signoff/pending keeps the gap open.
 
 A rule that finds nothing to measure in a layout is reported as not exercised.
-The present cells draw no wide metal, so the wide-metal rules are not
-exercised on them. The planted cases of the tests are drawn by
+The leaf cells draw no wide metal, so the wide-metal rules are not exercised
+on them. In fc_ota the 1 um supply straps and the VSS column exercise Mn.e on
+Metal2 and Metal3. The planted cases of the tests are drawn by
 tests/cases/draw_cases.py, and signoff's faults check plants a ring drawn too
-close to the pair and a ring with a gap.
+close to the pair and a ring with a gap. Two faults plant errors in the
+block itself: tail_open leaves out the top cell's TAIL column, which lvs
+must catch, and q11_half_width halves Q11, which the layout step refuses to
+draw (see signoff/pending).
 
 ## Tools
 

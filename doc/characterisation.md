@@ -3,8 +3,9 @@
 Every row of the specification is measured in a unity-gain buffer at 3.3 V into
 1 pF, with IREF = 10 uA drawn from VDD and the input at 1.65 V, at the corners
 tt, ss, ff, sf and fs (ss with res and cap wcs, ff with bcs) and at -40, 27 and
-125 C. These 15 points are the specification's. The figures below are on the
-schematic, since fc_ota has no layout yet.
+125 C. These 15 points are the specification's. The binding rows are signed
+on the extracted netlist of the laid-out block, and the schematic's figures are
+kept beside them.
 
 ## How each figure is measured
 
@@ -32,8 +33,9 @@ step.
 
 ## Binding rows at the 15 points
 
-These figures are from `signoff run signoff/fc_ota.toml` at this commit, on the
-schematic, with 40 samples for the offset. Each row's ROW/schematic item passed.
+These figures are from `signoff run signoff/fc_ota.toml` at the commit that
+added the remaining benches, before fc_ota was laid out, on the schematic, with
+40 samples for the offset. Each row's ROW/schematic item passed.
 
 | point | DC gain (dB) | UGF (MHz) | phase margin (deg) | supply (uA) | slew rise (V/us) | slew fall (V/us) | offset sigma (mV) |
 |---|---|---|---|---|---|---|---|
@@ -63,10 +65,56 @@ schematic, with 40 samples for the offset. Each row's ROW/schematic item passed.
 | slew rate, falling | 40.43 V/us | ss -40 C | at least 20 V/us |
 | offset sigma | 1.79 mV | sf 125 C | at most 3 mV |
 
+## Binding rows after extraction
+
+These figures are from `signoff run signoff/fc_ota.toml` at the commit that
+laid out fc_ota, on the netlist that signoff extracts from its layout, with 40
+samples for the offset. Every binding row passed. The schematic column is the
+table above; `turquoise-fold sim ota --corners all --mc 40 --seed 11` at the
+same commit gave the same schematic figures for every row but the offset,
+whose samples it draws from another seed.
+
+| row | schematic | extracted | at | specification's limit |
+|---|---|---|---|---|
+| DC gain | 79.54 dB | 79.54 dB | ss 125 C | at least 60 dB |
+| UGF | 37.66 MHz | 37.67 MHz | ss 125 C | at least 25 MHz |
+| phase margin | 69.44 deg | 69.00 deg | fs -40 C | at least 60 deg |
+| supply current | 116.62 uA | 116.62 uA | ff -40 C | at most 250 uA |
+| slew rate, rising | 42.68 V/us | 42.09 V/us | ss -40 C | at least 20 V/us |
+| slew rate, falling | 40.43 V/us | 39.24 V/us | ss -40 C | at least 20 V/us |
+| offset sigma | 1.79 mV at sf 125 C | 1.92 mV at sf -40 C | | at most 3 mV |
+
+| tt -40 C | 80.02 | 52.49 | 69.34 | 115.80 | 43.41 | 39.57 | 1.92 |
+| tt 27 C | 79.93 | 46.61 | 69.66 | 115.42 | 43.84 | 39.63 | 1.91 |
+| tt 125 C | 79.59 | 38.52 | 70.03 | 115.01 | 43.83 | 39.65 | 1.91 |
+| ss -40 C | 79.97 | 51.26 | 69.54 | 115.05 | 42.09 | 39.24 | 1.92 |
+| ss 27 C | 79.88 | 45.55 | 69.85 | 114.74 | 42.52 | 39.31 | 1.91 |
+| ss 125 C | 79.54 | 37.67 | 70.23 | 114.42 | 42.85 | 39.35 | 1.91 |
+| ff -40 C | 80.06 | 53.79 | 69.10 | 116.62 | 44.69 | 39.93 | 1.92 |
+| ff 27 C | 79.97 | 47.73 | 69.44 | 116.15 | 44.93 | 39.97 | 1.91 |
+| ff 125 C | 79.63 | 39.41 | 69.80 | 115.65 | 44.56 | 39.98 | 1.91 |
+| sf -40 C | 80.04 | 51.95 | 69.66 | 115.73 | 43.57 | 39.53 | 1.92 |
+| sf 27 C | 79.94 | 46.14 | 69.97 | 115.36 | 43.97 | 39.59 | 1.92 |
+| sf 125 C | 79.60 | 38.15 | 70.34 | 114.96 | 43.91 | 39.61 | 1.92 |
+| fs -40 C | 80.01 | 53.05 | 69.00 | 115.89 | 43.20 | 39.62 | 1.91 |
+| fs 27 C | 79.92 | 47.09 | 69.34 | 115.49 | 43.65 | 39.67 | 1.91 |
+| fs 125 C | 79.59 | 38.92 | 69.70 | 115.07 | 43.73 | 39.70 | 1.91 |
+
+The layout costs 0.35 to 0.50 deg of phase margin, up to 0.6 V/us of rising
+slew and 1.2 to 1.4 V/us of falling slew. The DC gain, the UGF and the supply
+current move by less than 0.05 %. The offset sigma of 40 samples is 0.12 to
+0.15 mV higher than the schematic's with the same seeds. A sigma from 40 samples
+carries a standard error of about 11 %, and the extracted devices are numbered
+differently from the schematic's, so we don't read this as a change of the
+design's mismatch. doc/layout.md compares the phase margin with the estimate
+made before the top cell was drawn.
+
 ## Stretch rows at the 15 points
 
-These figures are from the same run. The stretch rows are measured and
-printed, and gate nothing.
+These figures are from the schematic run of the first table. The stretch rows
+are measured and printed, and gate nothing. On the extracted block the same
+run of signoff gives noise from 52.31 to 77.29 nV/rtHz, PSRR from 108.5 to
+124.0 dB, CMRR from 112.5 to 119.7 dB and settling from 25.5 to 31.9 ns.
 
 | point | noise at 10 kHz (nV/rtHz) | PSRR at 1 kHz (dB) | CMRR (dB) | settling (ns) | swing high (V) | swing low (V) | start-up (us) |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +164,8 @@ ramp. Both stay on signoff/pending as listed misses.
 
 `make mc-long` ran 1000 offset samples at tt and 27 C from seed 1 and gave a
 sigma of 2.10 mV, with single samples from -8.90 mV to 5.82 mV. The 40 samples
-of the signed row give 1.78 mV at the same point; a sigma from 40 samples
+of the row give 1.78 mV on the schematic and 1.91 mV on the extracted block at
+the same point; a sigma from 40 samples
 carries a standard error of about 11 %, and these 40 read low.
 
 ## Cross-checks

@@ -1,9 +1,9 @@
 # Layout of fc_ota
 
-The OTA is drawn as five leaf cells, one per mirror family, and a top cell that
-stacks them. The generator in turquoise_fold.layout writes Magic Tcl for each
-cell, and `make gds` runs it. Every leaf cell passes signoff's drc, lvs and pex,
-and the top cell is not drawn yet.
+The OTA is drawn as five leaf cells, one per mirror family, and a top cell
+fc_ota that stacks them. The generator in turquoise_fold.layout writes Magic Tcl
+for each cell, and `make gds` runs it. All six cells pass signoff's drc, lvs and
+pex.
 
 ## Partition
 
@@ -14,6 +14,7 @@ and the top cell is not drawn yet.
 | fc_fold | Q3, Q4, Q5, Q6, Q11, QB4, QB5 | one n-well in a ring of N+ ties on VDD | 1191.1 |
 | fc_bias | QB1, QB2, QB3, QT, QB6 | closed P+ ring on VSS | 773.3 |
 | fc_clamp | Q12, Q13 | closed P+ ring on VSS | 61.2 |
+| fc_ota | the five cells | the rings of its cells | 6155.7 |
 
 The areas are those that `signoff run signoff/fc_ota.toml --only drc,lvs,pex`
 reported for the committed design. Every NMOS lies in a ring of its own cell,
@@ -62,7 +63,7 @@ of fc_fold and fc_bias from their GDS and find every member's centroid within
 
 ## Floorplan
 
-The top cell will stack the cells from VSS up to VDD, 2 um apart:
+The top cell stacks the cells from VSS up to VDD, 2 um apart:
 
 | from the bottom | cell | origin (um) |
 |---|---|---|
@@ -80,6 +81,27 @@ tracks from F1 in fc_pair, fc_clamp and fc_fold, so F2 lines up too. F1, F2 and
 MG then need only straight Metal3 columns across the gaps. The block is 86.6 um
 wide and 64.2 um high. Routing stays on Metal1 to Metal3, as the plan leaves
 Metal4 and above to the level above.
+
+## Top cell
+
+Routing in fc_ota stays on Metal1 to Metal3.
+
+| net | route |
+|---|---|
+| F1, F2 | a straight Metal3 column from fc_pair through fc_clamp into fc_fold |
+| MG, OUT | a straight Metal3 column from fc_fold into fc_mirror |
+| TAIL | a straight Metal3 column from fc_bias into fc_pair |
+| VBP, VCP, VCN | Metal3 columns in a channel left of the cells, joined to each trunk by a Metal2 stub in the gap beside its cell |
+| VSS | a 1 um Metal3 column beyond the channel, joined to each P+ ring by a 1 um Metal2 strap |
+| VDD | a 1 um Metal2 strap from the N+ ring of fc_fold to the pin |
+
+A gap of 2 um holds at most three stubs at a pitch of 0.51 um, which keeps the
+via pads of two stubs 0.21 um apart (Mn.b). The generator refuses a floorplan
+whose gaps can't hold their stubs. The pins VDD, VSS, INP, INN, OUT and IREF end
+on Metal2 at the block's left edge, and F1, F2, MG, TAIL, VBP, VCP and VCN are
+labelled on their columns without being ports. `make check-rules` finds the
+1 um straps clean of Mn.e on Metal2 and Metal3, with the nearest line 0.70 um
+from the VSS column, and every N+ shape within 5.5 um of a tie.
 
 ## Capacitance and the phase-margin estimate
 
@@ -135,9 +157,24 @@ pessimistic of the two.
 
 The estimate leaves out the device capacitance of the dummy fingers on F1 and
 F2 (the end fingers of the Q5, Q6 and clamp rows), the coupling of the Metal3
-columns to the Metal2 lines that they cross, and wire resistance. The sign-off
-of the phase margin is the phase_margin row on the extracted top cell, which
-comes with fc_ota.
+columns to the Metal2 lines that they cross, and wire resistance.
+
+## Phase margin after extraction
+
+The sign-off of the phase margin is the phase_margin row on the extracted top
+cell. `signoff run signoff/fc_ota.toml` gives 69.10 deg at ff and -40 C,
+0.37 deg under the schematic, and 69.00 deg at fs and -40 C as the worst of the
+15 points, against the goal of 65 deg and the specification's 60 deg. The
+extracted block loses far less than both the estimate and the second
+simulation. The schematic's devices carry the kit's pre-layout allowance
+(pre_layout = 1 in the models, which adds gate fringe and a longer overlap),
+and the extracted devices drop it (pre_layout = 0) because the extraction
+supplies that capacitance. Adding the extracted wiring to the schematic, as
+the second simulation and the sensitivities of L4 do, counts that share twice.
+We take this to be the main part of the difference, though it was not
+separated further. The wiring itself agrees: the extracted block holds 26.8 fF
+on F1 besides 1.49 fF of coupling to F2, against the 25.4 fF and 1.47 fF that
+the estimate adds.
 
 ## What was tried
 
