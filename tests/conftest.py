@@ -1,3 +1,4 @@
+from contextlib import chdir
 from pathlib import Path
 
 import pytest
@@ -16,5 +17,7 @@ def design_file():
 @pytest.fixture(scope="session")
 def built_cells(design_file):
     """The schematics that the sign-off configuration names, rendered from the committed design as `make cells` does."""
-    assert main(["netlist", "ota", "--design", str(design_file), "--out", str(ROOT / "build" / "cells")]) == 0
+    # From the root with relative paths, so that the headers equal the committed cells/ for signoff's rebuilt check
+    with chdir(ROOT):
+        assert main(["netlist", "ota", "--design", str(design_file.relative_to(ROOT)), "--out", "build/cells"]) == 0
     return ROOT / "build" / "cells"
