@@ -1,3 +1,5 @@
+import importlib.util
+import shutil
 from contextlib import chdir
 from pathlib import Path
 
@@ -21,3 +23,20 @@ def built_cells(design_file):
     with chdir(ROOT):
         assert main(["netlist", "ota", "--design", str(design_file.relative_to(ROOT)), "--out", "build/cells"]) == 0
     return ROOT / "build" / "cells"
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    """The planted layouts of tests/cases/draw_cases.py, drawn once for every test file."""
+    spec = importlib.util.spec_from_file_location("draw_cases", CASES / "draw_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.draw_all(tmp_path_factory.mktemp("cases"))
+
+
+def project_copy(folder: Path) -> Path:
+    """The configuration, benches and netlists of the project, with the built schematics, in a scratch folder."""
+    for name in ("signoff", "benches", "cells"):
+        shutil.copytree(ROOT / name, folder / name)
+    shutil.copytree(ROOT / "build" / "cells", folder / "build" / "cells")
+    return folder

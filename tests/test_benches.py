@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -14,7 +13,7 @@ from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.sim import load_setup
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, project_copy
 
 KIT = get_kit("ihp-sg13g2")
 CONFIG = ROOT / "signoff" / "fc_ota.toml"
@@ -119,9 +118,7 @@ def test_startup_against_the_bias_lines(typical):
 
 def test_a_measure_that_finds_nothing_voids_the_run(tmp_path, monkeypatch, capsys, built_cells):
     """A settling band that the output never leaves has no exit; the run must fail, never print a zero."""
-    for folder in ("signoff", "benches", "cells"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    shutil.copytree(ROOT / "build" / "cells", tmp_path / "build" / "cells")
+    project_copy(tmp_path)
     deck = tmp_path / "benches" / "settle.sp"
     deck.write_text(deck.read_text().replace("when error=0.5m cross=last", "when error=10 cross=last"))
     monkeypatch.chdir(tmp_path)

@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -14,14 +13,6 @@ from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 
 from conftest import CASES, ROOT
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    spec = importlib.util.spec_from_file_location("draw_cases", CASES / "draw_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.draw_all(tmp_path_factory.mktemp("cases"))
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,5 @@
 """The layout generator for the whole block: wells, arrays of any count, hierarchy, routes and the folding nodes."""
 
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -20,7 +19,6 @@ from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, STACK, _stack, 
 from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
 from turquoise_fold.layout.magic import cell_tcl
 
-from conftest import CASES
 
 KIT = get_kit("ihp-sg13g2")
 # Any F1 and F2 on one metal must leave room for a line of another net between them: two spaces and a line
@@ -218,17 +216,9 @@ def test_routes_and_vias():
 
 # The folding nodes never run side by side
 
-@pytest.fixture(scope="module")
-def folding_cases(tmp_path_factory):
-    spec = importlib.util.spec_from_file_location("draw_cases", CASES / "draw_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.draw_all(tmp_path_factory.mktemp("cases"))
-
-
 @pytest.mark.parametrize("case, runs", [("folding_close", 1), ("folding_track", 0), ("folding_shielded", 0)])
-def test_facing_runs_at_a_track(folding_cases, case, runs):
-    found = facing_runs(Nets(folding_cases[case]), "F1", "F2", "metal2", TRACK_NM)
+def test_facing_runs_at_a_track(cases, case, runs):
+    found = facing_runs(Nets(cases[case]), "F1", "F2", "metal2", TRACK_NM)
     assert len(found) == runs
     if runs:
         assert found[0][0] == 675 and found[0][1] == 3000

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,7 @@ from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.sim import Row, SimError, Value, load_setup, read_runs, read_values, worst
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, project_copy
 
 CONFIG = ROOT / "signoff" / "fc_ota.toml"
 
@@ -228,9 +227,7 @@ def test_monte_carlo_repeats_with_its_seed(at_root, tmp_path):
 
 
 def test_a_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys, built_cells):
-    for folder in ("signoff", "benches", "cells"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    shutil.copytree(ROOT / "build" / "cells", tmp_path / "build" / "cells")
+    project_copy(tmp_path)
     deck = tmp_path / "benches" / "supply.sp"
     deck.write_text(deck.read_text().replace("let idd_ua = -i(vdd) * 1e6", "let idd_ua = -i(vdd) * v(nowhere)"))
     monkeypatch.chdir(tmp_path)

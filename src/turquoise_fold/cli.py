@@ -153,18 +153,18 @@ def _margin(args) -> None:
     out = args.out or Path("build/margin")
 
     # Wiring of the drawn cells, from signoff's extraction
-    done = subprocess.run(["signoff", "extract", str(args.config)] + margin.CELLS, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "extract", str(args.config)] + list(CELLS), capture_output=True, text=True)
     if done.returncode != 0:
         raise CheckError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
     try:
-        capacitance = margin.wiring({cell: Path("build/extracted") / f"{cell}.spice" for cell in margin.CELLS},
-                                    {cell: PORTS[cell] for cell in margin.CELLS})
+        capacitance = margin.wiring({cell: Path("build/extracted") / f"{cell}.spice" for cell in CELLS},
+                                    {cell: PORTS[cell] for cell in CELLS})
     except margin.MarginError as error:
         raise CheckError(str(error)) from None
 
     # Routes of the first floorplan, trunk to trunk
     design = load_design(args.design, args.kit)
-    cells = {name: CELLS[name](design) for name in margin.CELLS}
+    cells = {name: CELLS[name](design) for name in CELLS}
     ends = {(name, net): span for name, cell in cells.items() for net, span in trunks(cell).items()}
     routing = margin.routes(floorplan(cells), ends)
 
@@ -181,10 +181,7 @@ def _margin(args) -> None:
     estimated, added = margin.estimate(schematic, capacitance, routing)
 
     # The second simulation: the same capacitance as capacitors on the schematic, and OUT's too
-    def route_ff(net):
-        return routing[net].length * margin.ROUTE_FF_PER_UM if net in routing else 0.0
-
-    out_ff = sum(capacitance.nodes["OUT"].values()) + route_ff("OUT")
+    out_ff = sum(capacitance.nodes["OUT"].values()) + margin.route_capacitance(routing, "OUT")
     loads = {"F1": ("F1", "VSS", added["F1"]), "F2": ("F2", "VSS", added["F2"]), "MG": ("MG", "VSS", added["MG"]),
              "F1F2": ("F1", "F2", added["F1-F2"]), "OUT": ("OUT", "VSS", out_ff)}
     netlist.write(netlist.render(design, "turquoise-fold check margin", str(args.design), loads=loads),
@@ -201,13 +198,13 @@ def _margin(args) -> None:
         netlist.write(texts, out / f"{name}_cells")
         measured[term] = (schematic - loop_pm(out / f"{name}_cells", out / name)) / 10.0
 
-    print(f"{'node':<7}" + "".join(f"{cell:>11}" for cell in margin.CELLS) + f"{'routes':>11}{'added':>11}  fF")
+    print(f"{'node':<7}" + "".join(f"{cell:>11}" for cell in CELLS) + f"{'routes':>11}{'added':>11}  fF")
     for node in ("F1", "F2", "MG", "OUT"):
         total = added.get(node, out_ff)
-        print(f"{node:<7}" + "".join(f"{capacitance.nodes[node].get(cell, 0.0):11.2f}" for cell in margin.CELLS)
-              + f"{route_ff(node):11.2f}{total:11.2f}")
+        print(f"{node:<7}" + "".join(f"{capacitance.nodes[node].get(cell, 0.0):11.2f}" for cell in CELLS)
+              + f"{margin.route_capacitance(routing, node):11.2f}{total:11.2f}")
     route_coupling = added["F1-F2"] - sum(capacitance.coupling.values())
-    print(f"{'F1-F2':<7}" + "".join(f"{capacitance.coupling.get(cell, 0.0):11.2f}" for cell in margin.CELLS)
+    print(f"{'F1-F2':<7}" + "".join(f"{capacitance.coupling.get(cell, 0.0):11.2f}" for cell in CELLS)
           + f"{route_coupling:11.2f}{added['F1-F2']:11.2f}")
     print("routes (um): " + ", ".join(f"{net} {route.length:.1f}" for net, route in sorted(routing.items())))
     print("loss in deg per fF, design review L4 and measured here: " + ", ".join(

@@ -9,7 +9,6 @@ from pathlib import Path
 SENSITIVITY = {"F1": 0.061, "F2": 0.061, "MG": 0.038, "F1-F2": 0.12}
 GOAL_DEG = 65.0
 CORNER = ("ff", -40.0)
-CELLS = ["fc_pair", "fc_mirror", "fc_fold", "fc_bias", "fc_clamp"]
 NODES = ["F1", "F2", "MG", "OUT"]
 
 # Top-cell routes are 0.26 um Metal3 columns, as the cells' trunks are, since Metal4 and above are left to the
@@ -120,12 +119,16 @@ def coupling(first: Route, second: Route) -> float:
     return per_um * max(0.0, shared) / (space + offset)
 
 
+def route_capacitance(routing: dict, net: str) -> float:
+    """A net's route to the substrate in fF; a net that stays in one cell has none."""
+    return routing[net].length * ROUTE_FF_PER_UM if net in routing else 0.0
+
+
 def estimate(schematic_deg: float, capacitance: Capacitance, routing: dict) -> tuple:
     """The estimated margin and the added capacitance of each term, in fF."""
     added = {}
     for node in ("F1", "F2", "MG"):
-        route = routing.get(node)
-        added[node] = sum(capacitance.nodes[node].values()) + (route.length * ROUTE_FF_PER_UM if route else 0.0)
+        added[node] = sum(capacitance.nodes[node].values()) + route_capacitance(routing, node)
     added["F1-F2"] = sum(capacitance.coupling.values())
     if "F1" in routing and "F2" in routing:
         added["F1-F2"] += coupling(routing["F1"], routing["F2"])

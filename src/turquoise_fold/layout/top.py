@@ -34,26 +34,21 @@ STUB_MARGIN = 400    # from a cell's edge to the nearest stub
 
 def _stub_heights(boxes: dict) -> dict:
     """The y of each exit's stub, in the gap it leaves into; a gap that can't hold its stubs is an error."""
-    order = [name for name in STACK]
     heights, used = {}, {}
     for cell, net, side in EXITS:
-        index = order.index(cell)
+        index = STACK.index(cell)
         gap = index if side == "down" else index + 1   # gap k lies below the k-th cell of the stack
         count = used.get(gap, 0)
         used[gap] = count + 1
         if gap == 0:
-            y = boxes[order[0]][1] - STUB_MARGIN - count * STUB_PITCH
-            y -= y % 10
-        elif gap == len(order):
-            y = boxes[order[-1]][3] + STUB_MARGIN + count * STUB_PITCH
-            y -= y % 10
+            y = boxes[STACK[0]][1] - STUB_MARGIN - count * STUB_PITCH
+        elif gap == len(STACK):
+            y = boxes[STACK[-1]][3] + STUB_MARGIN + count * STUB_PITCH
         else:
-            low, high = boxes[order[gap - 1]][3], boxes[order[gap]][1]
-            y = low + STUB_MARGIN + count * STUB_PITCH
-            y -= y % 10
-            if y > high - STUB_MARGIN:
-                raise LayoutError(f"the gap below {order[gap]} can't hold the stub of {cell} {net}")
-        heights[(cell, net)] = y
+            y = boxes[STACK[gap - 1]][3] + STUB_MARGIN + count * STUB_PITCH
+            if y > boxes[STACK[gap]][1] - STUB_MARGIN:
+                raise LayoutError(f"the gap below {STACK[gap]} can't hold the stub of {cell} {net}")
+        heights[(cell, net)] = y - y % 10
     return heights
 
 
