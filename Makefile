@@ -36,6 +36,7 @@ layout:
 gds: layout
 	mkdir -p build/gds
 	for cell in $(CELLS); do \
+	  echo "gds: $$cell"; \
 	  rm -f build/gds/$$cell.gds; \
 	  (cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$$cell.tcl > $$cell.magic.log 2>&1); \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/gds/$$cell.magic.log; exit 1; }; \
@@ -59,9 +60,8 @@ check-headroom: cells
 sim: cells
 	$(TF) sim ota --corners all --mc 40 --seed 11
 
-# The same on the extracted netlist of the laid-out block
-sim-post: cells gds
-	signoff extract signoff/fc_ota.toml fc_ota
+# The same on the extracted netlist of the laid-out block, which sim extracts where it is older than the GDS
+sim-post: gds
 	$(TF) sim ota --post-layout --corners all --mc 40 --seed 11
 
 # 1000 offset samples at tt and 27 C, outside CI; the sigma goes to build/mc_long/summary.txt with the command
@@ -82,7 +82,7 @@ signoff:
 drc:
 	signoff run signoff/fc_ota.toml --only drc
 
-lvs:
+lvs: cells
 	signoff run signoff/fc_ota.toml --only lvs
 
 test:

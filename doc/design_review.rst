@@ -6,8 +6,9 @@ requirements and the plan alone. Each finding was worked as a concrete case and
 the plan was changed for every one. No limit of the specification was changed.
 The table below keeps the findings in the project, with the test or run that
 covers each and whether that test exists yet. A second reading of the plan
-added case S1. Two later reviews, of the whole-block layout and of the cell
-partition by mirror family, follow in tables of the same form.
+added case S1. Three later reviews, of the whole-block layout, of the cell
+partition by mirror family, and of the views, the first release's commands,
+noise and two-row arrays, follow in tables of the same form.
 
 Findings
 --------
@@ -325,6 +326,86 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        fingers of the VBP family at 4:16:16:2 and of the VBN family at
        4:4:2:20 from their GDS, where each member's centroid lies within 1 nm
        of the others'.
+
+Fourth review: the views, the first release's commands, noise and two-row arrays
+-------------------------------------------------------------------------------
+
+This review was held after every binding row passed on the extracted block,
+from the plan, the specification, the sources and the kit's PSP model code, by
+reading. A second reading of the section on sizing for the load added V6 to
+V8. No limit was changed. The rows are closed by the issues that follow it, and
+a row whose fix is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists yet
+   * - V1
+     - With the first release's tables (L of 0.5, 1 and 2 um), QB6 can't reach
+       VCN at 5 uA above the unit floor, so size failed.
+     - the first release's size command fails
+     - Where a bias diode can't reach its VGS at the tables' longest L above
+       the unit floor, size raises its branch in steps of half its current and
+       prints the cost in supply current. A longer L is taken first where the
+       tables hold one.
+     - A test that runs lut with the first release's flags and then size,
+       which must pass its prediction check.
+     - Yes. test_first_release_lut_then_size in tests/test_release.py. QB6's
+       branch is raised from 5 to 20 uA, which adds 15 uA, and one step fewer
+       is refused.
+   * - V2
+     - On a fresh clone sim and make lvs found no build/cells, and sim
+       --post-layout found no extracted netlist.
+     - the first release's sim, lvs and post-layout sim fail
+     - sim, layout and views render build/cells from the design file that
+       they print, make lvs depends on the netlists, and --post-layout runs
+       signoff extract where the extracted netlist is missing or older than
+       the GDS, with its results in build/sim_post.
+     - A test that runs sim and, after make gds, sim --post-layout on a fresh
+       copy.
+     - Yes. test_sim_then_post_layout_sim_on_a_fresh_copy in
+       tests/test_release.py. The views step is not built yet.
+   * - V3
+     - The views were to be filled from a full signoff run that every later
+       signoff run empties.
+     - the views can't be built
+     - views ota fills the Verilog-A model from its own post-layout runs at tt
+       and 27 C, and the datasheet is a separate step after a full run.
+     - [[rebuilt]] of the model; the model's comparison test.
+     - No. The views step is on signoff/pending as step:views.
+   * - V4
+     - A two-row VBP array has no centre slot for a member with an odd number
+       of finger pairs, so the Q11 fault can't be drawn.
+     - the fault can't run
+     - Two-row arrays at the sized counts, with odd members split into single
+       fingers placed point-symmetrically.
+     - The centroid test at the sized and the patched counts; signoff's faults
+       check.
+     - No. fc_ota:faults:q11_half_width stays on signoff/pending.
+   * - V5
+     - PSP's flicker density scales with each model's own exponent (1.152 for
+       sg13_hv_pmos), so a 1/f scaling overstates the PMOS flicker noise.
+     - wrong noise prediction
+     - The tables store the flicker density at 10 kHz, and the prediction check
+       holds each group's share against the noise bench.
+     - The prediction check's noise rows.
+     - No. The noise row stays on signoff/pending as miss:noise_10k.
+   * - V6 to V8
+     - The currents are fixed in the sizing targets, so a load other than 1 pF
+       is sized with the wrong tail and I3, with no phase-margin prediction
+       and no supply refusal.
+     - a sized design misses a binding row
+     - I3 from the slew target and the load, the tail from the clamp ratio and
+       gm1, the phase margin predicted at ff and -40 C, and a supply target
+       with margin checked before and after sizing.
+     - The prediction check and the sim step at each load of a sweep.
+     - No.
 
 Checked and found sound
 -----------------------

@@ -35,8 +35,8 @@ def cases(tmp_path_factory):
 
 
 def project_copy(folder: Path) -> Path:
-    """The configuration, benches and netlists of the project, with the built schematics, in a scratch folder."""
-    for name in ("signoff", "benches", "cells"):
+    """The configuration, design, benches and netlists of the project, with the built schematics, in a scratch folder."""
+    for name in ("signoff", "design", "benches", "cells"):
         shutil.copytree(ROOT / name, folder / name)
     shutil.copytree(ROOT / "build" / "cells", folder / "build" / "cells")
     return folder

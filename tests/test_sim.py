@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -164,10 +166,46 @@ def test_no_runs_fail(tmp_path):
 
 # The sim command
 
-def test_post_layout_needs_the_extracted_netlist(at_root, capsys, monkeypatch, tmp_path):
+def test_post_layout_needs_the_layout(at_root, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(sim, "LAYOUT", tmp_path / "fc_ota.gds")
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path / "fc_ota.spice")
     assert main(["sim", "ota", "--post-layout", "--bench", "supply", "--out", "build/test_sim"]) == 1
-    assert "extracted netlist of fc_ota" in capsys.readouterr().err
+    assert "needs the layout" in capsys.readouterr().err
+
+
+def test_post_layout_extracts_only_a_stale_netlist(at_root, capsys, monkeypatch, tmp_path):
+    layout, extracted = tmp_path / "fc_ota.gds", tmp_path / "fc_ota.spice"
+    monkeypatch.setattr(sim, "LAYOUT", layout)
+    monkeypatch.setattr(sim, "EXTRACTED", extracted)
+    calls = []
+
+    def extract(command, **options):
+        calls.append(command)
+        extracted.write_text("")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(sim.subprocess, "run", extract)
+    layout.write_text("")
+    extracted.write_text("")
+    os.utime(layout, (1000, 1000))
+    os.utime(extracted, (2000, 2000))
+    sim.extract(CONFIG)
+    assert not calls and "is newer than" in capsys.readouterr().out
+
+    os.utime(extracted, (500, 500))
+    sim.extract(CONFIG)
+    assert calls == [["signoff", "extract", str(CONFIG), "fc_ota"]]
+
+    extracted.unlink()
+    sim.extract(CONFIG)
+    assert len(calls) == 2
+
+
+def test_missing_netlists_name_the_command(tmp_path):
+    (tmp_path / "fc_pair.spice").write_text("")
+    sim.require_netlists(tmp_path, ["fc_pair"])
+    with pytest.raises(SimError, match=r"no .*fc_mirror.spice nor 1 more netlists; `make cells`"):
+        sim.require_netlists(tmp_path, ["fc_pair", "fc_mirror", "fc_fold"])
 
 
 def test_samples_only_for_rows_that_have_them(at_root, monkeypatch, tmp_path):

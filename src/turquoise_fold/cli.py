@@ -21,14 +21,12 @@ from .size import SizingError
 
 
 def _netlist(args) -> None:
-    design = load_design(args.design, args.kit)
-    command = "turquoise-fold netlist ota"
-    texts = netlist.render(design, command, str(args.design))
-    for path in netlist.write(texts, args.out):
+    for path in netlist.render_cells(args.design, args.kit, args.out, echo=lambda line: None):
         print(f"wrote {path}")
 
 
 def _layout(args) -> None:
+    netlist.render_cells(args.design, args.kit)
     design = load_design(args.design, args.kit)
     command = "turquoise-fold layout ota"
     scripts = {f"{name}.tcl": cell_tcl(build(design), command) for name, build in CELLS.items()}
@@ -81,6 +79,10 @@ def _points(args, setup) -> tuple:
 def _runs(setup, bench: str, names: list, out: Path, corners: list, temps: list, jobs: int) -> dict:
     """A bench that feeds no row, on the schematic at every corner and temperature, read back run by run."""
     from . import sim
+    try:
+        sim.require_netlists(netlist.CELLS_FOLDER, list(netlist.CELLS))
+    except sim.SimError as error:
+        raise CheckError(str(error)) from None
     if sim.run_signoff(setup, bench, out, corners, temps, jobs=jobs) != 0:
         raise CheckError(f"the runs of the {bench} bench failed; see {out}")
     try:
@@ -276,7 +278,7 @@ def _size(args) -> None:
     text = size.design_text(sizer, figures, str(args.spec), command)
     path = netlist.write({"fc_ota.toml": text}, args.out)[0]
     print(size.report(sizer, figures))
-    print(f"wrote {path}")
+    print(f"wrote {path}; `make update` copies it to design/fc_ota.toml, the design that sim, layout and views read")
     missed = [name for name, _, _, met in sizer.budgets(figures) if not met]
 
     # Prediction check on the typical buffer at 27 C
@@ -304,66 +306,101 @@ def _sim(args) -> int:
     return sim.main(args)
 
 
+class Help(argparse.ArgumentDefaultsHelpFormatter):
+    """Every option's default at the end of its help, unless the help names it already."""
+
+    def _get_help_string(self, action):
+        if "default" in (action.help or ""):
+            return action.help
+        return super()._get_help_string(action)
+
+
 def parser() -> argparse.ArgumentParser:
-    top = argparse.ArgumentParser(prog="turquoise-fold")
+    cores = os.cpu_count() or 1
+    top = argparse.ArgumentParser(prog="turquoise-fold", formatter_class=Help)
     steps = top.add_subparsers(dest="step", required=True)
-    for step, run, out, about in [
+
+    def step(name: str, about: str, block: bool = True):
+        command = steps.add_parser(name, help=about, description=about, formatter_class=Help)
+        if block:
+            command.add_argument("block", choices=["ota"], help="the block, the folded-cascode OTA")
+        return command
+
+    def design(command, what: str):
+        command.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"),
+                             help=what)
+        command.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
+
+    def jobs(command):
+        command.add_argument("-j", "--jobs", type=int, default=cores,
+                             help="cores to share, one ngspice thread each (default: every core, %(default)s here)")
+
+    for name, run, out, about in [
         ("netlist", _netlist, "build/cells", "schematic netlists of the cells"),
-        ("layout", _layout, "build/layout", "Magic Tcl of the cells"),
+        ("layout", _layout, "build/layout", "Magic Tcl of the cells, after the netlists into build/cells"),
     ]:
-        command = steps.add_parser(step, help=about)
-        command.add_argument("block", choices=["ota"])
-        command.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"))
-        command.add_argument("--kit", default="ihp-sg13g2")
-        command.add_argument("--out", type=Path, default=Path(out))
+        command = step(name, about)
+        design(command, "design file to render")
+        command.add_argument("--out", type=Path, default=Path(out), help="folder of the written files")
         command.set_defaults(run=run)
-    table = steps.add_parser("lut", help="device tables from ngspice, one process per corner")
-    table.add_argument("--kit", default="ihp-sg13g2")
-    table.add_argument("--dev", default="sg13_hv_nmos,sg13_hv_pmos")
-    table.add_argument("--L", default="0.5,1,2,4,10", help="lengths in um")
+
+    table = step("lut", "device tables from ngspice, one process per corner", block=False)
+    table.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
+    table.add_argument("--dev", default="sg13_hv_nmos,sg13_hv_pmos", help="device models, with commas")
+    table.add_argument("--L", default="0.5,1,2,4,10", help="lengths in um, with commas")
     table.add_argument("--W", default="2,2.5,5", help="widths in um, from the unit floor to the unit ceiling")
-    table.add_argument("--corners", default="typ,ff,ss")
-    table.add_argument("--temps", default="-40,27,125", help="temperatures in C")
-    table.add_argument("--out", type=Path, default=Path("build/lut"))
-    table.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners swept at once")
+    table.add_argument("--corners", default="typ,ff,ss,sf,fs", help="corners, with commas")
+    table.add_argument("--temps", default="-40,27,125", help="temperatures in C, with commas")
+    table.add_argument("--out", type=Path, default=Path("build/lut"), help="folder of the tables and their runs")
+    table.add_argument("--jobs", type=int, default=cores,
+                       help="corners swept at once (default: every core, %(default)s here, at most one a corner)")
     table.set_defaults(run=_lut)
-    sizing = steps.add_parser("size", help="gm/ID sizing and its prediction check")
-    sizing.add_argument("block", choices=["ota"])
-    sizing.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"))
-    sizing.add_argument("--cl", type=_capacitance, default=None, help="load capacitance, such as 1p")
-    sizing.add_argument("--kit", default="ihp-sg13g2")
-    sizing.add_argument("--lut", type=Path, default=Path("build/lut"))
-    sizing.add_argument("--out", type=Path, default=Path("build/design"))
-    sizing.add_argument("--benches", type=Path, default=Path("benches"))
+
+    sizing = step("size", "gm/ID sizing into build/design and its prediction check")
+    sizing.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"), help="sizing targets and pins")
+    sizing.add_argument("--cl", type=_capacitance, default=None,
+                        help="load capacitance, such as 1p (default: cl_pf of the sizing targets)")
+    sizing.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
+    sizing.add_argument("--lut", type=Path, default=Path("build/lut"), help="folder of the device tables")
+    sizing.add_argument("--out", type=Path, default=Path("build/design"), help="folder of the written design file")
+    sizing.add_argument("--benches", type=Path, default=Path("benches"), help="benches of the prediction check")
     sizing.add_argument("--work", type=Path, default=Path("build/predict"), help="run folder of the check")
     sizing.set_defaults(run=_size)
-    simulation = steps.add_parser("sim", help="the benches at the corners through signoff sim")
-    simulation.add_argument("block", choices=["ota"])
+
+    simulation = step("sim", "the benches at the corners through signoff sim, after the netlists into build/cells")
     simulation.add_argument("--corners", default="all", help="all, or corners of the limits file with commas")
     simulation.add_argument("--temps", default="all", help="all, or temperatures in C with commas")
     simulation.add_argument("--bench", default="all", help="all benches that feed a row, or names with commas")
-    simulation.add_argument("--mc", type=int, default=None, help="mismatch samples for the rows that have any")
-    simulation.add_argument("--seed", type=int, default=None, help="first seed of the samples")
-    simulation.add_argument("--post-layout", action="store_true", help="the extracted netlist of fc_ota")
-    simulation.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cores to share")
-    simulation.add_argument("--study", choices=["clamps", "crossings"], help="a study outside sign-off")
-    simulation.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"), help="for the clamp study")
-    simulation.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"))
-    simulation.add_argument("--out", type=Path, default=Path("build/sim"))
+    simulation.add_argument("--mc", type=int, default=None,
+                            help="mismatch samples for the rows that have any (default: none, nominal runs only)")
+    simulation.add_argument("--seed", type=int, default=None, help="first seed of the samples (default: signoff's, 1)")
+    simulation.add_argument("--post-layout", action="store_true",
+                            help="the extracted netlist of fc_ota, extracted first where it is missing or older "
+                                 "than build/gds/fc_ota.gds")
+    jobs(simulation)
+    simulation.add_argument("--study", choices=["clamps", "crossings"],
+                            help="a study outside sign-off (default: none, the benches of the rows)")
+    design(simulation, "design file, rendered into build/cells before the runs")
+    simulation.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"),
+                            help="sign-off configuration with the benches and the limits")
+    simulation.add_argument("--out", type=Path, default=None,
+                            help="run folder (default: build/sim, or build/sim_post with --post-layout)")
     simulation.set_defaults(run=_sim)
-    check = steps.add_parser("check", help="own checks: layout checks on the built GDS, and the headroom and "
-                             "cross-check reports on the schematic")
-    check.add_argument("what", choices=["ring", "rules", "headroom", "cross", "margin"])
-    check.add_argument("--gds", type=Path, nargs="+", help="layouts to check instead of the configured ones")
-    check.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"))
-    check.add_argument("--kit", default="ihp-sg13g2")
-    check.add_argument("--input", type=Path, default=Path("checks/guard_ring.toml"))
-    check.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"))
+
+    check = step("check", "own checks: layout checks on the built GDS, and the headroom, cross-check and margin "
+                 "reports on the schematic", block=False)
+    check.add_argument("what", choices=["ring", "rules", "headroom", "cross", "margin"], help="the check to run")
+    check.add_argument("--gds", type=Path, nargs="+",
+                       help="ring and rules: layouts to check (default: those of the configuration)")
+    design(check, "design file of the ring check, the cross-check and the margin estimate")
+    check.add_argument("--input", type=Path, default=Path("checks/guard_ring.toml"), help="the ring check's input")
+    check.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"), help="sign-off configuration")
     check.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"), help="the load of the cross-check")
     check.add_argument("--corners", default="all", help="headroom and cross: all, or corners with commas")
     check.add_argument("--temps", default="all", help="headroom and cross: all, or temperatures with commas")
-    check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cores to share")
-    check.add_argument("--out", type=Path, default=None, help="run folder of the headroom or cross-check runs")
+    jobs(check)
+    check.add_argument("--out", type=Path, default=None,
+                       help="run folder (default: build/headroom, build/cross or build/margin)")
     check.set_defaults(run=_check)
     return top
 
@@ -376,6 +413,9 @@ def main(argv=None) -> int:
             PredictionMiss, SimError) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"turquoise-fold: {args.step} stopped by Ctrl-C", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

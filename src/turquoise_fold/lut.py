@@ -1,8 +1,10 @@
 """Device tables: gm/ID, ID/W, gm/gds, fT, VDSAT and capacitances over bias, L and temperature."""
 
 import math
+import multiprocessing
+import signal
+import sys
 import zipfile
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -216,9 +218,26 @@ def sweep_corner(kit: Kit, corner: str, instances: list, temps: list, folder: Pa
     return arrays
 
 
+def _say(line: str) -> None:
+    """One write a line, so that the workers' lines don't run into each other."""
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
+
+
+def _worker_signals() -> None:
+    """Workers leave Ctrl-C to the parent, and stop their ngspice run when the parent terminates them."""
+    def stop(signum, frame):
+        # SystemExit ends the worker without a traceback, and subprocess.run kills ngspice on the way out.
+        raise SystemExit(1)
+
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, stop)
+
+
 def _corner_job(kit_name: str, corner: str, instances: list, temps: list, folder: Path, partial: Path) -> Path:
     """Sweep one corner and write its table under a temporary name."""
     from .kit import get_kit
+    _say(f"lut: {corner} started")
     arrays = sweep_corner(get_kit(kit_name), corner, instances, temps, folder)
     with partial.open("wb") as handle:
         np.savez_compressed(handle, **arrays)
@@ -232,21 +251,37 @@ def build(kit: Kit, devices: list, lengths: list, corners: list, temps: list, ou
     out.mkdir(parents=True, exist_ok=True)
     partials = {corner: out / f".{corner}.npz.partial" for corner in corners}
     errors = []
+    finished = []
+
+    def report(corner, failed=False):
+        finished.append(corner)
+        _say(f"lut: {corner} {'failed' if failed else 'finished'} ({len(finished)} of {len(corners)} corners done)")
+
+    pool = multiprocessing.get_context("fork").Pool(max(1, min(jobs, len(corners))), initializer=_worker_signals)
     try:
-        with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(corners)))) as pool:
-            futures = {corner: pool.submit(_corner_job, kit.name, corner, instances, temps,
-                                           out / "runs" / corner, partials[corner])
-                       for corner in corners}
-            for corner, future in futures.items():
-                try:
-                    future.result()
-                except (ngspice.NgspiceError, LutError, KitError, OSError) as error:
-                    errors.append(f"{corner}: {error}")
+        running = {corner: pool.apply_async(_corner_job, (kit.name, corner, instances, temps, out / "runs" / corner,
+                                                          partials[corner]),
+                                            callback=lambda _, corner=corner: report(corner),
+                                            error_callback=lambda _, corner=corner: report(corner, True))
+                   for corner in corners}
+        pool.close()
+        for corner, job in running.items():
+            try:
+                job.get()
+            except (ngspice.NgspiceError, LutError, KitError, OSError) as error:
+                errors.append(f"{corner}: {error}")
+        pool.join()
         if errors:
             raise LutError("; ".join(errors))
     except BaseException:
+        # A stopped or failed sweep leaves neither tables nor its raw text, which grows to about 1 GB a corner.
+        pool.terminate()
+        pool.join()
         for partial in partials.values():
             partial.unlink(missing_ok=True)
+        for corner in corners:
+            for text in (out / "runs" / corner).glob("sweep_*.txt"):
+                text.unlink(missing_ok=True)
         raise
     finals = []
     for corner, partial in partials.items():

@@ -4,7 +4,10 @@ from pathlib import Path
 
 import jinja2
 
-from .design import Design
+from .design import Design, load_design
+
+# Where the sign-off configuration's schematics lie
+CELLS_FOLDER = Path("build/cells")
 
 # The subcircuits follow the layout's cells, each mirror family in one of them.
 CELLS = {
@@ -51,4 +54,11 @@ def write(texts: dict, out: Path) -> list:
         temporary.write_text(text)
         temporary.replace(path)
         paths.append(path)
+    return paths
+
+
+def render_cells(design_path: Path, kit: str, out: Path = CELLS_FOLDER, echo=print) -> list:
+    """The netlist step: the cells from a design file, as `make cells` writes them."""
+    paths = write(render(load_design(design_path, kit), "turquoise-fold netlist ota", str(design_path)), out)
+    echo(f"rendered {len(paths)} netlists into {out} from the design {design_path}")
     return paths

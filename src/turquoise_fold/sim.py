@@ -18,6 +18,9 @@ RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)(?:_
 WHERE = re.compile(r"^(?P<corner>[a-z]+) temp=(?P<temp>-?\d+(?:\.\d+)?)(?: vdd=(?P<vdd>\d+(?:\.\d+)?))?"
                    r"(?:, (?P<statistic>.+))?$")
 EXTRACTED = Path("build/extracted/fc_ota.spice")
+LAYOUT = Path("build/gds/fc_ota.gds")
+# A line of signoff sim for one finished run: bench, corner and the point, before its figures
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[a-z]+) temp=[^:]*:")
 
 
 class SimError(RuntimeError):
@@ -245,20 +248,60 @@ def parse_list(text: str, what: str, allowed: list | None = None) -> list:
     return items
 
 
+def extract(config: Path, echo=print) -> None:
+    """signoff extract of fc_ota where its extracted netlist is missing or older than its GDS."""
+    if not LAYOUT.is_file():
+        raise SimError(f"--post-layout needs the layout {LAYOUT}, which does not exist yet; run "
+                       "`turquoise-fold layout ota && make gds` first")
+    if EXTRACTED.is_file() and EXTRACTED.stat().st_mtime >= LAYOUT.stat().st_mtime:
+        echo(f"extracted netlist {EXTRACTED} is newer than {LAYOUT}")
+        return
+    if shutil.which("signoff") is None:
+        raise SimError("signoff is not on PATH")
+    echo(f"extracting {LAYOUT} with signoff extract")
+    done = subprocess.run(["signoff", "extract", str(config), "fc_ota"], capture_output=True, text=True)
+    if done.returncode != 0 or not EXTRACTED.is_file():
+        raise SimError(f"signoff extract of fc_ota failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    echo(f"wrote {EXTRACTED}")
+
+
+def require_netlists(folder: Path, cells: list) -> None:
+    """Every schematic that signoff sim reads, reported once with the command that makes them."""
+    missing = [cell for cell in cells if not (folder / f"{cell}.spice").is_file()]
+    if missing:
+        raise SimError(f"there is no {folder / (missing[0] + '.spice')}"
+                       + (f" nor {len(missing) - 1} more netlists" if len(missing) > 1 else "")
+                       + "; `make cells` (turquoise-fold netlist ota) writes them")
+
+
 def simulate(setup: Setup, benches: list, corners: list, temps: list, out: Path, samples: int | None,
              seed: int | None, post_layout: bool, jobs: int, echo=print) -> tuple:
     """Run each bench through signoff sim; returns the rows' values and the benches whose runs failed."""
     if post_layout and not EXTRACTED.is_file():
-        raise SimError(f"--post-layout needs the extracted netlist of fc_ota ({EXTRACTED}), which does not exist "
-                       "yet: fc_ota has no layout")
+        raise SimError(f"--post-layout needs the extracted netlist of fc_ota ({EXTRACTED}), which does not exist")
+
+    # Mismatch samples only for the benches of rows that have them, as signoff's spec check runs them
+    plan = {bench: samples if any(row.bench == bench and row.samples for row in setup.rows) else None
+            for bench in benches}
+    total = sum(len(corners) * len(temps) * (plan[bench] or 1) for bench in benches)
+    done = 0
     values, failed = [], []
     for number, bench in enumerate(benches, 1):
-        # Mismatch samples only for the benches of rows that have them, as signoff's spec check runs them
-        sampled = samples if any(row.bench == bench and row.samples for row in setup.rows) else None
+        sampled = plan[bench]
+
+        # signoff prints one line a point, which under mismatch stands for all of its samples
+        def counted(line: str, runs: int = sampled or 1) -> None:
+            nonlocal done
+            if RUN_LINE.match(line.strip()):
+                done += runs
+                echo(f"  [{done}/{total} runs] {line.strip()}")
+            else:
+                echo(line)
+
         echo(f"[{number}/{len(benches)}] {bench} at {', '.join(corners)} and {', '.join(f'{t:g}' for t in temps)} C"
              + (f", {sampled} samples from seed {seed if seed is not None else 1}" if sampled else ""))
         folder = out / bench
-        code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, echo)
+        code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, counted)
         if code != 0:
             failed.append(bench)
         if any(row.bench == bench for row in setup.rows):
@@ -271,7 +314,14 @@ def simulate(setup: Setup, benches: list, corners: list, temps: list, out: Path,
 
 
 def main(args) -> int:
+    from .netlist import CELLS, CELLS_FOLDER, render_cells
     setup = load_setup(args.config)
+    render_cells(args.design, args.kit)
+    require_netlists(CELLS_FOLDER, list(CELLS))
+    if args.post_layout:
+        extract(args.config)
+    if args.out is None:
+        args.out = Path("build/sim_post" if args.post_layout else "build/sim")
     corners = setup.corners if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
     temps = setup.temps if args.temps == "all" else [float(t) for t in parse_list(args.temps, "--temps")]
     if args.study:

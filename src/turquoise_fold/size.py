@@ -9,7 +9,7 @@ from .design import GRID_NM
 from .families import CLAMPS, FAMILIES, PAIR, FamilyError, centrable_counts, describe, family_of
 from .kit import get_kit
 from .lookup import Table
-from .lut import LutError
+from .lut import CORNERS, LutError
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -48,12 +48,19 @@ BIAS_NETWORK = ("QB1", "QB2", "QB3", "QB4", "QB5", "QB6", "Q11")
 # The clamps are off at rest, so they have no headroom to keep.
 OFF_AT_REST = ("Q12", "Q13")
 
+# A branch may be raised to BRANCH_STEPS / 2 + 1 times its specified current, no further.
+BRANCH_STEPS = 6
+
 # The reference paper's figures, from a 0.18 um node at 1.8 V, printed for comparison only
 PAPER = {"dc_gain_db": 47.0, "power_mw": 0.770}
 
 
 class SizingError(ValueError):
     pass
+
+
+class UnreachableDiode(SizingError):
+    """A bias diode that no length of the tables lets reach its VGS above the unit floor."""
 
 
 def settle(step, start: float, what: str, condition, damping: float = 0.5, floor: float | None = None,
@@ -122,24 +129,37 @@ def load_spec(path, cl_pf: float | None = None) -> Spec:
     if not isinstance(data.get("kit"), str):
         raise SizingError(f"the sizing targets {path} name no kit")
     get_kit(data["kit"])
-    try:
-        currents, targets = data["currents"], data["targets"]
-        mismatch, layout = data["mismatch"], data["layout"]
-        spec = Spec(
-            vdd=float(data["vdd"]), vcm=float(data["vcm"]),
-            cl=(cl_pf if cl_pf is not None else float(data["cl_pf"])) * 1e-12,
-            iref=currents["iref_ua"] * 1e-6, tail=currents["tail_ua"] * 1e-6,
-            fold=currents["fold_ua"] * 1e-6, branch=currents["bias_branch_ua"] * 1e-6,
-            ugf=targets["ugf_mhz"] * 1e6, gain_db=float(targets["gain_db"]), slew=targets["slew_vus"] * 1e6,
-            headroom=float(targets["headroom_v"]), margin=float(targets["headroom_margin_v"]),
-            headroom_other=float(targets["headroom_other_v"]),
-            offset_mv=float(targets["offset_sigma_mv"]),
-            avt={NMOS: float(mismatch["avt_nmos_mv_um"]), PMOS: float(mismatch["avt_pmos_mv_um"])},
-            max_unit_um=float(layout["max_unit_w_um"]), min_unit_um=float(layout["min_unit_w_um"]),
-            pins=data.get("device", {}),
-        )
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"the sizing targets {path} lack or garble {error}") from None
+
+    def number(key: str, table: str | None = None) -> float:
+        where = data.get(table, {}) if table else data
+        name = f"{table}.{key}" if table else key
+        if not isinstance(where, dict) or key not in where:
+            raise SizingError(f"the sizing targets {path} lack {name}")
+        value = where[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{name} = {value!r} in the sizing targets {path} is not a number")
+        return float(value)
+
+    pins = data.get("device", {})
+    if not isinstance(pins, dict) or not all(isinstance(pin, dict) for pin in pins.values()):
+        raise SizingError(f"the sizing targets {path} hold a [device] entry that is not a table")
+    for name, pin in pins.items():
+        for key, value in pin.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"device.{name}.{key} = {value!r} in the sizing targets {path} is not a number")
+    spec = Spec(
+        vdd=number("vdd"), vcm=number("vcm"),
+        cl=(cl_pf if cl_pf is not None else number("cl_pf")) * 1e-12,
+        iref=number("iref_ua", "currents") * 1e-6, tail=number("tail_ua", "currents") * 1e-6,
+        fold=number("fold_ua", "currents") * 1e-6, branch=number("bias_branch_ua", "currents") * 1e-6,
+        ugf=number("ugf_mhz", "targets") * 1e6, gain_db=number("gain_db", "targets"),
+        slew=number("slew_vus", "targets") * 1e6, headroom=number("headroom_v", "targets"),
+        margin=number("headroom_margin_v", "targets"), headroom_other=number("headroom_other_v", "targets"),
+        offset_mv=number("offset_sigma_mv", "targets"),
+        avt={NMOS: number("avt_nmos_mv_um", "mismatch"), PMOS: number("avt_pmos_mv_um", "mismatch")},
+        max_unit_um=number("max_unit_w_um", "layout"), min_unit_um=number("min_unit_w_um", "layout"),
+        pins=pins,
+    )
     for name, pin in spec.pins.items():
         if name not in DEVICES:
             raise SizingError(f"{path} pins {name}, which is not a device of the OTA")
@@ -223,6 +243,10 @@ class Sizer:
                                   f"({', '.join(f'{length:g}' for length in self.lengths)})")
         self.conditions = [(corner, temp) for corner in tables for temp in self.temps]
         self._lines = {}
+        # The VCN and VCP branches, by the mirror output that feeds each; raised where a diode can't reach its VGS
+        self.branches = {"QB5": spec.branch, "QB3": spec.branch}
+        self.reference_widths = {}
+        self.notes = []
         for needed in (NOMINAL, UGF_CORNER, GAIN_CORNER):
             if needed not in self.conditions:
                 raise SizingError(f"the tables lack {needed[0]} at {needed[1]:g} C")
@@ -235,8 +259,8 @@ class Sizer:
 
     def _ratios(self, members: tuple) -> dict:
         spec = self.spec
-        currents = {"Q11": spec.iref, "Q3": spec.fold, "Q4": spec.fold, "QB5": spec.branch,
-                    "QB1": spec.iref, "QB2": spec.iref, "QB3": spec.branch, "QT": spec.tail}
+        currents = {"Q11": spec.iref, "Q3": spec.fold, "Q4": spec.fold, "QB5": self.branches["QB5"],
+                    "QB1": spec.iref, "QB2": spec.iref, "QB3": self.branches["QB3"], "QT": spec.tail}
         return {name: currents.get(name, 1.0) / currents.get(members[0], 1.0) for name in members}
 
     def plan_units(self, name: str, width: float) -> dict:
@@ -530,26 +554,54 @@ class Sizer:
                 chosen = math.sqrt(low * high)
             self.set_width(name, chosen)
             return
-        raise SizingError(f"{name} can't reach its VGS at any length of the tables up to {self.lengths[-1]:g} um "
-                          f"without going below the unit floor of {floor} um")
+        raise UnreachableDiode(f"{name} can't reach its VGS at any length of the tables up to {self.lengths[-1]:g} um "
+                               f"without going below the unit floor of {floor} um")
+
+    def size_branch(self, name: str, source: str, line, windows) -> None:
+        """Size a bias diode, raising the current of its branch in steps of half its start where it must.
+
+        A higher current lifts the diode's VGS at the unit floor, which the tables' longest L can't always give.
+        """
+        start = self.branches[source]
+        for step in range(BRANCH_STEPS + 1):
+            current = start * (1 + step / 2)
+            if current != self.branches[source]:
+                self.branches[source] = current
+                reference = family_of(source)[0]
+                self.set_width(reference, self.reference_widths[reference])
+            try:
+                self.size_diode(name, line, windows())
+            except UnreachableDiode as error:
+                failure = error
+                continue
+            if step:
+                self.notes.append(f"{name} can't reach its VGS at {start * 1e6:g} uA at any length of the tables up "
+                                  f"to {self.lengths[-1]:g} um above the unit floor of {self.spec.min_unit_um} um, "
+                                  f"so its branch carries {current * 1e6:g} uA, which adds {(current - start) * 1e6:g} "
+                                  "uA to the supply current")
+            return
+        raise UnreachableDiode(f"{failure}, even with its branch raised to {self.branches[source] * 1e6:g} uA")
 
     def size_diodes(self, currents: dict) -> None:
         """QB6 for VCN, then QB4 for VCP, which follows VCN through MG; currents hold I3 and the folded current."""
         vdd = self.spec.vdd
-        lines = {c: self.lines(c) for c in self.conditions}
-
         def vcn(c):
-            return self.mirrored_diode(c, "QB6", "QB5", vdd - lines[c]["VBP"], lambda v: vdd - v)[0]
+            return self.mirrored_diode(c, "QB6", "QB5", vdd - self.lines(c)["VBP"], lambda v: vdd - v)[0]
 
         def vsg4(c):
-            return self.mirrored_diode(c, "QB4", "QB3", lines[c]["VBN"], lambda v: vdd - v)[0]
+            return self.mirrored_diode(c, "QB4", "QB3", self.lines(c)["VBN"], lambda v: vdd - v)[0]
 
-        self.size_diode("QB6", vcn, {c: self.vcn_window(c, folded) for c, (_, folded) in currents.items()})
-        windows = {}
-        for c, (i3, folded) in currents.items():
-            mg = self.mirror(c, vcn(c), folded)[1]
-            windows[c] = self.vcp_window(c, i3, folded, mg)
-        self.size_diode("QB4", vsg4, windows)
+        self.size_branch("QB6", "QB5", vcn,
+                         lambda: {c: self.vcn_window(c, folded) for c, (_, folded) in currents.items()})
+
+        def vcp_windows():
+            windows = {}
+            for c, (i3, folded) in currents.items():
+                mg = self.mirror(c, vcn(c), folded)[1]
+                windows[c] = self.vcp_window(c, i3, folded, mg)
+            return windows
+
+        self.size_branch("QB4", "QB3", vsg4, vcp_windows)
 
     def output_capacitance(self, bias: Bias) -> float:
         s = bias.states
@@ -568,6 +620,7 @@ class Sizer:
             width = spec.pins.get(name, {}).get("w_um")
             if width is None:
                 width = self.width_at(NOMINAL, name, current, self.gm_id(name), vds, vsb)
+            self.reference_widths[name] = float(width)
             self.set_width(name, float(width))
         self.set_width("Q12", float(spec.pins.get("Q12", {}).get("w_um", 2.0)))
         for name in ("QB4", "QB6"):
@@ -672,7 +725,7 @@ def headrooms(biases: dict) -> dict:
 
 def load_tables(folder: Path) -> dict:
     tables = {}
-    for corner in ("typ", "ff", "ss", "sf", "fs"):
+    for corner in CORNERS:
         path = Path(folder) / f"{corner}.npz"
         if path.is_file():
             tables[corner] = Table.load(path)
@@ -685,6 +738,7 @@ def design_text(sizer: Sizer, figures: dict, spec_path: str, command: str) -> st
     d = sizer.devices
     lines = [f"# Written by {command} from {spec_path}; re-size rather than edit.",
              'kit = "ihp-sg13g2"', ""]
+    lines += [f"# {note}" for note in sizer.notes] + ([""] if sizer.notes else [])
     for name in ORDER:
         device = d[name]
         lines += [f"[device.{name}]", f'model = "{model(name)}"', f"w_um = {device.w_um:.3f}",
@@ -710,6 +764,17 @@ def design_text(sizer: Sizer, figures: dict, spec_path: str, command: str) -> st
     return "\n".join(lines) + "\n"
 
 
+def coverage(sizer: Sizer) -> str:
+    """Which corners and temperatures the sizing covered, and which of the table set it lacked."""
+    held = list(sizer.tables)
+    lacking = [corner for corner in CORNERS if corner not in held]
+    line = (f"sized over the corners {', '.join(held)} at {', '.join(f'{t:g}' for t in sizer.temps)} C, "
+            "as the tables hold them")
+    if lacking:
+        line += f"; no table of {', '.join(lacking)}, so those corners are not covered"
+    return line
+
+
 def report(sizer: Sizer, figures: dict) -> str:
     rows = ["device   model          W (um)   L (um)  units   ID (uA)  gm/ID   VGS (V)  VDS (V)  VDS-VDSAT worst"]
     bias = figures["operating_point"]
@@ -728,6 +793,9 @@ def report(sizer: Sizer, figures: dict) -> str:
                 f"offset sigma {figures['offset_sigma_mv']:.2f} mV")
     rows.append(f"reference paper, for comparison only (0.18 um node at 1.8 V): DC gain {PAPER['dc_gain_db']:g} dB, "
                 f"power {PAPER['power_mw']:.3f} mW")
+    rows.append("")
+    rows.append(coverage(sizer))
+    rows += sizer.notes
     rows.append("")
     for name, value, target, met in sizer.budgets(figures):
         rows.append(f"{'met   ' if met else 'MISSED'} {name}: {value:.3f} against {target:.3f}")

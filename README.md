@@ -26,7 +26,9 @@ cascode gate voltages VCP and VCN, so that their ratio holds over corners.
 
 The schematic's subcircuits follow the layout's cells, with each mirror family
 in one cell. Everything that is not built or not met yet is listed in
-signoff/pending.
+signoff/pending. An on-chip constant-gm reference in place of IREF, a cap_cmim
+compensation option and an sg13_lv variant belong to a later release, and are
+not open items of this one.
 
 | cell | holds | state |
 |---|---|---|
@@ -49,21 +51,52 @@ OTA from them into build/design and checks the sizing against ngspice, then
 renders the schematic netlists from the committed design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
 write build/gds, runs the project's own layout checks, the headroom report and
-the phase-margin estimate, and then runs the sign-off. `make update` copies the sized design to design/fc_ota.toml and the
-built netlists to cells/, where they are committed and compared with a fresh
-build. The flow builds its netlists and layout from the committed design file,
-so a change of that file reaches both without a new sizing.
+the phase-margin estimate, and then runs the sign-off. `make update` copies the
+sized design to design/fc_ota.toml and the built netlists to cells/, where they
+are committed and compared with a fresh build. The flow builds its netlists and
+layout from the committed design file, so a change of that file reaches both
+without a new sizing.
+
+### The first release's commands
+
+The first release is used through six commands, run in order from the
+repository's root after `make install`. They act on one design: size writes
+build/design/fc_ota.toml, and the later steps read the committed
+design/fc_ota.toml, which `make update` replaces with the sized one. sim,
+layout and views render build/cells from the design file that they print.
+
+| command | writes | time here |
+|---|---|---|
+| `make install` | the package, installed from this tree | 4 s |
+| `turquoise-fold lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss` | build/lut/typ.npz, ff.npz and ss.npz | 51 s |
+| `turquoise-fold size ota --spec specs/fc_ota.toml --cl 1p` | build/design/fc_ota.toml, after its prediction check in build/predict | 34 s |
+| `turquoise-fold sim ota --corners all --mc 40 --seed 11` | build/cells, and the runs and values of every row's bench in build/sim | 104 s |
+| `turquoise-fold layout ota && make gds drc lvs` | build/cells, build/layout/*.tcl, build/gds/*.gds, and signoff's drc and lvs reports in build/signoff | 12 s |
+| `turquoise-fold sim ota --post-layout` | build/extracted/fc_ota.spice, and the runs on it in build/sim_post | 113 s |
+| `turquoise-fold views ota` | not built yet: the step is listed as step:views in signoff/pending | |
+
+The times were taken on this 8-core machine on 25 December 2026, running the
+commands in order on a fresh copy of the tree of the commit that added this
+table, with an empty HOME. The tables of the first command hold L of
+0.5, 1 and 2 um at typ, ff and ss only, so size covers those three corners and
+says so, and QB6, which needs a long device for VCN, can reach its VGS above
+the unit floor only with its branch raised from 5 to 20 uA. size prints that
+cost in supply current. `make lut` sweeps the longer lengths of 4 and 10 um and
+the corners sf and fs too, which the committed design was sized on, and which
+lut also sweeps by default.
 
 ## Device tables
 
 `make lut` runs `turquoise-fold lut`, which sweeps sg13_hv_nmos and
 sg13_hv_pmos at L of 0.5, 1, 2, 4 and 10 um and W of 2, 2.5 and 5 um over VGS,
-VDS and VSB at -40, 27 and 125 C. Each corner (typ, ff, ss, sf, fs) is one
-ngspice process that loads the kit's corner libraries once and reads the PSP
-operating-point variables of every instance. The tables go to
+VDS and VSB at -40, 27 and 125 C. These are also the command's defaults. Each
+corner (typ, ff, ss, sf, fs) is one ngspice process that loads the kit's corner
+libraries once and reads the PSP operating-point variables of every instance,
+and a line is printed as each corner starts and finishes. The tables go to
 build/lut/CORNER.npz as compressed NumPy arrays over the full grid, about
 135 MB a corner, and appear only when every corner has finished. The sweep's
-text output is removed as it is read.
+text output is removed as it is read. Ctrl-C, or a failed corner, stops every
+corner and leaves neither tables nor sweep text behind.
 
 | axis | grid |
 |---|---|
@@ -182,10 +215,15 @@ take samples, as signoff's spec check does, --bench picks benches and -j
 shares the cores, with one ngspice thread a run. It prints each bench's runs as
 they finish, then a table per corner and the worst point of each row with the
 specification's limit, and it exits non-zero only when a simulation fails.
---post-layout runs the extracted netlist of fc_ota and refuses to start until
-that netlist exists. `make sim` runs the command above, `make sim-post` runs it
-on the extracted block, and `make mc-long` runs 1000 offset samples at tt and
-27 C.
+Each finished point is printed with the count of runs done out of the total.
+The command first renders build/cells from --design (design/fc_ota.toml by
+default) and prints which design it read. --post-layout runs the extracted
+netlist of fc_ota, and first runs `signoff extract` where that netlist is
+missing or older than build/gds/fc_ota.gds. It refuses to start without the
+GDS, which `turquoise-fold layout ota && make gds` writes. The results go to
+build/sim, or to build/sim_post for the extracted block. `make sim` runs the
+command above, `make sim-post` runs it on the extracted block, and `make
+mc-long` runs 1000 offset samples at tt and 27 C.
 
 Two studies run outside sign-off and CI. `turquoise-fold sim ota --study
 clamps` runs the clamps bench at the 15 points with Q12/Q13 and on netlists
@@ -206,9 +244,10 @@ tests run it. doc/characterisation.md gives the figures of these runs.
 
 ## Layout
 
-`turquoise-fold layout ota` writes Magic Tcl for each cell into build/layout,
-and `make gds` runs Magic on each in turn, which saves the cell for the cells
-above it and writes its GDS. Transistors are rows of fingers on shared
+`turquoise-fold layout ota` renders build/cells from the design file that it
+prints, so that `make lvs` has its schematics, and writes Magic Tcl for each
+cell into build/layout. `make gds` runs Magic on each in turn, naming the cell,
+which saves the cell for the cells above it and writes its GDS. Transistors are rows of fingers on shared
 diffusion, in pairs that share a drain, with a dummy at each end of every row.
 A family is one array whose pairs follow a palindrome, so that every member's
 centroid is the array's; the generator refuses members that differ in model, L
@@ -239,8 +278,9 @@ columns so that benches can probe them in the flat extracted netlist. Metal4
 and above stay free for the level above.
 
     turquoise-fold layout ota && make gds drc lvs
-    make sim-post     # signoff extract of fc_ota, then sim ota --post-layout at the 15 points
- `make check-margin` estimates the phase margin at ff and -40 C from
+    make sim-post     # sim ota --post-layout at the 15 points, extracting fc_ota first where needed
+
+`make check-margin` estimates the phase margin at ff and -40 C from
 signoff's extraction of the five cells and the columns of this floorplan, with
 the sensitivities of the design review, checks the estimate against the loop
 bench with the same capacitance added, and fails under the goal of 65 deg.
