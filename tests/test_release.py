@@ -121,9 +121,15 @@ def test_ctrl_c_stops_lut_cleanly(tmp_path):
     """Ctrl-C reaches the whole process group, as from a terminal; no traceback, no table and no sweep text."""
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PDK="ihp-sg13g2")
     out = tmp_path / "lut"
+
+    # A shell ignores SIGINT in the jobs that it starts in the background, and the children inherit that;
+    # the command gets a terminal's default back, as it would when run by hand.
+    def terminal():
+        signal.signal(signal.SIGINT, signal.SIG_DFL)
+
     process = subprocess.Popen([sys.executable, "-m", "turquoise_fold", "lut", "--L", "0.5,1", "--corners", "typ,ff",
                                 "--out", str(out)], env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True, start_new_session=True)
+                               text=True, start_new_session=True, preexec_fn=terminal)
     # Polled by count: at most 600 looks of 0.1 s for the first sweep text
     for _ in range(600):
         if list(out.glob("runs/*/sweep_*.txt")):
