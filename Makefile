@@ -12,7 +12,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long update signoff test
+.PHONY: all install lut size cells layout gds drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
 
 all: install lut size cells gds check-ring check-rules check-headroom check-margin signoff
 
@@ -69,6 +69,12 @@ mc-long: cells
 	mkdir -p build/mc_long
 	$(TF) sim ota --bench offset --corners tt --temps 27 --mc 1000 --seed 1 --out build/mc_long \
 	  > build/mc_long/summary.txt; status=$$?; cat build/mc_long/summary.txt; exit $$status
+
+# The same on the extracted block
+mc-long-post: gds
+	mkdir -p build/mc_long_post
+	$(TF) sim ota --post-layout --bench offset --corners tt --temps 27 --mc 1000 --seed 1 --out build/mc_long_post \
+	  > build/mc_long_post/summary.txt; status=$$?; cat build/mc_long_post/summary.txt; exit $$status
 
 update:
 	mkdir -p design cells

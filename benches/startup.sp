@@ -1,5 +1,6 @@
-* Start-up of the buffer and its bias network, VDD and IREF ramped together from 0 over 10 us
+* Start-up of the buffer and its bias network, VDD, VINP and IREF ramped from 0, IREF perhaps late
 .param vdd=3.3
+.param ramp=10u iref_delay=0
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -9,38 +10,81 @@
 .include ../cells/fc_clamp.spice
 .include ../cells/fc_ota.spice
 
-VDD vdd 0 pwl(0 0 10u {vdd})
+* Each dc value is the source's final value, for the operating point. At iref_delay=0 ngspice warns of
+* IREF's repeated time point and keeps today's ramp.
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 VSS vss 0 0
-VINP inp 0 pwl(0 0 10u {vdd/2})
-IREF vdd iref pwl(0 0 10u 10u)
+VINP inp 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
+IREF vdd iref dc 10u pwl(0 0 {iref_delay} 0 {iref_delay+ramp} 10u)
 XDUT vdd vss inp out out iref fc_ota
 CL out 0 1p
 
+* The run time grows with the stop time at this step, so each case stops 30 us after its ramps end.
+.tran 10n {iref_delay+ramp+30u} uic
+
 .control
 set num_threads=1
-tran 10n 40u uic
 
-* Time until the supply current stays within 5 % of its final value
+* Operating point at the final supply
+* VBN is the node iref: IREF is the gate line VBN, and a port has no node of its own inside XDUT.
+op
+let idd_op = -i(vdd)
+let vbp_op = v(vdd) - v(xdut.vbp)
+let vcp_op = v(vdd) - v(xdut.vcp)
+let vbn_op = v(iref) - v(vss)
+let vcn_op = v(xdut.vcn) - v(vss)
+set op_plot = $curplot
+
+* The ramp from zero, to 30 us past the end of IREF's ramp
+run
+let end = time[length(time) - 1] - 1u
 let idd = -i(vdd)
-meas tran idd_final find idd at=39u
-let error = abs(idd - idd_final) / idd_final
-meas tran t_exit when error=0.05 cross=last
-let t_start_us = t_exit * 1e6
-print t_start_us
+let vbp_line = v(vdd) - v(xdut.vbp)
+let vcp_line = v(vdd) - v(xdut.vcp)
+let vbn_line = v(iref) - v(vss)
+let vcn_line = v(xdut.vcn) - v(vss)
 
-* The bias lines, each at 95 % of its final value
-meas tran vbp_final find v(xdut.vbp) at=39u
-meas tran vcp_final find v(xdut.vcp) at=39u
-meas tran vcn_final find v(xdut.vcn) at=39u
-let vbp_95 = 0.95 * vbp_final
-let vcp_95 = 0.95 * vcp_final
-let vcn_95 = 0.95 * vcn_final
-meas tran vbp_time when v(xdut.vbp)=$&vbp_95 cross=last
-meas tran vcp_time when v(xdut.vcp)=$&vcp_95 cross=last
-meas tran vcn_time when v(xdut.vcn)=$&vcn_95 cross=last
-let t_vbp_us = vbp_time * 1e6
-let t_vcp_us = vcp_time * 1e6
-let t_vcn_us = vcn_time * 1e6
-print t_vbp_us t_vcp_us t_vcn_us
+* Final values
+meas tran idd_final find idd at=$&end
+meas tran vbp_final find vbp_line at=$&end
+meas tran vcp_final find vcp_line at=$&end
+meas tran vbn_final find vbn_line at=$&end
+meas tran vcn_final find vcn_line at=$&end
+
+* Settling times
+* Each is the last exit from a band of 5 % around the final value, the current's and each line's alike.
+let idd_error = abs(idd - idd_final) / idd_final
+let vbp_error = abs(vbp_line - vbp_final) / vbp_final
+let vcp_error = abs(vcp_line - vcp_final) / vcp_final
+let vbn_error = abs(vbn_line - vbn_final) / vbn_final
+let vcn_error = abs(vcn_line - vcn_final) / vcn_final
+meas tran t_exit when idd_error=0.05 cross=last
+meas tran vbp_exit when vbp_error=0.05 cross=last
+meas tran vcp_exit when vcp_error=0.05 cross=last
+meas tran vbn_exit when vbn_error=0.05 cross=last
+meas tran vcn_exit when vcn_error=0.05 cross=last
+let t_start_us = t_exit * 1e6
+let t_vbp_us = vbp_exit * 1e6
+let t_vcp_us = vcp_exit * 1e6
+let t_vbn_us = vbn_exit * 1e6
+let t_vcn_us = vcn_exit * 1e6
+print t_start_us
+print t_vbp_us t_vcp_us t_vbn_us t_vcn_us
+
+* Latest line against the current
+* compose makes nothing when a time is missing, so no partial pick is printed.
+compose line_times values t_vbp_us t_vcp_us t_vbn_us t_vcn_us
+let lag_us = vecmax(line_times) - t_start_us
+print lag_us
+
+* End of the ramp against the operating point
+let idd_stuck = abs(idd_final / {$op_plot}.idd_op - 1)
+let vbp_stuck = abs(vbp_final / {$op_plot}.vbp_op - 1)
+let vcp_stuck = abs(vcp_final / {$op_plot}.vcp_op - 1)
+let vbn_stuck = abs(vbn_final / {$op_plot}.vbn_op - 1)
+let vcn_stuck = abs(vcn_final / {$op_plot}.vcn_op - 1)
+compose stuck values idd_stuck vbp_stuck vcp_stuck vbn_stuck vcn_stuck
+let stuck_pct = 100 * vecmax(stuck)
+print stuck_pct
 .endc
 .end

@@ -108,6 +108,74 @@ def test_values_are_read_or_refused(tmp_path, lines, message):
             read_values(path)
 
 
+def test_values_at_a_bench_parameter(tmp_path, at_root):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + "startup_lag_ramp_1us,ff ramp=1u temp=125,-0.089,us,schematic\n"
+                    "startup_lag_vdd_3v0,ff temp=125 vdd=3.0,-0.965,us,schematic\n")
+    first, second = read_values(path)
+    assert (first.corner, first.temp, first.settings, first.vdd) == ("ff", 125.0, (("ramp", "1u"),), None)
+    assert (second.temp, second.settings, second.vdd) == (125.0, (), 3.0)
+    # One run a case: the default ramp, IREF late, two ramps and the lower supply, at the 15 points each
+    assert sim.bench_runs(load_setup(CONFIG), "startup", None, None, None) == (5 * 15, 0)
+
+
+@pytest.mark.parametrize("where, message", [
+    ("tt ramp=1u", "can't be read"),
+    ("tt ramp= temp=27", "can't be read"),
+    ("tt temp=27 vdd=high", "can't be read"),
+    ("tt temp=27 sample x", "can't be read"),
+    ("tt temp=27 sample", "can't be read"),
+    ("tt temp=27 sample 3 4", "can't be read"),
+])
+def test_garbled_sample_is_refused(tmp_path, where, message):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + f"cmrr_mismatch,{where},75.4,dB,schematic\n")
+    with pytest.raises(SimError, match=message):
+        read_values(path)
+
+
+# The rejection rows with mismatch: every sample must hold the specification's goal
+
+PSRR_MISMATCH = Row("psrr_1k_mismatch", "psrr", "psrr.psrr_1k_db", "dB", 60.0, None, False, (27.0, 125.0), 40,
+                    ("tt", "ss"))
+CMRR_MISMATCH = Row("cmrr_mismatch", "cmrr", "cmrr.cmrr_db", "dB", 70.0, None, False, (-40.0, 27.0), 40,
+                    ("tt", "ss"))
+
+
+@pytest.mark.parametrize("row, value, verdict", [
+    (PSRR_MISMATCH, 60.0, "met"), (PSRR_MISMATCH, 59.99, "MISSED"),
+    (CMRR_MISMATCH, 70.0, "met"), (CMRR_MISMATCH, 69.99, "MISSED"),
+])
+def test_rejection_rows_just_past_their_goals(row, value, verdict):
+    assert row.verdict(value) == verdict
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_sample_is_the_least_in_both_orders(tmp_path, order):
+    path = tmp_path / "values.csv"
+    lines = {1: "cmrr_mismatch,tt temp=27 sample 1,91.5,dB,schematic\n",
+             2: "cmrr_mismatch,ss temp=-40 sample 30,75.4,dB,schematic\n"}
+    path.write_text(VALUES + "".join(lines[number] for number in order))
+    found = worst(CMRR_MISMATCH, read_values(path))
+    assert (found.corner, found.temp, found.sample, found.value) == ("ss", -40.0, 30, 75.4)
+
+
+def test_own_rows_of_the_configuration(at_root):
+    rows = {row.name: row for row in load_setup(CONFIG).rows}
+    assert rows["cmrr_mismatch"].samples == 40 and rows["cmrr_mismatch"].corners == ("tt", "ss")
+    assert rows["psrr_1k_mismatch"].minimum == 60 and rows["psrr_1k_mismatch"].temps == (27.0, 125.0)
+    # signoff runs the nominal row at the 15 points and the sampled one at its own 4 points
+    assert sim.bench_runs(load_setup(CONFIG), "psrr", None, None, None) == (15 + 4 * 40, 40)
+    assert sim.bench_runs(load_setup(CONFIG), "psrr", ["tt"], [27.0], 5) == (1 + 5, 5)
+
+
+def test_own_row_at_an_unknown_corner_is_refused(tmp_path, at_root):
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG.read_text().replace('corners = ["tt", "ss"]', 'corners = ["tt", "nokit"]', 1))
+    with pytest.raises(SimError, match="corners .* of psrr_1k_mismatch are not all corners"):
+        load_setup(path)
+
+
 def test_values_and_runs_at_another_supply(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES + "ugf,ff temp=125.0 vdd=3.0,39.2,MHz,schematic\n")

@@ -1,6 +1,7 @@
 """The sim step: the benches at the corners of the specification through `signoff sim`, and their figures."""
 
 import csv
+import itertools
 import math
 import re
 import shutil
@@ -15,12 +16,13 @@ from .predict import parse_figures
 # signoff sim names each run's folder CORNER_temp_T, and CORNER_temp_T_sample_N under mismatch
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)(?:_vdd_(?P<vdd>\d+(?:\.\d+)?))?"
                         r"(?:_sample_(?P<sample>\d+))?$")
-WHERE = re.compile(r"^(?P<corner>[a-z]+) temp=(?P<temp>-?\d+(?:\.\d+)?)(?: vdd=(?P<vdd>\d+(?:\.\d+)?))?"
+WHERE = re.compile(r"^(?P<corner>[a-z]+)(?P<settings>(?: [a-z_]\w*=[^\s,=]+)+)(?: sample (?P<sample>\d+))?"
                    r"(?:, (?P<statistic>.+))?$")
+SETTING = re.compile(r" ([a-z_]\w*)=([^\s,=]+)")
 EXTRACTED = Path("build/extracted/fc_ota.spice")
 LAYOUT = Path("build/gds/fc_ota.gds")
 # A line of signoff sim for one finished run: bench, corner and the point, before its figures
-RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[a-z]+) temp=[^:]*:")
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[a-z]+) (?:\w+=\S+ )*temp=[^:]*:")
 
 
 class SimError(RuntimeError):
@@ -39,6 +41,9 @@ class Row:
     stretch: bool
     temps: tuple
     samples: int | None = None
+    corners: tuple = ()
+    # Other settings of the row's points, such as a bench parameter, as (name, values)
+    settings: tuple = ()
 
     def verdict(self, value: float) -> str:
         if self.minimum is None and self.maximum is None:
@@ -66,6 +71,8 @@ class Value:
     unit: str
     netlist: str
     vdd: float | None = None
+    sample: int | None = None
+    settings: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -92,16 +99,24 @@ def load_setup(config: Path) -> Setup:
     corners = [corner.get("name") for corner in limits.get("corner", [])]
     if not corners or not all(isinstance(corner, str) for corner in corners):
         raise SimError(f"{included} names no corners")
+
+    # The specification's rows, then the project's own
     rows, temps = [], set()
-    for entry in limits.get("spec", []):
+    for source, entry in [(included, entry) for entry in limits.get("spec", [])] + \
+            [(config, entry) for entry in data.get("spec", [])]:
         try:
             bench, _ = entry["figure"].split(".", 1)
             at = tuple(float(temp) for temp in entry.get("at", {}).get("temp", []))
+            settings = tuple((name, tuple(value) if isinstance(value, list) else (value,))
+                             for name, value in entry.get("at", {}).items() if name != "temp")
+            own = tuple(entry.get("corners", []))
+            if any(corner not in corners for corner in own):
+                raise ValueError(f"corners {list(own)} of {entry['name']} are not all corners of {included}")
             rows.append(Row(entry["name"], bench, entry["figure"], entry.get("unit", ""),
                             _number(entry.get("min")), _number(entry.get("max")), bool(entry.get("stretch", False)), at,
-                            entry.get("samples")))
+                            entry.get("samples"), own, settings))
         except (KeyError, TypeError, ValueError, AttributeError) as error:
-            raise SimError(f"{included} has a [[spec]] row that can't be read: {error}") from None
+            raise SimError(f"{source} has a [[spec]] row that can't be read: {error}") from None
         temps.update(at)
     if not rows or not temps:
         raise SimError(f"{included} holds no rows with temperatures")
@@ -124,8 +139,12 @@ def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list,
         raise SimError("signoff is not on PATH")
     if bench not in setup.benches:
         raise SimError(f"{setup.config} has no [[bench]] named {bench}")
-    command = ["signoff", "sim", str(setup.config), bench, "--corner", ",".join(corners),
-               "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps), "-j", str(jobs), "--out", str(out)]
+    command = ["signoff", "sim", str(setup.config), bench, "-j", str(jobs), "--out", str(out)]
+    # Without corners or temperatures, signoff runs each row at its own
+    if corners is not None:
+        command += ["--corner", ",".join(corners)]
+    if temps is not None:
+        command += ["--at", "temp=" + ",".join(f"{temp:g}" for temp in temps)]
     if vdd is not None:
         command += ["--at", f"vdd={vdd:g}"]
     if schematics is not None:
@@ -154,14 +173,17 @@ def read_values(path: Path) -> list:
             raise SimError(f"{path} does not have the columns row, where, value, unit and netlist")
         for line in reader:
             where = WHERE.match(line["where"] or "")
+            settings = dict(SETTING.findall(where["settings"])) if where else {}
             try:
                 value = float(line["value"])
-            except (TypeError, ValueError):
+                temp = float(settings.pop("temp"))
+                vdd = float(settings.pop("vdd")) if "vdd" in settings else None
+            except (KeyError, TypeError, ValueError):
                 value = math.nan
             if where is None or not math.isfinite(value):
                 raise SimError(f"{path} holds a line that can't be read: {line}")
-            values.append(Value(line["row"], where["corner"], float(where["temp"]), value, line["unit"],
-                                line["netlist"], float(where["vdd"]) if where["vdd"] else None))
+            values.append(Value(line["row"], where["corner"], temp, value, line["unit"], line["netlist"], vdd,
+                                int(where["sample"]) if where["sample"] else None, tuple(sorted(settings.items()))))
     return values
 
 
@@ -199,35 +221,38 @@ def worst(row: Row, values: list) -> Value | None:
 
 
 def corner_tables(rows: list, values: list, temps: list) -> str:
-    """One table a corner: each row's value at each temperature."""
+    """One table a corner: each row's value at each temperature, the worst sample where it has samples."""
+    width = max([len(row.name) for row in rows] + [15])
     lines = []
     for corner in sorted({value.corner for value in values}, key=_corner_order):
-        lines.append(f"{corner}" + "".join(f"{temp:>12g} C" for temp in temps))
+        lines.append(f"{corner:<{width - 10}}" + "".join(f"{temp:>12g} C" for temp in temps))
         for row in rows:
             cells = []
             for temp in temps:
-                found = [v.value for v in values if v.row == row.name and v.corner == corner and v.temp == temp]
-                cells.append(f"{found[0]:14.4g}" if found else f"{'-':>14}")
+                found = worst(row, [v for v in values if v.corner == corner and v.temp == temp])
+                cells.append(f"{found.value:14.4g}" if found else f"{'-':>14}")
             if any(cell.strip() != "-" for cell in cells):
-                lines.append(f"  {row.name:<15}" + "".join(cells) + f"  {row.unit}")
+                lines.append(f"  {row.name:<{width}}" + "".join(cells) + f"  {row.unit}")
         lines.append("")
     return "\n".join(lines)
 
 
 def worst_table(rows: list, values: list) -> str:
     """The worst point of each row with a limit; a printed row gives its range instead."""
-    lines = [f"{'row':<16}{'worst':>12}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
+    width = max([len(row.name) for row in rows] + [15]) + 2
+    lines = [f"{'row':<{width}}{'worst':>10}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
     for row in rows:
         mine = [value.value for value in values if value.row == row.name]
         if not mine:
             continue
         if row.minimum is None and row.maximum is None:
-            lines.append(f"{row.name:<16}{'':>12}  {row.unit:<8}{'':<16}{'printed':<14}"
+            lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<16}{'printed':<14}"
                          f"from {min(mine):.4g} to {max(mine):.4g}")
             continue
         found = worst(row, values)
-        lines.append(f"{row.name:<16}{found.value:12.4g}  {row.unit:<8}{found.corner + ' ' + format(found.temp, 'g') + ' C':<16}"
-                     f"{row.limit():<14}{row.verdict(found.value)}")
+        at = f"{found.corner} {found.temp:g} C" + (f" #{found.sample}" if found.sample is not None else "")
+        lines.append(f"{row.name:<{width}}{found.value:10.4g}  {row.unit:<8}{at:<16}{row.limit():<14}"
+                     f"{row.verdict(found.value)}")
     return "\n".join(lines)
 
 
@@ -274,7 +299,37 @@ def require_netlists(folder: Path, cells: list) -> None:
                        + "; `make cells` (turquoise-fold netlist ota) writes them")
 
 
-def simulate(setup: Setup, benches: list, corners: list, temps: list, out: Path, samples: int | None,
+def describe_points(corners: list | None, temps: list | None) -> str:
+    if corners is None and temps is None:
+        return "each row's corners and temperatures"
+    at_corners = ", ".join(corners) if corners else "each row's corners"
+    at_temps = ", ".join(f"{temp:g}" for temp in temps) + " C" if temps else "each row's temperatures"
+    return at_corners + " and " + at_temps
+
+
+def bench_runs(setup: Setup, bench: str, corners: list | None, temps: list | None, samples: int | None) -> tuple:
+    """The ngspice runs of a bench, and the samples of each point of its rows that have any.
+
+    Corners or temperatures of None are each row's own. A row with samples takes them from --mc, or else its own.
+    """
+    rows = [row for row in setup.rows if row.bench == bench]
+    nominal, sampled, per_point = set(), set(), 0
+    for row in rows:
+        points = {(corner, temp) + settings for corner in (corners or row.corners or setup.corners)
+                  for temp in (temps or row.temps)
+                  for settings in itertools.product(*[[(name, value) for value in values]
+                                                      for name, values in row.settings])}
+        if row.samples:
+            sampled |= points
+            per_point = max(per_point, samples if samples is not None else row.samples)
+        else:
+            nominal |= points
+    if not rows:
+        nominal = {(corner, temp) for corner in (corners or setup.corners) for temp in (temps or setup.temps)}
+    return len(nominal) + len(sampled) * per_point, per_point
+
+
+def simulate(setup: Setup, benches: list, corners: list | None, temps: list | None, out: Path, samples: int | None,
              seed: int | None, post_layout: bool, jobs: int, echo=print) -> tuple:
     """Run each bench through signoff sim; returns the rows' values and the benches whose runs failed."""
     if post_layout and not EXTRACTED.is_file():
@@ -283,22 +338,24 @@ def simulate(setup: Setup, benches: list, corners: list, temps: list, out: Path,
     # Mismatch samples only for the benches of rows that have them, as signoff's spec check runs them
     plan = {bench: samples if any(row.bench == bench and row.samples for row in setup.rows) else None
             for bench in benches}
-    total = sum(len(corners) * len(temps) * (plan[bench] or 1) for bench in benches)
+    runs = {bench: bench_runs(setup, bench, corners, temps, samples) for bench in benches}
+    total = sum(count for count, _ in runs.values())
     done = 0
     values, failed = [], []
     for number, bench in enumerate(benches, 1):
         sampled = plan[bench]
 
-        # signoff prints one line a point, which under mismatch stands for all of its samples
-        def counted(line: str, runs: int = sampled or 1) -> None:
+        # signoff prints one line a point, which under mismatch stands for all of that point's samples
+        def counted(line: str, per_point: int = runs[bench][1]) -> None:
             nonlocal done
             if RUN_LINE.match(line.strip()):
-                done += runs
+                done += per_point if " mismatch:" in line else 1
                 echo(f"  [{done}/{total} runs] {line.strip()}")
             else:
                 echo(line)
 
-        echo(f"[{number}/{len(benches)}] {bench} at {', '.join(corners)} and {', '.join(f'{t:g}' for t in temps)} C"
+        where = describe_points(corners, temps)
+        echo(f"[{number}/{len(benches)}] {bench} at {where}"
              + (f", {sampled} samples from seed {seed if seed is not None else 1}" if sampled else ""))
         folder = out / bench
         code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, counted)
@@ -322,10 +379,10 @@ def main(args) -> int:
         extract(args.config)
     if args.out is None:
         args.out = Path("build/sim_post" if args.post_layout else "build/sim")
-    corners = setup.corners if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
-    temps = setup.temps if args.temps == "all" else [float(t) for t in parse_list(args.temps, "--temps")]
+    corners = None if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
+    temps = None if args.temps == "all" else [float(t) for t in parse_list(args.temps, "--temps")]
     if args.study:
-        return study(args, setup, corners, temps)
+        return study(args, setup, corners or setup.corners, temps or setup.temps)
     if args.bench == "all":
         benches = [bench for bench in setup.benches if any(row.bench == bench for row in setup.rows)]
     else:
@@ -335,7 +392,7 @@ def main(args) -> int:
     rows = [row for row in setup.rows if row.bench in benches]
     print()
     print(f"Figures on the {'extracted netlist' if args.post_layout else 'schematic'}, by corner")
-    print(corner_tables(rows, values, temps))
+    print(corner_tables(rows, values, sorted({value.temp for value in values})))
     print("Worst point of each row")
     print(worst_table(rows, values))
     if failed:

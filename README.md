@@ -196,9 +196,10 @@ set to ihp-sg13g2.
 | noise | .noise of the buffer, referred to the input, one frequency a run | vn_10k_nv, vn_1m_nv |
 | psrr | AC source on VDD, output referred to the input | psrr_1k_db |
 | cmrr | AC common-mode source in series with both inputs | cmrr_db |
+| cmrr_open | the open-loop amplifier, biased through a large inductor, with a differential and then a common-mode AC input in one run, for the CMRR rows' second method | differential_gain_db, common_mode_gain_db, cmrr_open_db |
 | settle | step from 1.4 V to 1.9 V, time from the input edge to the last exit from a band of 0.5 mV around the final value | t_settle_ns |
 | swing | gain of -1 with 1 GOhm resistors, DC sweep, open-loop gain from VOUT against VINP - VINN, the output range where it stays above half its peak | out_high_v, out_low_v, gain_mid_db |
-| startup | VDD, VINP and IREF ramped together from 0 over 10 us, time until the supply current stays within 5 % of its final value, and the times at which VBP, VCP and VCN reach 95 % of theirs | t_start_us, t_vbp_us, t_vcp_us, t_vcn_us |
+| startup | an operating point at the final supply, then VDD, VINP and IREF ramped from 0 over 10 us (the parameters ramp and iref_delay, and vdd, set the other cases), time until the supply current last leaves a band of 5 % around its final value, the same time for VDD - VBP, VDD - VCP, VBN and VCN, the latest line's lag behind the current, and the largest difference of the current and the lines at the end from the operating point | t_start_us, t_vbp_us, t_vcp_us, t_vbn_us, t_vcn_us, lag_us, stuck_pct |
 | operating_point | operating point of the buffer, VDS, VDSAT, VGS, VSB, ID and gm of each device's first unit, read by the schematic's instance names | vds_q3, vdss_q3 and so on |
 | step | 10 mV step of the buffer, time from the input edge to 63.2 % of the output's step | tau_ns |
 | clamps | the slew step with F1 and F2 watched, for the clamp study | rise_vus, fall_vus, the lowest voltage and the recovery time of each folding node after each edge |
@@ -224,6 +225,20 @@ GDS, which `turquoise-fold layout ota && make gds` writes. The results go to
 build/sim, or to build/sim_post for the extracted block. `make sim` runs the
 command above, `make sim-post` runs it on the extracted block, and `make
 mc-long` runs 1000 offset samples at tt and 27 C.
+
+signoff/fc_ota.toml adds rows of the project's own beside the specification's.
+psrr_1k_mismatch and cmrr_mismatch hold every one of 40 fixed-seed mismatch
+samples of the psrr and cmrr benches to the specification's goals of 60 dB and
+70 dB, at tt and at the corner and temperature where the nominal figure is
+worst. The locked psrr_1k and cmrr rows run without mismatch and give the
+figures of a perfectly matched buffer. Where both corners and temperatures are
+left at all, sim runs each row at its own points, and a row with samples is
+printed at its worst sample. The startup_lag and startup_stuck rows hold the
+start-up bench at the 15 points in five cases: the 10 us ramp, IREF arriving
+5 us after VDD, a 1 us and a 100 us ramp, and a ramp that stops at 3.0 V. In
+each case every bias line must settle no later than the supply current, and
+the end of the ramp must lie within 5 % of the operating point, so that no
+stuck state passes.
 
 Two studies run outside sign-off and CI. `turquoise-fold sim ota --study
 clamps` runs the clamps bench at the 15 points with Q12/Q13 and on netlists

@@ -20,7 +20,8 @@ kept beside them.
 | cmrr | cmrr | An AC source in series with each input, so that both move together while the loop holds the differential input. CMRR is the inverse of the output's response at 10 Hz. |
 | settling | settle | A step from 1.4 V to 1.9 V with a 1 ns edge, a 50 ps time step. The time runs from the input edge to the last exit from a band of 0.5 mV around the value at 290 ns. |
 | swing_high, swing_low | swing | The OTA in a gain of -1 with 1 GOhm resistors, a DC sweep of the input. The open-loop gain is dVOUT / d(VINP - VINN) along the sweep, and the swing is the output range over which it stays above half its peak. |
-| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current stays within 5 % of its value at 39 us. |
+| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current last leaves a band of 5 % around its value at 199 us. |
+| startup_lag, startup_stuck and their cases | startup | The same run. VDD - VBP, VDD - VCP, VBN and VCN are timed by the same band of 5 %, the lines that hang on VDD measured from VDD. lag_us is the latest line's time less the current's. An operating point at the final supply comes first, and stuck_pct is the largest difference of the current and the four lines at 199 us from it. The cases set ramp to 1 us or 100 us, iref_delay to 5 us, or vdd to 3.0 V. |
 
 A bench whose measure finds nothing, such as a settling band that the output
 never leaves, fails its run; none of them prints a zero in its place.
@@ -84,6 +85,8 @@ whose samples it draws from another seed.
 | slew rate, falling | 40.43 V/us | 39.24 V/us | ss -40 C | at least 20 V/us |
 | offset sigma | 1.79 mV at sf 125 C | 1.92 mV at sf -40 C | | at most 3 mV |
 
+| point | DC gain (dB) | UGF (MHz) | phase margin (deg) | supply (uA) | slew rise (V/us) | slew fall (V/us) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|
 | tt -40 C | 80.02 | 52.49 | 69.34 | 115.80 | 43.41 | 39.57 | 1.92 |
 | tt 27 C | 79.93 | 46.61 | 69.66 | 115.42 | 43.84 | 39.63 | 1.91 |
 | tt 125 C | 79.59 | 38.52 | 70.03 | 115.01 | 43.83 | 39.65 | 1.91 |
@@ -141,6 +144,50 @@ at tt and 27 C. PSRR, CMRR and settling meet their goals at every point. The
 output swings from 0.58 V to 2.59 V at best and from 0.75 V to 2.49 V at
 worst, narrowest at 125 C. The start-up time follows the 10 us ramp of IREF.
 
+## Rejection with mismatch
+
+The psrr_1k and cmrr rows of the specification run without mismatch, so they
+give the rejection of a perfectly matched buffer. In a real part the mismatch
+of the pair, the folding sources and the mirror turns common-mode and supply
+signals into a differential one. The project's rows psrr_1k_mismatch and
+cmrr_mismatch run the same benches over 40 fixed-seed mismatch samples (seeds 1
+to 40) at tt and at the corner and temperature where the nominal figure is
+worst, and every sample must meet the specification's goal. The figures below
+are from `turquoise-fold sim ota --bench psrr,cmrr` on the schematic and with
+--post-layout on the extracted block, at the commit that added these rows.
+Each mismatch column gives the worst of the 40 samples.
+
+| point | PSRR at 1 kHz, nominal | PSRR, worst sample, schematic | PSRR, worst sample, extracted |
+|---|---|---|---|
+| tt 27 C | 116.6 dB | 78.4 dB | 82.6 dB |
+| tt 125 C | 109.4 dB | 79.2 dB | 83.7 dB |
+| ss 27 C | 115.7 dB | 78.7 dB | 83.0 dB |
+| ss 125 C | 108.7 dB | 79.5 dB | 83.9 dB |
+
+| point | CMRR at 10 Hz, nominal | CMRR, worst sample, schematic | CMRR, worst sample, extracted |
+|---|---|---|---|
+| tt -40 C | 113.4 dB | 75.6 dB | 72.6 dB |
+| tt 27 C | 114.8 dB | 76.1 dB | 73.0 dB |
+| ss -40 C | 112.5 dB | 75.4 dB | 72.3 dB |
+| ss 27 C | 113.9 dB | 75.9 dB | 72.7 dB |
+
+Mismatch costs 26 to 33 dB of PSRR and 37 to 42 dB of CMRR. Both rows meet
+their goals in every sample, the CMRR with 2.3 dB to spare on the extracted
+block at ss and -40 C. The extracted block draws other mismatch values than
+the schematic for the same seed, because its devices are numbered otherwise,
+so the two columns are two draws of 40 and not the same parts. A designer
+should use the figures with mismatch. The nominal figures only bound what
+matching could reach.
+
+The cmrr_open bench is the second method of the CMRR rows. It biases the
+open-loop amplifier through a 1 TH inductor from OUT to INN with 1 F to ground,
+so that the operating point is the buffer's and the loop is open at 10 Hz,
+and divides the differential gain by the common-mode gain from two AC runs in
+the same sample. tests/test_rejection.py holds both benches sample by sample
+at tt and 27 C within 1 dB. Over the 40 samples of the row at tt and 27 C and
+at ss and -40 C on the schematic, the two agreed within 0.002 dB, the
+closed-loop bench reading higher by the buffer's 1 + 1 / A.
+
 ## Second methods
 
 Each bench of a stretch row is held once at tt and 27 C against a second method
@@ -153,20 +200,54 @@ in tests/test_benches.py, with the figures of that run below.
 | cmrr | 114.80 dB | the output's change over a DC common-mode sweep of +-0.1 V | 114.65 dB | 2 dB |
 | swing | 79.68 dB of open-loop gain at 1.65 V | the loop bench's DC gain | 79.93 dB | 3 dB |
 | settle | 27.316 ns | the same bench with a 5 ps step | 27.317 ns | 2 % |
-| startup | 9.54 us | the times at which VBP, VCP and VCN reach 95 % of their final values | 9.61, 9.65 and 8.28 us | same order, and no later |
+| startup | 9.54 us | the times at which VDD - VBP, VDD - VCP, VBN and VCN last leave a band of 5 % around their final values | 7.14, 8.16, 7.05 and 8.28 us | no later |
 
-The start-up case misses its second condition. VBP and VCP sit 0.86 V and
-1.24 V below VDD and follow its ramp, so they reach 95 % of their final values
-later than the supply current reaches 95 % of its own, which follows IREF's
-ramp. Both stay on signoff/pending as listed misses.
+## Start-up
+
+The start-up bench measures the bias lines that hang on VDD from VDD, and VBN
+and VCN from VSS, with the same band of 5 % as the supply current. An earlier
+measure took VBP and VCP from ground, where they follow the VDD ramp and so
+always settled after the current. The rows startup_lag and startup_stuck and
+their cases hold every line against the current and the end of the ramp
+against the operating point. The figures below are from `turquoise-fold sim
+ota --bench startup` on the schematic at the commit that added the cases, the
+worst of the 15 points of each case.
+
+| case | supply current settled | latest line's lag behind the current | end of the ramp against the operating point |
+|---|---|---|---|
+| VDD, VINP and IREF over 10 us | 9.531 to 9.540 us | -0.96 us at ff 125 C | 4.5e-5 % at ss -40 C |
+| IREF from 5 us after VDD | 14.49 to 14.50 us | -1.07 us at ff 125 C | 4.3e-5 % at ff 27 C |
+| a 1 us ramp | 0.955 to 0.960 us | -0.089 us at ff 125 C | 1.2e-4 % at tt -40 C |
+| a 100 us ramp | 95.27 to 95.38 us | -9.66 us at ff 125 C | 4.3e-5 % at ff 27 C |
+| a ramp to 3.0 V | 9.529 to 9.538 us | -0.97 us at ff 125 C | 4.0e-5 % at tt -40 C |
+
+Every case comes up at every point with no stuck state, and VCN is the latest
+line in every run. The supply current follows IREF's ramp, which sets the
+start-up time in each case. The 1 us ramp leaves the least margin, 89 ns.
+The bench's measures are tested on a stand-in of fc_ota in
+tests/cases/startup_stand_in.spice, whose current and lines reach set values
+at set times, with each bound passed by a small step either way.
 
 ## Offset with 1000 samples
 
-`make mc-long` ran 1000 offset samples at tt and 27 C from seed 1 and gave a
-sigma of 2.10 mV, with single samples from -8.90 mV to 5.82 mV. The 40 samples
-of the row give 1.78 mV on the schematic and 1.91 mV on the extracted block at
-the same point; a sigma from 40 samples
-carries a standard error of about 11 %, and these 40 read low.
+`make mc-long` and `make mc-long-post` run 1000 offset samples at tt and 27 C,
+seeds 10001 to 11000, on the schematic and on the extracted block. The figures
+below are from both at the commit that added `make mc-long-post`. The sizing
+step predicts 2.0 mV from the kit's Pelgrom coefficients.
+
+| netlist | sigma of 1000 | mean | samples from | to | sigma of 40, seeds 10001 to 10040 | sigmas of the 25 sets of 40 |
+|---|---|---|---|---|---|---|
+| schematic | 2.10 mV | -0.08 mV | -8.90 mV | 5.82 mV | 1.84 mV | 1.56 to 2.78 mV |
+| extracted | 2.07 mV | -0.24 mV | -6.03 mV | 6.14 mV | 1.69 mV | 1.65 to 2.75 mV |
+
+Both sigmas of 1000 lie within 5 % of the prediction. The row's 40 samples,
+seeds 1 to 40, give 1.78 mV on the schematic and 1.91 mV on the extracted
+block. The sample sigma of 40 normal values falls within 22 % of the true
+sigma with 95 % probability (from the chi distribution with 39 degrees of
+freedom), and the 25 disjoint sets of 40 of each run above spread from 26 %
+below to 33 % above the sigma of 1000. A 40-sample sigma of this design can
+therefore read anywhere from about 1.6 to 2.6 mV, and the highest set above
+reached 2.78 mV, still under the specification's 3 mV.
 
 ## Cross-checks
 
