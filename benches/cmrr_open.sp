@@ -1,5 +1,5 @@
 * Common-mode rejection of the open-loop amplifier at 10 Hz, differential gain over common-mode gain
-.param vdd=3.3
+.param vdd=3.3 cl=1p iref=10u vcm=1.65
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -12,11 +12,11 @@
 * The sources hold the differential input of the first run; VINN sits between FB and INN
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VINP inp 0 dc 1.65 ac 0.5
+VINP inp 0 dc {vcm} ac 0.5
 VINN inn fb dc 0 ac -0.5
-IREF vdd iref 10u
+IREF vdd iref {iref}
 XDUT vdd vss inp inn out iref fc_ota
-CL out 0 1p
+CL out 0 {cl}
 
 * At DC the inductor is a short and the capacitor open, so the operating point is the buffer's. At 10 Hz the
 * 1 TH inductor is 63 TOhm, far above the output resistance of about 30 MOhm, and the 1 F capacitor holds FB at

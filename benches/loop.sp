@@ -1,5 +1,5 @@
 * Loop gain of the unity-gain buffer by a Tian probe between OUT and INN
-.param vdd=3.3
+.param vdd=3.3 cl=1p iref=10u vcm=1.65
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -11,10 +11,10 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VINP inp 0 1.65
-IREF vdd iref 10u
+VINP inp 0 {vcm}
+IREF vdd iref {iref}
 XDUT vdd vss inp inn out iref fc_ota
-CL out 0 1p
+CL out 0 {cl}
 
 * The probe carries the loop from OUT to INN; Iprobe injects into OUT
 Vprobe out inn dc 0 ac 1

@@ -1,5 +1,5 @@
 * Rejection of ripple on VDD at 1 kHz, referred to the input of the unity-gain buffer
-.param vdd=3.3
+.param vdd=3.3 cl=1p iref=10u vcm=1.65
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -12,10 +12,10 @@
 * The buffer's gain is one, so the output's ripple is the input-referred one
 VDD vdd 0 dc {vdd} ac 1
 VSS vss 0 0
-VINP inp 0 1.65
-IREF vdd iref 10u
+VINP inp 0 {vcm}
+IREF vdd iref {iref}
 XDUT vdd vss inp out out iref fc_ota
-CL out 0 1p
+CL out 0 {cl}
 
 .control
 set num_threads=1

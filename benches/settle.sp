@@ -1,5 +1,5 @@
 * Settling of the unity-gain buffer to 0.5 mV after a step from 1.4 V to 1.9 V
-.param vdd=3.3
+.param vdd=3.3 cl=1p iref=10u vcm=1.65
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -14,9 +14,9 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VINP inp 0 pulse(1.4 1.9 20n 1n 1n 2u 4u)
-IREF vdd iref 10u
+IREF vdd iref {iref}
 XDUT vdd vss inp out out iref fc_ota
-CL out 0 1p
+CL out 0 {cl}
 
 .control
 set num_threads=1

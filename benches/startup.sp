@@ -1,5 +1,5 @@
 * Start-up of the buffer and its bias network, VDD, VINP and IREF ramped from 0, IREF perhaps late
-.param vdd=3.3
+.param vdd=3.3 cl=1p iref=10u vcm=1.65
 .param ramp=10u iref_delay=0
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -14,10 +14,10 @@
 * IREF's repeated time point and keeps today's ramp.
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 VSS vss 0 0
-VINP inp 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
-IREF vdd iref dc 10u pwl(0 0 {iref_delay} 0 {iref_delay+ramp} 10u)
+VINP inp 0 dc {vcm} pwl(0 0 {ramp} {vcm})
+IREF vdd iref dc {iref} pwl(0 0 {iref_delay} 0 {iref_delay+ramp} {iref})
 XDUT vdd vss inp out out iref fc_ota
-CL out 0 1p
+CL out 0 {cl}
 
 * The run time grows with the stop time at this step, so each case stops 30 us after its ramps end.
 .tran 10n {iref_delay+ramp+30u} uic

@@ -1,5 +1,5 @@
 * Response of the unity-gain buffer to a 10 mV step, for the time constant of the closed loop
-.param vdd=3.3
+.param vdd=3.3 cl=1p iref=10u vcm=1.65
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -11,10 +11,10 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VINP inp 0 pulse(1.645 1.655 20n 10p 10p 1u 2u)
-IREF vdd iref 10u
+VINP inp 0 pulse({vcm-5m} {vcm+5m} 20n 10p 10p 1u 2u)
+IREF vdd iref {iref}
 XDUT vdd vss inp out out iref fc_ota
-CL out 0 1p
+CL out 0 {cl}
 
 .control
 set num_threads=1

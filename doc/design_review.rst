@@ -404,8 +404,10 @@ a row whose fix is not built yet says so.
      - I3 from the slew target and the load, the tail from the clamp ratio and
        gm1, the phase margin predicted at ff and -40 C, and a supply target
        with margin checked before and after sizing.
-     - The prediction check and the sim step at each load of a sweep.
-     - No.
+     - The prediction check and the sim step at each load of a sweep; tests of
+       the phase-margin prediction at two loads, a load just above the largest
+       that fits, the tail against SR x CL by hand, and pins of some currents.
+     - Yes. tests/test_load.py, and the sweep of doc/sizing.md.
 
 Checked and found sound
 -----------------------

@@ -53,3 +53,29 @@ def test_kit_nokit_is_refused(tmp_path, capsys, design_file, step):
     assert not out.exists()
     with pytest.raises(KitError):
         get_kit("nokit")
+
+
+def test_conditions_default_to_the_specifications():
+    design = load_design(CASES / "design_hand.toml")
+    assert design.conditions == {"cl_pf": 1.0, "iref_ua": 10.0, "vcm_v": 1.65}
+    assert design.bench_parameters() == {"cl": "1p", "iref": "10u", "vcm": "1.65"}
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[conditions]\ncl_pf = 2\n", None),
+    ("[conditions]\ncl_pf = 'two'\n", "conditions.cl_pf = 'two'"),
+    ("[conditions]\ncl_pf = 0\n", "not a positive number"),
+    ("[conditions]\nload_pf = 2\n", "unknown keys: load_pf"),
+    ("conditions = 2\n", "must be a table"),
+])
+def test_conditions_are_read_or_refused(tmp_path, table, message):
+    path = tmp_path / "design.toml"
+    text = (CASES / "design_hand.toml").read_text()
+    # The table goes before the first device table, at the top level of the file
+    head, rest = text.split("[device.", 1)
+    path.write_text(head + table + "\n[device." + rest)
+    if message is None:
+        assert load_design(path).bench_parameters()["cl"] == "2p"
+    else:
+        with pytest.raises(DesignError, match=message):
+            load_design(path)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from turquoise_fold import size
+from turquoise_fold import predict, size
 from turquoise_fold.cli import main, parser
 
 from conftest import ROOT
@@ -56,6 +56,15 @@ def test_first_release_lut_then_size(tmp_path, monkeypatch):
     assert "make update" in sized.stdout
     written = (copy / "build" / "design" / "fc_ota.toml").read_text()
     assert "# QB6 can't reach its VGS at 5 uA" in written and "carries 20 uA" in written
+
+    assert not list((copy / "build" / "design").glob("fc_ota.*.toml"))
+
+    # A design that misses its check is left aside, so that `make update` can't take it
+    monkeypatch.chdir(copy)
+    monkeypatch.setattr(predict, "simulate", lambda *args: {})
+    assert main(["size", "ota", "--spec", "specs/fc_ota.toml", "--cl", "1p"]) == 1
+    assert not (copy / "build" / "design" / "fc_ota.toml").exists()
+    assert (copy / "build" / "design" / "fc_ota.rejected.toml").read_text() == written
 
     # One step fewer than the raise needs is refused, naming the last current tried
     monkeypatch.setattr(size, "BRANCH_STEPS", 5)

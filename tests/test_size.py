@@ -112,7 +112,7 @@ def test_hot_ugf_prediction_against_ngspice(tmp_path, committed):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("kit = 'ihp-sg13g2'\n", "lack vdd"),
+    ("kit = 'ihp-sg13g2'\n", "lack currents.iref_ua"),
     ("kit = 'nokit'\n", "nokit"),
     ("vdd = [\n", "not valid TOML"),
 ])

@@ -276,14 +276,19 @@ def _size(args) -> None:
     figures = sizer.run()
     command = "turquoise-fold size ota"
     text = size.design_text(sizer, figures, str(args.spec), command)
-    path = netlist.write({"fc_ota.toml": text}, args.out)[0]
+
+    # The design becomes fc_ota.toml only once it has passed its check, so that `make update` never takes a
+    # rejected one; an earlier run's file goes first.
+    final, rejected = args.out / "fc_ota.toml", args.out / "fc_ota.rejected.toml"
+    final.unlink(missing_ok=True)
+    rejected.unlink(missing_ok=True)
+    path = netlist.write({"fc_ota.checking.toml": text}, args.out)[0]
     print(size.report(sizer, figures))
-    print(f"wrote {path}; `make update` copies it to design/fc_ota.toml, the design that sim, layout and views read")
     missed = [name for name, _, _, met in sizer.budgets(figures) if not met]
 
     # Prediction check on the typical buffer at 27 C
     design = load_design(path, args.kit)
-    supply = {"vdd": spec.vdd, "vcm": spec.vcm, "iref": spec.iref}
+    supply = {"vdd": spec.vdd, "vcm": spec.vcm, "iref": spec.iref, "cl": spec.cl}
     simulated = predict.simulate(design, kit, args.benches, args.work, str(path), supply)
     bias = figures["operating_point"]
     predicted = dict(figures["typ_27"])
@@ -298,7 +303,11 @@ def _size(args) -> None:
     print(predict.report(rows, simulated))
     misses = [row.name for row in rows if row.miss]
     if missed or misses:
-        raise predict.PredictionMiss(f"{len(misses)} prediction misses and {len(missed)} budgets missed")
+        path.replace(rejected)
+        raise predict.PredictionMiss(f"{len(misses)} prediction misses and {len(missed)} budgets missed; the design "
+                                     f"is left in {rejected}")
+    path.replace(final)
+    print(f"wrote {final}; `make update` copies it to design/fc_ota.toml, the design that sim, layout and views read")
 
 
 def _sim(args) -> int:

@@ -1,12 +1,16 @@
 """The design file: W, L and units of every device."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import tomlfile
 from .kit import Kit, KitError, get_kit
 
 GRID_NM = 5
+
+# The specification's conditions, which every bench holds in its .param line: load, reference current and
+# common mode. A design sized for others names them in its [conditions] table.
+CONDITIONS = {"cl_pf": 1.0, "iref_ua": 10.0, "vcm_v": 1.65}
 
 
 class DesignError(ValueError):
@@ -50,6 +54,12 @@ class Design:
     kit: Kit
     devices: dict
     cells: dict
+    conditions: dict = field(default_factory=lambda: dict(CONDITIONS))
+
+    def bench_parameters(self) -> dict:
+        """The conditions as the benches' parameters, in ngspice's units."""
+        return {"cl": f"{self.conditions['cl_pf']:g}p", "iref": f"{self.conditions['iref_ua']:g}u",
+                "vcm": f"{self.conditions['vcm_v']:g}"}
 
     def device(self, name: str) -> Device:
         try:
@@ -133,4 +143,18 @@ def load_design(path, kit_name: str | None = None) -> Design:
     if not isinstance(plans, dict):
         raise DesignError(f"[cell] of the design file {path} must hold tables")
     cells = {name: _cell(name, entry) for name, entry in plans.items()}
-    return Design(kit, devices, cells)
+    return Design(kit, devices, cells, _conditions(data.get("conditions", {}), path))
+
+
+def _conditions(entry, path) -> dict:
+    if not isinstance(entry, dict):
+        raise DesignError(f"[conditions] of the design file {path} must be a table")
+    unknown = set(entry) - set(CONDITIONS)
+    if unknown:
+        raise DesignError(f"[conditions] of the design file {path} has unknown keys: {', '.join(sorted(unknown))}")
+    conditions = dict(CONDITIONS)
+    for key, value in entry.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DesignError(f"conditions.{key} = {value!r} in the design file {path} is not a positive number")
+        conditions[key] = float(value)
+    return conditions

@@ -119,6 +119,27 @@ class Table:
         vgs = self.vgs_at_current(device, id_w, l_um, w_um, vds, vsb, temp)
         return self.at_vgs(device, quantity, l_um, w_um, vgs, vds, vsb, temp)
 
+    def gm_id_ceiling(self, device: str, l_um: float, w_um: float, vds: float, vsb: float, temp: float) -> float:
+        """gm/ID where gm/ID x fT has fallen to half its peak on the weak-inversion side.
+
+        Past it fT falls faster than gm/ID rises, and a pair pushed there loads the folding nodes for little gm.
+        """
+        vgs, rows = self._curve(device, l_um, w_um, vds, vsb, temp)
+        valid = rows[:, QUANTITIES.index("id_w")] >= np.log(ID_FLOOR)
+        if not np.any(valid):
+            raise LutError(f"{device} carries no current above the floor at L = {l_um} um")
+        natural = self._natural(rows[valid])
+        gm_id = natural[:, QUANTITIES.index("gm_id")]
+        product = gm_id * natural[:, QUANTITIES.index("ft")]
+        peak = int(np.argmax(product))
+        below = np.nonzero(product[:peak] < product[peak] / 2)[0]
+        if not len(below):
+            raise LutError(f"gm/ID x fT of {device} does not fall to half its peak within the table at L = {l_um} um")
+        first = int(below[-1])
+        # Linear between the two grid points that straddle half the peak
+        fraction = (product[peak] / 2 - product[first]) / (product[first + 1] - product[first])
+        return float(gm_id[first] + fraction * (gm_id[first + 1] - gm_id[first]))
+
     def vgs_for(self, device: str, gm_id: float, l_um: float, w_um: float, vds: float, vsb: float,
                 temp: float) -> float:
         """VGS on the strong-inversion side of the gm/ID peak that gives the target gm/ID."""

@@ -87,11 +87,17 @@ def parse_figures(log: str, names: list) -> dict:
     return found
 
 
-def bench_deck(text: str, cells: list, corner: str, temp: float) -> str:
-    """A bench with its own model and cell lines replaced by the run's."""
+def bench_deck(text: str, cells: list, corner: str, temp: float, parameters: dict | None = None) -> str:
+    """A bench with its own model and cell lines replaced by the run's, and parameters of its .param lines set."""
     mos, res = CORNERS[corner]
     lines = text.splitlines()
     kept = [line for line in lines[1:] if not re.match(r"\s*\.(lib|include|inc)\b", line, re.I)]
+    for name, value in (parameters or {}).items():
+        found = [index for index, line in enumerate(kept)
+                 if re.match(r"\s*\.param\b", line, re.I) and re.search(rf"\b{name}=\S+", line)]
+        if len(found) != 1:
+            raise ngspice.NgspiceError(f"the bench has {len(found)} .param lines that set {name}, not one")
+        kept[found[0]] = re.sub(rf"\b{name}=\S+", f"{name}={value}", kept[found[0]])
     head = [lines[0], f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}"]
     head += [f".include {cell}" for cell in cells]
     head.append(f".temp {temp:g}")
@@ -101,8 +107,8 @@ def bench_deck(text: str, cells: list, corner: str, temp: float) -> str:
 def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str, supply: dict) -> dict:
     """Figures of the loop and slew benches and the operating point, at tt and 27 C.
 
-    supply holds vdd, vcm and iref of the sizing, for the operating point; the benches keep
-    their own, which are the specification's conditions.
+    supply holds vdd, vcm, iref and cl of the sizing, for the operating point; the benches take the
+    design's conditions through their .param lines.
     """
     if folder.exists():
         shutil.rmtree(folder)
@@ -112,7 +118,8 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str,
     for bench, names in BENCHES.items():
         run = ngspice.prepare(folder / bench, kit)
         deck = run / f"{bench}.sp"
-        deck.write_text(bench_deck((benches / f"{bench}.sp").read_text(), cells, "typ", 27.0))
+        deck.write_text(bench_deck((benches / f"{bench}.sp").read_text(), cells, "typ", 27.0,
+                                   design.bench_parameters()))
         try:
             log = ngspice.run(deck, kit, timeout=600, strict=False)
         except ngspice.NgspiceError as error:

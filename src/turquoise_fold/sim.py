@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import tomlfile
+from .design import CONDITIONS, load_design
 from .predict import parse_figures
 
 # signoff sim names each run's folder CORNER_temp_T, and CORNER_temp_T_sample_N under mismatch
@@ -133,7 +134,7 @@ def _number(value) -> float | None:
 
 def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list, samples: int | None = None,
                 seed: int | None = None, schematic: bool = True, jobs: int = 1, echo=print, vdd: float | None = None,
-                schematics: Path | None = None) -> int:
+                schematics: Path | None = None, parameters: dict | None = None) -> int:
     """One `signoff sim` of a bench; its lines are passed on as they come, and its exit code returned."""
     if shutil.which("signoff") is None:
         raise SimError("signoff is not on PATH")
@@ -147,6 +148,8 @@ def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list,
         command += ["--at", "temp=" + ",".join(f"{temp:g}" for temp in temps)]
     if vdd is not None:
         command += ["--at", f"vdd={vdd:g}"]
+    for name, value in (parameters or {}).items():
+        command += ["--at", f"{name}={value}"]
     if schematics is not None:
         command += ["-D", f"schematics={schematics}"]
     if schematic:
@@ -290,6 +293,44 @@ def extract(config: Path, echo=print) -> None:
     echo(f"wrote {EXTRACTED}")
 
 
+def used_parameters(deck: Path, parameters: dict) -> dict:
+    """The parameters that a bench uses beyond its .param lines; signoff refuses to set one that it never uses.
+
+    The slew and settling steps, for one, run between fixed levels of the specification's, not about vcm.
+    """
+    body = "\n".join(line for line in deck.read_text().splitlines() if not re.match(r"\s*\.param\b", line, re.I))
+    return {name: value for name, value in parameters.items() if re.search(rf"\b{name}\b", body)}
+
+
+def check_conditions(deck: Path) -> None:
+    """A bench's .param line holds the specification's load, reference current and common mode by name."""
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise SimError(f"cannot read the bench {deck}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"\s*\.param\b", line, re.I):
+            found.update(dict(re.findall(r"\b(\w+)=(\S+)", line)))
+    expected = {"cl": CONDITIONS["cl_pf"] * 1e-12, "iref": CONDITIONS["iref_ua"] * 1e-6, "vcm": CONDITIONS["vcm_v"]}
+    for name, value in expected.items():
+        if name not in found:
+            raise SimError(f"the bench {deck} sets no {name} in a .param line")
+        if not math.isclose(_spice_number(found[name]), value, rel_tol=1e-9):
+            raise SimError(f"the bench {deck} sets {name}={found[name]}, not the specification's {value:g}")
+
+
+def _spice_number(text: str) -> float:
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
+    if not match:
+        return math.nan
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+    try:
+        return float(match.group(1)) * scale[match.group(2)]
+    except ValueError:
+        return math.nan
+
+
 def require_netlists(folder: Path, cells: list) -> None:
     """Every schematic that signoff sim reads, reported once with the command that makes them."""
     missing = [cell for cell in cells if not (folder / f"{cell}.spice").is_file()]
@@ -330,7 +371,7 @@ def bench_runs(setup: Setup, bench: str, corners: list | None, temps: list | Non
 
 
 def simulate(setup: Setup, benches: list, corners: list | None, temps: list | None, out: Path, samples: int | None,
-             seed: int | None, post_layout: bool, jobs: int, echo=print) -> tuple:
+             seed: int | None, post_layout: bool, jobs: int, echo=print, parameters: dict | None = None) -> tuple:
     """Run each bench through signoff sim; returns the rows' values and the benches whose runs failed."""
     if post_layout and not EXTRACTED.is_file():
         raise SimError(f"--post-layout needs the extracted netlist of fc_ota ({EXTRACTED}), which does not exist")
@@ -358,7 +399,8 @@ def simulate(setup: Setup, benches: list, corners: list | None, temps: list | No
         echo(f"[{number}/{len(benches)}] {bench} at {where}"
              + (f", {sampled} samples from seed {seed if seed is not None else 1}" if sampled else ""))
         folder = out / bench
-        code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, counted)
+        code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, counted,
+                           parameters=used_parameters(setup.benches[bench], parameters or {}))
         if code != 0:
             failed.append(bench)
         if any(row.bench == bench for row in setup.rows):
@@ -387,8 +429,17 @@ def main(args) -> int:
         benches = [bench for bench in setup.benches if any(row.bench == bench for row in setup.rows)]
     else:
         benches = parse_list(args.bench, "--bench", list(setup.benches))
+    for bench in benches:
+        check_conditions(setup.benches[bench])
+
+    # A design sized for another load, reference or common mode is simulated in its own
+    design = load_design(args.design, args.kit)
+    parameters = {name: value for name, value in design.bench_parameters().items()
+                  if design.conditions != CONDITIONS}
+    if parameters:
+        print("the design's conditions: " + ", ".join(f"{name} = {value}" for name, value in parameters.items()))
     values, failed = simulate(setup, benches, corners, temps, args.out, args.mc, args.seed, args.post_layout,
-                              args.jobs)
+                              args.jobs, parameters=parameters)
     rows = [row for row in setup.rows if row.bench in benches]
     print()
     print(f"Figures on the {'extracted netlist' if args.post_layout else 'schematic'}, by corner")

@@ -1,11 +1,12 @@
 """gm/ID sizing of the folded-cascode OTA and its bias network from the device tables."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tomlfile
-from .design import GRID_NM
+from .design import CONDITIONS, GRID_NM
 from .families import CLAMPS, FAMILIES, PAIR, FamilyError, centrable_counts, describe, family_of
 from .kit import get_kit
 from .lookup import Table
@@ -40,6 +41,7 @@ ORDER = ["Q1", "Q2", "Q3", "Q4", "Q5", "Q6", "Q7", "Q8", "Q9", "Q10", "Q11", "Q1
 NOMINAL = ("typ", 27.0)
 UGF_CORNER = ("ss", 125.0)
 GAIN_CORNER = ("ff", 125.0)
+MARGIN_CORNER = ("ff", -40.0)
 
 # Devices whose headroom the cascode bias diodes set; every other device keeps headroom_other_v.
 HEADROOM_DEVICES = ("Q3", "Q4", "Q9", "Q10")
@@ -50,6 +52,10 @@ OFF_AT_REST = ("Q12", "Q13")
 
 # A branch may be raised to BRANCH_STEPS / 2 + 1 times its specified current, no further.
 BRANCH_STEPS = 6
+# Rounds of choosing the currents and sizing for them, until the slew target holds with the sized parasitics
+CURRENT_ROUNDS = 6
+# The search for the smallest load that holds the phase margin: this many steps, each this factor larger
+LOAD_SEARCH = (8, 1.1)
 
 # The reference paper's figures, from a 0.18 um node at 1.8 V, printed for comparison only
 PAPER = {"dc_gain_db": 47.0, "power_mw": 0.770}
@@ -57,6 +63,14 @@ PAPER = {"dc_gain_db": 47.0, "power_mw": 0.770}
 
 class SizingError(ValueError):
     pass
+
+
+class SupplyTooHigh(SizingError):
+    """A load whose currents take the supply over its target."""
+
+
+class LoadTooSmall(SizingError):
+    """A load under which the predicted phase margin falls short of its target."""
 
 
 class UnreachableDiode(SizingError):
@@ -108,9 +122,10 @@ class Spec:
     vcm: float
     cl: float
     iref: float
-    tail: float
-    fold: float
+    tail: float | None
+    fold: float | None
     branch: float
+    clamp_ratio: float
     ugf: float
     gain_db: float
     slew: float
@@ -118,6 +133,8 @@ class Spec:
     margin: float
     headroom_other: float
     offset_mv: float
+    supply: float
+    phase_margin: float
     avt: dict
     max_unit_um: float
     min_unit_um: float
@@ -130,11 +147,13 @@ def load_spec(path, cl_pf: float | None = None) -> Spec:
         raise SizingError(f"the sizing targets {path} name no kit")
     get_kit(data["kit"])
 
-    def number(key: str, table: str | None = None) -> float:
+    def number(key: str, table: str | None = None, default=math.nan) -> float | None:
         where = data.get(table, {}) if table else data
         name = f"{table}.{key}" if table else key
         if not isinstance(where, dict) or key not in where:
-            raise SizingError(f"the sizing targets {path} lack {name}")
+            if default is math.nan:
+                raise SizingError(f"the sizing targets {path} lack {name}")
+            return default
         value = where[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SizingError(f"{name} = {value!r} in the sizing targets {path} is not a number")
@@ -147,15 +166,24 @@ def load_spec(path, cl_pf: float | None = None) -> Spec:
         for key, value in pin.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise SizingError(f"device.{name}.{key} = {value!r} in the sizing targets {path} is not a number")
+    # A current left out of the targets is chosen by the sizing from the load
+    iref = number("iref_ua", "currents") * 1e-6
+
+    def microamps(key: str) -> float | None:
+        value = number(key, "currents", None)
+        return None if value is None else value * 1e-6
+
     spec = Spec(
         vdd=number("vdd"), vcm=number("vcm"),
         cl=(cl_pf if cl_pf is not None else number("cl_pf")) * 1e-12,
-        iref=number("iref_ua", "currents") * 1e-6, tail=number("tail_ua", "currents") * 1e-6,
-        fold=number("fold_ua", "currents") * 1e-6, branch=number("bias_branch_ua", "currents") * 1e-6,
+        iref=iref, tail=microamps("tail_ua"), fold=microamps("fold_ua"),
+        branch=number("bias_branch_ua", "currents", iref * 1e6 / 2) * 1e-6,
+        clamp_ratio=number("clamp_ratio", "currents"),
         ugf=number("ugf_mhz", "targets") * 1e6, gain_db=number("gain_db", "targets"),
         slew=number("slew_vus", "targets") * 1e6, headroom=number("headroom_v", "targets"),
         margin=number("headroom_margin_v", "targets"), headroom_other=number("headroom_other_v", "targets"),
-        offset_mv=number("offset_sigma_mv", "targets"),
+        offset_mv=number("offset_sigma_mv", "targets"), supply=number("supply_ua", "targets") * 1e-6,
+        phase_margin=number("phase_margin_deg", "targets"),
         avt={NMOS: number("avt_nmos_mv_um", "mismatch"), PMOS: number("avt_pmos_mv_um", "mismatch")},
         max_unit_um=number("max_unit_w_um", "layout"), min_unit_um=number("min_unit_w_um", "layout"),
         pins=pins,
@@ -173,8 +201,14 @@ def load_spec(path, cl_pf: float | None = None) -> Spec:
         if "w_um" in pin and float(pin["w_um"]) < spec.min_unit_um - 1e-9:
             raise SizingError(f"{path} pins W = {pin['w_um']} um on {name}, below the unit floor of "
                               f"{spec.min_unit_um} um that its layout row needs")
-    if not spec.fold < spec.tail:
-        raise SizingError("the folding current must lie below the tail current, or the clamps never conduct")
+    if not 0.5 < spec.clamp_ratio < 1:
+        raise SizingError(f"currents.clamp_ratio = {spec.clamp_ratio} must lie between 0.5, where the folded "
+                          "current vanishes, and 1, where the clamps never conduct")
+    if spec.fold is not None and spec.tail is not None:
+        if not spec.fold < spec.tail:
+            raise SizingError("the folding current must lie below the tail current, or the clamps never conduct")
+        if not spec.fold > spec.tail / 2:
+            raise SizingError("the folding current must exceed half the tail current, or no current folds")
     if not 0 < spec.min_unit_um <= spec.max_unit_um:
         raise SizingError(f"the unit floor {spec.min_unit_um} um must lie below the ceiling {spec.max_unit_um} um")
     return spec
@@ -245,9 +279,11 @@ class Sizer:
         self._lines = {}
         # The VCN and VCP branches, by the mirror output that feeds each; raised where a diode can't reach its VGS
         self.branches = {"QB5": spec.branch, "QB3": spec.branch}
+        # I3 and the tail current; those that the targets leave free are chosen from the load
+        self.fold, self.tail = spec.fold, spec.tail
         self.reference_widths = {}
         self.notes = []
-        for needed in (NOMINAL, UGF_CORNER, GAIN_CORNER):
+        for needed in (NOMINAL, UGF_CORNER, GAIN_CORNER, MARGIN_CORNER):
             if needed not in self.conditions:
                 raise SizingError(f"the tables lack {needed[0]} at {needed[1]:g} C")
 
@@ -259,8 +295,8 @@ class Sizer:
 
     def _ratios(self, members: tuple) -> dict:
         spec = self.spec
-        currents = {"Q11": spec.iref, "Q3": spec.fold, "Q4": spec.fold, "QB5": self.branches["QB5"],
-                    "QB1": spec.iref, "QB2": spec.iref, "QB3": self.branches["QB3"], "QT": spec.tail}
+        currents = {"Q11": spec.iref, "Q3": self.fold, "Q4": self.fold, "QB5": self.branches["QB5"],
+                    "QB1": spec.iref, "QB2": spec.iref, "QB3": self.branches["QB3"], "QT": self.tail}
         return {name: currents.get(name, 1.0) / currents.get(members[0], 1.0) for name in members}
 
     def plan_units(self, name: str, width: float) -> dict:
@@ -385,7 +421,7 @@ class Sizer:
         vsg = spec.vdd - n["VBP"]
 
         # The core's currents come from the tail and the folding sources at their own VDS
-        i3, tail_current = spec.fold, spec.tail
+        i3, tail_current = self.fold, self.tail
         for _ in range(40):
             folded = i3 - tail_current / 2
             s7, mg, q9, q7 = self.mirror(condition, n["VCN"], folded)
@@ -610,9 +646,122 @@ class Sizer:
                 + (s["Q8"]["cgdol_w"] + s["Q8"]["cjd_w"]) * d["Q8"].w_um
                 + s["Q2"]["cgdol_w"] * d["Q2"].w_um)
 
-    def run(self) -> dict:
+    # Currents from the load
+
+    def choose_currents(self, cl_total: float, shortfall: float, least_fold: float = 0.0) -> None:
+        """I3 and the tail current for the load, where the targets leave them free.
+
+        I3 limits both slew edges, so it carries the slew target into the load at ss and 125 C, scaled by the
+        ratio of the nominal I3 to the mirrored one there, and is at least least_fold. The tail is I3 over the clamp
+        ratio, or more where the pair would need a gm/ID above its ceiling for gm1. I3 moves in steps of IREF and
+        the tail in half steps, which keeps the families' unit counts small.
+        """
         spec = self.spec
-        folded = spec.fold - spec.tail / 2
+        fold_step, tail_step = spec.iref, spec.iref / 2
+        need_fold = max(spec.slew * cl_total * shortfall, least_fold)
+        gm1 = 2 * math.pi * spec.ugf * cl_total
+        corner, temp = UGF_CORNER
+        try:
+            ceiling = self.tables[corner].gm_id_ceiling(NMOS, self.devices["Q1"].l_um, spec.max_unit_um, 1.5, 0.7,
+                                                        temp)
+        except LutError as error:
+            raise SizingError(f"the pair's gm/ID ceiling at ss and 125 C: {error}") from None
+        need_tail = 2 * gm1 / ceiling
+        self.pair_ceiling = ceiling
+
+        def up(value, step):
+            return step * math.ceil(value / step - 1e-9)
+
+        def down(value, step):
+            return step * math.floor(value / step + 1e-9)
+
+        if spec.tail is None and spec.fold is None:
+            tail = up(max(need_tail, need_fold / spec.clamp_ratio), tail_step)
+            while down(spec.clamp_ratio * tail, fold_step) < need_fold:
+                tail += tail_step
+            self.tail, self.fold = tail, down(spec.clamp_ratio * tail, fold_step)
+        elif spec.tail is None:
+            self.tail = up(max(need_tail, spec.fold / spec.clamp_ratio), tail_step)
+        else:
+            self.fold = down(spec.clamp_ratio * spec.tail, fold_step)
+            if self.fold <= spec.tail / 2:
+                raise SizingError(f"the pinned tail of {spec.tail * 1e6:g} uA leaves no I3 in steps of "
+                                  f"{fold_step * 1e6:g} uA between half the tail and {spec.clamp_ratio:g} of it")
+
+    def supply_before(self) -> float:
+        """The supply current of the chosen currents: I3 + I4, which hold the tail, IREF, Q11 and the two branches."""
+        return 2 * self.fold + 2 * self.spec.iref + sum(self.branches.values())
+
+    def refuse_supply(self, needed: float, where: str, search: bool) -> None:
+        spec = self.spec
+        message = (f"a load of {spec.cl * 1e12:g} pF needs {needed * 1e6:.1f} uA {where}, above the supply target of "
+                   f"{spec.supply * 1e6:g} uA (I3 {self.fold * 1e6:g} uA, tail {self.tail * 1e6:g} uA)")
+        if search:
+            largest = largest_load(spec, self.tables)
+            message += f"; the largest load that fits is {largest * 1e12:.2f} pF" if largest else "; no load fits"
+        raise SupplyTooHigh(message)
+
+    def worst_supply(self) -> tuple:
+        """The supply current at the worst point and where, for the present widths."""
+        return greatest({c: supply_current(self.bias(c), self.spec.iref) for c in self.conditions})
+
+    def run(self, search: bool = True) -> dict:
+        """Size every device; a refused load names the largest or smallest load that passes where search is on."""
+        spec = self.spec
+        free = self.fold is None or self.tail is None
+        cout, shortfall = 0.0, 1.0
+        # The mirrored I3 at ss and 125 C and the output's parasitics come from the sizing, so the currents are
+        # chosen again from them. I3 steps down while a smaller one would do and up while the sized one misses
+        # the slew target, and the least that holds it is kept.
+        if free:
+            self.choose_currents(spec.cl, 1.0)
+        held = {}
+        for _ in range(CURRENT_ROUNDS):
+            currents = (self.fold, self.tail)
+            if self.supply_before() > spec.supply:
+                self.refuse_supply(self.supply_before(), "at rest", search)
+            self.size_devices()
+            if not free:
+                break
+            bias = self.bias(UGF_CORNER)
+            cout, shortfall = self.output_capacitance(bias), self.fold / bias.states["Q3"]["id"]
+            held[currents] = bias.states["Q3"]["id"] >= spec.slew * (spec.cl + cout)
+            if held[currents]:
+                self.choose_currents(spec.cl + cout, shortfall)
+                if self.fold >= currents[0] or (self.fold, self.tail) in held:
+                    self.fold, self.tail = currents
+                    break
+            else:
+                self.choose_currents(spec.cl + cout, shortfall, least_fold=currents[0] + spec.iref)
+                # A pinned I3 can't rise; its slew budget is then reported as missed
+                if (self.fold, self.tail) == currents:
+                    break
+                if held.get((self.fold, self.tail)):
+                    self.size_devices()
+                    break
+        else:
+            raise SizingError(f"the currents for a load of {spec.cl * 1e12:g} pF did not settle in "
+                              f"{CURRENT_ROUNDS} rounds")
+        figures = self.predict()
+
+        # The supply at the worst of the points, and the phase margin at ff and -40 C
+        worst = figures["supply_worst_ua"] * 1e-6
+        if worst > spec.supply:
+            self.refuse_supply(worst, f"at {figures['supply_worst_at']}", search)
+        if figures["phase_margin"]["pm_deg"] < spec.phase_margin:
+            message = (f"the predicted phase margin at ff and -40 C is {figures['phase_margin']['pm_deg']:.1f} deg, "
+                       f"under the target of {spec.phase_margin:g} deg, at a load of {spec.cl * 1e12:g} pF")
+            if free and search:
+                smallest = smallest_load(spec, self.tables)
+                message += (f"; the smallest load that holds it is {smallest * 1e12:.2f} pF" if smallest else
+                            f"; no load up to {LOAD_SEARCH[1] ** LOAD_SEARCH[0]:.1f} times this one holds it")
+            raise LoadTooSmall(message)
+        return figures
+
+    def size_devices(self) -> None:
+        """Every width for the present currents."""
+        spec = self.spec
+        folded = self.fold - self.tail / 2
 
         # Mirror references and current sources at their role's gm/ID, typical corner
         for name, current, vds, vsb in (("Q11", spec.iref, 1.0, 0.0), ("QB1", spec.iref, 0.9, 0.0),
@@ -629,7 +778,7 @@ class Sizer:
 
         # Cascode bias diodes for the headroom of Q3/Q4 and Q9/Q10 at every condition: first at the currents of
         # the specification, then once more at those that the network's mirrors give.
-        self.size_diodes({c: (spec.fold, folded) for c in self.conditions})
+        self.size_diodes({c: (self.fold, folded) for c in self.conditions})
         biases = {c: self.bias(c) for c in self.conditions}
         self.size_diodes({c: (b.states["Q3"]["id"], b.states["Q9"]["id"]) for c, b in biases.items()})
 
@@ -639,9 +788,7 @@ class Sizer:
             bias = self.bias(UGF_CORNER)
             self.size_pair(spec.cl + self.output_capacitance(bias))
         self.widen_pair_for_offset()
-
         check_drawable(self.devices, spec, self.lengths)
-        return self.predict()
 
     # Predictions
 
@@ -669,14 +816,44 @@ class Sizer:
                 "cout_pf": (cl_total - spec.cl) * 1e12,
             }
         # I3 + I4 hold the tail; IREF, Q11 and the VCP and VCN branches add to them
-        states = biases[NOMINAL].states
-        supply = 2 * states["Q3"]["id"] + spec.iref + states["Q11"]["id"] + states["QB4"]["id"] + states["QB6"]["id"]
+        supplies = {c: supply_current(b, spec.iref) for c, b in biases.items()}
+        supply = supplies[NOMINAL]
+        worst, worst_supply = greatest(supplies)
+        figures["supply_worst_ua"] = worst_supply * 1e6
+        figures["supply_worst_at"] = f"{worst[0]} and {worst[1]:g} C"
+        figures["phase_margin"] = self.phase_margin(biases[MARGIN_CORNER])
         figures["supply_ua"] = supply * 1e6
         figures["power_mw"] = supply * spec.vdd * 1e3
         figures["headroom"] = headrooms(biases)
         figures["offset_sigma_mv"] = self.offset(biases[NOMINAL])
         figures["operating_point"] = biases[NOMINAL]
         return figures
+
+    def phase_margin(self, bias: Bias) -> dict:
+        """The phase margin from the folding pole and the mirror's pole-zero doublet, with the tables' capacitances.
+
+        Half of gm1 reaches the output through F2 and Q6, the other half through F1, Q5 and the mirror, so the
+        loop gain carries the folding pole once and the mirror's pole with a zero at twice its frequency.
+        """
+        s, d = bias.states, self.devices
+
+        def drain(name):
+            return (s[name]["cgd_w"] + s[name]["cgdol_w"] + s[name]["cjd_w"]) * d[name].w_um
+
+        # F1 holds Q1's and Q3's drains, Q5's source and the clamp's source; the junction of a source is taken
+        # as that of a drain.
+        folding = ((s["Q1"]["cgdol_w"] + s["Q1"]["cjd_w"]) * d["Q1"].w_um + drain("Q3")
+                   + (s["Q5"]["cgs_w"] + s["Q5"]["cgdol_w"] + s["Q5"]["cjd_w"]) * d["Q5"].w_um
+                   + s["Q1"]["cjd_w"] * d["Q12"].w_um)
+        mirror = s["Q9"]["cgg_w"] * d["Q9"].w_um + s["Q10"]["cgg_w"] * d["Q10"].w_um + drain("Q7") + drain("Q5")
+        folding_pole = s["Q5"]["gm"] * (1 + s["Q5"]["gmb_gm"]) / (2 * math.pi * folding)
+        mirror_pole = s["Q9"]["gm"] / (2 * math.pi * mirror)
+        cl_total = self.spec.cl + self.output_capacitance(bias)
+        ugf = s["Q1"]["gm"] / (2 * math.pi * cl_total)
+        pm = 90 - math.degrees(math.atan(ugf / folding_pole) + math.atan(ugf / mirror_pole)
+                               - math.atan(ugf / (2 * mirror_pole)))
+        return {"pm_deg": pm, "ugf_mhz": ugf / 1e6, "folding_pole_mhz": folding_pole / 1e6,
+                "mirror_pole_mhz": mirror_pole / 1e6, "folding_ff": folding * 1e15, "mirror_ff": mirror * 1e15}
 
     def offset(self, bias: Bias) -> float:
         """Input offset sigma from the pair, Q9/Q10 and Q3/Q4, referred by gm."""
@@ -705,6 +882,48 @@ class Sizer:
         # Designed headrooms sit on their target, so they are met within 0.1 mV
         return [(name, value, target, value >= target - 1e-4 if at_least else value <= target + 1e-9)
                 for name, value, target, at_least in rows]
+
+
+def largest_load(spec: Spec, tables: dict) -> float | None:
+    """The largest load whose currents keep the supply within its target at the worst point, in F.
+
+    I3 steps down from the most that the target allows at rest until a sizing at it fits at every point; the
+    load is then what that I3, as mirrored at ss and 125 C, drives at the slew target with the sized parasitics.
+    """
+    rest = 2 * spec.iref + 2 * spec.branch
+    fold = spec.iref * math.floor((spec.supply - rest) / 2 / spec.iref + 1e-9)
+    while fold > 0:
+        tail = spec.iref / 2 * math.ceil(fold / spec.clamp_ratio / (spec.iref / 2) - 1e-9)
+        sizer = Sizer(dataclasses.replace(spec, fold=fold, tail=tail), tables)
+        try:
+            sizer.size_devices()
+        except SizingError:
+            return None
+        if sizer.worst_supply()[1] <= spec.supply:
+            bias = sizer.bias(UGF_CORNER)
+            return bias.states["Q3"]["id"] / spec.slew - sizer.output_capacitance(bias)
+        fold -= spec.iref
+    return None
+
+
+def smallest_load(spec: Spec, tables: dict) -> float | None:
+    """The smallest of a rising series of loads whose sizing holds the phase-margin target, in F."""
+    steps, factor = LOAD_SEARCH
+    for step in range(1, steps + 1):
+        load = spec.cl * factor ** step
+        try:
+            Sizer(dataclasses.replace(spec, cl=load), tables).run(search=False)
+        except LoadTooSmall:
+            continue
+        except SizingError:
+            return None
+        return load
+    return None
+
+
+def supply_current(bias: Bias, iref: float) -> float:
+    s = bias.states
+    return 2 * s["Q3"]["id"] + iref + s["Q11"]["id"] + s["QB4"]["id"] + s["QB6"]["id"]
 
 
 def least_room(vgs: dict, windows: dict) -> tuple:
@@ -739,6 +958,10 @@ def design_text(sizer: Sizer, figures: dict, spec_path: str, command: str) -> st
     lines = [f"# Written by {command} from {spec_path}; re-size rather than edit.",
              'kit = "ihp-sg13g2"', ""]
     lines += [f"# {note}" for note in sizer.notes] + ([""] if sizer.notes else [])
+    conditions = {"cl_pf": sizer.spec.cl * 1e12, "iref_ua": sizer.spec.iref * 1e6, "vcm_v": sizer.spec.vcm}
+    if any(abs(value - CONDITIONS[key]) > 1e-9 for key, value in conditions.items()):
+        lines += ["# The load, reference current and common mode that the benches take for this design",
+                  "[conditions]"] + [f"{key} = {value:g}" for key, value in conditions.items()] + [""]
     for name in ORDER:
         device = d[name]
         lines += [f"[device.{name}]", f'model = "{model(name)}"', f"w_um = {device.w_um:.3f}",
@@ -791,6 +1014,16 @@ def report(sizer: Sizer, figures: dict) -> str:
         rows.append(f"{key:<18}" + "".join(f"{figures[c][key]:10.2f}" for c in ("typ_27", "ss_125", "ff_125")) + f"  {unit}")
     rows.append(f"supply current {figures['supply_ua']:.1f} uA, power {figures['power_mw']:.3f} mW at 3.3 V; "
                 f"offset sigma {figures['offset_sigma_mv']:.2f} mV")
+    pinned = sizer.spec.fold is not None and sizer.spec.tail is not None
+    rows.append(f"load {sizer.spec.cl * 1e12:g} pF: I3 {sizer.fold * 1e6:g} uA and tail {sizer.tail * 1e6:g} uA, "
+                + ("pinned by the targets" if pinned else "chosen from the load"))
+    rows.append(f"supply current at the worst point {figures['supply_worst_ua']:.1f} uA at "
+                f"{figures['supply_worst_at']}, against the sizing target of {sizer.spec.supply * 1e6:g} uA")
+    margin = figures["phase_margin"]
+    rows.append(f"phase margin at ff and -40 C {margin['pm_deg']:.1f} deg predicted, with the UGF at "
+                f"{margin['ugf_mhz']:.1f} MHz, the folding pole at {margin['folding_pole_mhz']:.0f} MHz "
+                f"({margin['folding_ff']:.0f} fF) and the mirror's at {margin['mirror_pole_mhz']:.0f} MHz "
+                f"({margin['mirror_ff']:.0f} fF), against the target of {sizer.spec.phase_margin:g} deg")
     rows.append(f"reference paper, for comparison only (0.18 um node at 1.8 V): DC gain {PAPER['dc_gain_db']:g} dB, "
                 f"power {PAPER['power_mw']:.3f} mW")
     rows.append("")

@@ -9,7 +9,7 @@ VSS vss 0 0
 VINP inp 0 {{ vcm }}
 IREF vdd iref {{ iref }}
 XDUT vdd vss inp out out iref fc_ota
-CL out 0 1p
+CL out 0 {{ cl }}
 
 .control
 set num_threads=1

@@ -1,0 +1,184 @@
+"""Sizing for the load: currents chosen from CL, the phase-margin prediction and the supply refusal."""
+
+import dataclasses
+import os
+import re
+
+import pytest
+
+from turquoise_fold import lut, netlist, ngspice, predict, sim, size
+from turquoise_fold.design import CONDITIONS, load_design
+from turquoise_fold.kit import get_kit
+from turquoise_fold.lookup import Table
+
+from conftest import ROOT
+
+KIT = get_kit("ihp-sg13g2")
+PINNED = ROOT / "specs" / "fc_ota.toml"
+UNPINNED = ROOT / "specs" / "fc_ota_unpinned.toml"
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    """The tables of `make lut`, swept once for this module."""
+    out = tmp_path_factory.mktemp("lut")
+    paths = lut.build(KIT, ["sg13_hv_nmos", "sg13_hv_pmos"], [0.5, 1.0, 2.0, 4.0, 10.0],
+                      ["typ", "ff", "ss", "sf", "fs"], [-40.0, 27.0, 125.0], out, os.cpu_count() or 1)
+    return {path.stem: Table.load(path) for path in paths}
+
+
+@pytest.fixture(scope="module")
+def committed(tables):
+    """The committed sizing targets, whose currents are pinned, sized again."""
+    sizer = size.Sizer(size.load_spec(PINNED), tables)
+    return sizer, sizer.run()
+
+
+@pytest.fixture(scope="module")
+def two_picofarads(tables):
+    sizer = size.Sizer(size.load_spec(UNPINNED, 2.0), tables)
+    return sizer, sizer.run()
+
+
+def test_pinned_currents_keep_the_committed_design(committed):
+    sizer, figures = committed
+    text = size.design_text(sizer, figures, "specs/fc_ota.toml", "turquoise-fold size ota")
+    assert text == (ROOT / "design" / "fc_ota.toml").read_text()
+    assert (sizer.fold, sizer.tail) == (pytest.approx(40e-6), pytest.approx(50e-6))
+
+
+def test_tail_against_the_slew_by_hand(two_picofarads):
+    """At 2 pF, SR x CL with the output's parasitics is about 61.5 uA at ss and 125 C. The mirror gives I3 about 4 %
+    above its nominal there, so the least step of IREF that carries it is 60 uA, and the tail is 60 / 0.8 = 75 uA,
+    a whole half step of IREF."""
+    sizer, figures = two_picofarads
+    by_hand = 30e6 * (2e-12 + figures["ss_125"]["cout_pf"] * 1e-12)
+    assert 61e-6 < by_hand < 62e-6
+    assert sizer.fold == pytest.approx(60e-6) and sizer.tail == pytest.approx(75e-6)
+    mirrored = sizer.bias(size.UGF_CORNER).states["Q3"]["id"]
+    assert mirrored >= by_hand > mirrored * (sizer.fold - 10e-6) / sizer.fold
+    assert sizer.fold / sizer.tail <= 0.8
+    assert figures["ss_125"]["slew_vus"] >= 30.0
+
+
+def loop_margin(design, folder, parameters) -> float:
+    """The loop bench at ff and -40 C on a design's netlists, in its own load."""
+    cells = netlist.write(netlist.render(design, "turquoise-fold size ota", "test"), folder / "cells")
+    run = ngspice.prepare(folder / "loop", KIT)
+    deck = run / "loop.sp"
+    deck.write_text(predict.bench_deck((ROOT / "benches" / "loop.sp").read_text(),
+                                       [str(path.resolve()) for path in cells], "ff", -40.0, parameters))
+    return predict.parse_figures(ngspice.run(deck, KIT, strict=False), ["pm_deg"])["pm_deg"]
+
+
+def test_phase_margin_prediction_against_the_loop_bench_at_two_loads(committed, two_picofarads, tmp_path):
+    for label, (sizer, figures) in (("one", committed), ("two", two_picofarads)):
+        path = tmp_path / f"{label}.toml"
+        path.write_text(size.design_text(sizer, figures, "test", "test"))
+        design = load_design(path)
+        simulated = loop_margin(design, tmp_path / label, design.bench_parameters())
+        assert figures["phase_margin"]["pm_deg"] == pytest.approx(simulated, abs=3.0), label
+
+
+def test_a_load_just_above_the_largest_that_fits_is_refused(tables):
+    with pytest.raises(size.SupplyTooHigh) as refused:
+        size.Sizer(size.load_spec(UNPINNED, 2.72), tables).run()
+    message = str(refused.value)
+    needed = float(re.search(r"needs ([0-9.]+) uA", message).group(1))
+    largest = float(re.search(r"the largest load that fits is ([0-9.]+) pF", message).group(1))
+    assert needed > 225.0
+    assert 2.69 <= largest < 2.72
+
+
+# Pins of some currents, and the choice of the others
+
+def chosen(tables, text: str, load_pf: float = 1.0) -> tuple:
+    spec = size.load_spec(UNPINNED, load_pf)
+    spec = dataclasses.replace(spec, **text)
+    sizer = size.Sizer(spec, tables)
+    sizer.choose_currents(spec.cl + 0.03e-12, 1.0)
+    return sizer.fold, sizer.tail
+
+
+def test_a_pinned_tail_frees_i3(tables):
+    fold, tail = chosen(tables, {"tail": 60e-6})
+    assert (fold, tail) == (pytest.approx(40e-6), 60e-6)
+
+
+def test_a_pinned_i3_frees_the_tail(tables):
+    fold, tail = chosen(tables, {"fold": 40e-6})
+    assert (fold, tail) == (40e-6, pytest.approx(50e-6))
+
+
+def test_free_currents_at_one_picofarad_are_the_committed_ones(tables):
+    assert chosen(tables, {}) == (pytest.approx(40e-6), pytest.approx(50e-6))
+
+
+def test_a_pinned_tail_that_leaves_no_i3_is_refused(tables):
+    with pytest.raises(size.SizingError, match="pinned tail of 10 uA leaves no I3"):
+        chosen(tables, {"tail": 10e-6})
+
+
+def test_the_pair_ceiling_raises_the_tail(tables):
+    """A UGF target that asks the pair for more gm/ID than its ceiling raises the tail to 2 gm1 / ceiling."""
+    fold, tail = chosen(tables, {"ugf": 200e6})
+    sizer = size.Sizer(size.load_spec(UNPINNED, 1.0), tables)
+    sizer.choose_currents(1.03e-12, 1.0)
+    gm1 = 2 * 3.141592653589793 * 200e6 * 1.03e-12
+    assert tail >= 2 * gm1 / sizer.pair_ceiling > 50e-6
+    assert fold <= 0.8 * tail
+
+
+def test_the_unpinned_targets_differ_only_in_the_currents():
+    pinned, unpinned = size.load_spec(PINNED), size.load_spec(UNPINNED)
+    assert unpinned.fold is None and unpinned.tail is None
+    assert dataclasses.replace(unpinned, fold=pinned.fold, tail=pinned.tail) == pinned
+
+
+# The benches' conditions
+
+def test_every_bench_holds_the_specifications_conditions():
+    spec = size.load_spec(PINNED)
+    assert (spec.cl * 1e12, spec.iref * 1e6, spec.vcm) == pytest.approx(
+        (CONDITIONS["cl_pf"], CONDITIONS["iref_ua"], CONDITIONS["vcm_v"]))
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        sim.check_conditions(deck)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" cl=1p ", " cl=2p ", "sets cl=2p, not the specification's 1e-12"),
+    (" iref=10u ", " iref=9u ", "sets iref=9u"),
+    (" vcm=1.65", " vcm=1.6", "sets vcm=1.6"),
+    (" cl=1p ", " ", "sets no cl"),
+    (" cl=1p ", " cl=one ", "sets cl=one"),
+])
+def test_a_bench_with_other_conditions_fails(tmp_path, old, new, message):
+    deck = tmp_path / "loop.sp"
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    assert old in text
+    deck.write_text(text.replace(old, new, 1))
+    with pytest.raises(sim.SimError, match=message):
+        sim.check_conditions(deck)
+
+
+def test_conditions_reach_the_deck():
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    deck = predict.bench_deck(text, [], "typ", 27.0, {"cl": "2p", "iref": "10u", "vcm": "1.65"})
+    assert ".param vdd=3.3 cl=2p iref=10u vcm=1.65" in deck
+    with pytest.raises(ngspice.NgspiceError, match="0 .param lines that set load"):
+        predict.bench_deck(text, [], "typ", 27.0, {"load": "2p"})
+
+
+def test_sim_passes_the_designs_conditions(monkeypatch, tmp_path):
+    asked = []
+
+    def record(setup, bench, out, corners, temps, samples=None, *rest, parameters=None, **options):
+        asked.append(parameters)
+        return 0
+
+    monkeypatch.setattr(sim, "run_signoff", record)
+    monkeypatch.chdir(ROOT)
+    setup = sim.load_setup(ROOT / "signoff" / "fc_ota.toml")
+    sim.simulate(setup, ["loop"], ["tt"], [27.0], tmp_path, None, None, False, 1, echo=lambda line: None,
+                 parameters={"cl": "2p", "iref": "10u", "vcm": "1.65"})
+    assert asked == [{"cl": "2p", "iref": "10u", "vcm": "1.65"}]

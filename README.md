@@ -161,6 +161,33 @@ keep VDS - VDSAT of 0.1 V plus a margin of 0.05 V at their worst point, and
 every other device that is on at rest keeps 0.05 V. The UGF and slew budgets are
 met at ss and 125 C and the gain budget at ff and 125 C.
 
+### Sizing for the load
+
+specs/fc_ota.toml pins the tail current at 50 uA and I3 at 40 uA, which is the
+committed design. specs/fc_ota_unpinned.toml leaves both free, and `--cl` then
+sizes the currents too. I3 limits both slew edges, so it carries the slew
+target into the load with the output's parasitics at ss and 125 C, as the
+mirror gives it there. The tail is I3 over the clamp ratio of 0.8, so that the
+clamps act. Where the UGF target would push the pair's gm/ID past its ceiling,
+the gm/ID at which gm/ID x fT has fallen to half its peak on the weak-inversion
+side, the tail is raised to 2 gm1 over that ceiling. I3 moves in steps of IREF
+and the tail in half steps, which keeps the families' unit counts small, and
+the currents are chosen again until the slew target holds with the sized
+parasitics. A spec may pin one current and leave the other free. The bias
+branches stay at half of IREF.
+
+The supply current is held to the sizing target of 225 uA twice, at rest
+before the widths are sized and at the worst of the 15 points after. A load
+that doesn't fit is refused with the current that it needs and the largest
+load that fits. The phase margin at ff and -40 C is predicted from the folding
+pole at F1, whose capacitance holds the drains of Q1 and Q3 and the sources of
+Q5 and Q12, and from the mirror's pole at MG with its zero at twice its
+frequency, with the tables' capacitances. It is held to 65 deg, and a smaller
+load that misses it is refused with the smallest that holds it. A design sized
+for a load other than the specification's 1 pF names its load, reference
+current and common mode in a [conditions] table, and sim and the prediction
+check pass them to the benches by name. doc/sizing.md gives a sweep of loads.
+
 The prediction check then runs the typical unity-gain buffer at 27 C in
 ngspice through benches/loop.sp and benches/slew.sp and an operating point. The
 gain must fall within 3 dB, the UGF and slew rate within 20 %, each device's gm
@@ -175,7 +202,7 @@ committed in design/fc_ota.toml.
 | DC gain | 80.0 dB | 79.9 dB | 79.7 dB at ff and 125 C |
 | UGF | 53.5 MHz | 46.6 MHz | 43.0 MHz at ss and 125 C |
 | slew rate | 40.7 V/us | 44.0 rising, 40.9 falling | 40.3 V/us at ss and 125 C |
-| phase margin | not predicted | 70.1 deg | |
+| phase margin | not predicted at tt | 70.1 deg | 71.7 deg at ff and -40 C |
 | supply current | 115.4 uA | | |
 | offset sigma | 2.0 mV | | |
 
@@ -183,9 +210,11 @@ The reference paper reports 47 dB and 0.770 mW for its OTA, in a 0.18 um node
 at 1.8 V. These are printed beside our figures for comparison only; at 3.3 V and
 115 uA our OTA draws 0.381 mW.
 
-The benches are plain ngspice decks that print "name = value". Each also runs
-alone from benches/ once the kit's .spiceinit is copied beside it and PDK is
-set to ihp-sg13g2.
+The benches are plain ngspice decks that print "name = value". Each names the
+load, the reference current and the common mode once, in its .param line beside
+vdd (cl=1p iref=10u vcm=1.65, the specification's values), so that each also
+runs alone from benches/ once the kit's .spiceinit is copied beside it and PDK
+is set to ihp-sg13g2. sim refuses a bench whose .param line holds other values.
 
 | bench | method | prints |
 |---|---|---|
@@ -351,7 +380,8 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | src/turquoise_fold/ | the package: command, kit, tables and lookup, families, sizing, design file, netlists and the layout generator |
 | src/turquoise_fold/templates/ | Jinja2 templates of the cell netlists, the sweep deck and the check's operating point |
 | benchmarks/ | the sweep's benchmark, which CI does not run |
-| specs/fc_ota.toml | sizing targets and pins |
+| specs/fc_ota.toml | sizing targets and pins, with the committed design's currents |
+| specs/fc_ota_unpinned.toml | the same targets with the tail current and I3 left to the sizing |
 | design/fc_ota.toml | W, L and units of every device with the predictions, written by the sizing step |
 | benches/ | ngspice benches |
 | cells/ | schematic netlists, copied from build/cells |

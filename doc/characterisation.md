@@ -171,7 +171,9 @@ Each mismatch column gives the worst of the 40 samples.
 | ss -40 C | 112.5 dB | 75.4 dB | 72.3 dB |
 | ss 27 C | 113.9 dB | 75.9 dB | 72.7 dB |
 
-Mismatch costs 26 to 33 dB of PSRR and 37 to 42 dB of CMRR. Both rows meet
+signoff's spec check on the extracted block, in the CI run of the commit that
+added these rows, gave the same worst samples, 82.61 dB of PSRR at tt and 27 C and 72.29 dB of
+CMRR at ss and -40 C. Mismatch costs 26 to 33 dB of PSRR and 37 to 42 dB of CMRR. Both rows meet
 their goals in every sample, the CMRR with 2.3 dB to spare on the extracted
 block at ss and -40 C. The extracted block draws other mismatch values than
 the schematic for the same seed, because its devices are numbered otherwise,
@@ -211,7 +213,9 @@ always settled after the current. The rows startup_lag and startup_stuck and
 their cases hold every line against the current and the end of the ramp
 against the operating point. The figures below are from `turquoise-fold sim
 ota --bench startup` on the schematic at the commit that added the cases, the
-worst of the 15 points of each case.
+worst of the 15 points of each case. The ramp to 3.0 V was run again at the
+commit that gave the benches their conditions by name, where its input moved
+from VDD/2 to the common mode of 1.65 V.
 
 | case | supply current settled | latest line's lag behind the current | end of the ramp against the operating point |
 |---|---|---|---|
@@ -219,10 +223,12 @@ worst of the 15 points of each case.
 | IREF from 5 us after VDD | 14.49 to 14.50 us | -1.07 us at ff 125 C | 4.3e-5 % at ff 27 C |
 | a 1 us ramp | 0.955 to 0.960 us | -0.089 us at ff 125 C | 1.2e-4 % at tt -40 C |
 | a 100 us ramp | 95.27 to 95.38 us | -9.66 us at ff 125 C | 4.3e-5 % at ff 27 C |
-| a ramp to 3.0 V | 9.529 to 9.538 us | -0.97 us at ff 125 C | 4.0e-5 % at tt -40 C |
+| a ramp to 3.0 V | 9.528 to 9.537 us | -0.97 us at ff 125 C | 3.9e-5 % at sf 27 C |
 
 Every case comes up at every point with no stuck state, and VCN is the latest
-line in every run. The supply current follows IREF's ramp, which sets the
+line in every run. signoff's spec check on the extracted block, in the CI run of
+the commit that added the cases, gave the latest line's lag at -0.96, -1.06,
+-0.093, -9.67 and -0.97 us in the five cases, within 7 ns of these. The supply current follows IREF's ramp, which sets the
 start-up time in each case. The 1 us ramp leaves the least margin, 89 ns.
 The bench's measures are tested on a stand-in of fc_ota in
 tests/cases/startup_stand_in.spice, whose current and lines reach set values

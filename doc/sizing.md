@@ -116,3 +116,73 @@ ngspice's operating point of the typical buffer, with the bias lines.
 Q4 and Q10 differ from Q3 and Q9 by a few millivolts in ngspice, because the
 output side carries the output's VDS on Q6 and Q8. The sizing takes both sides
 as equal.
+
+## Sizing for the load
+
+With specs/fc_ota_unpinned.toml the sizing chooses I3 and the tail current from
+the load (README, Sizing for the load). The figures below are from
+`turquoise-fold size ota --spec specs/fc_ota_unpinned.toml --cl LOAD` on the
+tables of `make lut`, each in a copy of the tree at the commit that added this
+section, and from `turquoise-fold sim ota --design build/design/fc_ota.toml
+--bench loop,supply,slew,offset --mc 40 --seed 11` on each design that size
+wrote, on the schematic at the 15 points in the design's own load.
+
+| load | I3 | tail | pair's gm/ID, tt 27 C | supply, worst point | predicted phase margin, ff -40 C | size |
+|---|---|---|---|---|---|---|
+| 0.5 pF | | | | | 64.8 deg | refused: under 65 deg; the smallest load that holds it is 0.55 pF |
+| 0.55 pF | 20 uA | 25 uA | 18.0 | 75.4 uA | 66.4 deg | failed its prediction check: UGF 62.8 MHz predicted, 50.8 MHz simulated |
+| 1 pF | 40 uA | 50 uA | 13.9 | 116.5 uA | 71.7 deg | passed |
+| 2 pF | 60 uA | 75 uA | 12.8 | 162.2 uA | 77.0 deg | passed |
+| 2.71 pF | 80 uA | 100 uA | 13.0 | 201.6 uA | 76.9 deg | passed; the largest load that fits |
+| 2.72 pF | 90 uA | 115 uA | | 227.4 uA | | refused: over the supply target of 225 uA |
+| 3 pF | 100 uA | 125 uA | | 230 uA at rest | | refused: over the supply target |
+
+The prediction check at tt and 27 C, predicted against ngspice:
+
+| load | DC gain | UGF | slew, rising and falling |
+|---|---|---|---|
+| 0.55 pF | 80.89 / 80.83 dB | 62.78 / 50.76 MHz, missed | 37.26 / 37.68 and 35.67 V/us |
+| 1 pF | 80.00 / 79.93 dB | 53.45 / 46.61 MHz | 40.71 / 43.97 and 40.88 V/us |
+| 2 pF | 79.53 / 79.47 dB | 37.37 / 34.19 MHz | 31.38 / 37.96 and 30.53 V/us |
+| 2.71 pF | 79.72 / 79.66 dB | 37.11 / 33.94 MHz | 30.34 / 35.35 and 30.92 V/us |
+
+The binding rows on the schematic, worst of the 15 points in the design's own
+load:
+
+| load | DC gain | UGF | phase margin | supply | slew rise | slew fall | offset sigma |
+|---|---|---|---|---|---|---|---|
+| 0.55 pF | 80.45 dB | 40.65 MHz | 64.27 deg | 75.46 uA | 36.48 V/us | 35.31 V/us | 2.23 mV |
+| 1 pF | 79.54 dB | 37.66 MHz | 69.44 deg | 116.6 uA | 42.68 V/us | 40.43 V/us | 2.13 mV |
+| 2 pF | 79.08 dB | 27.53 MHz | 75.45 deg | 162.4 uA | 36.68 V/us | 30.13 V/us | 2.03 mV |
+| 2.71 pF | 79.30 dB | 27.50 MHz | 75.13 deg | 201.7 uA | 34.22 V/us | 30.54 V/us | 1.58 mV |
+
+Every design that size wrote meets every binding row of the specification on
+the schematic. The 0.55 pF design, which size names as the smallest load that
+holds the phase-margin target, misses its own prediction check on the UGF by
+24 %, and its simulated phase margin at ff and -40 C is 64.35 deg, under the
+sizing target of 65 deg though above the specification's 60 deg. Its non-
+dominant poles lie closest to its UGF, which the prediction of gm1 / (2 pi CL)
+does not see. It is listed in signoff/pending. At 2 and 2.71 pF the UGF at ss
+and 125 C is 27.5 MHz, above the specification's 25 MHz but under the sizing
+target of 30 MHz, for the same reason.
+
+The predicted phase margin lies 1.5 to 2.2 deg above the loop bench at ff and
+-40 C at every load: 66.4 against 64.35 deg at 0.55 pF, 71.7 against 69.47 deg at
+1 pF, 77.0 against 75.47 deg at 2 pF and 76.9 against 75.15 deg at 2.71 pF.
+tests/test_load.py holds it within 3 deg at 1 and 2 pF.
+
+At 1 pF the free currents are the pinned ones, 40 uA of I3 and 50 uA of tail,
+and the design file equals the committed design/fc_ota.toml in every value but
+the name of the target file in its first line. The branch currents of the
+operating point are therefore the committed ones too: I3 of 42.0 uA a side at
+tt and 27 C, Q11 at 10.6 uA, and the VCP and VCN branches at 5.3 and 5.4 uA, with
+IREF's 10 uA. Its headroom report passes at the 15 points with the committed
+figures (doc/characterisation.md, Headroom).
+
+Above 1 pF the currents grow with the load, in steps of 10 uA of I3, and the
+pair's gm/ID stays near 13 because gm1 grows with the tail. The supply target of
+225 uA at the worst point, a tenth under the specification's limit, ends the
+range at 2.71 pF, where I3 is 80 uA. The next step, 90 uA, draws 227.4 uA at ff
+and -40 C. Below 1 pF the pair keeps the area that the offset budget asks, so
+its gm/ID rises to 18 at 0.55 pF while the folded current halves, and the
+folding and mirror poles fall towards the UGF.
