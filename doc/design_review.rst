@@ -395,7 +395,11 @@ a row whose fix is not built yet says so.
      - The tables store the flicker density at 10 kHz, and the prediction check
        holds each group's share against the noise bench.
      - The prediction check's noise rows.
-     - No. The noise row stays on signoff/pending as miss:noise_10k.
+     - Yes. The tables hold sid_w and sfl_w at 10 kHz with each model's
+       exponent, tests/test_lut.py holds them against a .noise run of a single
+       device, and the prediction check holds the density and each group's
+       share against the noise bench. The noise row itself stays on
+       signoff/pending as miss:noise_10k after three attempts.
    * - V6 to V8
      - The currents are fixed in the sizing targets, so a load other than 1 pF
        is sized with the wrong tail and I3, with no phase-margin prediction

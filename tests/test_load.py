@@ -182,3 +182,46 @@ def test_sim_passes_the_designs_conditions(monkeypatch, tmp_path):
     sim.simulate(setup, ["loop"], ["tt"], [27.0], tmp_path, None, None, False, 1, echo=lambda line: None,
                  parameters={"cl": "2p", "iref": "10u", "vcm": "1.65"})
     assert asked == [{"cl": "2p", "iref": "10u", "vcm": "1.65"}]
+
+
+# The noise prediction of each group against the devices' own noise at the operating point
+
+NOISE_OP = """* Noise of one unit of Q1, Q3 and Q9 at the buffer's operating point
+VDD vdd 0 3.3
+VSS vss 0 0
+VINP inp 0 1.65
+IREF vdd iref 10u
+XDUT vdd vss inp out out iref fc_ota
+CL out 0 1p
+.control
+set num_threads=1
+option temp=27
+op
+{prints}
+.endc
+.end
+"""
+UNITS = {"Q1": "xpair.xq1_1.nsg13_hv_nmos", "Q3": "xfold.xq3_1.nsg13_hv_pmos", "Q9": "xmirror.xq9_1.nsg13_hv_nmos"}
+
+
+def test_noise_groups_against_the_operating_point_by_hand(committed, tmp_path):
+    """Each group's input-referred power at 10 kHz: 2 sides x units x (sid + sfl / f^ef) of one unit, over gm1
+    squared, from ngspice's own operating point of the committed cells at tt and 27 C."""
+    sizer, figures = committed
+    names = [f"{quantity}_{name}" for name in UNITS for quantity in ("sid", "sfl", "ef", "gm")]
+    prints = "\n".join(f'echo "{quantity}_{name} = $&@n.xdut.{path}[{variable}]"' for name, path in UNITS.items()
+                       for quantity, variable in (("sid", "sid"), ("sfl", "sfl"), ("ef", "lp_ef"), ("gm", "gm")))
+    run = ngspice.prepare(tmp_path, KIT)
+    cells = [str(path) for path in sorted((ROOT / "cells").glob("*.spice"))]
+    (run / "noise_op.sp").write_text(predict.bench_deck(NOISE_OP.format(prints=prints), cells, "typ", 27.0))
+    op = predict.parse_figures(ngspice.run(run / "noise_op.sp", KIT), names)
+    design = load_design(ROOT / "design" / "fc_ota.toml")
+    units = {name: design.device(name).units for name in UNITS}
+    gm1 = op["gm_Q1"] * units["Q1"]
+    by_hand = {name: 2 * units[name] * (op[f"sid_{name}"] + op[f"sfl_{name}"] / 1e4 ** op[f"ef_{name}"]) / gm1 ** 2
+               for name in UNITS}
+    assert op["ef_Q3"] == pytest.approx(1.152) and op["ef_Q1"] == pytest.approx(1.0)
+    predicted = figures["noise"]["typ_27"]
+    total = (predicted["vn_10k_nv"] * 1e-9) ** 2
+    for group, name in size.NOISE_GROUPS.items():
+        assert predicted[f"share_{group}_pct"] / 100 * total == pytest.approx(by_hand[name], rel=0.10), group

@@ -21,11 +21,15 @@ KIT = get_kit("ihp-sg13g2")
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
 
+TABLE_PATH = []
+
+
 @pytest.fixture(scope="module")
 def table(tmp_path_factory):
     out = tmp_path_factory.mktemp("lut")
     paths = lut.build(KIT, [NMOS, PMOS], [1.0], ["typ"], [27.0], out, 1)
     assert [p.name for p in paths] == ["typ.npz"]
+    TABLE_PATH.append(paths[0])
     return Table.load(paths[0])
 
 
@@ -226,3 +230,49 @@ def test_garbled_table_is_refused(tmp_path, table):
         Table.load(path)
     with pytest.raises(LutError, match="no table"):
         Table.load(tmp_path / "none.npz")
+
+
+# Noise densities: white and flicker at 10 kHz, per um of width
+
+NOISE_POINTS = [(NMOS, 1.0, 3.7, 0.93, 1.37, 0.31), (NMOS, 1.0, 2.2, 1.17, 0.73, 0.06),
+                (PMOS, 1.0, 3.7, 0.97, 1.43, 0.27), (PMOS, 1.0, 2.2, 1.21, 0.77, 0.09)]
+
+
+@pytest.mark.parametrize("device, l_um, w_um, vgs, vds, vsb", NOISE_POINTS)
+def test_noise_against_a_noise_run_of_the_device(table, tmp_path, device, l_um, w_um, vgs, vds, vsb):
+    """Off the grid in W, VGS, VDS and VSB; the PMOS flicker exponent of 1.152 makes 1/f wrong by about 3 times."""
+    import jinja2
+    text = jinja2.Template((CASES / "noise_point.sp.j2").read_text()).render(
+        sign=1 if device == NMOS else -1, model=device, w_um=w_um, l_um=l_um, vgs=vgs, vds=vds, vsb=vsb)
+    run = ngspice.prepare(tmp_path, KIT)
+    (run / "noise_point.sp").write_text(text)
+    simulated = parse_figures(ngspice.run(run / "noise_point.sp", KIT), ["drain_noise"])["drain_noise"]
+    found = table.point(device, l_um, w_um, vgs, vds, vsb, 27.0)
+    assert (found["sid_w"] + found["sfl_w"]) * w_um == pytest.approx(simulated, rel=0.10)
+
+
+@pytest.mark.parametrize("quantity", ["sid_w", "sfl_w"])
+def test_noise_at_and_just_past_the_gate_edge(table, quantity):
+    assert table.at_vgs(NMOS, quantity, 1.0, 5.0, 3.3, 1.0, 0.0, 27.0) > 0
+    with pytest.raises(LutError, match="outside"):
+        table.at_vgs(NMOS, quantity, 1.0, 5.0, 3.301, 1.0, 0.0, 27.0)
+
+
+def test_a_sweep_without_a_noise_column_fails(tmp_path):
+    instances = lut.plan(KIT, [NMOS], [1.0], ["typ"], [27.0], [5.0])
+    names = ["v(g)", "v(d)"] + [f"@n.x{instances[0].name.lower()}.n{NMOS}[{q}]" for q in lut.QUANTITIES
+                                if q != "sfl"]
+    rows = [[0.05 * g, 0.1] + [1.0] * (len(names) - 2) for g in range(lut._points(lut.VGS))]
+    path = tmp_path / "sweep.txt"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(str(v) for v in row) for row in rows) + "\n")
+    with pytest.raises(LutError, match=r"lacks .*\[sfl\]"):
+        lut._read_sweep(path, instances, {"start": 0.1, "stop": 0.1, "step": 0.05})
+
+
+def test_a_table_without_a_noise_density_fails(tmp_path, table):
+    arrays = lut.read(TABLE_PATH[0])
+    del arrays[f"{PMOS}.sfl_w"]
+    path = tmp_path / "typ.npz"
+    np.savez(path, **arrays)
+    with pytest.raises(LutError, match="lacks sfl_w of sg13_hv_pmos"):
+        Table.load(path)

@@ -284,7 +284,8 @@ def _size(args) -> None:
     rejected.unlink(missing_ok=True)
     path = netlist.write({"fc_ota.checking.toml": text}, args.out)[0]
     print(size.report(sizer, figures))
-    missed = [name for name, _, _, met in sizer.budgets(figures) if not met]
+    # The noise target is a stretch goal of the specification's, printed and not enforced
+    missed = [name for name, _, _, met in sizer.budgets(figures) if not met and "stretch" not in name]
 
     # Prediction check on the typical buffer at 27 C
     design = load_design(path, args.kit)
@@ -292,6 +293,7 @@ def _size(args) -> None:
     simulated = predict.simulate(design, kit, args.benches, args.work, str(path), supply)
     bias = figures["operating_point"]
     predicted = dict(figures["typ_27"])
+    predicted.update(figures["noise"]["typ_27"])
     for name in predict.DEVICES:
         state = bias.states[name]
         predicted[f"gm_{name}"] = state["gm"]

@@ -9,7 +9,7 @@ from .lut import AXES, TABLE_QUANTITIES, LutError, read
 QUANTITIES = TABLE_QUANTITIES
 
 # Quantities that change by decades over the grid are interpolated as logarithms.
-LOGARITHMIC = {"id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgdol_w", "cjd_w"}
+LOGARITHMIC = {"id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgdol_w", "cjd_w", "sid_w", "sfl_w"}
 
 # Below this ID/W (A/um) the swept currents are numerical noise, and gm/ID and gm/gds with them.
 ID_FLOOR = 1e-12
@@ -36,12 +36,13 @@ class Table:
         for device in arrays["devices"]:
             layers = []
             for quantity, logarithmic in zip(QUANTITIES, self.logarithmic):
-                values = np.asarray(arrays[f"{device}.{quantity}"], dtype=np.float32)
+                # Logarithms are taken before the cast to float32, which the noise densities would underflow
+                values = np.asarray(arrays[f"{device}.{quantity}"], dtype=np.float64)
                 if logarithmic:
                     if not np.all(values > 0):
                         raise LutError(f"{name}: {quantity} of {device} is not positive everywhere")
                     values = np.log(values)
-                layers.append(values)
+                layers.append(values.astype(np.float32))
             self.values[str(device)] = np.stack(layers, axis=-1)
 
     @classmethod

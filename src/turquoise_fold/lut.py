@@ -29,11 +29,17 @@ VGS = {"start": 0.0, "stop": 3.3, "step": 0.05}
 # VDS runs finer where gds changes fastest, near the knee; each segment is one dc sweep.
 VDS = ({"start": 0.1, "stop": 0.55, "step": 0.05}, {"start": 0.6, "stop": 3.3, "step": 0.1})
 VSB = tuple(step * 0.125 for step in range(17))
-# PSP reports the overlap and junction capacitances apart from the intrinsic ones.
-QUANTITIES = ["ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd"]
+# PSP reports the overlap and junction capacitances apart from the intrinsic ones, and the drain's white noise
+# (sid), its flicker noise at 1 Hz (sfl) and the flicker exponent in use (lp_ef) beside them.
+QUANTITIES = ["ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "sid", "sfl",
+              "lp_ef"]
 AXES = ["temp", "l_um", "w_um", "vsb", "vds", "vgs"]
 TABLE_QUANTITIES = ["id_w", "gm_id", "gm_gds", "ft", "vth", "vdsat", "gmb_gm", "cgg_w", "cgs_w", "cgd_w",
-                    "cgdol_w", "cjd_w"]
+                    "cgdol_w", "cjd_w", "sid_w", "sfl_w"]
+# The noise densities reach 1e-61 A^2/Hz per um in weak inversion, below the range of float32.
+DOUBLE = ("sid_w", "sfl_w")
+# The frequency of the flicker density in the tables
+NOISE_HZ = 10e3
 
 
 class LutError(ValueError):
@@ -171,6 +177,9 @@ def _read_sweep(path: Path, instances: list, vds: dict) -> tuple:
                 "cgd_w": value("cgd") / width,
                 "cgdol_w": value("cgdol") / width,
                 "cjd_w": value("cjd") / width,
+                # White, and flicker at 10 kHz by the model's own exponent (1.152 for sg13_hv_pmos), per um
+                "sid_w": value("sid") / width,
+                "sfl_w": value("sfl") / NOISE_HZ ** value("lp_ef") / width,
             }
     return gate, drain, found
 
@@ -194,7 +203,8 @@ def sweep_corner(kit: Kit, corner: str, instances: list, temps: list, folder: Pa
     grid = axes(sorted({i.l_um for i in instances}), sorted({i.w_um for i in instances}), temps)
     shape = tuple(len(axis) for axis in grid.values())
     models = sorted({instance.model for instance in instances})
-    arrays = {f"{model}.{q}": np.full(shape, np.nan, dtype=np.float32) for model in models for q in TABLE_QUANTITIES}
+    arrays = {f"{model}.{q}": np.full(shape, np.nan, dtype=np.float64 if q in DOUBLE else np.float32)
+              for model in models for q in TABLE_QUANTITIES}
     offsets = np.cumsum([0] + [_points(s) for s in VDS])
     for run in _runs(temps):
         # Each sweep's text is read once and removed; a corner's would take about 1 GB.

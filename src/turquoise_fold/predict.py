@@ -13,7 +13,9 @@ from .design import Design
 from .kit import Kit
 from .lut import CORNERS
 
-BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"]}
+NOISE_SHARES = ["share_pair_pct", "share_fold_pct", "share_mirror_pct", "share_other_pct"]
+BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"],
+           "noise": ["vn_10k_nv"] + NOISE_SHARES}
 
 # Node names of the buffer as the operating-point deck sees them
 NODES = {"VDD": "vdd", "VSS": "vss", "INP": "inp", "OUT": "out", "VBN": "iref", "VBP": "xdut.vbp",
@@ -37,7 +39,7 @@ OFF_AT_REST = {"Q12", "Q13"}
 BIAS_LINES = ("VBP", "VCP", "VCN")
 
 TOLERANCES = {"gain_db": 3.0, "ugf": 0.20, "slew": 0.20, "gm": 0.15, "vgs_v": 0.050, "headroom_v": 0.025,
-              "bias_v": 0.025}
+              "bias_v": 0.025, "noise": 0.20, "share_points": 10.0}
 
 
 class PredictionMiss(RuntimeError):
@@ -49,7 +51,7 @@ class Row:
     name: str
     predicted: float | None
     simulated: float | None
-    kind: str          # "db", "relative" or "volts"
+    kind: str          # "db", "relative", "volts" or "points" of a percentage
     tolerance: float
     miss: str = ""
 
@@ -64,7 +66,7 @@ class Row:
             if self.simulated == 0 or abs(self.predicted - self.simulated) / abs(self.simulated) > self.tolerance:
                 self.miss = f"off by more than {self.tolerance:.0%}"
         elif abs(self.predicted - self.simulated) > self.tolerance:
-            unit = "dB" if self.kind == "db" else "V"
+            unit = {"db": "dB", "volts": "V", "points": "points"}[self.kind]
             self.miss = f"off by more than {self.tolerance:g} {unit}"
         return self
 
@@ -173,7 +175,10 @@ def compare(predicted: dict, simulated: dict) -> list:
         Row("ugf_mhz", predicted.get("ugf_mhz"), simulated.get("ugf_mhz"), "relative", TOLERANCES["ugf"]),
         Row("rise_vus", predicted.get("slew_vus"), simulated.get("rise_vus"), "relative", TOLERANCES["slew"]),
         Row("fall_vus", predicted.get("slew_vus"), simulated.get("fall_vus"), "relative", TOLERANCES["slew"]),
+        Row("vn_10k_nv", predicted.get("vn_10k_nv"), simulated.get("vn_10k_nv"), "relative", TOLERANCES["noise"]),
     ]
+    rows += [Row(share, predicted.get(share), simulated.get(share), "points", TOLERANCES["share_points"])
+             for share in NOISE_SHARES]
     for name in DEVICES:
         if name not in OFF_AT_REST:
             rows.append(Row(f"gm_{name}", predicted.get(f"gm_{name}"), simulated.get(f"gm_{name}"), "relative",
@@ -191,7 +196,7 @@ def compare(predicted: dict, simulated: dict) -> list:
 
 def report(rows: list, simulated: dict) -> str:
     lines = ["check            predicted   simulated  verdict"] + [row.line() for row in rows]
-    for key in ("loop_error", "slew_error", "op_error"):
+    for key in ("loop_error", "slew_error", "noise_error", "op_error"):
         if key in simulated:
             lines.append(f"{key}: {simulated[key]}")
     if "pm_deg" in simulated:

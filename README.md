@@ -94,7 +94,7 @@ corner (typ, ff, ss, sf, fs) is one ngspice process that loads the kit's corner
 libraries once and reads the PSP operating-point variables of every instance,
 and a line is printed as each corner starts and finishes. The tables go to
 build/lut/CORNER.npz as compressed NumPy arrays over the full grid, about
-135 MB a corner, and appear only when every corner has finished. The sweep's
+195 MB a corner, and appear only when every corner has finished. The sweep's
 text output is removed as it is read. Ctrl-C, or a failed corner, stops every
 corner and leaves neither tables nor sweep text behind.
 
@@ -112,6 +112,7 @@ corner and leaves neither tables nor sweep text behind.
 | ft | gm / (2 pi cgg), with the overlap capacitances in cgg |
 | vth, vdsat | threshold and saturation voltage |
 | cgg_w, cgs_w, cgd_w, cgdol_w, cjd_w | capacitances per um of width |
+| sid_w, sfl_w | the drain's white noise density and its flicker density at 10 kHz per um of width, from PSP's sid and sfl with the model's own flicker exponent (1.0 for sg13_hv_nmos, 1.152 for sg13_hv_pmos), stored in double precision |
 
 The module turquoise_fold.lookup interpolates linearly in temperature, L, 1/W
 and VSB, and along VDS and VGS with a monotone cubic (PCHIP). Quantities that
@@ -188,11 +189,20 @@ for a load other than the specification's 1 pF names its load, reference
 current and common mode in a [conditions] table, and sim and the prediction
 check pass them to the benches by name. doc/sizing.md gives a sweep of loads.
 
+The sizing also predicts the input-referred noise density at 10 kHz at every
+point from the tables. The drain noise of Q1/Q2, Q3/Q4 and Q9/Q10 is referred
+to the input through gm1, each group's share of the power is printed, and the
+other devices are taken as silent. A noise target in the sizing targets
+(noise_nv, at ss and 125 C) widens the pair until it is met, but no further
+than the predicted phase margin allows. It is a stretch goal, printed and not
+enforced. doc/sizing.md records the noise study with three attempts.
+
 The prediction check then runs the typical unity-gain buffer at 27 C in
-ngspice through benches/loop.sp and benches/slew.sp and an operating point. The
-gain must fall within 3 dB, the UGF and slew rate within 20 %, each device's gm
-within 15 %, VGS within 50 mV and VDS - VDSAT within 25 mV, and VBP, VCP and
-VCN within 25 mV. A missing or non-numeric figure is a miss, and any miss makes
+ngspice through benches/loop.sp, slew.sp and noise.sp and an operating point.
+The gain must fall within 3 dB, the UGF, slew rate and noise density at 10 kHz
+within 20 %, each noise group's share within 10 points of the noise bench's,
+each device's gm within 15 %, VGS within 50 mV and VDS - VDSAT within 25 mV,
+and VBP, VCP and VCN within 25 mV. A missing or non-numeric figure is a miss, and any miss makes
 the command fail. The clamps are off at rest, so only their VGS is compared.
 The figures below are from that command on the tables of `make lut`, as
 committed in design/fc_ota.toml.
@@ -222,7 +232,7 @@ is set to ihp-sg13g2. sim refuses a bench whose .param line holds other values.
 | supply | operating point of the buffer, with IREF drawn from VDD | idd_ua |
 | slew | 1.4 V to 2.4 V step and back with a 1 ns edge, slope between 20 % and 80 % of each output transition | rise_vus, fall_vus |
 | offset | operating point of the buffer in one mismatch sample, VOUT - VINP | vos_mv |
-| noise | .noise of the buffer, referred to the input, one frequency a run | vn_10k_nv, vn_1m_nv |
+| noise | .noise of the buffer, referred to the input, one frequency a run, and at 10 kHz each device group's share of the output noise power from ngspice's per-device contributions (the pair, Q3/Q4, Q9/Q10 and the rest), with the sum held against the total; the shares need the schematic's instance names | vn_10k_nv, vn_1m_nv, share_pair_pct, share_fold_pct, share_mirror_pct, share_other_pct, sum_error_pct |
 | psrr | AC source on VDD, output referred to the input | psrr_1k_db |
 | cmrr | AC common-mode source in series with both inputs | cmrr_db |
 | cmrr_open | the open-loop amplifier, biased through a large inductor, with a differential and then a common-mode AC input in one run, for the CMRR rows' second method | differential_gain_db, common_mode_gain_db, cmrr_open_db |
@@ -268,6 +278,14 @@ start-up bench at the 15 points in five cases: the 10 us ramp, IREF arriving
 each case every bias line must settle no later than the supply current, and
 the end of the ramp must lie within 5 % of the operating point, so that no
 stuck state passes.
+
+signoff/fc_ota.toml also holds the project's design goals as [[goal]] entries,
+which signoff judges on every run from the extracted block's worst figures:
+a DC gain of at least 75 dB, a UGF of at least 35 MHz, a phase margin of at
+least 65 deg, a supply current of at most 120 uA, slew rates of at least
+35 V/us and an offset sigma of at most 2 mV. They keep the margins that the
+noise study must not give away. The figure of merit UGF x CL over the supply
+current is computed and recorded without a bound.
 
 Two studies run outside sign-off and CI. `turquoise-fold sim ota --study
 clamps` runs the clamps bench at the 15 points with Q12/Q13 and on netlists

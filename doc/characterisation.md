@@ -15,7 +15,7 @@ kept beside them.
 | supply_current | supply | The current from VDD at the operating point, which holds IREF because the reference is drawn from VDD. The tail current flows through Q3/Q4 and is counted once. |
 | slew_rise, slew_fall | slew | A step from 1.4 V to 2.4 V and back with a 1 ns edge. Each rate is the slope between 20 % and 80 % of the output's transition. Falling slew is printed as a positive number. |
 | offset_sigma | offset | VOUT - VINP of the buffer at its operating point, one mismatch sample a run. signoff takes the sigma of 40 samples with fixed seeds at each point. |
-| noise_10k | noise | .noise of the buffer from VINP to OUT, one frequency a run, referred to the input. The bench also prints the density at 1 MHz. |
+| noise_10k | noise | .noise of the buffer from VINP to OUT, one frequency a run, referred to the input. The bench also prints the density at 1 MHz and, on the schematic, each device group's share of the output noise power at 10 kHz from ngspice's per-device contributions, which `signoff sim` of the bench at the commit that added them gave as 60.83 % for the pair, 24.57 % for Q3/Q4, 14.58 % for Q9/Q10 and 0.014 % for the rest at tt and 27 C. |
 | psrr_1k | psrr | An AC source of 1 V on VDD. The buffer's gain is one, so the output's response is the input-referred one, and PSRR is its inverse at 1 kHz. |
 | cmrr | cmrr | An AC source in series with each input, so that both move together while the loop holds the differential input. CMRR is the inverse of the output's response at 10 Hz. |
 | settling | settle | A step from 1.4 V to 1.9 V with a 1 ns edge, a 50 ps time step. The time runs from the input edge to the last exit from a band of 0.5 mV around the value at 290 ns. |

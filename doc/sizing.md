@@ -186,3 +186,70 @@ range at 2.71 pF, where I3 is 80 uA. The next step, 90 uA, draws 227.4 uA at ff
 and -40 C. Below 1 pF the pair keeps the area that the offset budget asks, so
 its gm/ID rises to 18 at 0.55 pF while the folded current halves, and the
 folding and mirror poles fall towards the UGF.
+
+## Noise
+
+The tables hold each device's drain noise per um of width, the white density
+from PSP's sid and the flicker density at 10 kHz from its sfl, which PSP gives
+at 1 Hz and scales with the model's own exponent, 1.0 for sg13_hv_nmos and
+1.152 for sg13_hv_pmos. Taking the PMOS flicker noise as 1/f would overstate it
+about three times in power at 10 kHz. tests/test_lut.py holds the tables against
+a .noise run of a single device at two points off the grid in W, VGS, VDS and
+VSB for each device, where they agreed within 0.7 % on the tables of `make lut`.
+
+The sizing refers the drain noise of Q1/Q2, Q3/Q4 and Q9/Q10 to the input
+through gm1 and takes the other devices as silent. On the committed design it
+predicts 62.5 nV/rtHz at tt and 27 C and 77.1 nV/rtHz at ss and 125 C, with the
+pair at 61.1 %, Q3/Q4 at 24.6 % and Q9/Q10 at 14.3 % of the power at tt and
+27 C, against the noise bench's 62.64 and 77.29 nV/rtHz (doc/characterisation.md).
+tests/test_load.py holds each group's share of the predicted power against the
+same sum formed from ngspice's own sid, sfl and flicker exponent of the units at
+the buffer's operating point, within 10 %.
+
+## The noise study
+
+The specification's noise goal is 40 nV/rtHz at 10 kHz, and the committed
+design gives 77.29 nV/rtHz at ss and 125 C, its worst point, with the pair's
+flicker noise at 60 % of the power. The study sized for a target of 36 nV/rtHz
+at ss and 125 C, a tenth under the goal, and kept the margins of the [[goal]]
+entries: DC gain at least 75 dB, UGF at least 35 MHz, phase margin at least
+65 deg, supply current at most 120 uA, slew rates at least 35 V/us and offset
+sigma at most 2 mV. Each attempt's targets are in specs/noise/. The figures are
+from `turquoise-fold size ota --spec specs/noise/attempt_N.toml` and from
+`turquoise-fold sim ota --design build/design/fc_ota.rejected.toml --bench
+loop,supply,slew,offset,noise --mc 40 --seed 11` on the schematic at the 15
+points, each in a copy of the tree at the commit that added this section. The
+sizing leaves each design as rejected because the noise bench's group shares
+were not yet in its prediction check at that commit, and its other figures
+passed.
+
+| attempt | change | predicted at ss 125 C | simulated at ss 125 C | simulated at tt 27 C | worst phase margin | worst UGF | offset sigma | goals missed |
+|---|---|---|---|---|---|---|---|---|
+| committed | | 77.1 nV/rtHz | 77.29 nV/rtHz | 62.64 nV/rtHz | 69.44 deg | 37.66 MHz | 2.13 mV | none on the extracted block |
+| 1 | the pair widened for the noise target, up to the predicted phase margin of 65 deg: 79.3 um at L = 1 um | 54.4 nV/rtHz | 54.50 nV/rtHz | 45.35 nV/rtHz | 62.98 deg at fs -40 C | 44.12 MHz | 1.65 mV | phase margin |
+| 2 | attempt 1 with Q11:Q3:Q4:QB5 at L = 2 um and Q9/Q10 at L = 4 um | | | | 64.1 deg predicted | | | refused by size: predicted phase margin under 65 deg |
+| 3 | the pair at L = 2 um, Q11:Q3:Q4:QB5 at L = 2 um and gm/ID 5, Q9/Q10 at L = 4 um and gm/ID 5, the pair widened as in attempt 1 | 44.8 nV/rtHz | 44.88 nV/rtHz | 37.67 nV/rtHz | 61.70 deg at ff -40 C | 28.34 MHz | 1.09 mV | phase margin, UGF, headroom of Q3/Q4 by 0.1 mV |
+
+No attempt meets the noise goal, and none that lowers the noise keeps the
+phase-margin goal, so the committed design is unchanged and the row stays on
+signoff/pending as miss:noise_10k with the committed design's 77.29 nV/rtHz and
+the best attempt's 44.88 nV/rtHz. The prediction of the noise held within
+0.2 % of the bench at tt and 27 C in every attempt.
+
+What limits it is the folding node and the mirror. The pair's input-referred
+flicker power falls with its area, so halving it doubles the pair's drain
+capacitance on F1 and F2, and at ff and -40 C the folding pole comes down
+towards a UGF that the wider pair, deeper in weak inversion, has raised. Attempt
+1 spent the whole phase margin above 63 deg on the pair and reached 54.5 nV/rtHz.
+The folding sources and the mirror then hold 45 % of what is left, and their
+share falls only with a lower gm/ID and a larger area. Longer mirror devices put
+their gate capacitance on MG, whose pole sits at 124 MHz in the committed design
+and at 59 MHz in attempt 3, and a lower gm/ID costs VDS - VDSAT that the
+headroom targets of Q3/Q4 and Q9/Q10 don't have. Within this circuit the goal
+needs about four times less power than the committed design, and the phase
+margin at ff and -40 C allows about two. In a single-device operating point at
+|VGS| of 0.9 V, |VDS| of 1.5 V, W of 5 um and L of 1 um, sg13_hv_pmos showed
+about fifty times less flicker drain noise at 1 Hz than sg13_hv_nmos. A PMOS
+input pair might therefore remove most of the largest share, but it was not
+sized here, and the plan fixes an NMOS pair; it is a change of the circuit, not
+of its sizes.
