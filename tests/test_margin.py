@@ -129,3 +129,24 @@ def test_goal_just_either_side(f1, meets):
 def test_an_estimate_that_is_not_a_number_fails():
     with pytest.raises(margin.MarginError, match="not a number"):
         margin.verdict(float("nan"))
+
+
+def test_estimate_with_the_designs_own_sensitivities():
+    capacitance = margin.Capacitance({"F1": {"a": 10.0}, "F2": {"a": 10.0}, "MG": {"a": 10.0}, "OUT": {}}, {"a": 1.0})
+    measured = {"F1": 0.027, "F2": 0.031, "MG": 0.041, "F1-F2": 0.115}
+    estimated, _ = margin.estimate(70.0, capacitance, {}, measured)
+    assert estimated == pytest.approx(70.0 - (0.27 + 0.31 + 0.41 + 0.115))
+    with pytest.raises(margin.MarginError, match="no sensitivity of MG"):
+        margin.estimate(70.0, capacitance, {}, {"F1": 0.027, "F2": 0.031, "F1-F2": 0.115})
+
+
+@pytest.mark.parametrize("estimated, simulated, agrees", [
+    (66.0, 66.99, True), (66.99, 66.0, True), (66.0, 67.01, False), (67.01, 66.0, False),
+])
+def test_agreement_with_the_bench_just_either_side_in_both_orders(estimated, simulated, agrees):
+    assert margin.agrees(estimated, simulated) is agrees
+
+
+def test_agreement_with_a_bench_that_is_not_a_number_fails():
+    with pytest.raises(margin.MarginError, match="not a number"):
+        margin.agrees(66.0, float("nan"))

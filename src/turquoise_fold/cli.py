@@ -180,17 +180,8 @@ def _margin(args) -> None:
         return values[0].value
 
     schematic = loop_pm(None, out / "schematic")
-    estimated, added = margin.estimate(schematic, capacitance, routing)
 
-    # The second simulation: the same capacitance as capacitors on the schematic, and OUT's too
-    out_ff = sum(capacitance.nodes["OUT"].values()) + margin.route_capacitance(routing, "OUT")
-    loads = {"F1": ("F1", "VSS", added["F1"]), "F2": ("F2", "VSS", added["F2"]), "MG": ("MG", "VSS", added["MG"]),
-             "F1F2": ("F1", "F2", added["F1-F2"]), "OUT": ("OUT", "VSS", out_ff)}
-    netlist.write(netlist.render(design, "turquoise-fold check margin", str(args.design), loads=loads),
-                  out / "loaded_cells")
-    simulated = loop_pm(out / "loaded_cells", out / "loaded")
-
-    # This design's own sensitivities, 10 fF on one term at a time, to set beside those of design review L4
+    # This design's own sensitivities, 10 fF on one term at a time, which the estimate uses
     probes = {"F1": ("F1", "VSS"), "F2": ("F2", "VSS"), "MG": ("MG", "VSS"), "F1-F2": ("F1", "F2")}
     measured = {}
     for term, (first, second) in probes.items():
@@ -199,6 +190,15 @@ def _margin(args) -> None:
                                loads={"PROBE": (first, second, 10.0)})
         netlist.write(texts, out / f"{name}_cells")
         measured[term] = (schematic - loop_pm(out / f"{name}_cells", out / name)) / 10.0
+    estimated, added = margin.estimate(schematic, capacitance, routing, measured)
+
+    # The second simulation: the same capacitance as capacitors on the schematic, and OUT's too
+    out_ff = sum(capacitance.nodes["OUT"].values()) + margin.route_capacitance(routing, "OUT")
+    loads = {"F1": ("F1", "VSS", added["F1"]), "F2": ("F2", "VSS", added["F2"]), "MG": ("MG", "VSS", added["MG"]),
+             "F1F2": ("F1", "F2", added["F1-F2"]), "OUT": ("OUT", "VSS", out_ff)}
+    netlist.write(netlist.render(design, "turquoise-fold check margin", str(args.design), loads=loads),
+                  out / "loaded_cells")
+    simulated = loop_pm(out / "loaded_cells", out / "loaded")
 
     print(f"{'node':<7}" + "".join(f"{cell:>11}" for cell in CELLS) + f"{'routes':>11}{'added':>11}  fF")
     for node in ("F1", "F2", "MG", "OUT"):
@@ -209,10 +209,13 @@ def _margin(args) -> None:
     print(f"{'F1-F2':<7}" + "".join(f"{capacitance.coupling.get(cell, 0.0):11.2f}" for cell in CELLS)
           + f"{route_coupling:11.2f}{added['F1-F2']:11.2f}")
     print("routes (um): " + ", ".join(f"{net} {route.length:.1f}" for net, route in sorted(routing.items())))
-    print("loss in deg per fF, design review L4 and measured here: " + ", ".join(
-        f"{term} {margin.SENSITIVITY[term]:.3f} and {measured[term]:.3f}" for term in probes))
+    print("loss in deg per fF, measured here and used, against design review L4's: " + ", ".join(
+        f"{term} {measured[term]:.3f} against {margin.SENSITIVITY[term]:.3f}" for term in probes))
     print(f"phase margin at ff and -40 C: schematic {schematic:.2f} deg, estimated {estimated:.2f} deg, "
           f"schematic with the capacitance added {simulated:.2f} deg ({estimated - simulated:+.2f} deg)")
+    if not margin.agrees(estimated, simulated):
+        raise CheckError(f"the estimate {estimated:.2f} deg lies more than {margin.AGREEMENT_DEG:g} deg from the "
+                         f"loop bench with the same capacitance added, {simulated:.2f} deg")
     if not margin.verdict(estimated):
         raise CheckError(f"the estimated phase margin {estimated:.2f} deg lies under the goal of "
                          f"{margin.GOAL_DEG:g} deg")

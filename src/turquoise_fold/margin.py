@@ -8,6 +8,8 @@ from pathlib import Path
 # Loss of phase margin at ff and -40 C for each fF added on the schematic (design review L4)
 SENSITIVITY = {"F1": 0.061, "F2": 0.061, "MG": 0.038, "F1-F2": 0.12}
 GOAL_DEG = 65.0
+# The estimate must lie this close to the loop bench with the same capacitance added
+AGREEMENT_DEG = 1.0
 CORNER = ("ff", -40.0)
 NODES = ["F1", "F2", "MG", "OUT"]
 
@@ -124,16 +126,32 @@ def route_capacitance(routing: dict, net: str) -> float:
     return routing[net].length * ROUTE_FF_PER_UM if net in routing else 0.0
 
 
-def estimate(schematic_deg: float, capacitance: Capacitance, routing: dict) -> tuple:
-    """The estimated margin and the added capacitance of each term, in fF."""
+def estimate(schematic_deg: float, capacitance: Capacitance, routing: dict,
+             sensitivity: dict | None = None) -> tuple:
+    """The estimated margin and the added capacitance of each term, in fF.
+
+    sensitivity gives the loss in deg per fF of each term; the check measures this design's own, and design
+    review L4's figures stand where none is given.
+    """
+    sensitivity = sensitivity or SENSITIVITY
+    missing = [term for term in SENSITIVITY if term not in sensitivity]
+    if missing:
+        raise MarginError(f"no sensitivity of {', '.join(missing)}")
     added = {}
     for node in ("F1", "F2", "MG"):
         added[node] = sum(capacitance.nodes[node].values()) + route_capacitance(routing, node)
     added["F1-F2"] = sum(capacitance.coupling.values())
     if "F1" in routing and "F2" in routing:
         added["F1-F2"] += coupling(routing["F1"], routing["F2"])
-    loss = sum(SENSITIVITY[term] * value for term, value in added.items())
+    loss = sum(sensitivity[term] * value for term, value in added.items())
     return schematic_deg - loss, added
+
+
+def agrees(estimate_deg: float, simulated_deg: float) -> bool:
+    """The estimate within AGREEMENT_DEG of the loop bench with the same capacitance added, either side."""
+    if not (math.isfinite(estimate_deg) and math.isfinite(simulated_deg)):
+        raise MarginError(f"the estimate {estimate_deg} or the bench's {simulated_deg} is not a number")
+    return abs(estimate_deg - simulated_deg) <= AGREEMENT_DEG
 
 
 def verdict(estimate_deg: float) -> bool:

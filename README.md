@@ -344,8 +344,10 @@ and above stay free for the level above.
 
 `make check-margin` estimates the phase margin at ff and -40 C from
 signoff's extraction of the five cells and the columns of this floorplan, with
-the sensitivities of the design review, checks the estimate against the loop
-bench with the same capacitance added, and fails under the goal of 65 deg.
+this design's own sensitivities, which it measures by adding 10 fF to one term
+at a time on the schematic. It fails when the estimate lies more than 1 deg
+from the loop bench with the same capacitance added, or under the goal of
+65 deg.
 doc/layout.md gives the cells' patterns, the floorplan and the figures.
 
 ## Own layout checks

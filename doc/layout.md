@@ -150,10 +150,10 @@ sensitivities:
 
 The folding nodes cost less than half of what L4 gives. L4 was worked out on
 an earlier sizing, with 69.3 deg on the schematic, and why its figures for F1
-and F2 are higher was not traced further. By hand, the measured sensitivities
-and the same capacitance give 66.80 deg, 0.17 deg from the second simulation.
-The check still judges the estimate with the sensitivities of L4, the more
-pessimistic of the two.
+and F2 are higher was not traced further. The check now estimates with the
+sensitivities that it measures. `make check-margin` at the commit that made
+that change gave 66.78 deg, 0.19 deg under the second simulation's 66.97 deg,
+and it fails where the two differ by more than 1 deg.
 
 The estimate leaves out the device capacitance of the dummy fingers on F1 and
 F2 (the end fingers of the Q5, Q6 and clamp rows), the coupling of the Metal3
