@@ -226,15 +226,37 @@ passed.
 | attempt | change | predicted at ss 125 C | simulated at ss 125 C | simulated at tt 27 C | worst phase margin | worst UGF | offset sigma | goals missed |
 |---|---|---|---|---|---|---|---|---|
 | committed | | 77.1 nV/rtHz | 77.29 nV/rtHz | 62.64 nV/rtHz | 69.44 deg | 37.66 MHz | 2.13 mV | none on the extracted block |
-| 1 | the pair widened for the noise target, up to the predicted phase margin of 65 deg: 79.3 um at L = 1 um | 54.4 nV/rtHz | 54.50 nV/rtHz | 45.35 nV/rtHz | 62.98 deg at fs -40 C | 44.12 MHz | 1.65 mV | phase margin |
+| 1 | the pair widened for the noise target, up to the predicted phase margin of 65 deg: 79.3 um at L = 1 um | 54.4 nV/rtHz | 54.50 nV/rtHz | 43.76 nV/rtHz | 62.98 deg at fs -40 C | 44.12 MHz | 1.65 mV | phase margin |
 | 2 | attempt 1 with Q11:Q3:Q4:QB5 at L = 2 um and Q9/Q10 at L = 4 um | | | | 64.1 deg predicted | | | refused by size: predicted phase margin under 65 deg |
-| 3 | the pair at L = 2 um, Q11:Q3:Q4:QB5 at L = 2 um and gm/ID 5, Q9/Q10 at L = 4 um and gm/ID 5, the pair widened as in attempt 1 | 44.8 nV/rtHz | 44.88 nV/rtHz | 37.67 nV/rtHz | 61.70 deg at ff -40 C | 28.34 MHz | 1.09 mV | phase margin, UGF, headroom of Q3/Q4 by 0.1 mV |
+| 3 | the pair at L = 2 um, Q11:Q3:Q4:QB5 at L = 2 um and gm/ID 5, Q9/Q10 at L = 4 um and gm/ID 5, the pair widened as in attempt 1 | 44.8 nV/rtHz | 44.88 nV/rtHz | 36.36 nV/rtHz | 61.70 deg at ff -40 C | 28.34 MHz | 1.09 mV | phase margin, UGF, headroom of Q3/Q4 by 0.1 mV |
 
-No attempt meets the noise goal, and none that lowers the noise keeps the
+The noise at 10 kHz at the 15 points, predicted by the sizing and simulated by
+the noise bench, in nV/rtHz:
+
+| point | committed, predicted | committed, simulated | attempt 1, predicted | attempt 1, simulated | attempt 3, predicted | attempt 3, simulated |
+|---|---|---|---|---|---|---|
+| tt -40 C | 54.26 | 54.42 | 37.42 | 37.59 | 31.59 | 31.66 |
+| tt 27 C | 62.51 | 62.64 | 43.71 | 43.76 | 36.31 | 36.36 |
+| tt 125 C | 74.31 | 74.45 | 52.50 | 52.62 | 43.29 | 43.34 |
+| ss -40 C | 56.37 | 56.51 | 38.76 | 38.97 | 32.74 | 32.80 |
+| ss 27 C | 64.89 | 65.04 | 45.26 | 45.35 | 37.62 | 37.67 |
+| ss 125 C | 77.12 | 77.29 | 54.41 | 54.50 | 44.82 | 44.88 |
+| ff -40 C | 52.15 | 52.31 | 36.08 | 36.19 | 30.44 | 30.50 |
+| ff 27 C | 60.12 | 60.23 | 42.05 | 42.16 | 35.00 | 35.04 |
+| ff 125 C | 71.45 | 71.60 | 50.60 | 50.73 | 41.73 | 41.79 |
+| sf -40 C | 55.21 | 55.36 | 38.11 | 38.19 | 32.13 | 32.18 |
+| sf 27 C | 63.55 | 63.71 | 44.31 | 44.45 | 36.90 | 36.96 |
+| sf 125 C | 75.53 | 75.70 | 53.27 | 53.42 | 43.97 | 44.04 |
+| fs -40 C | 53.34 | 53.47 | 36.87 | 36.97 | 31.08 | 31.13 |
+| fs 27 C | 61.40 | 61.56 | 42.95 | 43.07 | 35.70 | 35.76 |
+| fs 125 C | 73.03 | 73.19 | 51.63 | 51.81 | 42.57 | 42.63 |
+
+The committed design's simulated column is the schematic run of
+doc/characterisation.md. No attempt meets the noise goal, and none that lowers the noise keeps the
 phase-margin goal, so the committed design is unchanged and the row stays on
 signoff/pending as miss:noise_10k with the committed design's 77.29 nV/rtHz and
 the best attempt's 44.88 nV/rtHz. The prediction of the noise held within
-0.2 % of the bench at tt and 27 C in every attempt.
+0.6 % of the bench at every point of every attempt.
 
 What limits it is the folding node and the mirror. The pair's input-referred
 flicker power falls with its area, so halving it doubles the pair's drain
