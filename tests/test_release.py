@@ -132,7 +132,7 @@ def test_ctrl_c_stops_lut_cleanly(tmp_path):
     out = tmp_path / "lut"
 
     # A shell ignores SIGINT in the jobs that it starts in the background, and the children inherit that;
-    # the command gets a terminal's default back, as it would when run by hand.
+    # the command gets back the default that it has at a terminal.
     def terminal():
         signal.signal(signal.SIGINT, signal.SIG_DFL)
 

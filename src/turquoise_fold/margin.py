@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ngspice
+
 # Loss of phase margin at ff and -40 C for each fF added on the schematic (design review L4)
 SENSITIVITY = {"F1": 0.061, "F2": 0.061, "MG": 0.038, "F1-F2": 0.12}
 GOAL_DEG = 65.0
@@ -22,8 +24,6 @@ ROUTE_FF_PER_UM = (11.994 * ROUTE_WIDTH_UM + 2 * 31.352) / 1000
 SIDEWALL = (37.679e-3, -0.045)
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)$", re.I)
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
 
 
 class MarginError(ValueError):
@@ -49,8 +49,7 @@ def read_capacitors(path: Path) -> list:
         if line[:1] not in ("C", "c"):
             continue
         match = CAPACITOR.match(line)
-        number = NUMBER.match(match.group(3)) if match else None
-        value = float(number.group(1)) * SCALE[number.group(2).lower()] * 1e15 if number else math.nan
+        value = ngspice.number(match.group(3)) * 1e15 if match else math.nan
         if not math.isfinite(value) or value < 0:
             raise MarginError(f"{path}: a capacitor line can't be read: {line}")
         found.append((match.group(1), match.group(2), value))

@@ -1,5 +1,6 @@
 """Batch ngspice runs, one thread each, in a run folder of their own."""
 
+import math
 import os
 import re
 import shutil
@@ -59,3 +60,13 @@ def _first_error(log: str) -> str:
             return line.strip()
     lines = [line for line in log.splitlines() if line.strip()]
     return lines[-1].strip() if lines else "no output"
+
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk]?)$", re.I)
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text: str) -> float:
+    """A SPICE number with its scale suffix; anything else is nan, for the caller to refuse."""
+    match = NUMBER.match(text.strip())
+    return float(match.group(1)) * SCALE[match.group(2).lower()] if match else math.nan

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import tomlfile
+from . import ngspice, tomlfile
 from .design import CONDITIONS, load_design
 from .predict import parse_figures
 
@@ -316,19 +316,8 @@ def check_conditions(deck: Path) -> None:
     for name, value in expected.items():
         if name not in found:
             raise SimError(f"the bench {deck} sets no {name} in a .param line")
-        if not math.isclose(_spice_number(found[name]), value, rel_tol=1e-9):
+        if not math.isclose(ngspice.number(found[name]), value, rel_tol=1e-9):
             raise SimError(f"the bench {deck} sets {name}={found[name]}, not the specification's {value:g}")
-
-
-def _spice_number(text: str) -> float:
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
-    if not match:
-        return math.nan
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
-    try:
-        return float(match.group(1)) * scale[match.group(2)]
-    except ValueError:
-        return math.nan
 
 
 def require_netlists(folder: Path, cells: list) -> None:
@@ -434,8 +423,7 @@ def main(args) -> int:
 
     # A design sized for another load, reference or common mode is simulated in its own
     design = load_design(args.design, args.kit)
-    parameters = {name: value for name, value in design.bench_parameters().items()
-                  if design.conditions != CONDITIONS}
+    parameters = design.bench_parameters() if design.conditions != CONDITIONS else {}
     if parameters:
         print("the design's conditions: " + ", ".join(f"{name} = {value}" for name, value in parameters.items()))
     values, failed = simulate(setup, benches, corners, temps, args.out, args.mc, args.seed, args.post_layout,
