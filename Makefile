@@ -12,7 +12,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
+.PHONY: all install lut size cells layout gds picture drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
 
 all: install lut size cells gds check-ring check-rules check-headroom check-margin signoff
 
@@ -41,6 +41,10 @@ gds: layout
 	  (cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$$cell.tcl > $$cell.magic.log 2>&1); \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/gds/$$cell.magic.log; exit 1; }; \
 	done
+
+# The block's picture in doc/layout.md
+picture: gds
+	$(PYTHON) scripts/gds_picture.py build/gds/fc_ota.gds doc/layout/fc_ota.png --width 720
 
 # The phase margin at ff and -40 C predicted from the extracted cells and the floorplan's routes
 check-margin: cells gds

@@ -56,4 +56,12 @@ XQ6_6 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ6_7 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQ6_8 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
 XQB4_1 VCP VCP VDD VDD sg13_hv_pmos w=2.11u l=2u ng=1
+XDUMMY_1 VCN VDD VCN VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XDUMMY_2 VDD VDD VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XDUMMY_3 VDD VDD VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XDUMMY_4 VCN VDD VCN VDD sg13_hv_pmos w=3.185u l=1u ng=1
+XDUMMY_5 F1 VDD F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XDUMMY_6 F2 VDD F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
+XDUMMY_7 VDD VDD VDD VDD sg13_hv_pmos w=2.11u l=2u ng=1
+XDUMMY_8 VCP VDD VCP VDD sg13_hv_pmos w=2.11u l=2u ng=1
 .ends fc_fold

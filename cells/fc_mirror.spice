@@ -17,4 +17,8 @@ XQ10_1 S8 MG VSS VSS sg13_hv_nmos w=3.255u l=2u ng=1
 XQ10_2 S8 MG VSS VSS sg13_hv_nmos w=3.255u l=2u ng=1
 XQ10_3 S8 MG VSS VSS sg13_hv_nmos w=3.255u l=2u ng=1
 XQ10_4 S8 MG VSS VSS sg13_hv_nmos w=3.255u l=2u ng=1
+XDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=3.255u l=2u ng=1
+XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=3.255u l=2u ng=1
+XDUMMY_3 S7 VSS S7 VSS sg13_hv_nmos w=3.82u l=1u ng=1
+XDUMMY_4 S7 VSS S7 VSS sg13_hv_nmos w=3.82u l=1u ng=1
 .ends fc_mirror

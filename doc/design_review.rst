@@ -181,11 +181,11 @@ schematic. No limit was changed.
        q11_half_width_headroom (the own headroom report).
      - Yes. Both run in signoff's faults check. On the schematic the design
        tolerates the patch for the gain (62.9 dB at ss and 125 C), and
-       q11_half_width_headroom catches it (Q3 at 14 mV). Since fc_ota is laid
-       out, the gain is judged on the extracted block, but the patched VBP
-       array at 2:16:16:2 can't be centred, so the layout step refuses it and
-       the fault's build fails. q11_half_width_layout catches that refusal,
-       and ``fc_ota:faults:q11_half_width`` stays open with its figures.
+       q11_half_width_headroom catches it (Q3 at 14 mV). Since the VBP
+       family is drawn in two rows, the patched array at 2:16:16:2 is drawn
+       too, and the extracted block tolerates the patch with 62.88 dB at ss
+       and 125 C, so ``fc_ota:faults:q11_half_width`` stays open with its
+       figures.
    * - L2
      - The placer needed unit counts divisible by 4 and one unit width a row,
        single-finger gate bars missed M1.d, QB6 was sized at 0.495 um below the
@@ -387,7 +387,12 @@ a row whose fix is not built yet says so.
        fingers placed point-symmetrically.
      - The centroid test at the sized and the patched counts; signoff's faults
        check.
-     - No. fc_ota:faults:q11_half_width stays on signoff/pending.
+     - Yes. Both families are drawn in two rows, and the centroid tests pass
+       in x and y at the sized and the patched counts, with a third single
+       finger and an odd count refused. q11_half_width_layout was removed,
+       and q11_half_width runs on the extracted block, which tolerates the
+       patch; fc_ota:faults:q11_half_width stays on signoff/pending with its
+       figures.
    * - V5
      - PSP's flicker density scales with each model's own exponent (1.152 for
        sg13_hv_pmos), so a 1/f scaling overstates the PMOS flicker noise.

@@ -14,8 +14,8 @@ from turquoise_fold.checks.nets import Nets, facing_runs
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.layout import rules, top
-from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, STACK, _stack, array_order, family_row, floorplan,
-                                         single_row, trunks)
+from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, PORTS, STACK, TIERS, _stack, array_order,
+                                         family_rows, floorplan, gap_heights, single_row, trunks)
 from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
 from turquoise_fold.layout.magic import cell_tcl
 
@@ -112,39 +112,115 @@ def centroids(fingers, gate):
             for member, spots in places.items()}
 
 
+def one_centroid(found) -> bool:
+    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
+    return max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
+
+
 def test_vbp_family_shares_one_centroid_in_the_gds(drawn_cells, design):
     found = centroids(Nets(drawn_cells["fc_fold"]).fingers(), "VBP")
     counts = {net: found[net][2] for net in found}
     assert counts == {"VBP": design.device("Q11").units, "F1": design.device("Q3").units,
                       "F2": design.device("Q4").units, "VCN": design.device("QB5").units}
-    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
-    assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
+    assert one_centroid(found)
 
 
-def test_vbn_family_at_the_sized_counts_shares_one_centroid_in_the_gds(tmp_path, design):
-    row = family_row(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
-                     {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"}, gate_side={"VBN": "top"},
-                     strap_down={"VSS"})
-    cell = Cell("vbn_family")
-    _stack(cell, [row])
-    draw_trunks(cell, ["VBN", "VBP", "VCP", "TAIL"], ["VBN", "VBP", "VCP", "TAIL"])
-    draw_ring(cell, "n", 700, "VSS", ["VBN", "VBP", "VCP", "TAIL", "VSS"])
-    found = centroids(Nets(build([cell], tmp_path)["vbn_family"]).fingers(), "VBN")
-    assert {net: found[net][2] for net in found} == {"VBN": 4, "VBP": 4, "VCP": 2, "TAIL": 20}
-    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
-    assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
+VBP_FAMILY = (("Q11", "Q3", "Q4", "QB5"), "VBP", "VDD", {"Q11": "VBP", "Q3": "F1", "Q4": "F2", "QB5": "VCN"})
+VBN_FAMILY = (("QB1", "QB2", "QB3", "QT"), "VBN", "VSS", {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"})
+
+
+def resized(design, **units):
+    """The design with members at other unit counts, each unit as wide as before."""
+    devices = dict(design.devices)
+    for name, count in units.items():
+        device = design.device(name)
+        devices[name] = replace(device, units=count, w_nm=count * device.unit_w_nm)
+    return replace(design, devices=devices)
+
+
+def family_cell(design, family, polarity, rail, name):
+    """One family in two rows with its trunks and ring, as fc_fold and fc_bias draw it."""
+    members, gate, source, drains = family
+    diodes = {gate} if polarity == "n" else set()   # fc_bias ties QB1's drains to its gate bar
+    rows = family_rows(design, members, gate, source, drains,
+                       dict(gate_side={gate: "top"}, strap_down={source}, diodes=diodes, bus_order=(source,)),
+                       dict(gate_side={gate: "top"}, diodes=diodes, bus_order=(source,)))
+    cell = Cell(name)
+    _stack(cell, rows)
+    nets = [gate] + sorted(set(drains.values()) - {gate}) + [source]
+    draw_trunks(cell, nets, nets)
+    draw_ring(cell, polarity, 700, rail, nets)
+    return cell
+
+
+@pytest.mark.parametrize("family, polarity, counts", [
+    (VBP_FAMILY, "p", {}),
+    (VBP_FAMILY, "p", {"Q11": 2}),          # the fault q11_half_width: Q11 and QB5 each one finger a row
+    (VBN_FAMILY, "n", {}),
+])
+def test_two_row_family_shares_one_centroid_in_x_and_y(tmp_path, design, family, polarity, counts):
+    """Design review V4: at the sized counts and at the fault's, every member's centroid is the array's."""
+    chosen = resized(design, **counts)
+    members, gate, source, drains = family
+    cell = family_cell(chosen, family, polarity, source, "family")
+    found = centroids(Nets(build([cell], tmp_path)["family"]).fingers(), gate)
+    assert {net: found[net][2] for net in found} == {drains[name]: chosen.device(name).units for name in members}
+    assert one_centroid(found)
+    rows = {gate.rect.y1 for gate in cell.gates}
+    assert len(rows) == 2
+
+
+def test_two_rows_refuse_a_third_single_finger(design):
+    """Q3 at 14 units has 7 fingers a row, a third single beside Q11's and QB5's, and no end is left for it."""
+    with pytest.raises(LayoutError, match="can't be centred: Q11, Q3, QB5"):
+        family_cell(resized(design, Q11=2, Q3=14), VBP_FAMILY, "p", "VDD", "family")
+
+
+def test_two_rows_refuse_an_odd_count(design):
+    with pytest.raises(LayoutError, match="QB5 has 3 units"):
+        family_cell(resized(design, QB5=3), VBP_FAMILY, "p", "VDD", "family")
 
 
 def test_bias_cell_holds_the_vbn_family_and_the_vcn_diode(drawn_cells, design):
     fingers = Nets(drawn_cells["fc_bias"]).fingers()
-    found = centroids(fingers, "VBN")
+    found = centroids([finger for finger in fingers if finger.source != finger.drain], "VBN")
     assert {net: found[net][2] for net in found} == {"VBN": 4, "VBP": 4, "VCP": 2, "TAIL": 20}
-    xs, ys = {round(c[0]) for c in found.values()}, {round(c[1]) for c in found.values()}
-    assert max(xs) - min(xs) <= 1 and max(ys) - min(ys) <= 1
-    # The ring's net carries no label here, so the diode is told by its one terminal off VCN
+    assert one_centroid(found)
     diode = [finger for finger in fingers if finger.gate == "VCN" and finger.source != finger.drain]
     assert len(diode) == design.device("QB6").units
-    assert all("VCN" in (finger.source, finger.drain) for finger in diode)
+    assert {finger.source, finger.drain} == {"VSS", "VCN"} if (finger := diode[0]) else False
+
+
+# Dummies
+
+@pytest.mark.parametrize("cell, rail", [("fc_pair", "VSS"), ("fc_mirror", "VSS"), ("fc_fold", "VDD"),
+                                        ("fc_bias", "VSS"), ("fc_clamp", "VSS")])
+def test_every_dummy_has_its_gate_on_the_rail(drawn_cells, design, cell, rail):
+    """A dummy's source and drain are one strip's net; its gate is VSS under NMOS and VDD under PMOS."""
+    nets = Nets(drawn_cells[cell])
+    dummies = [finger for finger in nets.fingers() if finger.source == finger.drain]
+    drawn = CELLS[cell](design)
+    assert len(dummies) == len(drawn.dummies) == sum(1 for gate in drawn.gates if gate.device is None)
+    # The ring's bottom side, at the middle of the cell
+    x1, y1, x2, _ = drawn.bbox({"metal1"})
+    ring = nets.net_at("metal1", (x1 + x2) // 2, y1 + rules.RING_METAL // 2)
+    assert {finger.gate for finger in dummies} == {ring}
+    assert ring == rail or ring.startswith("#")
+    # Inner nets such as S7 carry no label in the GDS
+    found = sorted(finger.source if finger.source == ring or not finger.source.startswith("#") else "inner"
+                   for finger in dummies)
+    expected = sorted(ring if dummy.source == rail else dummy.source if dummy.source in PORTS[cell] else "inner"
+                      for dummy in drawn.dummies)
+    assert found == expected
+
+
+def test_a_diode_that_ends_a_row_is_refused(design):
+    """The end dummy's tie runs over the outer strip, which a diode's Metal1 would short to the rail."""
+    rows = family_rows(resized(design, QB1=2, QB3=4), *VBN_FAMILY,
+                       dict(gate_side={"VBN": "top"}, strap_down={"VSS"}, diodes={"VBN"}),
+                       dict(gate_side={"VBN": "top"}, diodes={"VBN"}))
+    with pytest.raises(LayoutError, match="the diode VBN can't end a row"):
+        _stack(Cell("diode"), rows)
 
 
 def test_clamps_lie_between_the_folding_nodes(drawn_cells):
@@ -157,16 +233,26 @@ def test_clamps_lie_between_the_folding_nodes(drawn_cells):
 def test_floorplan_lines_up_the_trunks_and_keeps_the_gaps(design):
     cells = {name: build_cell(design) for name, build_cell in CELLS.items()}
     places = floorplan(cells)
-    column = {}
     for name, net, under in ALIGN[1:]:
-        for cell in (name, under):
-            column.setdefault((net, cell), trunks(cells[cell])[net][0] + places[cell][0])
-        assert column[(net, name)] == column[(net, under)]
-    for name in ("fc_clamp", "fc_fold"):
-        assert trunks(cells[name])["F2"][0] + places[name][0] == trunks(cells["fc_pair"])["F2"][0]
-    boxes = [(name, [a + b for a, b in zip(cells[name].bbox(), places[name] * 2)]) for name in STACK]
-    for (_, below), (_, above) in zip(boxes, boxes[1:]):
-        assert above[1] - below[3] == CELL_GAP
+        assert trunks(cells[name])[net][0] + places[name][0] == trunks(cells[under])[net][0] + places[under][0]
+    assert trunks(cells["fc_fold"])["F2"][0] + places["fc_fold"][0] == trunks(cells["fc_pair"])["F2"][0]
+    boxes = {name: [a + b for a, b in zip(cells[name].bbox(), places[name] * 2)] for name in STACK}
+    heights = gap_heights()
+    for index, (below, above) in enumerate(zip(TIERS, TIERS[1:]), start=1):
+        assert min(boxes[name][1] for name in above) - max(boxes[name][3] for name in below) == heights[index]
+        assert heights[index] >= CELL_GAP
+        assert len({boxes[name][1] for name in above}) == 1
+    for tier in TIERS:
+        for left, right in zip(tier, tier[1:]):
+            assert boxes[right][0] - boxes[left][2] == CELL_GAP
+
+
+def test_the_cells_fill_two_thirds_of_the_block(design):
+    """Issue 22's floor for the block's fill, from the cells' boxes."""
+    block = top.fc_ota(design)
+    x1, y1, x2, y2 = block.bbox()
+    cells = sum((c[2] - c[0]) * (c[3] - c[1]) for c in (p.cell.bbox() for p in block.instances))
+    assert cells * 3 >= 2 * (x2 - x1) * (y2 - y1)
 
 
 # Hierarchy and routes
@@ -246,7 +332,17 @@ def test_top_cell_pins_at_its_edge_and_probes(design):
 
 
 def test_a_gap_that_cannot_hold_its_stubs_is_refused(design, monkeypatch):
-    crowded = top.EXITS + [("fc_mirror", "MG", "down")]
-    monkeypatch.setattr(top, "EXITS", crowded)
-    with pytest.raises(LayoutError, match="gap below fc_mirror can't hold"):
+    """The floorplan sizes the gaps from cells.EXITS, so a stub added after it was made has no room."""
+    heights = gap_heights()
+    monkeypatch.setattr(top, "EXITS", top.EXITS + [("fc_mirror", "S7", "up", "pin")])
+    monkeypatch.setattr("turquoise_fold.layout.cells.gap_heights", lambda: heights)
+    with pytest.raises(LayoutError, match="gap below fc_fold, fc_clamp can't hold"):
         top.fc_ota(design)
+
+
+def test_f1_and_f2_never_run_side_by_side_in_the_block(tmp_path, design):
+    """The clamps' stubs run beside each other in the gap under fc_fold with VBP between them."""
+    cells = [CELLS[name](design) for name in STACK]
+    gds = build(cells + [top.fc_ota(design)], tmp_path)["fc_ota"]
+    for layer in ("metal1", "metal2", "metal3"):
+        assert facing_runs(Nets(gds), "F1", "F2", layer, TRACK_NM) == []

@@ -61,3 +61,18 @@ def test_half_width_q11_fault_keeps_the_family_unit(tmp_path, design_file):
     units = re.findall(r"^XQ11_\d+ .* w=(\S+) ", fold, re.M)
     assert units == [f"{design.device('Q3').unit_w_um:g}u"] * 2
     assert load_design(design_file).device("Q11").units == 4
+
+
+def test_the_schematics_carry_the_layouts_dummies(design_file):
+    """fc_pair by hand: one dummy at each end of its two rows, copies of Q1 or Q2 on TAIL, gate and body on VSS."""
+    design = load_design(design_file)
+    texts = render(design, "test", "design/fc_ota.toml")
+    pair = [line for line in texts["fc_pair.spice"].splitlines() if line.startswith("XDUMMY_")]
+    assert pair == [f"XDUMMY_{n} TAIL VSS TAIL VSS sg13_hv_nmos w=4.445u l=1u ng=1" for n in range(1, 5)]
+    rails = {"fc_fold.spice": "VDD", "fc_mirror.spice": "VSS", "fc_bias.spice": "VSS", "fc_clamp.spice": "VSS"}
+    for cell, rail in rails.items():
+        dummies = [line.split() for line in texts[cell].splitlines() if line.startswith("XDUMMY_")]
+        assert dummies and all(fields[2] == fields[4] == rail for fields in dummies)
+    # fc_fold: the family's four on VDD and VCN, the cascodes' two on F1 and F2, QB4's two on VDD and VCP
+    fold = sorted(line.split()[1] for line in texts["fc_fold.spice"].splitlines() if line.startswith("XDUMMY_"))
+    assert fold == ["F1", "F2", "VCN", "VCN", "VCP", "VDD", "VDD", "VDD"]

@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 
 from .design import Design, load_design
+from .layout.cells import PLANS, dummies
 
 # Where the sign-off configuration's schematics lie
 CELLS_FOLDER = Path("build/cells")
@@ -41,8 +42,20 @@ def render(design: Design, command: str, source: str, clamps: bool = True, loads
         devices = {name.lower(): design.device(name) for name in names}
         template = environment.get_template(f"{cell}.spice.j2")
         texts[f"{cell}.spice"] = template.render(command=command, source=source, clamps=clamps, loads=loads or {},
-                                                 **devices)
+                                                 dummy_rows=dummy_rows(design, cell), **devices)
     return texts
+
+
+def dummy_rows(design: Design, cell: str) -> list:
+    """The dummy fingers that the layout draws in a cell, each a copy of its neighbour with gate and body on the rail."""
+    if cell not in PLANS:
+        return []
+    rows = []
+    for dummy in dummies(design, cell):
+        device = design.device(dummy.copies)
+        rows.append({"drain": dummy.drain, "source": dummy.source, "rail": "VDD" if device.polarity == "p" else "VSS",
+                     "device": device})
+    return rows
 
 
 def write(texts: dict, out: Path) -> list:

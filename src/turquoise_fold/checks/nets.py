@@ -74,6 +74,13 @@ class Nets:
             raise CheckError(f"{self.name} has no net labelled {name}")
         return net
 
+    def net_at(self, layer: str, x: int, y: int) -> str:
+        """The name of the net under a point of a metal, in nm; an unnamed net reads as its cluster's id."""
+        net = self.l2n.probe_net(self.metal[layer], db.Point(x, y))
+        if net is None:
+            raise CheckError(f"{self.name} has no {layer} at {x}, {y} nm")
+        return net.name or f"#{net.cluster_id}"
+
     def region(self, net_name: str, layer: str) -> db.Region:
         """The shapes of a labelled net on one metal layer, merged."""
         return self.l2n.shapes_of_net(self.net(net_name), self.metal[layer], True).merged()

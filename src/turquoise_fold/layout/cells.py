@@ -1,13 +1,16 @@
 """Placement of the OTA's cells: which finger goes where."""
 
+from dataclasses import dataclass
+
 from ..design import Design, DesignError
-from ..families import FamilyError, centred_pairs
+from ..families import FamilyError, centred_pairs, two_rows
 from .rules import BAR_HIGH, GATE_ENDCAP
-from .geometry import Cell, Finger, Island, LayoutError, RowSpec, draw_ring, draw_row, draw_trunks
+from .geometry import Cell, Finger, Island, LayoutError, RowSpec, draw_ring, draw_row, draw_trunks, row_dummies
 
 ROW_GAP = 400
 RING_GAP = 1000   # drawn space from the pair's active to its ring
 WELL_RING_GAP = 700   # drawn space from PMOS active to the N+ ring of its well
+CASCODE_BREAK = 1000  # between the islands of Q5 and Q6
 
 PORTS = {
     "fc_pair": ["INP", "INN", "F1", "F2", "TAIL", "VSS"],
@@ -61,6 +64,41 @@ def family_row(design: Design, members: tuple, gate: str, source: str, drains: d
     return RowSpec(polarity, first.unit_w_nm, first.l_nm, [Island(nets, fingers)], **row)
 
 
+def family_rows(design: Design, members: tuple, gate: str, source: str, drains: dict, lower: dict,
+                upper: dict) -> list:
+    """A family in two rows, the upper the lower turned about the array's centre, dummies at every row end.
+
+    lower and upper are the two rows' other RowSpec fields, such as their straps.
+    """
+    devices = [design.device(name) for name in members]
+    if len({(device.model, device.l_nm, device.unit_w_nm) for device in devices}) != 1:
+        raise LayoutError(f"the array {':'.join(members)} mixes devices of different model, L or unit width; "
+                          "one array draws one of each")
+    try:
+        order = two_rows({device.name: device.units for device in devices})
+    except FamilyError as error:
+        raise LayoutError(f"the array {':'.join(members)} can't be drawn: {error}") from None
+
+    # A single finger at a row end has its drain outside, beside the end dummy
+    nets, fingers = [], []
+    for index, (name, count) in enumerate(order):
+        if count == 1 and index == 0:
+            nets += [drains[name], source]
+        elif count == 1:
+            nets += [drains[name]]
+        else:
+            nets += [drains[name], source]
+        fingers += [Finger(name, gate)] * count
+    if order[0][1] == 2:
+        nets = [source] + nets
+    rows = []
+    for row_nets, row_fingers, fields in ((nets, fingers, lower), (nets[::-1], fingers[::-1], upper)):
+        row_nets, row_fingers = _with_dummies(row_nets, row_fingers, row_nets[0], row_nets[-1])
+        rows.append(RowSpec("p" if devices[0].polarity == "p" else "n", devices[0].unit_w_nm, devices[0].l_nm,
+                            [Island(row_nets, row_fingers)], **fields))
+    return rows
+
+
 def single_row(design: Design, name: str, gate: str, source: str, drain: str, **row) -> RowSpec:
     """One device of one finger, its dummies tied to the strip beside them."""
     device = design.device(name)
@@ -80,17 +118,28 @@ def _stack(cell: Cell, specs) -> None:
             y0 = high + ROW_GAP + below
 
 
-def _assemble(name: str, specs: list, trunk_order: list, polarity: str, gap: int, tie: str) -> Cell:
+@dataclass
+class Plan:
+    """A cell before it is drawn: its rows bottom to top, its trunks' order and its tie ring."""
+    name: str
+    specs: list
+    trunk_order: list
+    polarity: str
+    gap: int
+    tie: str
+
+
+def _draw(plan: Plan) -> Cell:
     """A cell of rows, trunks in the given order and a tie ring, moved to the origin."""
-    cell = Cell(name)
-    _stack(cell, specs)
-    draw_trunks(cell, trunk_order, PORTS[name])
-    draw_ring(cell, polarity, gap, tie, PORTS[name])
+    cell = Cell(plan.name)
+    _stack(cell, plan.specs)
+    draw_trunks(cell, plan.trunk_order, PORTS[plan.name])
+    draw_ring(cell, plan.polarity, plan.gap, plan.tie, PORTS[plan.name])
     _to_origin(cell)
     return cell
 
 
-def fc_pair(design: Design) -> Cell:
+def fc_pair_plan(design: Design) -> Plan:
     """Q1/Q2 in two common-centroid rows: AABB... over BBAA..., dummies at both ends, inside a P+ ring."""
     q1, q2 = _matched(design, "Q1", "Q2")
     if q1.units % 4:
@@ -108,10 +157,10 @@ def fc_pair(design: Design) -> Cell:
         nets, fingers = _with_dummies(nets, fingers, "TAIL", "TAIL")
         specs.append(RowSpec("n", q1.unit_w_nm, q1.l_nm, [Island(nets, fingers)],
                              gate_side={"INP": "top", "INN": "bottom"}, bus_order=("F1", "TAIL", "F2")))
-    return _assemble("fc_pair", specs, ["INP", "F1", "INN", "TAIL", "F2"], "n", RING_GAP, "VSS")
+    return Plan("fc_pair", specs, ["INP", "F1", "INN", "TAIL", "F2"], "n", RING_GAP, "VSS")
 
 
-def fc_mirror(design: Design) -> Cell:
+def fc_mirror_plan(design: Design) -> Plan:
     """Q9/Q10 in one common-centroid row on VSS, Q7/Q8 above in islands of the same order, inside a P+ ring."""
     _matched(design, "Q9", "Q10")
     q7, _ = _matched(design, "Q7", "Q8")
@@ -131,36 +180,52 @@ def fc_mirror(design: Design) -> Cell:
     last.nets, last.fingers = last.nets[1:], last.fingers[1:]
     top = RowSpec("n", q7.unit_w_nm, q7.l_nm, islands, gate_side={"VCN": "top"})
 
-    return _assemble("fc_mirror", [bottom, top], ["MG", "OUT", "VCN", "S7", "S8"], "n", RING_GAP, "VSS")
+    return Plan("fc_mirror", [bottom, top], ["MG", "OUT", "VCN", "S7", "S8"], "n", RING_GAP, "VSS")
 
 
-def fc_fold(design: Design) -> Cell:
-    """One n-well: the VBP family as one array, the cascodes Q5 and Q6 a row each, and QB4, in an N+ ring.
+def fc_fold_plan(design: Design) -> Plan:
+    """One n-well: the VBP family in two rows, the cascodes Q5 and Q6 a row each, and QB4, in an N+ ring.
 
-    F1 and F2 never lie side by side: VDD runs between them in the family's buses and among the trunks, and
-    the cascodes' rows keep other buses between theirs.
+    F1 and F2 never lie side by side: VDD runs between them in the family's buses, MG and OUT among the
+    trunks and in the cascodes' row, and the upper family row turns the buses round with its fingers.
     """
     _matched(design, "Q5", "Q6")
-    family = family_row(design, ("Q11", "Q3", "Q4", "QB5"), "VBP", "VDD",
-                        {"Q11": "VBP", "Q3": "F1", "Q4": "F2", "QB5": "VCN"},
-                        gate_side={"VBP": "top"}, strap_down={"VDD"}, bus_order=("F1", "VCN", "VDD", "VBP", "F2"))
-    q5 = family_row(design, ("Q5",), "VCP", "F1", {"Q5": "MG"}, gate_side={"VCP": "top"}, bus_order=("F1", "MG"))
-    q6 = family_row(design, ("Q6",), "VCP", "F2", {"Q6": "OUT"}, gate_side={"VCP": "top"}, bus_order=("OUT", "F2"))
+    buses = ("F1", "VCN", "VDD", "VBP", "F2")
+    lower, upper = family_rows(design, ("Q11", "Q3", "Q4", "QB5"), "VBP", "VDD",
+                               {"Q11": "VBP", "Q3": "F1", "Q4": "F2", "QB5": "VCN"},
+                               dict(gate_side={"VBP": "top"}, strap_down={"VDD"}, bus_order=buses),
+                               dict(gate_side={"VBP": "top"}, bus_order=buses[::-1]))
+    q5 = family_row(design, ("Q5",), "VCP", "F1", {"Q5": "MG"}, gate_side={"VCP": "top"})
+    q6 = family_row(design, ("Q6",), "VCP", "F2", {"Q6": "OUT"}, gate_side={"VCP": "top"})
+    # The cascodes share a row with dummies at its ends only, their inner strips on F1 and F2 more than a
+    # track apart across a wide break
+    left, right = q5.islands[0], q6.islands[0]
+    left.nets, left.fingers = left.nets[:-1], left.fingers[:-1]
+    right.nets, right.fingers = right.nets[1:], right.fingers[1:]
+    cascodes = RowSpec(q5.polarity, q5.w_nm, q5.l_nm, [left, right], gate_side={"VCP": "top"},
+                       island_gap=CASCODE_BREAK, bus_order=("F1", "MG", "OUT", "F2"))
     qb4 = single_row(design, "QB4", "VCP", "VDD", "VCP", gate_side={"VCP": "top"})
-    return _assemble("fc_fold", [family, q5, qb4, q6], ["VBP", "F1", "VCN", "VDD", "F2", "MG", "OUT", "VCP"],
-                     "p", WELL_RING_GAP, "VDD")
+    return Plan("fc_fold", [lower, upper, cascodes, qb4],
+                     ["VBP", "VCN", "VDD", "VCP", "F1", "MG", "OUT", "F2"], "p", WELL_RING_GAP, "VDD")
 
 
-def fc_bias(design: Design) -> Cell:
-    """The VCN diode QB6 in a row below the VBN family's array, each strapped to its side of a P+ ring."""
-    qb6 = single_row(design, "QB6", "VCN", "VSS", "VCN", gate_side={"VCN": "top"}, strap_down={"VSS"})
-    family = family_row(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
-                        {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"},
-                        gate_side={"VBN": "bottom"}, strap_up={"VSS"}, bus_order=("TAIL", "VCP", "VBP", "VBN"))
-    return _assemble("fc_bias", [qb6, family], ["VCN", "VBN", "VBP", "VCP", "TAIL"], "n", RING_GAP, "VSS")
+def fc_bias_plan(design: Design) -> Plan:
+    """The VBN family in two rows, the lower strapped down to a P+ ring, and the VCN diode QB6 strapped up.
+
+    The upper family row reaches VSS through its bus and trunk. QB1's drains are tied to the gate bar beside
+    them, which leaves four buses in a row.
+    """
+    buses = ("TAIL", "VCP", "VBP", "VSS")
+    lower, upper = family_rows(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
+                               {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"},
+                               dict(gate_side={"VBN": "top"}, strap_down={"VSS"}, diodes={"VBN"}, bus_order=buses),
+                               dict(gate_side={"VBN": "top"}, diodes={"VBN"}, bus_order=buses[::-1]))
+    qb6 = single_row(design, "QB6", "VCN", "VSS", "VCN", gate_side={"VCN": "bottom"}, strap_up={"VSS"})
+    return Plan("fc_bias", [lower, upper, qb6], ["VCN", "VBN", "VBP", "VCP", "TAIL", "VSS"], "n", RING_GAP,
+                     "VSS")
 
 
-def fc_clamp(design: Design) -> Cell:
+def fc_clamp_plan(design: Design) -> Plan:
     """Q12/Q13 as one island in the order F1, Q12, VBP, Q13, F2, so that VBP lies between the folding nodes."""
     q12, _ = _matched(design, "Q12", "Q13")
     if q12.units != 1:
@@ -168,19 +233,65 @@ def fc_clamp(design: Design) -> Cell:
     nets, fingers = _with_dummies(["F1", "VBP", "F2"], [Finger("Q12", "VBP"), Finger("Q13", "VBP")], "F1", "F2")
     row = RowSpec(q12.polarity, q12.unit_w_nm, q12.l_nm, [Island(nets, fingers)], gate_side={"VBP": "top"},
                   bus_order=("F1", "VBP", "F2"))
-    return _assemble("fc_clamp", [row], ["F1", "VBP", None, "F2"], "n", RING_GAP, "VSS")
+    return Plan("fc_clamp", [row], ["F1", "VBP", None, "F2"], "n", RING_GAP, "VSS")
 
 
-# The top cell stacks its cells from VSS up to VDD, so that their ports, which all sit at the left, face each
-# other across the gaps; F1 and F2 pass from fc_pair through fc_clamp into fc_fold.
-STACK = ["fc_bias", "fc_pair", "fc_clamp", "fc_fold", "fc_mirror"]
-CELL_GAP = 2000   # between the cells' outer edges, above NW.f1 and the ring's own spaces
+# The top cell's cells in tiers from VSS up to VDD, each tier from left to right. The widths of the tiers are
+# close, which keeps the block filled: fc_bias alone, fc_pair beside fc_mirror, and fc_fold beside fc_clamp.
+TIERS = [["fc_bias"], ["fc_pair", "fc_mirror"], ["fc_fold", "fc_clamp"]]
+STACK = [name for tier in TIERS for name in tier]
+CELL_GAP = 1000   # at least, between the cells' outer edges, above NW.f1 and the ring's own spaces
 
-# Each cell is shifted sideways until one of its trunks lies in line with the same trunk of a cell already
-# placed, so that a straight Metal3 column joins them across the gap. The trunk orders put F2 three tracks
-# from F1 in fc_pair, fc_clamp and fc_fold, so one shift lines up both folding nodes.
-ALIGN = [("fc_pair", None, None), ("fc_clamp", "F1", "fc_pair"), ("fc_fold", "F1", "fc_clamp"),
-         ("fc_mirror", "MG", "fc_fold"), ("fc_bias", "TAIL", "fc_pair")]
+# A cell that starts a tier is shifted sideways until one of its trunks lies in line with the same trunk of a
+# cell below, so that a straight Metal3 column joins them across the gap. The trunk orders put F2 three tracks
+# from F1 in fc_pair and fc_fold, and three trunks left of F1 in both, so one shift lines up both folding nodes
+# and the two cells' left edges. A cell further right in a tier stands CELL_GAP from its neighbour.
+ALIGN = [("fc_pair", None, None), ("fc_bias", "TAIL", "fc_pair"), ("fc_fold", "F1", "fc_pair")]
+
+# Trunks that leave their cell at one end, the side they leave by, and where their stub in the gap runs: to
+# the net's column in the channel, to the column of a net that ALIGN lines up, or to a pin at the block's
+# edge. The stubs of a gap are stacked in this order from its bottom, so the clamps' VBP runs between F1 and F2.
+EXITS = [
+    ("fc_bias", "VBP", "down", "channel"), ("fc_bias", "VCP", "down", "channel"),
+    ("fc_bias", "VCN", "down", "channel"), ("fc_bias", "VBN", "down", "pin"),
+    ("fc_pair", "INP", "down", "pin"), ("fc_pair", "INN", "down", "pin"),
+    ("fc_mirror", "VCN", "down", "channel"),
+    ("fc_clamp", "F1", "down", "column"), ("fc_clamp", "VBP", "down", "channel"),
+    ("fc_clamp", "F2", "down", "column"), ("fc_fold", "VBP", "down", "channel"),
+    ("fc_mirror", "MG", "up", "column"), ("fc_mirror", "OUT", "up", "column"),
+    ("fc_fold", "VCP", "up", "channel"), ("fc_fold", "VCN", "up", "channel"), ("fc_fold", "OUT", "up", "pin"),
+]
+STUB_PITCH = 510     # via pads of two stubs keep Mn.b between them
+STUB_MARGIN = 300    # from a cell's edge to the nearest stub
+
+
+def tier_of(name: str) -> int:
+    for index, tier in enumerate(TIERS):
+        if name in tier:
+            return index
+    raise LayoutError(f"{name} is in no tier of the floorplan")
+
+
+def gap_of(name: str, side: str) -> int:
+    """The gap that an exit leaves into; gap k lies below tier k."""
+    return tier_of(name) + (1 if side == "up" else 0)
+
+
+def stub_counts() -> dict:
+    counts = {}
+    for name, _, side, _ in EXITS:
+        counts[gap_of(name, side)] = counts.get(gap_of(name, side), 0) + 1
+    return counts
+
+
+def gap_heights() -> dict:
+    """Each inner gap's height: CELL_GAP, or more where its stubs need it."""
+    counts = stub_counts()
+    heights = {}
+    for gap in range(1, len(TIERS)):
+        need = 2 * STUB_MARGIN + (counts.get(gap, 1) - 1) * STUB_PITCH
+        heights[gap] = max(CELL_GAP, -(-need // 10) * 10)
+    return heights
 
 
 def trunks(cell: Cell) -> dict:
@@ -190,24 +301,67 @@ def trunks(cell: Cell) -> dict:
 
 
 def floorplan(cells: dict) -> dict:
-    """Each cell's origin in the top cell: stacked bottom to top, shifted to line up the trunks of ALIGN."""
+    """Each cell's origin in the top cell: tiers bottom to top, the first of a tier lined up by ALIGN."""
+    heights = gap_heights()
     ys, y = {}, 0
-    for name in STACK:
-        x1, y1, x2, y2 = cells[name].bbox()
-        ys[name] = y - y1
-        y += (y2 - y1) + CELL_GAP
+    for index, tier in enumerate(TIERS):
+        if index:
+            y += heights[index]
+        top = y
+        for name in tier:
+            x1, y1, x2, y2 = cells[name].bbox()
+            ys[name] = y - y1
+            top = max(top, y + y2 - y1)
+        y = top
     xs = {}
     for name, net, under in ALIGN:
         if net is None:
             xs[name] = -cells[name].bbox()[0]
-            continue
-        xs[name] = xs[under] + trunks(cells[under])[net][0] - trunks(cells[name])[net][0]
+        else:
+            xs[name] = xs[under] + trunks(cells[under])[net][0] - trunks(cells[name])[net][0]
+    for tier in TIERS:
+        for left, name in zip(tier, tier[1:]):
+            if name in xs:
+                raise LayoutError(f"{name} is lined up by ALIGN but not first in its tier")
+            xs[name] = xs[left] + cells[left].bbox()[2] + CELL_GAP - cells[name].bbox()[0]
+    missing = set(STACK) - set(xs)
+    if missing:
+        raise LayoutError(f"the floorplan places no {', '.join(sorted(missing))} sideways")
     return {name: (xs[name], ys[name]) for name in STACK}
 
 
 def _to_origin(cell: Cell) -> None:
     x1, y1, _, _ = cell.bbox()
     cell.move(-x1, -y1)
+
+
+PLANS = {"fc_pair": fc_pair_plan, "fc_mirror": fc_mirror_plan, "fc_fold": fc_fold_plan, "fc_bias": fc_bias_plan,
+         "fc_clamp": fc_clamp_plan}
+
+
+def fc_pair(design: Design) -> Cell:
+    return _draw(fc_pair_plan(design))
+
+
+def fc_mirror(design: Design) -> Cell:
+    return _draw(fc_mirror_plan(design))
+
+
+def fc_fold(design: Design) -> Cell:
+    return _draw(fc_fold_plan(design))
+
+
+def fc_bias(design: Design) -> Cell:
+    return _draw(fc_bias_plan(design))
+
+
+def fc_clamp(design: Design) -> Cell:
+    return _draw(fc_clamp_plan(design))
+
+
+def dummies(design: Design, cell: str) -> list:
+    """The dummy fingers of a cell's rows, from its plan; nothing is drawn, so a row that won't fit still counts."""
+    return [dummy for spec in PLANS[cell](design).specs for dummy in row_dummies(spec)]
 
 
 CELLS = {"fc_pair": fc_pair, "fc_mirror": fc_mirror, "fc_fold": fc_fold, "fc_bias": fc_bias, "fc_clamp": fc_clamp}

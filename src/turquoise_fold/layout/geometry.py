@@ -47,6 +47,14 @@ class Gate:
 
 
 @dataclass(frozen=True)
+class Dummy:
+    """A dummy finger: the device that it copies, beside it in the row, and its two strips' nets."""
+    copies: str
+    drain: str
+    source: str
+
+
+@dataclass(frozen=True)
 class Finger:
     device: str | None
     gate: str
@@ -67,6 +75,7 @@ class RowSpec:
     gate_side: dict                 # gate net -> "top" or "bottom"
     strap_down: set = field(default_factory=set)   # nets tied by Metal1 to the ring below
     strap_up: set = field(default_factory=set)     # nets tied by Metal1 to the ring above
+    diodes: set = field(default_factory=set)       # drain nets tied by Metal1 to their own gate bar
     island_gap: int = 420
     # Metal2 buses from the bottom of the row up; a net of no strip here is drawn as a shield line
     bus_order: tuple = ()
@@ -97,6 +106,7 @@ class Cell:
     lines: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    dummies: list = field(default_factory=list)
 
     def place(self, other: "Cell", x: int, y: int) -> Placement:
         if x % GRID_NM or y % GRID_NM:
@@ -151,6 +161,26 @@ def _up(value: int) -> int:
     return -(-value // GRID_NM) * GRID_NM
 
 
+def row_dummies(spec: RowSpec) -> list:
+    """The dummy fingers of a row, which may only end the row, each beside a device that it copies."""
+    found = []
+    for number, island in enumerate(spec.islands):
+        for index, finger in enumerate(island.fingers):
+            if finger.device is not None:
+                continue
+            if len(island.fingers) < 2:
+                raise LayoutError("an island of a dummy alone copies no device")
+            if 0 < index < len(island.fingers) - 1:
+                raise LayoutError("a dummy finger must end its island")
+            if (index == 0 and number) or (index and number < len(spec.islands) - 1):
+                raise LayoutError("a dummy inside a row has no way out to the ring")
+            copies = island.fingers[1 if index == 0 else index - 1].device
+            if copies is None:
+                raise LayoutError("two dummy fingers side by side copy no device")
+            found.append(Dummy(copies, island.nets[index + 1], island.nets[index]))
+    return found
+
+
 def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
     """Draw one row with its active from y0 to y0 + W and return its lowest and highest drawn y."""
     kinds = TYPES[spec.polarity]
@@ -165,6 +195,7 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
     if "top" in spec.gate_side.values() and spec.strap_up:
         raise LayoutError("a row with gates contacted above can't strap nets up to the ring")
 
+    cell.dummies += row_dummies(spec)
     strips = []          # (net, x of contact centre)
     row_gates = []       # (gate over active, side of its contact, None for a dummy)
     gate_centres = {}    # (net, side) -> [x]
@@ -191,12 +222,7 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
                 centre = x + _half(length)
                 side = None
                 if finger.device is None:
-                    if index == 0:
-                        outer = centres[0]
-                    elif index == len(island.fingers) - 1:
-                        outer = None    # filled in once the last strip is placed
-                    else:
-                        raise LayoutError("a dummy finger must end its island")
+                    outer = centres[0] if index == 0 else None   # the last strip is placed later
                     dummies.append([centre, outer, x])
                 else:
                     side = spec.gate_side.get(finger.gate)
@@ -234,12 +260,24 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
             cell.straps.append((centre, y0 + r.CONT_ACTIVE_ENCLOSURE - r.METAL1_ENDCAP, "down"))
         if net in spec.strap_up:
             cell.straps.append((centre, y0 + w - r.CONT_ACTIVE_ENCLOSURE + r.METAL1_ENDCAP, "up"))
+        if net in spec.diodes and any(centre == outer for _, outer, _ in dummies):
+            raise LayoutError(f"the diode {net} can't end a row, where its strip lies under a dummy's tie")
+        if net in spec.diodes:
+            if spec.gate_side.get(net) == "top":
+                cell.paint("metal1", centre - r.STRIP // 2, y0 + w - r.CONT_ACTIVE_ENCLOSURE,
+                           centre + r.STRIP // 2, y0 + w + r.BAR_HIGH)
+            elif spec.gate_side.get(net) == "bottom":
+                cell.paint("metal1", centre - r.STRIP // 2, y0 - r.BAR_HIGH,
+                           centre + r.STRIP // 2, y0 + r.CONT_ACTIVE_ENCLOSURE)
+            else:
+                raise LayoutError(f"the diode {net} has no gate in the row")
 
-    # Dummies tied to their outer strip above the row
+    # Dummy gates run out above the row to the ring's side, which draw_ring closes on the rail
     bar_low, bar_high = y0 + w + r.BAR_LOW, y0 + w + r.BAR_HIGH
     for centre, outer, _ in dummies:
-        cell.paint("metal1", min(centre, outer) - r.STRIP // 2, bar_low, max(centre, outer) + r.STRIP // 2, bar_high)
-        cell.paint("metal1", outer - r.STRIP // 2, y0 + w - r.CONT_ACTIVE_ENCLOSURE, outer + r.STRIP // 2, bar_high)
+        side = "left" if outer < centre else "right"
+        inner = centre + r.STRIP // 2 if side == "left" else centre - r.STRIP // 2
+        cell.straps.append((inner, (bar_low + bar_high) // 2, side))
 
     # Gate bars, each leaving on Metal2 through a via at its left end
     for (net, side), xs in sorted(gate_centres.items()):
@@ -259,7 +297,7 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
     # Metal2 buses across the row, one per source or drain net, in the row's order
     bus_nets = []
     for net, _ in strips:
-        if net not in spec.strap_down | spec.strap_up and net not in bus_nets:
+        if net not in spec.strap_down | spec.strap_up | spec.diodes and net not in bus_nets:
             bus_nets.append(net)
     bus_nets = list(spec.bus_order) + [net for net in bus_nets if net not in spec.bus_order]
     pitch = r.LINE + r.METAL_SPACE
@@ -342,11 +380,16 @@ def draw_ring(cell: Cell, polarity: str, gap: int, net: str, ports: list) -> tup
     metal.append(_ring_side(cell, kinds, (ox1, y1, x1, y2), horizontal=False))
     metal.append(_ring_side(cell, kinds, (x2, y1, ox2, y2), horizontal=False))
     edge = (r.RING_ACTIVE - r.RING_METAL) // 2
-    for x, end, side in cell.straps:
+    half = (r.BAR_HIGH - r.BAR_LOW) // 2
+    for x, y, side in cell.straps:
         if side == "down":
-            cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, end)
+            cell.paint("metal1", x - r.STRIP // 2, oy1 + edge, x + r.STRIP // 2, y)
+        elif side == "up":
+            cell.paint("metal1", x - r.STRIP // 2, y, x + r.STRIP // 2, oy2 - edge)
+        elif side == "left":
+            cell.paint("metal1", ox1 + edge, y - half, x, y + half)
         else:
-            cell.paint("metal1", x - r.STRIP // 2, end, x + r.STRIP // 2, oy2 - edge)
+            cell.paint("metal1", x, y - half, ox2 - edge, y + half)
     cell.straps = []
     if net in ports and not any(label.text == net for label in cell.labels):
         cell.labels.append(Label(net, metal[0], ports.index(net) + 1))

@@ -2,52 +2,47 @@
 
 from ..design import Design
 from . import rules as r
-from .cells import CELLS, STACK, floorplan, trunks
+from .cells import CELLS, EXITS, STACK, STUB_MARGIN, STUB_PITCH, TIERS, floorplan, gap_of, trunks
 from .geometry import Cell, Label, LayoutError, route, via
 
 PINS = ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
 PROBES = ["F1", "F2", "MG", "TAIL", "VBP", "VCP", "VCN"]
 
-# Nets joined by straight Metal3 columns, their trunks in line across the cells (cells.ALIGN)
-COLUMNS = ["F1", "F2", "MG", "OUT", "TAIL"]
+# Nets joined by Metal3 columns: each stands on the trunk of the cell named, and the same net's trunks in
+# other cells meet it in line (cells.ALIGN) or by a stub in a gap (cells.EXITS)
+COLUMNS = {"F1": "fc_pair", "F2": "fc_pair", "MG": "fc_fold", "OUT": "fc_fold", "TAIL": "fc_pair"}
 
-# The bias lines run in a channel left of the cells, nearest first, with the VSS column beyond them
+# The bias lines run in a channel left of the cells, nearest first
 CHANNEL = ["VCN", "VCP", "VBP"]
-CHANNEL_GAP = 1000   # from the leftmost cell to the first column
-SUPPLY = 1000        # width of the VSS column and of the supply straps
-EDGE_GAP = 1000      # from the VSS column to the block's edge, where the pins end
+CHANNEL_GAP = 400    # from the leftmost cell to the first column
+SUPPLY = 1000        # width of the supply straps
+EDGE_GAP = 300       # from the last column to the block's edge, where the pins end
 PIN_LENGTH = 600
-
-# Trunks that leave their cell at one end, the side they leave by, and the net they join in the top cell
-EXITS = [
-    ("fc_bias", "VBP", "down"), ("fc_bias", "VCP", "down"), ("fc_bias", "VCN", "down"), ("fc_bias", "VBN", "down"),
-    ("fc_pair", "INP", "down"), ("fc_pair", "INN", "down"),
-    ("fc_clamp", "VBP", "down"),
-    ("fc_fold", "VBP", "down"),
-    ("fc_fold", "VCP", "up"), ("fc_fold", "VCN", "up"), ("fc_mirror", "VCN", "down"),
-    ("fc_mirror", "OUT", "up"),
-]
 TOP_NET = {"VBN": "IREF"}
-STUB_PITCH = 510     # via pads of two stubs keep Mn.b between them
-STUB_MARGIN = 400    # from a cell's edge to the nearest stub
+
+# The P+ rings joined to a neighbour's by Metal1 bars across the gap between them, so that fc_bias's strap
+# to the VSS pin reaches them all. Two bars a link halve the ring-to-ring resistance.
+RING_LINKS = [("fc_pair", "fc_bias"), ("fc_mirror", "fc_pair"), ("fc_clamp", "fc_mirror")]
+SUPPLY_STRAPS = {"fc_bias": "VSS", "fc_fold": "VDD"}
 
 
 def _stub_heights(boxes: dict) -> dict:
     """The y of each exit's stub, in the gap it leaves into; a gap that can't hold its stubs is an error."""
+    bottoms = [min(boxes[name][1] for name in tier) for tier in TIERS]
+    tops = [max(boxes[name][3] for name in tier) for tier in TIERS]
     heights, used = {}, {}
-    for cell, net, side in EXITS:
-        index = STACK.index(cell)
-        gap = index if side == "down" else index + 1   # gap k lies below the k-th cell of the stack
+    for cell, net, side, _ in EXITS:
+        gap = gap_of(cell, side)
         count = used.get(gap, 0)
         used[gap] = count + 1
         if gap == 0:
-            y = boxes[STACK[0]][1] - STUB_MARGIN - count * STUB_PITCH
-        elif gap == len(STACK):
-            y = boxes[STACK[-1]][3] + STUB_MARGIN + count * STUB_PITCH
+            y = bottoms[0] - STUB_MARGIN - count * STUB_PITCH
+        elif gap == len(TIERS):
+            y = tops[-1] + STUB_MARGIN + count * STUB_PITCH
         else:
-            y = boxes[STACK[gap - 1]][3] + STUB_MARGIN + count * STUB_PITCH
-            if y > boxes[STACK[gap]][1] - STUB_MARGIN:
-                raise LayoutError(f"the gap below {STACK[gap]} can't hold the stub of {cell} {net}")
+            y = tops[gap - 1] + STUB_MARGIN + count * STUB_PITCH
+            if y > bottoms[gap] - STUB_MARGIN:
+                raise LayoutError(f"the gap below {', '.join(TIERS[gap])} can't hold the stub of {cell} {net}")
         heights[(cell, net)] = y - y % 10
     return heights
 
@@ -58,8 +53,44 @@ def _ring_left(cell: Cell) -> int:
     return x1 + r.RING_METAL // 2
 
 
+def _strap_height(cell: Cell, middle: int) -> int:
+    """A y near the middle of a cell for the via onto its ring's left side, clear of the dummies' ties there.
+
+    The via's Metal1 pad is wider than the ring, so it keeps M1.b from every tie that meets the same side.
+    """
+    x1, _, _, _ = cell.bbox({"metal1"})
+    ties = [(rect.y1, rect.y2) for rect in cell.rects
+            if rect.layer == "metal1" and rect.x1 == x1 and rect.y2 - rect.y1 < r.RING_METAL * 3]
+    clear = r.VIA // 2 + r.VIA_ENDCAP + r.METAL_SPACE
+    for step in range(1000):
+        for y in (middle + step * 10, middle - step * 10):
+            if all(y + clear <= low or y - clear >= high for low, high in ties):
+                return y
+    raise LayoutError(f"no room on the ring of {cell.name} for its supply strap")
+
+
+def _link_rings(top: Cell, rings: dict, first: str, second: str) -> None:
+    """Two Metal1 bars from one ring's outer edge to a neighbour's, across the gap between them."""
+    a, b = rings[first], rings[second]
+    half = r.RING_METAL // 2
+    for across in (1, 0):
+        low, high = max(a[across], b[across]), min(a[across + 2], b[across + 2])
+        if high - low < 8 * r.RING_METAL:
+            continue
+        lower, upper = (a, b) if a[1 - across] < b[1 - across] else (b, a)
+        for share in (1, 3):
+            middle = low + (high - low) * share // 4
+            middle -= middle % 10
+            if across:
+                top.paint("metal1", lower[2] - half, middle - half, upper[0] + half, middle + half)
+            else:
+                top.paint("metal1", middle - half, lower[3] - half, middle + half, upper[1] + half)
+        return
+    raise LayoutError(f"the rings of {first} and {second} face each other nowhere")
+
+
 def fc_ota(design: Design) -> Cell:
-    """The block: cells stacked from VSS up to VDD, folding-node columns in line, bias lines in a channel."""
+    """The block: cells in tiers from VSS up to VDD, folding-node columns in line, bias lines in a channel."""
     cells = {name: CELLS[name](design) for name in STACK}
     places = floorplan(cells)
     top = Cell("fc_ota")
@@ -71,74 +102,78 @@ def fc_ota(design: Design) -> Cell:
         return {net: (x + dx, low + dy, high + dy) for net, (x, low, high) in trunks(cells[name]).items()}
 
     ends = {name: shifted(name) for name in STACK}
-    boxes = {}
+    boxes, rings = {}, {}
     for name in STACK:
         x1, y1, x2, y2 = cells[name].bbox()
         dx, dy = places[name]
         boxes[name] = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+        x1, y1, x2, y2 = cells[name].bbox({"metal1"})
+        rings[name] = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    heights = _stub_heights(boxes)
 
-    # Folding-node columns
-    probes = {}
-    for net in COLUMNS:
-        spans = [ends[name][net] for name in STACK if net in ends[name]]
-        xs = {x for x, _, _ in spans}
-        if len(spans) < 2 or len(xs) != 1:
-            raise LayoutError(f"the trunks of {net} don't lie in one line: {sorted(xs)}")
-        low, high = min(s[2] for s in spans), max(s[1] for s in spans)
-        x = xs.pop()
+    # Columns on the trunks in line, reaching down or up to the stubs that join them
+    probes, column_x = {}, {}
+    for net, owner in COLUMNS.items():
+        x = ends[owner][net][0]
+        column_x[net] = x
+        aligned = [ends[name][net] for name in STACK if net in ends[name] and ends[name][net][0] == x]
+        stubs = [heights[(cell, name)] for cell, name, _, to in EXITS if name == net and to == "column"]
+        for name in STACK:
+            if net in ends[name] and ends[name][net][0] != x and (name, net) not in heights:
+                raise LayoutError(f"the trunk of {net} in {name} is neither in line with the column nor joined to it")
+        if len(aligned) + len(stubs) < 2:
+            raise LayoutError(f"the column of {net} joins fewer than two cells")
+        if len(aligned) > 1:
+            low, high = min(s[2] for s in aligned), max(s[1] for s in aligned)
+        else:
+            low, high = aligned[0][1], aligned[0][2]
+        low, high = min([low] + stubs) - r.LINE // 2, max([high] + stubs) + r.LINE // 2
         probes[net] = top.paint("metal3", x - r.LINE // 2, low, x + r.LINE // 2, high)
 
     # Channel columns
     left = min(box[0] for box in boxes.values())
     left -= left % 10
     channel = {net: left - CHANNEL_GAP - index * r.TRUNK_PITCH for index, net in enumerate(CHANNEL)}
-    vss_x = channel[CHANNEL[-1]] - r.LINE // 2 - r.TRUNK_PITCH - SUPPLY // 2
-    edge = vss_x - SUPPLY // 2 - EDGE_GAP
+    edge = channel[CHANNEL[-1]] - r.LINE // 2 - EDGE_GAP
     reach = {net: [] for net in CHANNEL}
 
     # Trunk exits and their stubs
-    heights = _stub_heights(boxes)
-    for cell, net, side in EXITS:
+    for cell, net, side, to in EXITS:
         x, low, high = ends[cell][net]
         y = heights[(cell, net)]
         route(top, [(x, high if side == "up" else low), (x, y)], "metal3")
         via(top, x, y, "metal2", "metal3")
         joined = TOP_NET.get(net, net)
-        if joined in channel:
+        if to == "channel":
             route(top, [(x, y), (channel[joined], y)], "metal2")
             via(top, channel[joined], y, "metal2", "metal3")
             reach[joined].append(y)
-        else:
+        elif to == "column":
+            route(top, [(x, y), (column_x[joined], y)], "metal2")
+            via(top, column_x[joined], y, "metal2", "metal3")
+        elif to == "pin":
             route(top, [(x, y), (edge + r.LINE // 2, y)], "metal2")
             pin = top.paint("metal2", edge, y - r.LINE // 2, edge + PIN_LENGTH, y + r.LINE // 2)
             top.labels.append(Label(joined, pin, PINS.index(joined) + 1))
+        else:
+            raise LayoutError(f"an exit runs to a channel, a column or a pin, not to {to}")
     for net, ys in reach.items():
         if len(ys) < 2:
             raise LayoutError(f"the channel column of {net} joins fewer than two cells")
         probes[net] = top.paint("metal3", channel[net] - r.LINE // 2, min(ys) - r.LINE // 2,
                                 channel[net] + r.LINE // 2, max(ys) + r.LINE // 2)
 
-    # Supply straps from the tie rings
-    vss = []
-    for name in STACK:
-        x1, y1, x2, y2 = boxes[name]
+    # Supply straps from two tie rings to the pins, the other rings joined to their neighbours
+    for first, second in RING_LINKS:
+        _link_rings(top, rings, first, second)
+    for name, net in SUPPLY_STRAPS.items():
         x = _ring_left(cells[name]) + places[name][0]
-        y = (y1 + y2) // 2
-        y -= y % 10
+        middle = (boxes[name][1] + boxes[name][3]) // 2 - places[name][1]
+        y = _strap_height(cells[name], middle - middle % 10) + places[name][1]
         via(top, x, y, "metal1", "metal2")
-        if name == "fc_fold":
-            top.paint("metal2", edge, y - SUPPLY // 2, x + r.VIA // 2, y + SUPPLY // 2)
-            pin = top.paint("metal2", edge, y - SUPPLY // 2, edge + PIN_LENGTH, y + SUPPLY // 2)
-            top.labels.append(Label("VDD", pin, PINS.index("VDD") + 1))
-            continue
-        top.paint("metal2", vss_x - SUPPLY // 2, y - SUPPLY // 2, x + r.VIA // 2, y + SUPPLY // 2)
-        via(top, vss_x, y, "metal2", "metal3")
-        vss.append(y)
-        if name == STACK[0]:
-            top.paint("metal2", edge, y - SUPPLY // 2, vss_x, y + SUPPLY // 2)
-            pin = top.paint("metal2", edge, y - SUPPLY // 2, edge + PIN_LENGTH, y + SUPPLY // 2)
-            top.labels.append(Label("VSS", pin, PINS.index("VSS") + 1))
-    top.paint("metal3", vss_x - SUPPLY // 2, min(vss) - SUPPLY // 2, vss_x + SUPPLY // 2, max(vss) + SUPPLY // 2)
+        top.paint("metal2", edge, y - SUPPLY // 2, x + r.VIA // 2, y + SUPPLY // 2)
+        pin = top.paint("metal2", edge, y - SUPPLY // 2, edge + PIN_LENGTH, y + SUPPLY // 2)
+        top.labels.append(Label(net, pin, PINS.index(net) + 1))
 
     # Probe labels for the benches, not ports
     for net in PROBES:

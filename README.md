@@ -34,10 +34,10 @@ not open items of this one.
 |---|---|---|
 | fc_pair | Q1/Q2 in two common-centroid rows, a dummy finger at each row end, in a closed P+ ring tied to VSS | laid out, DRC, LVS and extraction pass |
 | fc_mirror | Q9/Q10 in one common-centroid row, Q7/Q8 above in common-centroid islands, dummies and a P+ tie ring | laid out, DRC, LVS and extraction pass |
-| fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5 as one common-centroid array, the cascodes Q5 and Q6 a row each with QB4 between them, and a ring of N+ well ties | laid out, DRC, LVS and extraction pass |
-| fc_bias | the VBN family QB1, QB2, QB3 and QT as one common-centroid array, the VCN diode QB6 in a row below it, and a P+ tie ring | laid out, DRC, LVS and extraction pass |
+| fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5 as one common-centroid array in two rows, the cascodes Q5 and Q6 in one row, QB4, and a ring of N+ well ties | laid out, DRC, LVS and extraction pass |
+| fc_bias | the VBN family QB1, QB2, QB3 and QT as one common-centroid array in two rows, the VCN diode QB6 in a row above it, and a P+ tie ring | laid out, DRC, LVS and extraction pass |
 | fc_clamp | the clamps Q12/Q13 as one island in the order F1, Q12, VBP, Q13, F2, in a P+ tie ring of their own | laid out, DRC, LVS and extraction pass |
-| fc_ota | the five cells stacked, their routes on Metal1 to Metal3, the pins on Metal2 at the left edge | laid out, DRC, LVS and extraction pass |
+| fc_ota | the five cells in three tiers, their routes on Metal1 to Metal3, the pins on Metal2 at the left edge | laid out, DRC, LVS and extraction pass |
 
 ## Getting started
 
@@ -310,10 +310,14 @@ tests run it. doc/characterisation.md gives the figures of these runs.
 prints, so that `make lvs` has its schematics, and writes Magic Tcl for each
 cell into build/layout. `make gds` runs Magic on each in turn, naming the cell,
 which saves the cell for the cells above it and writes its GDS. Transistors are rows of fingers on shared
-diffusion, in pairs that share a drain, with a dummy at each end of every row.
-A family is one array whose pairs follow a palindrome, so that every member's
-centroid is the array's; the generator refuses members that differ in model, L
-or unit width and counts that it can't centre. A single finger's gate bar keeps
+diffusion, in pairs that share a drain, with a dummy at each end of every row
+whose gate is tied to the cell's ring, VSS or VDD; the schematics carry the
+dummies too. The VBP and VBN families are each drawn in two rows, the upper
+the lower turned about the array's centre, so that every member's centroid is
+the array's in x and y, and a member with an odd number of fingers in a row
+takes a single finger at a row end. The other arrays are one palindromic row.
+The generator refuses members that differ in model, L or unit width and counts
+that it can't centre. A single finger's gate bar keeps
 M1.d. Each row's sources and drains reach Metal2 buses in an order that the cell
 gives, and Metal3 trunks to the left carry each net to the cell's port. NMOS
 cells sit in a P+ tie ring and PMOS cells in an n-well inside a ring of N+ ties,
@@ -321,20 +325,24 @@ and a P+ ring around a well keeps NW.f1 from it. A cell may hold instances of
 other cells, moved with it, and routes on Metal1 to Metal3 with vias between.
 
 F1 and F2 never run side by side. In fc_pair TAIL lies between their buses,
-in fc_fold VDD and VBP lie between them in the family's buses, VBP lies between
-them in fc_clamp, and the QB4 row lies between the rows of Q5 and Q6. Their
-trunks are three tracks apart in every cell that carries both. A test extracts
-the nets of each built cell with KLayout and fails on any F1 and F2 shapes on
-one metal closer than a track of another line, 0.68 um.
+in fc_fold VDD and VBP lie between them in the family's buses and MG and OUT in
+the cascodes' row, and VBP lies between them in fc_clamp and between their
+stubs in fc_ota. Their trunks are three tracks apart in every cell that carries
+both. A test extracts the nets of each built cell and of the block with KLayout
+and fails on any F1 and F2 shapes on one metal closer than a track of another
+line, 0.68 um.
 
-The top cell fc_ota stacks fc_bias, fc_pair, fc_clamp, fc_fold and fc_mirror
-from the bottom up, and shifts each cell sideways so that its F1, MG or TAIL
-trunk lies in line with the same trunk of the cell below. Straight Metal3
-columns then join F1, F2, MG, OUT and TAIL across the gaps. VBP, VCP and VCN
-run in Metal3 columns of a channel left of the cells, each trunk joined to its
-column by a Metal2 stub in the gap beside its cell. VSS is a 1 um Metal3 column
-beyond them, joined to each P+ ring by a 1 um Metal2 strap, and a strap of the
-same width takes VDD from the ring of fc_fold. The pins are on Metal2 at the
+The top cell fc_ota places its cells in three tiers from VSS up to VDD:
+fc_bias, then fc_pair and fc_mirror, then fc_fold and fc_clamp, so that the
+cells fill 72 % of the block. fc_bias and fc_fold are shifted sideways so that
+their TAIL and F1 trunks lie in line with fc_pair's, and straight Metal3
+columns join F1, F2 and TAIL across the gaps. fc_clamp's F1 and F2 and
+fc_mirror's MG and OUT reach those columns by Metal2 stubs in the gap under
+fc_fold. VBP, VCP and VCN run in Metal3 columns of a channel left of the cells,
+each trunk joined to its column by a Metal2 stub in the gap beside its cell.
+A 1 um Metal2 strap takes VSS from the ring of fc_bias to its pin, and Metal1
+bars join each P+ ring to its neighbour's; a strap of the same width takes VDD
+from the ring of fc_fold. The pins are on Metal2 at the
 block's left edge, and F1, F2, MG, TAIL, VBP, VCP and VCN are labelled on their
 columns so that benches can probe them in the flat extracted netlist. Metal4
 and above stay free for the level above.
@@ -374,13 +382,12 @@ pass it. This check stands in for those, and signoff/pending keeps the gap open.
 
 A rule that finds nothing to measure in a layout is reported as not exercised.
 The leaf cells draw no wide metal, so the wide-metal rules are not exercised
-on them. In fc_ota the 1 um supply straps and the VSS column exercise Mn.e on
-Metal2 and Metal3. The planted cases of the tests are drawn by
+on them. In fc_ota the 1 um supply straps exercise Mn.e on Metal2. The planted cases of the tests are drawn by
 tests/cases/draw_cases.py, and signoff's faults check plants a ring drawn too
 close to the pair and a ring with a gap. Two faults plant errors in the
 block itself: tail_open leaves out the top cell's TAIL column, which lvs
-must catch, and q11_half_width halves Q11, which the layout step refuses to
-draw (see signoff/pending).
+must catch, and q11_half_width halves Q11, which the extracted block tolerates
+(see signoff/pending).
 
 ## Tools
 
