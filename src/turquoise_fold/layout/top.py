@@ -73,18 +73,21 @@ def _link_rings(top: Cell, rings: dict, first: str, second: str) -> None:
     """Two Metal1 bars from one ring's outer edge to a neighbour's, across the gap between them."""
     a, b = rings[first], rings[second]
     half = r.RING_METAL // 2
-    for across in (1, 0):
-        low, high = max(a[across], b[across]), min(a[across + 2], b[across + 2])
+
+    # Side by side where their heights overlap, else one above the other where their widths do
+    for axis in ("y", "x"):
+        along = 1 if axis == "y" else 0
+        low, high = max(a[along], b[along]), min(a[along + 2], b[along + 2])
         if high - low < 8 * r.RING_METAL:
             continue
-        lower, upper = (a, b) if a[1 - across] < b[1 - across] else (b, a)
+        near, far = (a, b) if a[1 - along] < b[1 - along] else (b, a)
         for share in (1, 3):
             middle = low + (high - low) * share // 4
             middle -= middle % 10
-            if across:
-                top.paint("metal1", lower[2] - half, middle - half, upper[0] + half, middle + half)
+            if axis == "y":
+                top.paint("metal1", near[2] - half, middle - half, far[0] + half, middle + half)
             else:
-                top.paint("metal1", middle - half, lower[3] - half, middle + half, upper[1] + half)
+                top.paint("metal1", middle - half, near[3] - half, middle + half, far[1] + half)
         return
     raise LayoutError(f"the rings of {first} and {second} face each other nowhere")
 
@@ -117,9 +120,10 @@ def fc_ota(design: Design) -> Cell:
         x = ends[owner][net][0]
         column_x[net] = x
         aligned = [ends[name][net] for name in STACK if net in ends[name] and ends[name][net][0] == x]
-        stubs = [heights[(cell, name)] for cell, name, _, to in EXITS if name == net and to == "column"]
+        joined = {cell for cell, name, _, to in EXITS if name == net and to == "column"}
+        stubs = [heights[(cell, net)] for cell in joined]
         for name in STACK:
-            if net in ends[name] and ends[name][net][0] != x and (name, net) not in heights:
+            if net in ends[name] and ends[name][net][0] != x and name not in joined:
                 raise LayoutError(f"the trunk of {net} in {name} is neither in line with the column nor joined to it")
         if len(aligned) + len(stubs) < 2:
             raise LayoutError(f"the column of {net} joins fewer than two cells")
