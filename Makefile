@@ -12,9 +12,9 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds picture drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
+.PHONY: all install lut size cells layout gds views picture drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
 
-all: install lut size cells gds check-ring check-rules check-headroom check-margin signoff
+all: install lut size cells gds views check-ring check-rules check-headroom check-margin signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -41,6 +41,10 @@ gds: layout
 	  (cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$$cell.tcl > $$cell.magic.log 2>&1); \
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/gds/$$cell.magic.log; exit 1; }; \
 	done
+
+# The symbol, the LEF and the netlist that the symbol includes, from the design and its GDS
+views: gds
+	$(TF) views ota --design $(DESIGN)
 
 # The block's picture in doc/layout.md
 picture: gds
@@ -85,6 +89,9 @@ update:
 	cp build/design/fc_ota.toml design/fc_ota.toml
 	$(TF) netlist ota --design $(DESIGN) --out build/cells
 	cp build/cells/*.spice cells/
+	mkdir -p views
+	$(TF) views ota --design $(DESIGN)
+	cp build/views/fc_ota.sym build/views/fc_ota.lef build/views/fc_ota.spice views/
 
 signoff:
 	signoff run signoff/fc_ota.toml

@@ -148,7 +148,10 @@ Findings
      - The LEF marks Metal1 to Metal3 as obstructions over the whole cell except
        the pins and their access, and puts no obstruction on Metal4 and above.
      - The views step's LEF and signoff's lef check.
-     - No (``view:lef``, ``step:views``).
+     - Yes. views ota writes the LEF with Metal1 to Metal3 obstructed over the
+       whole cell except a window around each pin and nothing obstructed on
+       Metal4 and above. signoff's lef check passes on it, and a test refuses
+       a LEF with an obstruction on Metal4.
 
 Second review: the whole-block layout and the post-layout path
 --------------------------------------------------------------

@@ -2,13 +2,14 @@
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 from . import netlist, tomlfile
 from .design import DesignError, load_design
 from .checks.gds import CheckError
-from .kit import KitError
+from .kit import KitError, get_kit
 from .layout import top
 from .layout.cells import CELLS
 from .layout.geometry import LayoutError
@@ -18,6 +19,7 @@ from .ngspice import NgspiceError
 from .predict import PredictionMiss
 from .sim import SimError
 from .size import SizingError
+from .views import ViewError
 
 
 def _netlist(args) -> None:
@@ -32,6 +34,34 @@ def _layout(args) -> None:
     scripts = {f"{name}.tcl": cell_tcl(build(design), command) for name, build in CELLS.items()}
     scripts["fc_ota.tcl"] = cell_tcl(top.fc_ota(design), command)
     for path in netlist.write(scripts, args.out):
+        print(f"wrote {path}")
+
+
+def _views(args) -> None:
+    from . import views
+    netlist.render_cells(args.design, args.kit)
+    gds = Path("build/gds") / f"{views.CELL}.gds"
+    if not gds.is_file() or gds.stat().st_mtime < args.design.stat().st_mtime:
+        print(f"{gds} is missing or older than {args.design}, so the layout step runs first: "
+              f"make gds DESIGN={args.design}", flush=True)
+        if subprocess.run(["make", "gds", f"DESIGN={args.design}"]).returncode != 0:
+            raise views.ViewError("make gds failed, so there is no layout to take the views from")
+    print(f"views of the design {args.design} and the layout {gds}")
+
+    # The symbol and the netlist that it includes
+    cells = {name: (netlist.CELLS_FOLDER / f"{name}.spice").read_text() for name in netlist.CELLS}
+    ports = views.subckt_ports(cells[views.CELL])
+    texts = {f"{views.CELL}.sym": views.symbol(ports, str(netlist.CELLS_FOLDER / f"{views.CELL}.spice")),
+             f"{views.CELL}.spice": views.netlist_view(cells, str(args.design))}
+
+    # The LEF, checked before it is written
+    raw = views.magic_lef(gds, args.out / f"{views.CELL}.lef", get_kit(args.kit).magicrc)
+    lef = views.finish_lef(raw, str(gds), {port: views.PLACES[port][2] for port in ports})
+    problems = views.lef_problems(lef, ports)
+    if problems:
+        raise views.ViewError(f"the LEF can't serve the level above: {'; '.join(problems)}")
+    texts[f"{views.CELL}.lef"] = lef
+    for path in netlist.write(texts, args.out):
         print(f"wrote {path}")
 
 
@@ -148,7 +178,6 @@ def _cross(args) -> None:
 
 def _margin(args) -> None:
     import shutil
-    import subprocess
     from . import margin, netlist, sim
     from .layout.cells import CELLS, PORTS, floorplan, trunks
     setup = sim.load_setup(args.config)
@@ -352,6 +381,8 @@ def parser() -> argparse.ArgumentParser:
     for name, run, out, about in [
         ("netlist", _netlist, "build/cells", "schematic netlists of the cells"),
         ("layout", _layout, "build/layout", "Magic Tcl of the cells, after the netlists into build/cells"),
+        ("views", _views, "build/views", "the xschem symbol, the LEF and the schematic netlist of the block, from "
+                                         "the design and its layout in build/gds"),
     ]:
         command = step(name, about)
         design(command, "design file to render")
@@ -424,7 +455,7 @@ def main(argv=None) -> int:
     try:
         return args.run(args) or 0
     except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError, SizingError,
-            PredictionMiss, SimError) as error:
+            PredictionMiss, SimError, ViewError) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

@@ -51,9 +51,10 @@ OTA from them into build/design and checks the sizing against ngspice, then
 renders the schematic netlists from the committed design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
 write build/gds, runs the project's own layout checks, the headroom report and
-the phase-margin estimate, and then runs the sign-off. `make update` copies the
-sized design to design/fc_ota.toml and the built netlists to cells/, where they
-are committed and compared with a fresh build. The flow builds its netlists and
+the phase-margin estimate, writes the block's views into build/views, and then
+runs the sign-off. `make update` copies the sized design to design/fc_ota.toml,
+the built netlists to cells/ and the views to views/, where they are committed
+and compared with a fresh build. The flow builds its netlists and
 layout from the committed design file, so a change of that file reaches both
 without a new sizing.
 
@@ -73,11 +74,12 @@ layout and views render build/cells from the design file that they print.
 | `turquoise-fold sim ota --corners all --mc 40 --seed 11` | build/cells, and the runs and values of every row's bench in build/sim | 104 s |
 | `turquoise-fold layout ota && make gds drc lvs` | build/cells, build/layout/*.tcl, build/gds/*.gds, and signoff's drc and lvs reports in build/signoff | 12 s |
 | `turquoise-fold sim ota --post-layout` | build/extracted/fc_ota.spice, and the runs on it in build/sim_post | 113 s |
-| `turquoise-fold views ota` | not built yet: the step is listed as step:views in signoff/pending | |
+| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef and fc_ota.spice; the Verilog-A model and the datasheet are not built yet (step:views in signoff/pending) | 2 s |
 
-The times were taken on this 8-core machine on 25 December 2026, running the
-commands in order on a fresh copy of the tree of the commit that added this
-table, with an empty HOME. The tables of the first command hold L of
+The times of the first six rows were taken on this 8-core machine on 25
+December 2026, running the commands in order on a fresh copy of the tree of
+the commit that added this table, with an empty HOME. The time of views was
+taken on 26 December 2026 in a working tree, with the GDS already built. The tables of the first command hold L of
 0.5, 1 and 2 um at typ, ff and ss only, so size covers those three corners and
 says so, and QB6, which needs a long device for VCN, can reach its VGS above
 the unit floor only with its branch raised from 5 to 20 uA. size prints that
@@ -389,10 +391,61 @@ block itself: tail_open leaves out the top cell's TAIL column, which lvs
 must catch, and q11_half_width halves Q11, which the extracted block tolerates
 (see signoff/pending).
 
+## Views
+
+`turquoise-fold views ota` reads the design file, renders build/cells from it,
+and takes the layout from build/gds/fc_ota.gds, running `make gds` first where
+that GDS is missing or older than the design file. It prints which design and
+which layout it read, and writes the views into build/views. `make` builds them
+before the sign-off, and `make update` copies them to views/, where signoff's
+[[rebuilt]] items hold them against the fresh build.
+
+| view | holds | checked by |
+|---|---|---|
+| views/fc_ota.sym | an xschem symbol of type subcircuit, INP and INN on the left, OUT on the right, VDD and IREF on top and VSS below, whose format string gives the pins in the order of the .subckt in cells/fc_ota.spice, with model=fc_ota as its default | tests/test_views.py |
+| views/fc_ota.spice | the schematic netlists of the six cells in one file, which the symbol includes | [[rebuilt]] |
+| views/fc_ota.lef | Magic's lef write of the laid-out top cell: CLASS BLOCK, the six pins on Metal2 at the left edge, Metal1 to Metal3 obstructed over the whole cell except a window of 0.21 um around each pin, and no obstruction on Metal4 and above (design review S1) | signoff's lef check, and tests/test_views.py |
+
+The tests use each view the way a user does. xschem netlists
+tests/cases/views/buffer.sch, the unity-gain buffer with the symbol placed and
+a label on each pin, in batch mode, and the instance line's nets must follow
+the .subckt's port order. A symbol with its inputs swapped is the case that
+must be caught. The loop bench then runs at tt and 27 C on the netlist that
+xschem wrote and must give the same figures as the bench with its own
+instance line. OpenROAD reads the LEF after the kit's technology LEF without a
+warning, and the LEF check refuses a LEF with an obstruction on Metal4, one
+whose Metal1 obstruction leaves a strip of the cell open, and a garbled one.
+`views ota` runs the same check before it writes the LEF.
+
+The loop bench at tt and 27 C on xschem's netlist, from
+`pytest tests/test_views.py -s` on the committed views, beside the figures of
+`signoff run signoff/fc_ota.toml` on the extracted block at the same point:
+
+| | xschem's netlist, schematic | signoff, extracted block |
+|---|---|---|
+| DC gain (dB) | 79.93 | 79.93 |
+| UGF (MHz) | 46.72 | 45.94 |
+| phase margin (deg) | 70.13 | 69.26 |
+
+The symbol's netlist is the schematic, so it carries no wiring.
+
+To use the symbol, add the views folder to xschem's library path, for example
+with `append XSCHEM_LIBRARY_PATH :/path/to/turquoise-fold/views` in the
+xschemrc of the design that places it. The instance's netlist then includes
+views/fc_ota.spice by its whole path, and the kit's models complete it. To
+place and route the block, read the kit's technology LEF and then the block's
+in OpenROAD:
+
+    read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    read_lef views/fc_ota.lef
+
+The pins are reached on Metal2 from the block's left edge, VDD and VSS as 1 um
+straps. The level above may route across the block on Metal4 and above.
+
 ## Tools
 
-The project needs ngspice, Magic, KLayout and netgen, the IHP SG13G2 kit under
-PDK_ROOT, and the sign-off command `signoff`. The Python package uses numpy,
+The project needs ngspice, Magic, KLayout, netgen, xschem and OpenROAD, the IHP
+SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. The Python package uses numpy,
 scipy, pandas, jinja2 and klayout, with pytest for the tests, all from PyPI. The
 Makefile sets PDK=ihp-sg13g2 for every tool that it runs.
 
@@ -412,6 +465,8 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | design/fc_ota.toml | W, L and units of every device with the predictions, written by the sizing step |
 | benches/ | ngspice benches |
 | cells/ | schematic netlists, copied from build/cells |
+| views/ | the block's xschem symbol, LEF and schematic netlist, copied from build/views |
+| scripts/gds_picture.py | the picture of a GDS in doc/layout.md, which `make picture` draws |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/guard_ring.toml | the guard-ring check's own input, with its minimum space |
 | doc/design_review.rst | the findings of the plan's review and what covers each |
