@@ -12,9 +12,9 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all install lut size cells layout gds views picture drc lvs check-margin check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
+.PHONY: all install lut size cells layout gds views picture datasheet drc lvs check-margin check-model check-ring check-rules check-headroom sim sim-post mc-long mc-long-post update signoff test
 
-all: install lut size cells gds views check-ring check-rules check-headroom check-margin signoff
+all: install lut size cells gds views check-ring check-rules check-headroom check-margin check-model signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -42,9 +42,17 @@ gds: layout
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/gds/$$cell.magic.log; exit 1; }; \
 	done
 
-# The symbol, the LEF and the netlist that the symbol includes, from the design and its GDS
+# The symbol, the LEF, the netlist that the symbol includes and the Verilog-A model, from the design and its GDS
 views: gds
 	$(TF) views ota --design $(DESIGN)
+
+# The committed Verilog-A model in the benches against the extracted block, at tt and 27 C
+check-model: gds
+	$(TF) check model
+
+# doc/datasheet.md and its plots, after a full `signoff run`, which empties build/signoff first
+datasheet:
+	$(TF) datasheet
 
 # The block's picture in doc/layout.md
 picture: gds
@@ -91,7 +99,7 @@ update:
 	cp build/cells/*.spice cells/
 	mkdir -p views
 	$(TF) views ota --design $(DESIGN)
-	cp build/views/fc_ota.sym build/views/fc_ota.lef build/views/fc_ota.spice views/
+	cp build/views/fc_ota.sym build/views/fc_ota.lef build/views/fc_ota.spice build/views/fc_ota.va views/
 
 signoff:
 	signoff run signoff/fc_ota.toml

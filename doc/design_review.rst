@@ -373,7 +373,8 @@ a row whose fix is not built yet says so.
      - A test that runs sim and, after make gds, sim --post-layout on a fresh
        copy.
      - Yes. test_sim_then_post_layout_sim_on_a_fresh_copy in
-       tests/test_release.py. The views step is not built yet.
+       tests/test_release.py. views ota renders build/cells from its design
+       file too, and runs make gds where the GDS is missing or older than it.
    * - V3
      - The views were to be filled from a full signoff run that every later
        signoff run empties.
@@ -381,7 +382,10 @@ a row whose fix is not built yet says so.
      - views ota fills the Verilog-A model from its own post-layout runs at tt
        and 27 C, and the datasheet is a separate step after a full run.
      - [[rebuilt]] of the model; the model's comparison test.
-     - No. The views step is on signoff/pending as step:views.
+     - Yes. views ota fits the model from its own signoff sim runs of the
+       extracted block, [[rebuilt]] holds views/fc_ota.va, make check-model
+       holds it against the block at tt and 27 C, and make datasheet reads a
+       full run's spec/values.csv.
    * - V4
      - A two-row VBP array has no centre slot for a member with an odd number
        of finger pairs, so the Q11 fault can't be drawn.

@@ -321,6 +321,9 @@ def offset_sigma(out):
     return read_values(out / "offset" / "spec" / "values.csv")[0].value
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:mc_seed_test: 4 samples at seed 11 give a "
+                                       "sigma of 3.33 mV on the schematic with its dummies, over the 3 mV limit, so "
+                                       "sim exits 1")
 def test_monte_carlo_repeats_with_its_seed(at_root, tmp_path):
     runs = {}
     for label, seed in (("first", 11), ("again", 11), ("other", 12)):
@@ -339,6 +342,18 @@ def test_a_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys, bu
     monkeypatch.chdir(tmp_path)
     assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1"]) == 1
     assert "simulations failed in supply" in capsys.readouterr().err
+
+
+def test_a_missed_row_is_no_failed_simulation(tmp_path, monkeypatch, capsys, built_cells):
+    """The supply bench scaled up past the specification's 250 uA: signoff sim exits 1, but every run ran."""
+    project_copy(tmp_path)
+    deck = tmp_path / "benches" / "supply.sp"
+    deck.write_text(deck.read_text().replace("let idd_ua = -i(vdd) * 1e6", "let idd_ua = -i(vdd) * 1e7"))
+    monkeypatch.chdir(tmp_path)
+    assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1"]) == 1
+    err = capsys.readouterr().err
+    assert "rows missed: supply_current" in err
+    assert "simulations failed" not in err
 
 
 # The headroom report

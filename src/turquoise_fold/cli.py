@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import netlist, tomlfile
-from .design import DesignError, load_design
+from . import netlist, ngspice, tomlfile
+from .design import CONDITIONS, DesignError, load_design
 from .checks.gds import CheckError
 from .kit import KitError, get_kit
 from .layout import top
@@ -19,6 +19,8 @@ from .ngspice import NgspiceError
 from .predict import PredictionMiss
 from .sim import SimError
 from .size import SizingError
+from .datasheet import DatasheetError
+from .vamodel import ModelError
 from .views import ViewError
 
 
@@ -61,8 +63,63 @@ def _views(args) -> None:
     if problems:
         raise views.ViewError(f"the LEF can't serve the level above: {'; '.join(problems)}")
     texts[f"{views.CELL}.lef"] = lef
+
+    # The Verilog-A model from the extracted block at tt and 27 C, and its OSDI
+    from . import sim, vamodel
+    design = load_design(args.design, args.kit)
+    conditions = design.bench_parameters() if design.conditions != CONDITIONS else {}
+    corner, temp = vamodel.FIT_POINT
+    runs = args.out / "runs"
+    print(f"the model's figures of the extracted block at {corner} and {temp:g} C, through signoff sim", flush=True)
+    setup = sim.load_setup(args.config)
+    quiet = lambda line: None
+    nominal = vamodel.block_figures(setup, runs / "nominal", [corner], [temp], args.jobs, quiet, conditions)
+    second = vamodel.block_figures(setup, runs / "second_load", [corner], [temp], args.jobs, quiet,
+                                   dict(conditions, cl=vamodel.SECOND_LOAD),
+                                   benches={"loop": vamodel.BENCHES["loop"]})
+    load_pf, iref_ua = design.conditions["cl_pf"], design.conditions["iref_ua"]
+    parameters = vamodel.fit(nominal[(corner, temp)], second[(corner, temp)], load_pf * 1e-12,
+                             ngspice.number(vamodel.SECOND_LOAD), iref_ua * 1e-6,
+                             vamodel.reference_voltage(args.design))
+    texts[f"{views.CELL}.va"] = vamodel.render(parameters, views.COMMAND,
+                                               f"{args.design} and {gds}", load_pf, iref_ua)
     for path in netlist.write(texts, args.out):
         print(f"wrote {path}")
+    osdi = vamodel.compile_model(args.out / f"{views.CELL}.va", args.out / f"{views.CELL}.osdi")
+    print(f"wrote {osdi}")
+
+
+def _model(args) -> None:
+    """The committed Verilog-A model in the benches against the extracted block, as a user would run it."""
+    from . import sim, vamodel
+    setup = sim.load_setup(args.config)
+    out = args.out or Path("build/model")
+    osdi = vamodel.compile_model(args.model, out / "fc_ota.osdi")
+    points = [vamodel.FIT_POINT] + vamodel.OTHER_POINTS
+    corners = sorted({corner for corner, _ in points})
+    temps = sorted({temp for _, temp in points})
+    design = load_design(args.design, args.kit)
+    print(f"the extracted block at {', '.join(f'{c} and {t:g} C' for c, t in points)}, through signoff sim",
+          flush=True)
+    block = vamodel.block_figures(setup, out / "block", corners, temps, args.jobs, lambda line: None,
+                                  design.bench_parameters() if design.conditions != CONDITIONS else {})
+    corner, temp = vamodel.FIT_POINT
+    figures = vamodel.model_figures(osdi, Path("benches"), out / "model", get_kit(args.kit), temp)
+    print(f"{args.model} against the extracted block at {corner} and {temp:g} C")
+    rows = vamodel.compare(block[vamodel.FIT_POINT], figures)
+    print(vamodel.table(rows))
+    for point in vamodel.OTHER_POINTS:
+        print(f"\nthe same model against the block at {point[0]} and {point[1]:g} C, as figures only")
+        print(vamodel.table(vamodel.compare(block[point], figures)).replace("MISSED", "outside"))
+    missed = [row.name for row in rows if not row.met]
+    if missed:
+        raise vamodel.ModelError(f"the model misses the block at {corner} and {temp:g} C on {', '.join(missed)}")
+    print(f"CHECK PASS: the model meets the block on all {len(rows)} figures at {corner} and {temp:g} C")
+
+
+def _datasheet(args) -> None:
+    from . import datasheet
+    datasheet.build(args.signoff_run, args.config, args.design, get_kit(args.kit))
 
 
 def _layouts(config: Path) -> list:
@@ -258,6 +315,8 @@ def _check(args) -> None:
         _headroom(args)
     elif args.what == "cross":
         _cross(args)
+    elif args.what == "model":
+        _model(args)
     elif args.what == "ring":
         from .checks.ring import check_ring, load_input
         ring_input = load_input(args.input)
@@ -387,7 +446,18 @@ def parser() -> argparse.ArgumentParser:
         command = step(name, about)
         design(command, "design file to render")
         command.add_argument("--out", type=Path, default=Path(out), help="folder of the written files")
+        if name == "views":
+            command.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"),
+                                 help="sign-off configuration with the benches of the model's figures")
+            jobs(command)
         command.set_defaults(run=run)
+
+    sheet = step("datasheet", "doc/datasheet.md and its plots from a full signoff run", block=False)
+    sheet.add_argument("--run", dest="signoff_run", type=Path, default=Path("build/signoff/fc_ota"),
+                       help="folder of the signoff run")
+    sheet.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"), help="sign-off configuration")
+    design(sheet, "design file of the schematic's slew plot")
+    sheet.set_defaults(run=_datasheet)
 
     table = step("lut", "device tables from ngspice, one process per corner", block=False)
     table.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
@@ -434,7 +504,10 @@ def parser() -> argparse.ArgumentParser:
 
     check = step("check", "own checks: layout checks on the built GDS, and the headroom, cross-check and margin "
                  "reports on the schematic", block=False)
-    check.add_argument("what", choices=["ring", "rules", "headroom", "cross", "margin"], help="the check to run")
+    check.add_argument("what", choices=["ring", "rules", "headroom", "cross", "margin", "model"],
+                       help="the check to run")
+    check.add_argument("--model", type=Path, default=Path("views/fc_ota.va"),
+                       help="model: the Verilog-A model to compile and hold against the extracted block")
     check.add_argument("--gds", type=Path, nargs="+",
                        help="ring and rules: layouts to check (default: those of the configuration)")
     design(check, "design file of the ring check, the cross-check and the margin estimate")
@@ -445,7 +518,7 @@ def parser() -> argparse.ArgumentParser:
     check.add_argument("--temps", default="all", help="headroom and cross: all, or temperatures with commas")
     jobs(check)
     check.add_argument("--out", type=Path, default=None,
-                       help="run folder (default: build/headroom, build/cross or build/margin)")
+                       help="run folder (default: build/headroom, build/cross, build/margin or build/model)")
     check.set_defaults(run=_check)
     return top
 
@@ -455,7 +528,7 @@ def main(argv=None) -> int:
     try:
         return args.run(args) or 0
     except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError, SizingError,
-            PredictionMiss, SimError, ViewError) as error:
+            PredictionMiss, SimError, ViewError, ModelError, DatasheetError) as error:
         print(f"turquoise-fold: error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

@@ -190,14 +190,18 @@ def read_values(path: Path) -> list:
     return values
 
 
-def read_runs(folder: Path, names: list) -> dict:
-    """The printed figures of every run of a bench that has no row, keyed by (corner, temperature)."""
+def read_runs(folder: Path, names: list, pattern: re.Pattern = RUN_FOLDER) -> dict:
+    """The printed figures of every run of a bench that has no row, keyed by (corner, temperature).
+
+    pattern reads a run folder's name into its corner, temperature and, where it has them, supply and sample.
+    """
     if not folder.is_dir():
         raise SimError(f"signoff sim left no runs in {folder}")
     runs = {}
     for run in sorted(folder.iterdir()):
-        match = RUN_FOLDER.match(run.name)
-        if match is None or match["sample"] is not None:
+        match = pattern.match(run.name)
+        groups = match.groupdict() if match else {}
+        if match is None or groups.get("sample") is not None:
             raise SimError(f"{run} is not a run folder of one corner and temperature")
         log = run / "run.log"
         if not log.is_file():
@@ -207,7 +211,7 @@ def read_runs(folder: Path, names: list) -> dict:
         if bad:
             raise SimError(f"{log} gives no number for {', '.join(bad[:4])}")
         point = (match["corner"], float(match["temp"]))
-        runs[point + ((float(match["vdd"]),) if match["vdd"] else ())] = figures
+        runs[point + ((float(groups["vdd"]),) if groups.get("vdd") else ())] = figures
     if not runs:
         raise SimError(f"signoff sim left no runs in {folder}")
     return runs
@@ -435,7 +439,13 @@ def main(args) -> int:
     print("Worst point of each row")
     print(worst_table(rows, values))
     if failed:
-        print(f"simulations failed in {', '.join(failed)}; see {args.out}", file=sys.stderr)
+        # signoff sim also exits non-zero when a row is missed, which is no failed simulation
+        missed = [row for row in rows if (found := worst(row, values)) and row.verdict(found.value) == "MISSED"]
+        crashed = [bench for bench in failed if not any(row.bench == bench for row in missed)]
+        if missed:
+            print(f"rows missed: {', '.join(row.name for row in missed)}", file=sys.stderr)
+        if crashed:
+            print(f"simulations failed in {', '.join(crashed)}; see {args.out}", file=sys.stderr)
         return 1
     return 0
 

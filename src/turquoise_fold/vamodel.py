@@ -1,0 +1,209 @@
+"""The Verilog-A macromodel of the block: its parameters from the extracted block, and its check against it."""
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import ngspice, tomlfile
+from .kit import Kit
+from .predict import bench_deck, parse_figures
+from .sim import SimError, read_runs, run_signoff, used_parameters
+
+# The figures that the model is made from and judged on, by the bench that prints them
+BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"], "supply": ["idd_ua"],
+           "swing": ["out_high_v", "out_low_v"]}
+FIT_POINT = ("tt", 27.0)
+# Points where the model's error is given as a figure, not judged
+OTHER_POINTS = [("ss", 125.0), ("ff", -40.0)]
+# A second load for the loop bench, from which the block's own output capacitance follows
+SECOND_LOAD = "2p"
+
+# How far the model may lie from the extracted block: (kind, tolerance, unit)
+TOLERANCES = {
+    "dc_gain_db": ("absolute", 1.0, "dB"), "ugf_mhz": ("relative", 0.10, "MHz"), "pm_deg": ("absolute", 3.0, "deg"),
+    "rise_vus": ("relative", 0.10, "V/us"), "fall_vus": ("relative", 0.10, "V/us"),
+    "idd_ua": ("relative", 0.05, "uA"), "out_high_v": ("absolute", 0.05, "V"), "out_low_v": ("absolute", 0.05, "V"),
+}
+# signoff names a run's folder by its corner and settings, such as tt_cl_2p_temp_27.0; the other settings are
+# the same in every run of one call, so only the corner and the temperature are read, and samples are refused
+RUN = re.compile(r"^(?!.*_sample_)(?P<corner>[a-z]+)_(?:[a-z]\w*_[^_]+_)*?temp_(?P<temp>-?\d+(?:\.\d+)?)"
+                 r"(?:_[a-z]\w*_[^_]+)*$")
+WRAPPER = """* fc_ota as the Verilog-A model, compiled by openvaf and loaded by ngspice as OSDI
+.model fc_ota_model fc_ota_va
+.subckt fc_ota VDD VSS INP INN OUT IREF
+NMODEL VDD VSS INP INN OUT IREF fc_ota_model
+.ends fc_ota
+"""
+
+
+class ModelError(ValueError):
+    pass
+
+
+def block_figures(setup, out: Path, corners: list, temps: list, jobs: int, echo=print,
+                  parameters: dict | None = None, benches: dict = BENCHES) -> dict:
+    """The benches' figures on the extracted block through signoff sim, keyed by (corner, temperature)."""
+    found = {}
+    for bench, names in benches.items():
+        folder = out / bench
+        shutil.rmtree(folder, ignore_errors=True)
+        code = run_signoff(setup, bench, folder, corners, temps, jobs=jobs, schematic=False, echo=echo,
+                           parameters=used_parameters(setup.benches[bench], parameters or {}))
+        if code != 0:
+            raise ModelError(f"signoff sim of {bench} on the extracted block failed; see {folder}")
+        try:
+            runs = read_runs(folder / "spec" / bench, names, RUN)
+        except SimError as error:
+            raise ModelError(str(error)) from None
+        for point, figures in runs.items():
+            found.setdefault(point, {}).update(figures)
+    return found
+
+
+def reference_voltage(design_path: Path) -> float:
+    """VBN of the design file's operating point, the voltage of the IREF pin at the sized reference current."""
+    data = tomlfile.read(design_path, "the design file", ModelError)
+    value = data.get("operating_point", {}).get("nodes", {}).get("VBN")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+        raise ModelError(f"operating_point.nodes.VBN of {design_path} is {value!r}, not a voltage")
+    return float(value)
+
+
+def fit(nominal: dict, second: dict, load: float, second_load: float, iref: float, vbn: float) -> dict:
+    """The model's parameters from the block's figures at two loads, in SI units.
+
+    The loop gain of the buffer is gm / (s (CL + cout)) with a second pole p2, so at the unity-gain frequency
+    wu / p2 = tan(90 deg - PM) and gm = wu (CL + cout) / sin(PM); two loads give cout and gm.
+    """
+    def scale(figures):
+        wu = 2 * math.pi * figures["ugf_mhz"] * 1e6
+        return wu / math.sin(math.radians(figures["pm_deg"]))
+
+    first, other = scale(nominal), scale(second)
+    if first <= other:
+        raise ModelError("the loop is no slower into the second load, so no output capacitance follows")
+    cout = (other * second_load - first * load) / (first - other)
+    if cout < 0:
+        raise ModelError(f"the two loads give a negative output capacitance, {cout * 1e15:.2f} fF")
+    total = load + cout
+    gm = first * total
+    wu = 2 * math.pi * nominal["ugf_mhz"] * 1e6
+    return {
+        "gm": gm,
+        "rout": 10 ** (nominal["dc_gain_db"] / 20) / gm,
+        "cout": cout,
+        "tau2": math.tan(math.radians(90 - nominal["pm_deg"])) / wu,
+        "irise": nominal["rise_vus"] * 1e6 * total,
+        "ifall": nominal["fall_vus"] * 1e6 * total,
+        "vhigh": nominal["out_high_v"],
+        "vlow": nominal["out_low_v"],
+        "kdd": (nominal["idd_ua"] * 1e-6 - iref) / iref,
+        "riref": vbn / iref,
+    }
+
+
+def render(parameters: dict, command: str, source: str, load_pf: float, iref_ua: float) -> str:
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    shown = {name: f"{value:.6g}" for name, value in parameters.items()}
+    return environment.get_template("fc_ota.va.j2").render(command=command, source=source, cl_pf=f"{load_pf:g}",
+                                                            iref_ua=f"{iref_ua:g}", **shown)
+
+
+def compile_model(source: Path, osdi: Path, timeout: int = 300) -> Path:
+    """openvaf's OSDI of a Verilog-A file; a file that doesn't compile is an error."""
+    if shutil.which("openvaf") is None:
+        raise ModelError("openvaf is not on PATH")
+    if not source.is_file():
+        raise ModelError(f"no Verilog-A model at {source}")
+    osdi.parent.mkdir(parents=True, exist_ok=True)
+    osdi.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["openvaf", str(source), "-o", str(osdi)], capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"openvaf did not compile {source} within {timeout} s") from None
+    if done.returncode != 0 or not osdi.is_file():
+        text = re.sub(r"\x1b\[[0-9;]*m", "", done.stdout + done.stderr)
+        lines = [line for line in text.splitlines() if "error" in line.lower()]
+        raise ModelError(f"openvaf could not compile {source}: {lines[0].strip() if lines else 'no output'}")
+    return osdi
+
+
+def model_figures(osdi: Path, benches: Path, folder: Path, kit: Kit, temp: float) -> dict:
+    """The benches' figures with the model in place of the block, each run in ngspice with the OSDI loaded.
+
+    The model holds no device of the kit, so the kit's typical models are loaded only because the benches
+    name them.
+    """
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    wrapper = folder / "fc_ota_model.spice"
+    wrapper.write_text(WRAPPER)
+    found = {}
+    for bench, names in BENCHES.items():
+        run = ngspice.prepare(folder / bench, kit)
+        with (run / ".spiceinit").open("a") as handle:
+            handle.write(f"\nosdi {osdi.resolve()}\n")
+        deck = run / f"{bench}.sp"
+        deck.write_text(bench_deck((benches / f"{bench}.sp").read_text(), [str(wrapper.resolve())], "typ", temp))
+        try:
+            log = ngspice.run(deck, kit, timeout=600, strict=False)
+        except ngspice.NgspiceError as error:
+            raise ModelError(str(error)) from None
+        figures = parse_figures(log, names)
+        bad = [name for name in names if not isinstance(figures.get(name), float) or not math.isfinite(figures[name])]
+        if bad:
+            raise ModelError(f"the model's {bench} run gives no number for {', '.join(bad)}; see {run}")
+        found.update(figures)
+    return found
+
+
+@dataclass
+class Comparison:
+    name: str
+    block: float
+    model: float
+
+    @property
+    def error(self) -> float:
+        kind = TOLERANCES[self.name][0]
+        if kind == "relative":
+            return (self.model - self.block) / self.block
+        return self.model - self.block
+
+    @property
+    def met(self) -> bool:
+        return abs(self.error) <= TOLERANCES[self.name][1]
+
+    def line(self) -> str:
+        kind, tolerance, unit = TOLERANCES[self.name]
+        error = f"{self.error:+.1%}" if kind == "relative" else f"{self.error:+.3g} {unit}"
+        limit = f"{tolerance:.0%}" if kind == "relative" else f"{tolerance:g} {unit}"
+        return (f"{self.name:<12}{self.block:>12.4g}{self.model:>12.4g}{error:>14}{limit:>10}  "
+                f"{'met' if self.met else 'MISSED'}")
+
+
+def compare(block: dict, model: dict) -> list:
+    """One comparison a figure; a figure missing on either side, or not a finite number, is an error."""
+    rows = []
+    for name in TOLERANCES:
+        values = (block.get(name), model.get(name))
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+               for value in values):
+            raise ModelError(f"{name} is missing or not a number: block {values[0]}, model {values[1]}")
+        if TOLERANCES[name][0] == "relative" and values[0] == 0:
+            raise ModelError(f"{name} of the block is 0, so no relative error follows")
+        rows.append(Comparison(name, float(values[0]), float(values[1])))
+    return rows
+
+
+def table(rows: list) -> str:
+    head = f"{'figure':<12}{'block':>12}{'model':>12}{'error':>14}{'allowed':>10}"
+    return "\n".join([head] + [row.line() for row in rows])

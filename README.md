@@ -74,12 +74,13 @@ layout and views render build/cells from the design file that they print.
 | `turquoise-fold sim ota --corners all --mc 40 --seed 11` | build/cells, and the runs and values of every row's bench in build/sim | 104 s |
 | `turquoise-fold layout ota && make gds drc lvs` | build/cells, build/layout/*.tcl, build/gds/*.gds, and signoff's drc and lvs reports in build/signoff | 12 s |
 | `turquoise-fold sim ota --post-layout` | build/extracted/fc_ota.spice, and the runs on it in build/sim_post | 113 s |
-| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef and fc_ota.spice; the Verilog-A model and the datasheet are not built yet (step:views in signoff/pending) | 2 s |
+| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef, fc_ota.spice, fc_ota.va and fc_ota.osdi | 18 s |
 
 The times of the first six rows were taken on this 8-core machine on 25
 December 2026, running the commands in order on a fresh copy of the tree of
 the commit that added this table, with an empty HOME. The time of views was
-taken on 26 December 2026 in a working tree, with the GDS already built. The tables of the first command hold L of
+taken on 26 December 2026 in a working tree, with the GDS already built, and
+most of it is the model's signoff sim runs. The tables of the first command hold L of
 0.5, 1 and 2 um at typ, ff and ss only, so size covers those three corners and
 says so, and QB6, which needs a long device for VCN, can reach its VGS above
 the unit floor only with its branch raised from 5 to 20 uA. size prints that
@@ -405,6 +406,7 @@ before the sign-off, and `make update` copies them to views/, where signoff's
 | views/fc_ota.sym | an xschem symbol of type subcircuit, INP and INN on the left, OUT on the right, VDD and IREF on top and VSS below, whose format string gives the pins in the order of the .subckt in cells/fc_ota.spice, with model=fc_ota as its default | tests/test_views.py |
 | views/fc_ota.spice | the schematic netlists of the six cells in one file, which the symbol includes | [[rebuilt]] |
 | views/fc_ota.lef | Magic's lef write of the laid-out top cell: CLASS BLOCK, the six pins on Metal2 at the left edge, Metal1 to Metal3 obstructed over the whole cell except a window of 0.21 um around each pin, and no obstruction on Metal4 and above (design review S1) | signoff's lef check, and tests/test_views.py |
+| views/fc_ota.va | a Verilog-A macromodel, from the template src/turquoise_fold/templates/fc_ota.va.j2 with its parameters fitted to the extracted block at tt and 27 C | `make check-model`, and tests/test_vamodel.py |
 
 The tests use each view the way a user does. xschem netlists
 tests/cases/views/buffer.sch, the unity-gain buffer with the symbol placed and
@@ -429,6 +431,52 @@ The loop bench at tt and 27 C on xschem's netlist, from
 
 The symbol's netlist is the schematic, so it carries no wiring.
 
+The Verilog-A model has the block's ports: a differential input with an
+offset parameter vos, a transconductor whose current saturates at the slew
+current of each edge, an output resistance and capacitance that give the DC
+gain and the dominant pole, one inner node for the non-dominant pole that sets
+the phase margin, output limits where the open-loop gain has halved, and the
+supply current drawn from VDD in proportion to the current into IREF. It
+carries no device noise. views ota fits its parameters from its own `signoff
+sim` runs of the extracted block at tt and 27 C, with the loop bench run into a
+second load of 2 pF as well so that the block's own output capacitance
+follows, so the committed model depends only on the design and the layout.
+openvaf compiles it into build/views/fc_ota.osdi.
+
+`make check-model` compiles the committed model, runs the loop, slew, supply
+and swing benches on it in place of the block, and holds each figure against
+the extracted block's at tt and 27 C. It fails on any miss. The same model's
+error at ss and 125 C and at ff and -40 C is printed as figures, not judged.
+`turquoise-fold check model` on the committed model gave:
+
+| figure | allowed | error at tt, 27 C | at ss, 125 C | at ff, -40 C |
+|---|---|---|---|---|
+| DC gain | 1 dB | +0.00 dB | +0.39 dB | -0.13 dB |
+| UGF | 10 % | -0.8 % | +22.8 % | -14.0 % |
+| phase margin | 3 deg | +0.16 deg | -0.43 deg | +0.71 deg |
+| rising slew rate | 10 % | -1.5 % | +1.0 % | -3.2 % |
+| falling slew rate | 10 % | -1.3 % | -0.7 % | -2.0 % |
+| supply current | 5 % | -0.0 % | +0.9 % | -1.0 % |
+| upper swing limit | 50 mV | +0.7 mV | +63 mV | -23 mV |
+| lower swing limit | 50 mV | -0.7 mV | -108 mV | +57 mV |
+
+The model holds no corner or temperature, so the errors at ss and ff are the
+block's own spread, largest in the UGF and the swing limits. To use the model
+in ngspice, load the OSDI with `osdi build/views/fc_ota.osdi` in .spiceinit or
+a control block, and instantiate it as
+`N1 vdd vss inp inn out iref fc_ota_model` with
+`.model fc_ota_model fc_ota_va`.
+
+`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from
+a full `signoff run`, whose spec/values.csv it copies beside them. It names
+the run by commit, signoff version and date, and gives the pins, every row's
+worst, typical and best figure over the 15 points on the extracted block with
+its limit and margin, the area, the reference paper's figures for comparison,
+and the open items. Its plots come from bench runs on that run's extracted
+netlist, the slew step from the schematic with and without the clamps, and each
+stays under 100 kB. tests/test_datasheet.py holds every figure of the datasheet
+against the copied values and fails on a row left out.
+
 To use the symbol, add the views folder to xschem's library path, for example
 with `append XSCHEM_LIBRARY_PATH :/path/to/turquoise-fold/views` in the
 xschemrc of the design that places it. The instance's netlist then includes
@@ -444,9 +492,10 @@ straps. The level above may route across the block on Metal4 and above.
 
 ## Tools
 
-The project needs ngspice, Magic, KLayout, netgen, xschem and OpenROAD, the IHP
-SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. The Python package uses numpy,
-scipy, pandas, jinja2 and klayout, with pytest for the tests, all from PyPI. The
+The project needs ngspice, Magic, KLayout, netgen, xschem, OpenROAD and
+openvaf, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`.
+The Python package uses numpy, scipy, pandas, jinja2, klayout and matplotlib,
+with pytest for the tests, all from PyPI. The
 Makefile sets PDK=ihp-sg13g2 for every tool that it runs.
 
 `signoff run signoff/fc_ota.toml` is the project's sign-off. Only a last line
@@ -473,4 +522,5 @@ is listed in signoff/pending, which CI prints at the end of every run.
 | doc/sizing.md | the lookup's accuracy, the bias diodes and the headroom of the sizing |
 | doc/characterisation.md | how each figure is measured, and the figures of the schematic at the 15 points |
 | doc/layout.md | the cells' array patterns, the floorplan, the extracted capacitance and the phase-margin estimate |
+| doc/datasheet.md | the datasheet, with its plots and the values of its signoff run in doc/datasheet/ |
 | tests/ | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
