@@ -25,7 +25,8 @@ def test_every_figure_equals_the_runs(rows):
 def test_the_datasheet_names_its_run():
     text = SHEET.read_text()
     assert text.startswith("<!-- written by turquoise-fold datasheet from the signoff run")
-    assert re.search(r"at commit [0-9a-f]{12}, with signoff \S+, on \d{4}-\d\d-\d\d \d\d:\d\d UTC", text)
+    named = r"at\s+commit\s+[0-9a-f]{12},\s+with\s+signoff\s+\S+,\s+on\s+\d{4}-\d\d-\d\d\s+\d\d:\d\d\s+UTC"
+    assert re.search(named, text)
     assert "with changes not committed" not in text
 
 
