@@ -335,25 +335,21 @@ def test_monte_carlo_repeats_with_its_seed(at_root, tmp_path):
     assert runs["first"] != runs["other"]
 
 
-def test_a_failed_simulation_fails_the_command(tmp_path, monkeypatch, capsys, built_cells):
+@pytest.mark.parametrize("scale, says, not_said", [
+    # A vector of no node voids every run
+    ("v(nowhere)", "simulations failed in supply", "rows missed"),
+    # The supply current scaled past the specification's 250 uA: signoff sim exits 1, but every run ran
+    ("1e7", "rows missed: supply_current", "simulations failed"),
+])
+def test_a_failed_simulation_or_a_missed_row_fails_the_command(tmp_path, monkeypatch, capsys, built_cells, scale,
+                                                               says, not_said):
     project_copy(tmp_path)
     deck = tmp_path / "benches" / "supply.sp"
-    deck.write_text(deck.read_text().replace("let idd_ua = -i(vdd) * 1e6", "let idd_ua = -i(vdd) * v(nowhere)"))
-    monkeypatch.chdir(tmp_path)
-    assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1"]) == 1
-    assert "simulations failed in supply" in capsys.readouterr().err
-
-
-def test_a_missed_row_is_no_failed_simulation(tmp_path, monkeypatch, capsys, built_cells):
-    """The supply bench scaled up past the specification's 250 uA: signoff sim exits 1, but every run ran."""
-    project_copy(tmp_path)
-    deck = tmp_path / "benches" / "supply.sp"
-    deck.write_text(deck.read_text().replace("let idd_ua = -i(vdd) * 1e6", "let idd_ua = -i(vdd) * 1e7"))
+    deck.write_text(deck.read_text().replace("let idd_ua = -i(vdd) * 1e6", f"let idd_ua = -i(vdd) * {scale}"))
     monkeypatch.chdir(tmp_path)
     assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1"]) == 1
     err = capsys.readouterr().err
-    assert "rows missed: supply_current" in err
-    assert "simulations failed" not in err
+    assert says in err and not_said not in err
 
 
 # The headroom report

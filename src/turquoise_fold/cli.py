@@ -19,7 +19,7 @@ from .ngspice import NgspiceError
 from .predict import PredictionMiss
 from .sim import SimError
 from .size import SizingError
-from .datasheet import DatasheetError
+from .datasheet import RUN as SIGNOFF_RUN, DatasheetError
 from .vamodel import ModelError
 from .views import ViewError
 
@@ -72,9 +72,9 @@ def _views(args) -> None:
     runs = args.out / "runs"
     print(f"the model's figures of the extracted block at {corner} and {temp:g} C, through signoff sim", flush=True)
     setup = sim.load_setup(args.config)
-    quiet = lambda line: None
-    nominal = vamodel.block_figures(setup, runs / "nominal", [corner], [temp], args.jobs, quiet, conditions)
-    second = vamodel.block_figures(setup, runs / "second_load", [corner], [temp], args.jobs, quiet,
+    nominal = vamodel.block_figures(setup, runs / "nominal", [corner], [temp], args.jobs, lambda line: None,
+                                    conditions)
+    second = vamodel.block_figures(setup, runs / "second_load", [corner], [temp], args.jobs, lambda line: None,
                                    dict(conditions, cl=vamodel.SECOND_LOAD),
                                    benches={"loop": vamodel.BENCHES["loop"]})
     load_pf, iref_ua = design.conditions["cl_pf"], design.conditions["iref_ua"]
@@ -96,13 +96,14 @@ def _model(args) -> None:
     out = args.out or Path("build/model")
     osdi = vamodel.compile_model(args.model, out / "fc_ota.osdi")
     points = [vamodel.FIT_POINT] + vamodel.OTHER_POINTS
-    corners = sorted({corner for corner, _ in points})
-    temps = sorted({temp for _, temp in points})
     design = load_design(args.design, args.kit)
+    conditions = design.bench_parameters() if design.conditions != CONDITIONS else {}
     print(f"the extracted block at {', '.join(f'{c} and {t:g} C' for c, t in points)}, through signoff sim",
           flush=True)
-    block = vamodel.block_figures(setup, out / "block", corners, temps, args.jobs, lambda line: None,
-                                  design.bench_parameters() if design.conditions != CONDITIONS else {})
+    block = {}
+    for point in points:
+        block.update(vamodel.block_figures(setup, out / "block" / f"{point[0]}_{point[1]:g}", [point[0]],
+                                           [point[1]], args.jobs, lambda line: None, conditions))
     corner, temp = vamodel.FIT_POINT
     figures = vamodel.model_figures(osdi, Path("benches"), out / "model", get_kit(args.kit), temp)
     print(f"{args.model} against the extracted block at {corner} and {temp:g} C")
@@ -453,7 +454,7 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(run=run)
 
     sheet = step("datasheet", "doc/datasheet.md and its plots from a full signoff run", block=False)
-    sheet.add_argument("--run", dest="signoff_run", type=Path, default=Path("build/signoff/fc_ota"),
+    sheet.add_argument("--run", dest="signoff_run", type=Path, default=SIGNOFF_RUN,
                        help="folder of the signoff run")
     sheet.add_argument("--config", type=Path, default=Path("signoff/fc_ota.toml"), help="sign-off configuration")
     design(sheet, "design file of the schematic's slew plot")

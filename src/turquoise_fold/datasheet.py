@@ -1,17 +1,17 @@
 """The block's datasheet from a full signoff run, with plots from bench runs on that run's extracted netlist."""
 
 import json
-import re
 import shutil
 import subprocess
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
 from . import netlist, ngspice
 from .design import load_design
 from .kit import Kit
-from .predict import bench_deck
-from .sim import Row, SimError, read_values, worst
+from .predict import bench_deck, parse_figures
+from .sim import RUN_FOLDER, Row, SimError, read_values, worst
 from .views import LEF_DIRECTIONS, PLACES
 
 RUN = Path("build/signoff/fc_ota")
@@ -22,6 +22,8 @@ NOMINAL = ("tt", 27.0)
 PLOT_LIMIT = 100 * 1024
 # The loop's corners at the temperatures where they are slowest and fastest
 LOOP_POINTS = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0)]
+# signoff's typical corner is named typ in the decks' model libraries
+KIT_CORNERS = {"tt": "typ"}
 # The windows of the slew bench's two edges, in ns: its input steps at 50 ns and 1.25 us
 SLEW_EDGES = [(40, 120), (1240, 1320)]
 
@@ -45,7 +47,6 @@ class Summary:
     worst: object
     typical: float | None
     best: float
-    count: int
 
     @property
     def margin(self) -> float | None:
@@ -63,17 +64,13 @@ def summaries(rows: list, values: list) -> list:
         mine = [value for value in values if value.row == row.name]
         if not mine:
             raise DatasheetError(f"the run holds no value of the row {row.name}")
-        least, greatest = min(v.value for v in mine), max(v.value for v in mine)
-        if row.minimum is None and row.maximum is None:
-            extreme = min(mine, key=lambda v: v.value)
-            best = greatest
-        else:
-            extreme = worst(row, mine)
-            best = greatest if row.minimum is not None else least
+        # A row with no limit has no worst side, so its least value stands in that column
+        limited = row.minimum is not None or row.maximum is not None
+        pick = (lambda chosen: worst(row, chosen)) if limited else (lambda chosen: min(chosen, key=lambda v: v.value))
+        upper = row.minimum is None and limited
+        best = (min if upper else max)(v.value for v in mine)
         nominal = [v for v in mine if (v.corner, v.temp) == NOMINAL]
-        typical = worst(row, nominal).value if nominal and (row.minimum is not None or row.maximum is not None) \
-            else (nominal[0].value if nominal else None)
-        found.append(Summary(row, extreme, typical, best, len(mine)))
+        found.append(Summary(row, pick(mine), pick(nominal).value if nominal else None, best))
     return found
 
 
@@ -94,14 +91,17 @@ def run_facts(run: Path) -> dict:
     if data.get("not_run"):
         raise DatasheetError(f"the run in {run} left checks out ({', '.join(data['not_run'])}); the datasheet needs "
                              "a full signoff run")
+    missing = [key for key in ("version", "verdict", "figures") if not data.get(key)]
+    if missing:
+        raise DatasheetError(f"{report} gives no {', '.join(missing)}")
     done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    if done.returncode != 0:
+    if done.returncode != 0 or dirty.returncode != 0:
         raise DatasheetError("the commit can't be read from git")
     commit = done.stdout.strip() + (" with changes not committed" if dirty.stdout.strip() else "")
-    date = subprocess.run(["date", "-u", "-r", str(report), "+%Y-%m-%d %H:%M UTC"], capture_output=True, text=True)
-    return {"version": data.get("version", "?"), "verdict": data.get("verdict", "?"), "commit": commit,
-            "date": date.stdout.strip(), "figures": data.get("figures", {})}
+    date = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return {"version": data["version"], "verdict": data["verdict"], "commit": commit, "date": date,
+            "figures": data["figures"]}
 
 
 # Plots
@@ -172,7 +172,7 @@ def plots(run: Path, design_path: Path, kit: Kit, benches: Path, work: Path, out
     for corner, temp in LOOP_POINTS:
         deck = _with_output(text, WRITE + ["let gain_db = real(loop_db)", "let phase_deg = real(loop_deg)",
                                             "wrdata loop.txt gain_db phase_deg"])
-        frequency, gain, angle = _run(deck, layout, {"tt": "typ"}.get(corner, corner), temp,
+        frequency, gain, angle = _run(deck, layout, KIT_CORNERS.get(corner, corner), temp,
                                       work / f"loop_{corner}", kit, "loop.txt")
         magnitude.semilogx(frequency, gain, label=f"{corner}, {temp:g} C")
         phase.semilogx(frequency, angle, label=f"{corner}, {temp:g} C")
@@ -210,13 +210,15 @@ def plots(run: Path, design_path: Path, kit: Kit, benches: Path, work: Path, out
 
     # Offset of the run's 40 samples at tt and 27 C
     samples = []
-    nominal = re.compile(r"^tt_temp_27(?:\.0)?_sample_\d+$")
     folders = (run / "spec" / "offset").iterdir() if (run / "spec" / "offset").is_dir() else []
-    for folder in sorted(folder for folder in folders if nominal.match(folder.name)):
-        found = re.findall(r"^\s*vos_mv\s*=\s*(\S+)", (folder / "run.log").read_text(), re.M)
-        if not found:
+    for folder in sorted(folders):
+        match = RUN_FOLDER.match(folder.name)
+        if not match or match["sample"] is None or (match["corner"], float(match["temp"])) != NOMINAL:
+            continue
+        found = parse_figures((folder / "run.log").read_text(errors="replace"), ["vos_mv"]).get("vos_mv")
+        if not isinstance(found, float):
             raise DatasheetError(f"{folder / 'run.log'} gives no vos_mv")
-        samples.append(float(found[-1]))
+        samples.append(found)
     if not samples:
         raise DatasheetError(f"the run holds no offset samples at tt and 27 C in {run / 'spec' / 'offset'}")
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -318,10 +320,12 @@ def render(run: Path, config: Path, rows: list, values: list, facts: dict, made:
     gain = next((s for s in stats if s.row.name == "dc_gain"), None)
     if supply is None or gain is None or supply.typical is None or gain.typical is None:
         raise DatasheetError("the run holds no typical supply current or DC gain")
+    cells = ("fc_pair", "fc_mirror", "fc_fold", "fc_bias", "fc_clamp")
+    unread = [name for name in cells if not isinstance(figures.get(f"{name}.area_um2"), (int, float))]
+    if unread:
+        raise DatasheetError(f"the run's report gives no area of {', '.join(unread)}")
     lines += ["", "## Area", "", f"The block is {number(area)} um2, its five cells "
-              + ", ".join(f"{name} {number(figures[name + '.area_um2'])}"
-                          for name in ("fc_pair", "fc_mirror", "fc_fold", "fc_bias", "fc_clamp")
-                          if isinstance(figures.get(name + ".area_um2"), (int, float)))
+              + ", ".join(f"{name} {number(figures[name + '.area_um2'])}" for name in cells)
               + " um2, by signoff's lvs check.",
               "", "## The reference paper", "",
               "Design of a folded cascode operational transconductance amplifier for biosignal recording, in its",

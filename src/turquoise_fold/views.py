@@ -7,7 +7,6 @@ from pathlib import Path
 from .layout.top import PINS
 
 CELL = "fc_ota"
-VIEWS = Path("build/views")
 COMMAND = "turquoise-fold views ota"
 
 # Where each pin leaves the symbol's triangle, in xschem units with y downwards, and its direction
