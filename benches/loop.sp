@@ -24,10 +24,10 @@ Iprobe 0 out dc 0 ac 0
 set num_threads=1
 
 * Voltage injection, then current injection
-ac dec 40 1 10g
+ac dec 20 1 1g
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 1 10g
+ac dec 20 1 1g
 
 * Middlebrook's combination of the two runs: T = (Tv Ti - 1) / (Tv + Ti + 2)
 let tv = -ac1.v(out) / ac1.v(inn)

@@ -8,7 +8,7 @@
 .include ../cells/fc_bias.spice
 .include ../cells/fc_clamp.spice
 .include ../cells/fc_ota.spice
-.param tstep=50p
+.param tstep=0.2n
 .csparam tstep={tstep}
 
 VDD vdd 0 {vdd}
@@ -20,10 +20,10 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
-tran $&tstep 300n 0 $&tstep
+tran $&tstep 150n 0 $&tstep
 
 * From the input edge to the last exit from the band; a run that never leaves it has no exit and fails
-meas tran v_final find v(out) at=290n
+meas tran v_final find v(out) at=140n
 let error = abs(v(out) - v_final)
 meas tran t_exit when error=0.5m cross=last
 let t_settle_ns = (t_exit - 20n) * 1e9

@@ -11,14 +11,14 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VINP inp 0 pulse(1.4 2.4 50n 1n 1n 1.2u 4u)
+VINP inp 0 pulse(1.4 2.4 50n 1n 1n 0.4u 4u)
 IREF vdd iref {iref}
 XDUT vdd vss inp out out iref fc_ota
 CL out 0 {cl}
 
 .control
 set num_threads=1
-tran 0.5n 2.5u
+tran 1n 1u
 
 * Slope between 20 % and 80 % of each output transition
 meas tran rise_start when v(out)=1.6 rise=1

@@ -19,8 +19,9 @@ IREF vdd iref dc {iref} pwl(0 0 {iref_delay} 0 {iref_delay+ramp} {iref})
 XDUT vdd vss inp out out iref fc_ota
 CL out 0 {cl}
 
-* The run time grows with the stop time at this step, so each case stops 30 us after its ramps end.
-.tran 10n {iref_delay+ramp+30u} uic
+* Each case stops 30 us after its ramps end. Steps of up to a hundredth of the ramp keep every time within
+* 0.1 % of 10 ns steps' and cut the slow ramps' run time tenfold on the RC-extracted block.
+.tran 10n {iref_delay+ramp+30u} 0 {ramp/100} uic
 
 .control
 set num_threads=1

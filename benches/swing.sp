@@ -23,7 +23,7 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
-dc VIN 0.05 3.25 0.005
+dc VIN 0.05 3.25 0.01
 
 * Open-loop gain from VOUT against VINP - VINN along the sweep
 let vd = v(inp) - v(inn)

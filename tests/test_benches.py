@@ -101,9 +101,9 @@ def test_swing_gain_at_mid_rail_against_the_loop_gain(typical):
 def test_settling_against_a_ten_times_finer_step(typical, at_root, tmp_path):
     folder = tmp_path / "fine"
     command = ["signoff", "sim", str(CONFIG), "settle", "--schematic", "--corner", "tt", "--at", "temp=27",
-               "--at", "tstep=5p", "-j", "1", "--out", str(folder)]
+               "--at", "tstep=20p", "-j", "1", "--out", str(folder)]
     assert subprocess.run(command, capture_output=True, text=True).returncode == 0
-    log, = (folder / "spec" / "settle").glob("tt_temp_27*_tstep_5p/run.log")
+    log, = (folder / "spec" / "settle").glob("tt_temp_27*_tstep_20p/run.log")
     fine = predict.parse_figures(log.read_text(), ["t_settle_ns"])["t_settle_ns"]
     assert fine == pytest.approx(typical["settle"]["t_settle_ns"], rel=0.02)
 
