@@ -10,6 +10,7 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
+from turquoise_fold import views
 from turquoise_fold.checks.nets import Nets, facing_runs
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
@@ -18,6 +19,8 @@ from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, PORTS, STACK, T
                                          family_rows, floorplan, gap_heights, single_row, trunks)
 from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
 from turquoise_fold.layout.magic import cell_tcl
+
+from conftest import ROOT
 
 
 KIT = get_kit("ihp-sg13g2")
@@ -340,9 +343,23 @@ def test_a_gap_that_cannot_hold_its_stubs_is_refused(design, monkeypatch):
         top.fc_ota(design)
 
 
-def test_f1_and_f2_never_run_side_by_side_in_the_block(tmp_path, design):
-    """The clamps' stubs run beside each other in the gap under fc_fold with VBP between them."""
+@pytest.fixture(scope="module")
+def drawn_block(design, tmp_path_factory):
+    """The committed design's block, its cells and top cell built with Magic."""
     cells = [CELLS[name](design) for name in STACK]
-    gds = build(cells + [top.fc_ota(design)], tmp_path)["fc_ota"]
+    return build(cells + [top.fc_ota(design)], tmp_path_factory.mktemp("block"))["fc_ota"]
+
+
+def test_f1_and_f2_never_run_side_by_side_in_the_block(drawn_block):
+    """The clamps' stubs run beside each other in the gap under fc_fold with VBP between them."""
     for layer in ("metal1", "metal2", "metal3"):
-        assert facing_runs(Nets(gds), "F1", "F2", layer, TRACK_NM) == []
+        assert facing_runs(Nets(drawn_block), "F1", "F2", layer, TRACK_NM) == []
+
+
+def test_the_committed_lef_covers_the_blocks_layout(drawn_block):
+    """The LEF's SIZE holds every drawn layer, the thick-oxide marker that Magic doesn't hold included."""
+    outline = views.gds_outline(drawn_block)
+    assert views.outline_problems((ROOT / "views" / "fc_ota.lef").read_text(), outline) == []
+    layout = db.Layout()
+    layout.read(str(drawn_block))
+    assert layout.top_cells()[0].dbbox().right == pytest.approx(outline[2])

@@ -142,6 +142,27 @@ def test_a_lef_whose_metal1_obstruction_leaves_a_strip_open_is_refused(ports):
     assert views.lef_problems(narrowed, ports) == ["the obstruction on Metal1 does not cover the whole macro"]
 
 
+@pytest.mark.parametrize("side, index, step", [("left", 0, -1), ("bottom", 1, -1), ("right", 2, 1), ("top", 3, 1)])
+def test_a_layout_past_the_lefs_size_on_any_side_is_refused(side, index, step):
+    text = (VIEWS / "fc_ota.lef").read_text()
+    lef = views.read_lef(text)
+    x1, y1 = -lef["origin"][0], -lef["origin"][1]
+    outline = [x1, y1, x1 + lef["size"][0], y1 + lef["size"][1]]
+    assert views.outline_problems(text, tuple(outline)) == []
+    outline[index] += step * 0.01
+    assert views.outline_problems(text, tuple(outline)) == [
+        f"the layout's {side} edge lies 0.010 um outside the LEF's SIZE"]
+
+
+def test_a_missing_or_garbled_layout_has_no_outline(tmp_path):
+    with pytest.raises(views.ViewError, match="no layout at"):
+        views.gds_outline(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(views.ViewError, match="can't be read"):
+        views.gds_outline(garbled)
+
+
 def test_a_garbled_or_missing_lef_is_refused(ports):
     text = (VIEWS / "fc_ota.lef").read_text()
     with pytest.raises(views.ViewError, match="can't be read"):

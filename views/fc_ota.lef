@@ -6,7 +6,7 @@ MACRO fc_ota
   CLASS BLOCK ;
   FOREIGN fc_ota ;
   ORIGIN 2.850 1.980 ;
-  SIZE 54.040 BY 51.540 ;
+  SIZE 54.180 BY 51.540 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -60,20 +60,20 @@ MACRO fc_ota
       LAYER GatPoly ;
         RECT 0.000 0.000 51.060 47.470 ;
       LAYER Metal1 ;
-        RECT -2.850 -1.980 51.190 49.560 ;
+        RECT -2.850 -1.980 51.330 49.560 ;
       LAYER Metal2 ;
-        RECT 2.150 49.070 51.190 49.560 ;
-        RECT -2.570 39.270 51.190 49.070 ;
-        RECT 0.480 37.850 51.190 39.270 ;
-        RECT -2.570 13.020 51.190 37.850 ;
-        RECT 2.850 12.510 51.190 13.020 ;
-        RECT 4.250 11.830 51.190 12.510 ;
-        RECT -2.570 6.640 51.190 11.830 ;
-        RECT 0.480 5.220 51.190 6.640 ;
-        RECT -2.570 -1.490 51.190 5.220 ;
-        RECT 4.250 -1.980 51.190 -1.490 ;
+        RECT 2.150 49.070 51.330 49.560 ;
+        RECT -2.570 39.270 51.330 49.070 ;
+        RECT 0.480 37.850 51.330 39.270 ;
+        RECT -2.570 13.020 51.330 37.850 ;
+        RECT 2.850 12.510 51.330 13.020 ;
+        RECT 4.250 11.830 51.330 12.510 ;
+        RECT -2.570 6.640 51.330 11.830 ;
+        RECT 0.480 5.220 51.330 6.640 ;
+        RECT -2.570 -1.490 51.330 5.220 ;
+        RECT 4.250 -1.980 51.330 -1.490 ;
       LAYER Metal3 ;
-        RECT -2.850 -1.980 51.190 49.560 ;
+        RECT -2.850 -1.980 51.330 49.560 ;
   END
 END fc_ota
 END LIBRARY

@@ -59,7 +59,7 @@ def _views(args) -> None:
     # The LEF, checked before it is written
     raw = views.magic_lef(gds, args.out / f"{views.CELL}.lef", get_kit(args.kit).magicrc)
     lef = views.finish_lef(raw, str(gds), {port: views.PLACES[port][2] for port in ports})
-    problems = views.lef_problems(lef, ports)
+    problems = views.lef_problems(lef, ports) + views.outline_problems(lef, views.gds_outline(gds))
     if problems:
         raise views.ViewError(f"the LEF can't serve the level above: {'; '.join(problems)}")
     texts[f"{views.CELL}.lef"] = lef

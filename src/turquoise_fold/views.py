@@ -94,23 +94,41 @@ def instance_nets(text: str, cell: str = CELL) -> list:
     return found[0]
 
 
-def lef_script(gds: Path, out: Path) -> str:
+def gds_outline(gds: Path) -> tuple:
+    """The bounding box of the GDS's top cell over every layer, in um."""
+    import klayout.db as db
+
+    if not gds.is_file():
+        raise ViewError(f"no layout at {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ViewError(f"{gds} can't be read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].bbox().empty():
+        raise ViewError(f"{gds} holds no single top cell with shapes")
+    box = tops[0].dbbox()
+    return tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+
+def lef_script(gds: Path, out: Path, outline: tuple) -> str:
     """Magic Tcl that writes the LEF of the top cell with Metal1 to Metal3 blocked over the whole cell.
 
     Magic's -hide writes one obstruction a layer over the extent of that layer's shapes, with the pins cut
     out at their spacing. Obstruction types painted over the cell's box, Metal2's only along its right edge
     so that the pins' windows stay, stretch those extents to the whole cell. They are painted in Magic's copy
-    only, and no GDS is written.
+    only, and no GDS is written. The box is the GDS's outline, not Magic's: the thick-oxide marker grows
+    past the layers that Magic holds, and LEF's SIZE must cover it too.
     """
+    x1, y1, x2, y2 = outline
     return "\n".join([
         f"# The LEF of {CELL}, written by {COMMAND}",
         "gds readonly false",
         f"gds read {gds}",
         f"load {CELL}",
-        "select top cell",
+        f"box values {x1:g}um {y1:g}um {x2:g}um {y2:g}um",
         "lassign [box values] x1 y1 x2 y2",
-        "select clear",
-        "box values $x1 $y1 $x2 $y2",
         "tech unlock obsm1",
         "tech unlock obsm2",
         "tech unlock obsm3",
@@ -227,12 +245,25 @@ def lef_problems(text: str, ports: list) -> list:
     return problems
 
 
+def outline_problems(text: str, outline: tuple) -> list:
+    """Each side of the layout's outline that lies outside the LEF's SIZE; an empty list passes."""
+    lef = read_lef(text)
+    x1, y1 = -lef["origin"][0], -lef["origin"][1]
+    macro = (x1, y1, x1 + lef["size"][0], y1 + lef["size"][1])
+    problems = []
+    for side, index, sense in (("left", 0, -1), ("bottom", 1, -1), ("right", 2, 1), ("top", 3, 1)):
+        past = round(sense * (outline[index] - macro[index]), 3)
+        if past > GRID_UM / 2:
+            problems.append(f"the layout's {side} edge lies {past:.3f} um outside the LEF's SIZE")
+    return problems
+
+
 def magic_lef(gds: Path, out: Path, magicrc: Path, timeout: int = 600) -> str:
     """Run Magic's lef write on a GDS and return the raw LEF."""
     out.parent.mkdir(parents=True, exist_ok=True)
     raw, script, log = (out.parent / f"lef_write.{suffix}" for suffix in ("lef", "tcl", "log"))
     raw.unlink(missing_ok=True)
-    script.write_text(lef_script(gds.resolve(), raw.resolve()))
+    script.write_text(lef_script(gds.resolve(), raw.resolve(), gds_outline(gds)))
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
                               cwd=out.parent, capture_output=True, text=True, timeout=timeout)

@@ -405,7 +405,7 @@ before the sign-off, and `make update` copies them to views/, where signoff's
 |---|---|---|
 | views/fc_ota.sym | an xschem symbol of type subcircuit, INP and INN on the left, OUT on the right, VDD and IREF on top and VSS below, whose format string gives the pins in the order of the .subckt in cells/fc_ota.spice, with model=fc_ota as its default | tests/test_views.py |
 | views/fc_ota.spice | the schematic netlists of the six cells in one file, which the symbol includes | [[rebuilt]] |
-| views/fc_ota.lef | Magic's lef write of the laid-out top cell: CLASS BLOCK, the six pins on Metal2 at the left edge, Metal1 to Metal3 obstructed over the whole cell except a window of 0.21 um around each pin, and no obstruction on Metal4 and above (design review S1) | signoff's lef check, and tests/test_views.py |
+| views/fc_ota.lef | Magic's lef write of the laid-out top cell: CLASS BLOCK, a SIZE that covers the GDS's outline over every layer, the thick-oxide marker that Magic does not hold included, the six pins on Metal2 at the left edge, Metal1 to Metal3 obstructed over the whole cell except a window of 0.21 um around each pin, and no obstruction on Metal4 and above (design review S1) | signoff's lef check, tests/test_views.py, and a test that holds the SIZE against the outline of the block built from the committed design |
 | views/fc_ota.va | a Verilog-A macromodel, from the template src/turquoise_fold/templates/fc_ota.va.j2 with its parameters fitted to the extracted block at tt and 27 C | `make check-model`, and tests/test_vamodel.py |
 
 The tests use each view the way a user does. xschem netlists
@@ -416,8 +416,9 @@ must be caught. The loop bench then runs at tt and 27 C on the netlist that
 xschem wrote and must give the same figures as the bench with its own
 instance line. OpenROAD reads the LEF after the kit's technology LEF without a
 warning, and the LEF check refuses a LEF with an obstruction on Metal4, one
-whose Metal1 obstruction leaves a strip of the cell open, and a garbled one.
-`views ota` runs the same check before it writes the LEF.
+whose Metal1 obstruction leaves a strip of the cell open, a garbled one, and
+one whose SIZE leaves any side of the GDS's outline outside it.
+`views ota` runs the same checks before it writes the LEF.
 
 The loop bench at tt and 27 C on xschem's netlist, from
 `pytest tests/test_views.py -s` on the committed views, beside the figures of
