@@ -19,9 +19,10 @@ IREF vdd iref dc {iref} pwl(0 0 {iref_delay} 0 {iref_delay+ramp} {iref})
 XDUT vdd vss inp out out iref fc_ota
 CL out 0 {cl}
 
-* Each case stops 30 us after its ramps end. Steps of up to a hundredth of the ramp keep every time within
-* 0.1 % of 10 ns steps' and cut the slow ramps' run time tenfold on the RC-extracted block.
-.tran 10n {iref_delay+ramp+30u} 0 {ramp/100} uic
+* Each case stops 30 us after its ramps end. Steps of up to a hundredth of the ramp, and no more than 50 ns,
+* keep every figure within 0.4 % of 10 ns steps' at the 15 points on the RC-extracted block, in a third of
+* the time. At 100 ns steps the late reference's case fails to converge as IREF starts.
+.tran 10n {iref_delay+ramp+30u} 0 {min(ramp/100, 50n)} uic
 
 .control
 set num_threads=1

@@ -30,6 +30,13 @@ def test_capacitance_by_node_and_coupling_apart():
     assert found.nodes["OUT"] == {}
 
 
+def test_the_pieces_of_an_rc_extraction_add_up_to_their_net():
+    pieces = margin.wiring({"fold_small": MARGIN / "fold_small_rc.spice"}, {"fold_small": ["F1", "F2", "MG"]})
+    assert pieces.coupling == {"fold_small": pytest.approx(0.5)}
+    for node, cells in small_wiring().nodes.items():
+        assert pieces.nodes[node] == pytest.approx(cells)
+
+
 @pytest.mark.parametrize("case, message", [("missing", "no extracted netlist"), ("garbled", "can't be read"),
                                            ("no_subcircuit", "no subcircuit"), ("negative", "can't be read")])
 def test_unreadable_netlists_fail(case, message):

@@ -56,16 +56,24 @@ def read_capacitors(path: Path) -> list:
     return found
 
 
+def net_of(node: str) -> str:
+    """The net that a node of an extracted netlist lies on: RC extraction names a net's pieces NET__PIECE."""
+    return node.split("__", 1)[0].upper()
+
+
 def wiring(netlists: dict, expected: dict) -> Capacitance:
     """Each folding node's, MG's and OUT's capacitance in each cell, and the F1-F2 coupling in each.
 
     expected names the nodes that each cell's netlist must load; a node without a capacitor there means the
-    extraction lost its label, and is an error rather than a zero.
+    extraction lost its label, and is an error rather than a zero. The pieces of a net are summed.
     """
     nodes = {node: {} for node in NODES}
     coupling = {}
     for cell, path in netlists.items():
-        for a, b, value in read_capacitors(path):
+        for first, second, value in read_capacitors(path):
+            a, b = net_of(first), net_of(second)
+            if a == b:
+                continue
             if {a, b} == {"F1", "F2"}:
                 coupling[cell] = coupling.get(cell, 0.0) + value
                 continue
