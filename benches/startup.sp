@@ -1,6 +1,6 @@
 * Start-up of the buffer and its bias network, VDD, VINP and IREF ramped from 0, IREF perhaps late
 .param vdd=3.3 cl=1p iref=10u vcm=1.65
-.param ramp=10u iref_delay=0
+.param ramp=10u iref_delay=0 step={ramp/100}
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -19,10 +19,10 @@ IREF vdd iref dc {iref} pwl(0 0 {iref_delay} 0 {iref_delay+ramp} {iref})
 XDUT vdd vss inp out out iref fc_ota
 CL out 0 {cl}
 
-* Each case stops 30 us after its ramps end. Steps of up to a hundredth of the ramp, and no more than 50 ns,
-* keep every figure within 0.4 % of 10 ns steps' at the 15 points on the RC-extracted block, in a third of
-* the time. At 100 ns steps the late reference's case fails to converge as IREF starts.
-.tran 10n {iref_delay+ramp+30u} 0 {min(ramp/100, 50n)} uic
+* Each case stops 30 us after its ramps end, in steps of up to a hundredth of the ramp. On the RC-extracted
+* block the late reference's case failed to converge at some points with steps of 50 ns and more as IREF
+* starts, so its rows set 10 ns steps.
+.tran 10n {iref_delay+ramp+30u} 0 {step} uic
 
 .control
 set num_threads=1
