@@ -19,7 +19,15 @@ all: install lut size cells gds views check-ring check-rules check-headroom chec
 install:
 	$(PYTHON) -m pip install --quiet -e .
 
-lut:
+# The tables are swept again only when the sweep's code or the kit's models change, so that the tests and the
+# flow share one sweep.
+LUT_TABLES = $(foreach corner,typ ff ss sf fs,build/lut/$(corner).npz)
+LUT_SOURCES = src/turquoise_fold/lut.py src/turquoise_fold/templates/lut.sp.j2 \
+  $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib)
+
+lut: $(LUT_TABLES)
+
+$(LUT_TABLES) &: $(LUT_SOURCES)
 	$(TF) lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2,4,10 --W 2,2.5,5 --corners typ,ff,ss,sf,fs
 
 # Sizing writes build/design and then runs its prediction check in ngspice.
@@ -110,6 +118,9 @@ drc:
 lvs: cells
 	signoff run signoff/fc_ota.toml --only lvs
 
-test:
+# The tests read the tables of make lut, and run on every core that the process may use.
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
+test: install lut
 	$(PYTHON) -m pip install --quiet -e ".[test]"
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(CORES)

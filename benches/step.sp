@@ -18,7 +18,7 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
-tran 5p 120n
+tran 20p 120n
 
 * The time constant of a first-order response is the time to 63.2 % of its final step
 meas tran v_start find v(out) at=19n

@@ -26,6 +26,16 @@ def built_cells(design_file):
 
 
 @pytest.fixture(scope="session")
+def made_tables():
+    """build/lut as `make lut` leaves it, which `make test` runs first; the tests sweep no tables of their own."""
+    folder = ROOT / "build" / "lut"
+    missing = [corner for corner in ("typ", "ff", "ss", "sf", "fs") if not (folder / f"{corner}.npz").is_file()]
+    if missing:
+        pytest.fail(f"build/lut has no table of {', '.join(missing)}; run make lut")
+    return folder
+
+
+@pytest.fixture(scope="session")
 def cases(tmp_path_factory):
     """The planted layouts of tests/cases/draw_cases.py, drawn once for every test file."""
     spec = importlib.util.spec_from_file_location("draw_cases", CASES / "draw_cases.py")

@@ -1,15 +1,13 @@
 """Sizing for the load: currents chosen from CL, the phase-margin prediction and the supply refusal."""
 
 import dataclasses
-import os
 import re
 
 import pytest
 
-from turquoise_fold import lut, netlist, ngspice, predict, sim, size
+from turquoise_fold import netlist, ngspice, predict, sim, size
 from turquoise_fold.design import CONDITIONS, load_design
 from turquoise_fold.kit import get_kit
-from turquoise_fold.lookup import Table
 
 from conftest import ROOT
 
@@ -19,12 +17,8 @@ UNPINNED = ROOT / "specs" / "fc_ota_unpinned.toml"
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    """The tables of `make lut`, swept once for this module."""
-    out = tmp_path_factory.mktemp("lut")
-    paths = lut.build(KIT, ["sg13_hv_nmos", "sg13_hv_pmos"], [0.5, 1.0, 2.0, 4.0, 10.0],
-                      ["typ", "ff", "ss", "sf", "fs"], [-40.0, 27.0, 125.0], out, os.cpu_count() or 1)
-    return {path.stem: Table.load(path) for path in paths}
+def tables(made_tables):
+    return size.load_tables(made_tables)
 
 
 @pytest.fixture(scope="module")

@@ -6,8 +6,6 @@ import statistics
 
 import pytest
 
-from turquoise_fold import lut
-from turquoise_fold.kit import get_kit
 from turquoise_fold.lookup import Table
 
 from conftest import CASES, ROOT
@@ -70,12 +68,9 @@ def points():
 
 
 @pytest.fixture(scope="module")
-def table(tmp_path_factory, points):
-    lengths = sorted({p["l_um"] for p in points})
-    temps = sorted({p["temp"] for p in points})
-    out = tmp_path_factory.mktemp("lut")
-    path, = lut.build(get_kit("ihp-sg13g2"), sorted({p["device"] for p in points}), lengths, ["typ"], temps, out, 1)
-    return Table.load(path)
+def table(made_tables):
+    """The typical table of `make lut`, whose lengths hold every point's."""
+    return Table.load(made_tables / "typ.npz")
 
 
 def test_fixture_spreads_over_the_table(points):

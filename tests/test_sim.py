@@ -162,16 +162,18 @@ def test_worst_sample_is_the_least_in_both_orders(tmp_path, order):
 
 def test_own_rows_of_the_configuration(at_root):
     rows = {row.name: row for row in load_setup(CONFIG).rows}
-    assert rows["cmrr_mismatch"].samples == 40 and rows["cmrr_mismatch"].corners == ("tt", "ss")
-    assert rows["psrr_1k_mismatch"].minimum == 60 and rows["psrr_1k_mismatch"].temps == (27.0, 125.0)
-    # signoff runs the nominal row at the 15 points and the sampled one at its own 4 points
-    assert sim.bench_runs(load_setup(CONFIG), "psrr", None, None, None) == (15 + 4 * 40, 40)
+    assert rows["cmrr_mismatch"].samples == 40 and rows["cmrr_mismatch"].corners == ("tt",)
+    assert rows["cmrr_mismatch_ss"].corners == ("ss",) and rows["cmrr_mismatch_ss"].temps == (-40.0,)
+    assert rows["psrr_1k_mismatch"].minimum == 60 and rows["psrr_1k_mismatch"].temps == (27.0,)
+    assert rows["psrr_1k_mismatch_ss"].corners == ("ss",) and rows["psrr_1k_mismatch_ss"].temps == (125.0,)
+    # signoff runs the nominal row at the 15 points and each sampled row at its own point
+    assert sim.bench_runs(load_setup(CONFIG), "psrr", None, None, None) == (15 + 2 * 40, 40)
     assert sim.bench_runs(load_setup(CONFIG), "psrr", ["tt"], [27.0], 5) == (1 + 5, 5)
 
 
 def test_own_row_at_an_unknown_corner_is_refused(tmp_path, at_root):
     path = tmp_path / "config.toml"
-    path.write_text(CONFIG.read_text().replace('corners = ["tt", "ss"]', 'corners = ["tt", "nokit"]', 1))
+    path.write_text(CONFIG.read_text().replace('corners = ["tt"]', 'corners = ["tt", "nokit"]', 1))
     with pytest.raises(SimError, match="corners .* of psrr_1k_mismatch are not all corners"):
         load_setup(path)
 

@@ -1,5 +1,6 @@
 """Schematic netlists of the OTA's cells, rendered from the design file."""
 
+import os
 from pathlib import Path
 
 import jinja2
@@ -63,7 +64,8 @@ def write(texts: dict, out: Path) -> list:
     paths = []
     for name, text in texts.items():
         path = out / name
-        temporary = path.with_suffix(".tmp")
+        # A name of this process's own, since test workers render the same cells at once
+        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
         temporary.write_text(text)
         temporary.replace(path)
         paths.append(path)
