@@ -44,7 +44,7 @@ not open items of this one.
 On a fresh machine, from the repository's root:
 
     make          # installs the package and runs the flow, ending in signoff run signoff/fc_ota.toml
-    make test     # installs the test extras and runs pytest
+    make test     # sweeps the device tables, installs the test extras and runs pytest on every core
 
 The flow first sweeps both devices in ngspice into device tables, sizes the
 OTA from them into build/design and checks the sizing against ngspice, then
@@ -52,7 +52,10 @@ renders the schematic netlists from the committed design/fc_ota.toml into
 build/cells, writes Magic Tcl for each cell into build/layout, runs Magic to
 write build/gds, runs the project's own layout checks, the headroom report and
 the phase-margin estimate, writes the block's views into build/views, and then
-runs the sign-off. `make update` copies the sized design to design/fc_ota.toml,
+runs the sign-off on the RC-extracted netlist. The device tables are swept
+again only when the sweep's code or the kit's models change, so `make test`
+and the flow share one sweep. The tests run across the cores that the process
+may use, with pytest-xdist. `make update` copies the sized design to design/fc_ota.toml,
 the built netlists to cells/ and the views to views/, where they are committed
 and compared with a fresh build. The flow builds its netlists and
 layout from the committed design file, so a change of that file reaches both
@@ -231,17 +234,17 @@ is set to ihp-sg13g2. sim refuses a bench whose .param line holds other values.
 
 | bench | method | prints |
 |---|---|---|
-| loop | unity-gain buffer with a Tian probe between OUT and INN, one AC run with voltage and one with current injection, combined by Middlebrook's formula | dc_gain_db, ugf_mhz, pm_deg |
+| loop | unity-gain buffer with a Tian probe between OUT and INN, one AC run with voltage and one with current injection from 1 Hz to 1 GHz at 20 points a decade, combined by Middlebrook's formula | dc_gain_db, ugf_mhz, pm_deg |
 | supply | operating point of the buffer, with IREF drawn from VDD | idd_ua |
-| slew | 1.4 V to 2.4 V step and back with a 1 ns edge, slope between 20 % and 80 % of each output transition | rise_vus, fall_vus |
+| slew | 1.4 V to 2.4 V step and back with a 1 ns edge, 0.4 us apart, in 1 ns steps, slope between 20 % and 80 % of each output transition | rise_vus, fall_vus |
 | offset | operating point of the buffer in one mismatch sample, VOUT - VINP | vos_mv |
 | noise | .noise of the buffer, referred to the input, one frequency a run, and at 10 kHz each device group's share of the output noise power from ngspice's per-device contributions (the pair, Q3/Q4, Q9/Q10 and the rest), with the sum held against the total; the shares need the schematic's instance names | vn_10k_nv, vn_1m_nv, share_pair_pct, share_fold_pct, share_mirror_pct, share_other_pct, sum_error_pct |
 | psrr | AC source on VDD, output referred to the input | psrr_1k_db |
 | cmrr | AC common-mode source in series with both inputs | cmrr_db |
 | cmrr_open | the open-loop amplifier, biased through a large inductor, with a differential and then a common-mode AC input in one run, for the CMRR rows' second method | differential_gain_db, common_mode_gain_db, cmrr_open_db |
-| settle | step from 1.4 V to 1.9 V, time from the input edge to the last exit from a band of 0.5 mV around the final value | t_settle_ns |
-| swing | gain of -1 with 1 GOhm resistors, DC sweep, open-loop gain from VOUT against VINP - VINN, the output range where it stays above half its peak | out_high_v, out_low_v, gain_mid_db |
-| startup | an operating point at the final supply, then VDD, VINP and IREF ramped from 0 over 10 us (the parameters ramp and iref_delay, and vdd, set the other cases), time until the supply current last leaves a band of 5 % around its final value, the same time for VDD - VBP, VDD - VCP, VBN and VCN, the latest line's lag behind the current, and the largest difference of the current and the lines at the end from the operating point | t_start_us, t_vbp_us, t_vcp_us, t_vbn_us, t_vcn_us, lag_us, stuck_pct |
+| settle | step from 1.4 V to 1.9 V in 0.2 ns steps, time from the input edge to the last exit from a band of 0.5 mV around the value at 140 ns | t_settle_ns |
+| swing | gain of -1 with 1 GOhm resistors, DC sweep in 10 mV steps, open-loop gain from VOUT against VINP - VINN, the output range where it stays above half its peak | out_high_v, out_low_v, gain_mid_db |
+| startup | an operating point at the final supply, then VDD, VINP and IREF ramped from 0 over 10 us in steps of up to a hundredth of the ramp (the parameters ramp and iref_delay, and vdd, set the other cases, and step the largest time step), time until the supply current last leaves a band of 5 % around its final value, the same time for VDD - VBP, VDD - VCP, VBN and VCN, the latest line's lag behind the current, and the largest difference of the current and the lines at the end from the operating point | t_start_us, t_vbp_us, t_vcp_us, t_vbn_us, t_vcn_us, lag_us, stuck_pct |
 | operating_point | operating point of the buffer, VDS, VDSAT, VGS, VSB, ID and gm of each device's first unit, read by the schematic's instance names | vds_q3, vdss_q3 and so on |
 | step | 10 mV step of the buffer, time from the input edge to 63.2 % of the output's step | tau_ns |
 | clamps | the slew step with F1 and F2 watched, for the clamp study | rise_vus, fall_vus, the lowest voltage and the recovery time of each folding node after each edge |
@@ -496,8 +499,15 @@ straps. The level above may route across the block on Metal4 and above.
 The project needs ngspice, Magic, KLayout, netgen, xschem, OpenROAD and
 openvaf, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`.
 The Python package uses numpy, scipy, pandas, jinja2, klayout and matplotlib,
-with pytest for the tests, all from PyPI. The
+with pytest and pytest-xdist for the tests, all from PyPI. The
 Makefile sets PDK=ihp-sg13g2 for every tool that it runs.
+
+signoff extracts every cell with wire resistance as well as capacitance
+(parasitics = "rc" in signoff/fc_ota.toml), as the specification asks, so every
+row is judged on an RC netlist, and so are `make check-margin`, which sums the
+capacitance of each net's pieces, and the model's fit in `views ota`. On that
+netlist a net's other pieces are named NET__PIECE. No bench sets a node with
+.ic, which on such a netlist reaches the other pieces only without uic.
 
 `signoff run signoff/fc_ota.toml` is the project's sign-off. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
