@@ -2,6 +2,11 @@
 // A behavioural macromodel of the folded-cascode OTA. Its parameters come from signoff sim runs of the
 // extracted block at tt and 27 C, into a load of 1 pF from a reference of 10 uA.
 // It carries no device noise.
+//
+// The inputs' capacitances come from the block's admittance at INN at 1 MHz in the gain-of-2 amplifier bench,
+// once with INP driven and once with a current into INN while INP is held. The run with INP held gives the
+// capacitance at INN, cin + cdiff, and the driven run the share that INP drives into INN through cdiff.
+// The capacitance at INP to VSS is taken to be the same as at INN, which the bench does not measure.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -13,25 +18,31 @@ module fc_ota_va(VDD, VSS, INP, INN, OUT, IREF);
 
     // Input offset, referred to INP
     parameter real vos = 0.0;
-    // Capacitance of each input to VSS; without one the current-injection run of a Tian probe sees none
-    parameter real cin = 10e-15 from [0:inf);
+    // Capacitance of each input to VSS, and between the inputs, which is mostly the input pair's gate-source
+    // capacitances in series through the tail
+    parameter real cin = 4.89e-14 from [0:inf);
+    parameter real cdiff = 3.86e-14 from [0:inf);
     // Transconductance and output resistance, which give the DC gain
-    parameter real gm = 0.000338585 from (0:inf);
-    parameter real rout = 2.93054e+07 from (0:inf);
-    // Output capacitance of the block, beside the load
-    parameter real cout = 9.70492e-14 from [0:inf);
+    parameter real gm = 0.000339 from (0:inf);
+    parameter real rout = 2.92e+07 from (0:inf);
+    // Output capacitance of the block, beside the load and the inputs' capacitance at INN
+    parameter real cout = 1.26e-14 from [0:inf);
     // Time constant of the non-dominant pole, which sets the phase margin
-    parameter real tau2 = 1.31201e-09 from [0:inf);
+    parameter real tau2 = 1.28e-09 from [0:inf);
     // Output current at slew, sourced on a rising edge and sunk on a falling one
-    parameter real irise = 4.69177e-05 from (0:inf);
-    parameter real ifall = 4.37362e-05 from (0:inf);
+    parameter real irise = 4.73e-05 from (0:inf);
+    parameter real ifall = 4.43e-05 from (0:inf);
     // Output levels where the open-loop gain has fallen to half, and the width of the knee
-    parameter real vhigh = 2.55865;
-    parameter real vlow = 0.640411;
+    parameter real vhigh = 2.56;
+    parameter real vlow = 0.643;
     parameter real knee = 0.01 from (0:inf);
+    // Distance from each rail over which the output's drive towards it fades, as tanh(distance / vsat), so
+    // that the output stops short of the rail whatever the drive
+    parameter real vsat_high = 0.25 from (0:inf);
+    parameter real vsat_low = 0.346 from (0:inf);
     // Supply current from VDD for each ampere into IREF, and the IREF pin's resistance to VSS
-    parameter real kdd = 10.5417 from [0:inf);
-    parameter real riref = 81340 from (0:inf);
+    parameter real kdd = 10.5 from [0:inf);
+    parameter real riref = 8.13e+04 from (0:inf);
 
     real vd, drive, iout, vo, over, under;
 
@@ -46,15 +57,16 @@ module fc_ota_va(VDD, VSS, INP, INN, OUT, IREF);
         vd = V(INP, INN) + vos;
         I(INP, VSS) <+ ddt(cin * V(INP, VSS));
         I(INN, VSS) <+ ddt(cin * V(INN, VSS));
+        I(INP, INN) <+ ddt(cdiff * V(INP, INN));
         I(second, VSS) <+ V(second, VSS) - vd;
         I(second, VSS) <+ ddt(tau2 * V(second, VSS));
 
-        // Transconductor, limited to the slew currents of each edge
+        // Transconductor, limited to the slew currents of each edge and faded near the rail that it drives to
         drive = gm * V(second, VSS);
         if (drive >= 0.0)
-            iout = irise * tanh(drive / irise);
+            iout = irise * tanh(drive / irise) * tanh(V(VDD, OUT) / vsat_high);
         else
-            iout = ifall * tanh(drive / ifall);
+            iout = ifall * tanh(drive / ifall) * tanh(V(OUT, VSS) / vsat_low);
 
         // Output node: the gain, the dominant pole, and the swing limits, where the conductance that sets
         // in doubles the output's own and so halves the gain
@@ -66,7 +78,8 @@ module fc_ota_va(VDD, VSS, INP, INN, OUT, IREF);
         I(OUT, VSS) <+ ddt(cout * vo);
         I(OUT, VSS) <+ 2.0 * knee / rout * (over - under);
 
-        // Reference pin and supply current
+        // Reference pin and supply current. The PMOS sources of the folded branches fix the current from VDD
+        // whatever the load, so a current sourced into OUT is taken from the return to VSS, as in the block.
         I(IREF, VSS) <+ V(IREF, VSS) / riref;
         I(VDD, VSS) <+ kdd * V(IREF, VSS) / riref;
     end

@@ -16,18 +16,31 @@ from .sim import SimError, read_runs, run_signoff, used_parameters
 
 # The figures that the model is made from and judged on, by the bench that prints them
 BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"], "supply": ["idd_ua"],
-           "swing": ["out_high_v", "out_low_v"]}
+           "swing": ["out_high_v", "out_low_v"],
+           "amplifier": ["bw_mhz", "peaking_db", "cin_ff", "cdiff_ff", "driven_high_v", "driven_low_v",
+                         "driven_high_ua", "driven_low_ua", "vdd_v"],
+           "load": ["idd_source_ua", "idd_sink_ua"]}
 FIT_POINT = ("tt", 27.0)
 # Points where the model's error is given as a figure, not judged
 OTHER_POINTS = [("ss", 125.0), ("ff", -40.0)]
 # A second load for the loop bench, from which the block's own output capacitance follows
 SECOND_LOAD = "2p"
+# Width of the knee at the half-gain levels, in volts
+KNEE = 0.01
+# Significant digits of the written parameters. The RC extraction splits the wires into a different network on
+# each run, which moves the fitted output capacitance by up to a part in a thousand and the others by less, so
+# three digits keep the written model the same from run to run for signoff's rebuilt check.
+DIGITS = 3
 
 # How far the model may lie from the extracted block: (kind, tolerance, unit)
 TOLERANCES = {
     "dc_gain_db": ("absolute", 1.0, "dB"), "ugf_mhz": ("relative", 0.10, "MHz"), "pm_deg": ("absolute", 3.0, "deg"),
     "rise_vus": ("relative", 0.10, "V/us"), "fall_vus": ("relative", 0.10, "V/us"),
     "idd_ua": ("relative", 0.05, "uA"), "out_high_v": ("absolute", 0.05, "V"), "out_low_v": ("absolute", 0.05, "V"),
+    "bw_mhz": ("relative", 0.10, "MHz"), "peaking_db": ("absolute", 0.5, "dB"),
+    "cin_ff": ("relative", 0.10, "fF"), "cdiff_ff": ("relative", 0.10, "fF"),
+    "driven_high_v": ("absolute", 0.05, "V"), "driven_low_v": ("absolute", 0.05, "V"),
+    "idd_source_ua": ("relative", 0.05, "uA"), "idd_sink_ua": ("relative", 0.05, "uA"),
 }
 # signoff names a run's folder by its corner and settings, such as tt_cl_2p_temp_27.0; the other settings are
 # the same in every run of one call, so only the corner and the temperature are read, and samples are refused
@@ -50,6 +63,8 @@ def block_figures(setup, out: Path, corners: list, temps: list, jobs: int, echo=
     """The benches' figures on the extracted block through signoff sim, keyed by (corner, temperature)."""
     found = {}
     for bench, names in benches.items():
+        if bench not in setup.benches:
+            raise ModelError(f"{setup.config} has no [[bench]] named {bench}")
         folder = out / bench
         shutil.rmtree(folder, ignore_errors=True)
         code = run_signoff(setup, bench, folder, corners, temps, jobs=jobs, schematic=False, echo=echo,
@@ -77,8 +92,9 @@ def reference_voltage(design_path: Path) -> float:
 def fit(nominal: dict, second: dict, load: float, second_load: float, iref: float, vbn: float) -> dict:
     """The model's parameters from the block's figures at two loads, in SI units.
 
-    The loop gain of the buffer is gm / (s (CL + cout)) with a second pole p2, so at the unity-gain frequency
-    wu / p2 = tan(90 deg - PM) and gm = wu (CL + cout) / sin(PM); two loads give cout and gm.
+    The loop gain of the buffer is gm / (s (CL + C)) with a second pole p2, where C is all that OUT carries
+    beside the load, the inputs' capacitance at INN included. At the unity-gain frequency
+    wu / p2 = tan(90 deg - PM) and gm = wu (CL + C) / sin(PM); two loads give C and gm.
     """
     def scale(figures):
         wu = 2 * math.pi * figures["ugf_mhz"] * 1e6
@@ -87,21 +103,54 @@ def fit(nominal: dict, second: dict, load: float, second_load: float, iref: floa
     first, other = scale(nominal), scale(second)
     if first <= other:
         raise ModelError("the loop is no slower into the second load, so no output capacitance follows")
-    cout = (other * second_load - first * load) / (first - other)
+    node = (other * second_load - first * load) / (first - other)
+    cin, cdiff = nominal["cin_ff"] * 1e-15, nominal["cdiff_ff"] * 1e-15
+    if cin < 0 or cdiff < 0:
+        raise ModelError(f"the block's input capacitance is negative: {nominal['cin_ff']:.2f} fF to VSS and "
+                         f"{nominal['cdiff_ff']:.2f} fF between the inputs")
+    cout = node - cin - cdiff
     if cout < 0:
-        raise ModelError(f"the two loads give a negative output capacitance, {cout * 1e15:.2f} fF")
-    total = load + cout
+        raise ModelError(f"the two loads give an output capacitance of {cout * 1e15:.2f} fF once the inputs' "
+                         f"{(cin + cdiff) * 1e15:.2f} fF at INN are taken out")
+    total = load + node
     gm = first * total
     wu = 2 * math.pi * nominal["ugf_mhz"] * 1e6
+    rout = 10 ** (nominal["dc_gain_db"] / 20) / gm
+    irise, ifall = nominal["rise_vus"] * 1e6 * total, nominal["fall_vus"] * 1e6 * total
+    vhigh, vlow = nominal["out_high_v"], nominal["out_low_v"]
+
+    # At each driven limit the full slew current, faded by tanh(headroom / vsat), carries the load's current and
+    # what the output resistance and the knee draw there
+    def fade(headroom: float, current: float, slew: float, side: str) -> float:
+        if headroom <= 0:
+            raise ModelError(f"the block's driven {side} limit leaves no headroom to its rail")
+        if not 0 < current < slew:
+            raise ModelError(f"the block carries {current * 1e6:.2f} uA at its driven {side} limit, "
+                             f"outside 0 to its slew current of {slew * 1e6:.2f} uA")
+        return headroom / math.atanh(current / slew)
+
+    def softplus(x: float) -> float:
+        return x if x > 30 else math.log1p(math.exp(x))
+
+    vdd, high, low = nominal["vdd_v"], nominal["driven_high_v"], nominal["driven_low_v"]
+    sourced = (nominal["driven_high_ua"] * 1e-6 + (high - vdd / 2) / rout
+               + 2 * KNEE / rout * softplus((high - vhigh) / KNEE))
+    sunk = (-nominal["driven_low_ua"] * 1e-6 + (vdd / 2 - low) / rout
+            + 2 * KNEE / rout * softplus((vlow - low) / KNEE))
     return {
+        "cin": cin,
+        "cdiff": cdiff,
         "gm": gm,
-        "rout": 10 ** (nominal["dc_gain_db"] / 20) / gm,
+        "rout": rout,
         "cout": cout,
         "tau2": math.tan(math.radians(90 - nominal["pm_deg"])) / wu,
-        "irise": nominal["rise_vus"] * 1e6 * total,
-        "ifall": nominal["fall_vus"] * 1e6 * total,
-        "vhigh": nominal["out_high_v"],
-        "vlow": nominal["out_low_v"],
+        "irise": irise,
+        "ifall": ifall,
+        "vhigh": vhigh,
+        "vlow": vlow,
+        "knee": KNEE,
+        "vsat_high": fade(vdd - high, sourced, irise, "high"),
+        "vsat_low": fade(low, sunk, ifall, "low"),
         "kdd": (nominal["idd_ua"] * 1e-6 - iref) / iref,
         "riref": vbn / iref,
     }
@@ -110,7 +159,7 @@ def fit(nominal: dict, second: dict, load: float, second_load: float, iref: floa
 def render(parameters: dict, command: str, source: str, load_pf: float, iref_ua: float) -> str:
     environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    shown = {name: f"{value:.6g}" for name, value in parameters.items()}
+    shown = {name: f"{value:.{DIGITS}g}" for name, value in parameters.items()}
     return environment.get_template("fc_ota.va.j2").render(command=command, source=source, cl_pf=f"{load_pf:g}",
                                                             iref_ua=f"{iref_ua:g}", **shown)
 
@@ -135,32 +184,36 @@ def compile_model(source: Path, osdi: Path, timeout: int = 300) -> Path:
     return osdi
 
 
-def model_figures(osdi: Path, benches: Path, folder: Path, kit: Kit, temp: float) -> dict:
-    """The benches' figures with the model in place of the block, each run in ngspice with the OSDI loaded.
+def run_model(osdi: Path, text: str, run: Path, kit: Kit, temp: float) -> str:
+    """A bench's log with the model in place of the block, run in ngspice with the OSDI loaded.
 
     The model holds no device of the kit, so the kit's typical models are loaded only because the benches
     name them.
     """
+    ngspice.prepare(run, kit)
+    with (run / ".spiceinit").open("a") as handle:
+        handle.write(f"\nosdi {osdi.resolve()}\n")
+    wrapper = run / "fc_ota_model.spice"
+    wrapper.write_text(WRAPPER)
+    deck = run / f"{run.name}.sp"
+    deck.write_text(bench_deck(text, [str(wrapper.resolve())], "typ", temp))
+    try:
+        return ngspice.run(deck, kit, timeout=600, strict=False)
+    except ngspice.NgspiceError as error:
+        raise ModelError(str(error)) from None
+
+
+def model_figures(osdi: Path, benches: Path, folder: Path, kit: Kit, temp: float) -> dict:
+    """The benches' figures with the model in place of the block."""
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    wrapper = folder / "fc_ota_model.spice"
-    wrapper.write_text(WRAPPER)
     found = {}
     for bench, names in BENCHES.items():
-        run = ngspice.prepare(folder / bench, kit)
-        with (run / ".spiceinit").open("a") as handle:
-            handle.write(f"\nosdi {osdi.resolve()}\n")
-        deck = run / f"{bench}.sp"
-        deck.write_text(bench_deck((benches / f"{bench}.sp").read_text(), [str(wrapper.resolve())], "typ", temp))
-        try:
-            log = ngspice.run(deck, kit, timeout=600, strict=False)
-        except ngspice.NgspiceError as error:
-            raise ModelError(str(error)) from None
+        log = run_model(osdi, (benches / f"{bench}.sp").read_text(), folder / bench, kit, temp)
         figures = parse_figures(log, names)
         bad = [name for name in names if not isinstance(figures.get(name), float) or not math.isfinite(figures[name])]
         if bad:
-            raise ModelError(f"the model's {bench} run gives no number for {', '.join(bad)}; see {run}")
+            raise ModelError(f"the model's {bench} run gives no number for {', '.join(bad)}; see {folder / bench}")
         found.update(figures)
     return found
 

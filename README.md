@@ -74,13 +74,13 @@ layout and views render build/cells from the design file that they print.
 | `turquoise-fold sim ota --corners all --mc 40 --seed 11` | build/cells, and the runs and values of every row's bench in build/sim | 104 s |
 | `turquoise-fold layout ota && make gds drc lvs` | build/cells, build/layout/*.tcl, build/gds/*.gds, and signoff's drc and lvs reports in build/signoff | 12 s |
 | `turquoise-fold sim ota --post-layout` | build/extracted/fc_ota.spice, and the runs on it in build/sim_post | 113 s |
-| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef, fc_ota.spice, fc_ota.va and fc_ota.osdi | 18 s |
+| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef, fc_ota.spice, fc_ota.va and fc_ota.osdi | 35 s |
 
 The times of the first six rows were taken on this 8-core machine on 25
 December 2026, running the commands in order on a fresh copy of the tree of
 the commit that added this table, with an empty HOME. The time of views was
-taken on 26 December 2026 in a working tree, with the GDS already built, and
-most of it is the model's signoff sim runs. The tables of the first command hold L of
+taken on 26 December 2026 in a working tree, with the GDS already built and
+-j 3, and most of it is the model's signoff sim runs. The tables of the first command hold L of
 0.5, 1 and 2 um at typ, ff and ss only, so size covers those three corners and
 says so, and QB6, which needs a long device for VCN, can reach its VGS above
 the unit floor only with its branch raised from 5 to 20 uA. size prints that
@@ -245,6 +245,8 @@ is set to ihp-sg13g2. sim refuses a bench whose .param line holds other values.
 | operating_point | operating point of the buffer, VDS, VDSAT, VGS, VSB, ID and gm of each device's first unit, read by the schematic's instance names | vds_q3, vdss_q3 and so on |
 | step | 10 mV step of the buffer, time from the input edge to 63.2 % of the output's step | tau_ns |
 | clamps | the slew step with F1 and F2 watched, for the clamp study | rise_vus, fall_vus, the lowest voltage and the recovery time of each folding node after each edge |
+| amplifier | non-inverting amplifier of gain 2 with 100 kOhm resistors, RG returned to the common mode, for the Verilog-A model: the AC response from INP, INN's admittance at 1 MHz with INP driven and then with a current into INN while INP is held, and a DC sweep of INP from 0.25 to 3.05 V with the output's highest and lowest levels and the current that the resistors carry there | bw_mhz, peaking_db, cin_ff, cdiff_ff, driven_high_v, driven_low_v, driven_high_ua, driven_low_ua, vdd_v |
+| load | operating point of the buffer with IREF drawn from VDD and 100 kOhm from OUT to VSS, then to VDD through a source of its own, for the Verilog-A model | idd_source_ua, idd_sink_ua, load_source_ua, load_sink_ua |
 
 A bench whose measure finds nothing fails its run rather than printing a zero.
 
@@ -432,38 +434,94 @@ The loop bench at tt and 27 C on xschem's netlist, from
 The symbol's netlist is the schematic, so it carries no wiring.
 
 The Verilog-A model has the block's ports: a differential input with an
-offset parameter vos, a transconductor whose current saturates at the slew
-current of each edge, an output resistance and capacitance that give the DC
-gain and the dominant pole, one inner node for the non-dominant pole that sets
-the phase margin, output limits where the open-loop gain has halved, and the
-supply current drawn from VDD in proportion to the current into IREF. It
-carries no device noise. views ota fits its parameters from its own `signoff
-sim` runs of the extracted block at tt and 27 C, with the loop bench run into a
-second load of 2 pF as well so that the block's own output capacitance
-follows, so the committed model depends only on the design and the layout.
-openvaf compiles it into build/views/fc_ota.osdi.
+offset parameter vos and the block's input capacitances, a transconductor
+whose current saturates at the slew current of each edge and fades as the
+output nears the rail that it drives towards, an output resistance and
+capacitance that give the DC gain and the dominant pole, one inner node for
+the non-dominant pole that sets the phase margin, a knee where the open-loop
+gain has halved, and the supply current drawn from VDD in proportion to the
+current into IREF. It carries no device noise. views ota fits its parameters
+from its own `signoff sim` runs of the extracted block at tt and 27 C: the
+loop bench into 1 pF and into a second load of 2 pF, so that the capacitance
+at OUT follows, and the slew, supply, swing, amplifier and load benches. The
+committed model therefore depends only on the design and the layout. openvaf
+compiles it into build/views/fc_ota.osdi. The parameters are written to three
+significant digits. The RC extraction splits the wires into a different
+network on each run, which moved the fitted output capacitance by up to a part
+in a thousand over three runs of views ota, and three digits keep the written
+model the same from run to run for signoff's [[rebuilt]] check.
 
-`make check-model` compiles the committed model, runs the loop, slew, supply
-and swing benches on it in place of the block, and holds each figure against
-the extracted block's at tt and 27 C. It fails on any miss. The same model's
-error at ss and 125 C and at ff and -40 C is printed as figures, not judged.
-`turquoise-fold check model` on the committed model gave:
+The input capacitances come from the amplifier bench, a non-inverting
+amplifier of gain 2 with 100 kOhm resistors into the 1 pF load. At 1 MHz it
+runs once with INP driven and once with a current injected into INN while INP
+is held, and in each run the current into the block's INN is the injected one
+less what RG and RF carry away. The run with INP held gives the capacitance at
+INN, cin + cdiff, and the driven run adds the share that INP drives through
+cdiff, the capacitance between the inputs. cdiff is mostly the input pair's
+gate-source capacitances in series through the tail, which follows the mean of
+the two inputs. In the amplifier the loop sees all of cin + cdiff at INN. A
+single capacitance read at INN from the driven run alone holds only cin and the
+share of cdiff that INP does not cancel, which grows with frequency as the loop
+gain falls, so it understates what the loop sees. At INP the model carries the
+same cin as at INN, which the bench does not measure. The loop bench's OUT
+carries the inputs' capacitance as well, so the output capacitance is what the
+two loads give less cin + cdiff. As a second method, half of Q2's gate-source
+capacitance, intrinsic and overlap, at the schematic's operating point at tt
+and 27 C is 41.0 fF, 6 % above the fitted cdiff of 38.6 fF, and
+tests/test_vamodel.py holds the two within 10 %.
+
+Near each rail the transconductor's current fades as tanh(distance to the rail
+/ vsat), so the output stops short of the rail whatever the drive, open loop
+too. Each vsat is fitted so that at the amplifier bench's driven limit the
+full slew current, so faded, carries the load current that the bench prints
+and the currents of the output resistance and the knee. The fade also lowers
+the gain a little near the lower half-gain level, which accounts for most of
+the 8.0 mV by which the model's lower swing limit lies above the block's at tt
+and 27 C.
+
+The block's current from VDD does not follow a moderate load. The PMOS sources
+of the folded branches fix it, and a current sourced into OUT is taken from
+the return to VSS, while a current sunk from OUT adds to that return. The load
+bench shows this on the extracted block at tt and 27 C: VDD carries 115.449 uA
+while the buffer sources 16.0 uA into 100 kOhm to VSS, and 115.451 uA while it
+sinks 16.0 uA from 100 kOhm to VDD, against 115.445 uA at rest in the supply
+bench. The model draws its supply current from VDD in the same way, whatever
+the load. It does not follow the change of the block's supply current with the
+output at a limit or with the input pair fully steered.
+
+`make check-model` compiles the committed model, runs the loop, slew, supply,
+swing, amplifier and load benches on it in place of the block, and holds each
+figure against the extracted block's at tt and 27 C. It fails on any miss. The
+same model's error at ss and 125 C and at ff and -40 C is printed as figures,
+not judged. `turquoise-fold check model -j 3` on the committed model gave:
 
 | figure | allowed | error at tt, 27 C | at ss, 125 C | at ff, -40 C |
 |---|---|---|---|---|
-| DC gain | 1 dB | +0.00 dB | +0.39 dB | -0.13 dB |
-| UGF | 10 % | -0.8 % | +22.8 % | -14.0 % |
-| phase margin | 3 deg | +0.16 deg | -0.43 deg | +0.71 deg |
-| rising slew rate | 10 % | -1.5 % | +1.0 % | -3.2 % |
-| falling slew rate | 10 % | -1.3 % | -0.7 % | -2.0 % |
-| supply current | 5 % | -0.0 % | +0.9 % | -1.0 % |
-| upper swing limit | 50 mV | +0.7 mV | +63 mV | -23 mV |
-| lower swing limit | 50 mV | -0.7 mV | -108 mV | +57 mV |
+| DC gain | 1 dB | +0.01 dB | +0.40 dB | -0.12 dB |
+| UGF | 10 % | +0.2 % | +23.9 % | -13.2 % |
+| phase margin | 3 deg | +0.02 deg | -0.61 deg | +0.65 deg |
+| rising slew rate | 10 % | -0.6 % | +1.8 % | -2.3 % |
+| falling slew rate | 10 % | -0.6 % | -0.0 % | -1.2 % |
+| supply current | 5 % | -0.4 % | +0.5 % | -1.4 % |
+| upper swing limit | 50 mV | +0.8 mV | +64.6 mV | -23.7 mV |
+| lower swing limit | 50 mV | +8.0 mV | -99.3 mV | +65.3 mV |
+| gain-of-2 bandwidth | 10 % | +0.0 % | +18.3 % | -9.5 % |
+| gain-of-2 peaking | 0.5 dB | +0.10 dB | +0.95 dB | -0.63 dB |
+| capacitance of INN to VSS | 10 % | -0.0 % | -0.9 % | +0.4 % |
+| capacitance between the inputs | 10 % | -0.0 % | +9.9 % | -8.9 % |
+| upper driven limit | 50 mV | -0.0 mV | +6.9 mV | -6.7 mV |
+| lower driven limit | 50 mV | +0.1 mV | -15.2 mV | +18.8 mV |
+| supply current, sourcing 16 uA | 5 % | -0.4 % | +0.5 % | -1.4 % |
+| supply current, sinking 16 uA | 5 % | -0.4 % | +0.5 % | -1.4 % |
 
-The model holds no corner or temperature, so the errors at ss and ff are the
-block's own spread, largest in the UGF and the swing limits. To use the model
-in ngspice, load the OSDI with `osdi build/views/fc_ota.osdi` in .spiceinit or
-a control block, and instantiate it as
+In the gain-of-2 amplifier at tt and 27 C the block's bandwidth is 42.48 MHz
+with 1.91 dB of peaking, and the model's 42.49 MHz with 2.01 dB. With INP swept
+from 0.25 to 3.05 V, the block's output spans 0.0633 to 3.2566 V and the
+model's 0.0634 to 3.2566 V. The model holds no corner or temperature, so the
+errors at ss and ff are the block's own spread, largest in the UGF, the
+gain-of-2 bandwidth and peaking and the swing limits. To use the model in
+ngspice, load the OSDI with `osdi build/views/fc_ota.osdi` in .spiceinit or a
+control block, and instantiate it as
 `N1 vdd vss inp inn out iref fc_ota_model` with
 `.model fc_ota_model fc_ota_va`.
 
