@@ -224,3 +224,43 @@ def test_the_load_bench_on_the_stand_in(tmp_path):
     found = on_stand_in("load", tmp_path, ["idd_source_ua", "load_source_ua", "idd_sink_ua", "load_sink_ua"])
     assert (found["idd_source_ua"], found["idd_sink_ua"]) == pytest.approx((110.0, 110.0), rel=1e-6)
     assert (found["load_source_ua"], found["load_sink_ua"]) == pytest.approx((16.5, -16.5), rel=1e-3)
+
+
+# The committed model against a fresh fit, which stands in for signoff's byte-for-byte rebuilt check
+
+def test_the_committed_models_parameters_are_read():
+    found = vamodel.read_parameters((ROOT / "views" / "fc_ota.va").read_text())
+    assert {"gm", "rout", "cout", "tau2", "irise", "ifall", "cin", "cdiff", "kdd", "riref"} <= set(found)
+    assert found["vos"] == 0.0 and found["gm"] > 0
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_a_parameter_just_past_the_tolerance_is_caught(sense):
+    committed = {"gm": 3.4e-4, "vos": 0.0, "cout": 1.26e-14}
+    for factor, within in ((0.999, True), (1.001, False)):
+        built = dict(committed, cout=committed["cout"] * (1 + sense * factor * vamodel.REBUILT_TOLERANCE))
+        rows = {name: row for name, *row in vamodel.parameter_drift(committed, built)}
+        assert rows["cout"][3] is within
+        assert rows["gm"][3] and rows["vos"][3]
+
+
+def test_a_parameter_away_from_zero_is_caught():
+    rows = vamodel.parameter_drift({"vos": 0.0}, {"vos": 1e-6})
+    assert rows == [("vos", 0.0, 1e-6, math.inf, False)]
+
+
+@pytest.mark.parametrize("side", ["committed", "built"])
+def test_a_parameter_on_one_side_only_is_refused(side):
+    full, short = {"gm": 3.4e-4, "cout": 1.26e-14}, {"gm": 3.4e-4}
+    pair = (short, full) if side == "committed" else (full, short)
+    with pytest.raises(vamodel.ModelError, match="differ from the fresh fit's: cout"):
+        vamodel.parameter_drift(*pair)
+
+
+@pytest.mark.parametrize("line", ["    parameter real gm = 3.4e-4x from (0:inf);", "    parameter real gm = ;",
+                                  "    parameter real gm = nan;"])
+def test_a_garbled_parameter_line_is_refused(line):
+    with pytest.raises(vamodel.ModelError, match="can't be read"):
+        vamodel.read_parameters(f"module m;\n{line}\nendmodule\n")
+    with pytest.raises(vamodel.ModelError, match="no parameters"):
+        vamodel.read_parameters("module m;\nendmodule\n")

@@ -94,6 +94,22 @@ def _model(args) -> None:
     from . import sim, vamodel
     setup = sim.load_setup(args.config)
     out = args.out or Path("build/model")
+
+    # The committed model against the fit that views ota made from this layout's extraction
+    built = Path("build/views") / args.model.name
+    if not built.is_file():
+        raise vamodel.ModelError(f"no fresh fit at {built}; run make views first")
+    drift = vamodel.parameter_drift(vamodel.read_parameters(args.model.read_text()),
+                                    vamodel.read_parameters(built.read_text()))
+    print(f"{args.model} against the fresh fit {built}, each parameter within "
+          f"{vamodel.REBUILT_TOLERANCE:.0%}")
+    for name, old, new, share, within in drift:
+        print(f"  {name:<10}{old:>14.6g}{new:>14.6g}{share:>10.3%}  {'within' if within else 'OUTSIDE'}")
+    moved = [name for name, *_, within in drift if not within]
+    if moved:
+        raise vamodel.ModelError(f"the committed model lies more than {vamodel.REBUILT_TOLERANCE:.0%} from a fresh "
+                                 f"fit on {', '.join(moved)}; make update takes the fresh one")
+
     osdi = vamodel.compile_model(args.model, out / "fc_ota.osdi")
     points = [vamodel.FIT_POINT] + vamodel.OTHER_POINTS
     design = load_design(args.design, args.kit)

@@ -27,10 +27,12 @@ OTHER_POINTS = [("ss", 125.0), ("ff", -40.0)]
 SECOND_LOAD = "2p"
 # Width of the knee at the half-gain levels, in volts
 KNEE = 0.01
-# Significant digits of the written parameters. The RC extraction splits the wires into a different network on
-# each run, which moves the fitted output capacitance by up to a part in a thousand and the others by less, so
-# three digits keep the written model the same from run to run for signoff's rebuilt check.
-DIGITS = 3
+# signoff's RC extraction splits the wires into another network on each run of one GDS. Between two runs the
+# output capacitance, a small difference of two fitted ones, moved by 0.8 % and the other parameters by 0.02 %
+# at most, so the committed model is held against a fresh fit within this share (signoff/pending, the rebuilt
+# row of the model).
+REBUILT_TOLERANCE = 0.05
+PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)\s*(?:from\s+\S+\s*)?;\s*$")
 
 # How far the model may lie from the extracted block: (kind, tolerance, unit)
 TOLERANCES = {
@@ -159,9 +161,41 @@ def fit(nominal: dict, second: dict, load: float, second_load: float, iref: floa
 def render(parameters: dict, command: str, source: str, load_pf: float, iref_ua: float) -> str:
     environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    shown = {name: f"{value:.{DIGITS}g}" for name, value in parameters.items()}
+    shown = {name: f"{value:.6g}" for name, value in parameters.items()}
     return environment.get_template("fc_ota.va.j2").render(command=command, source=source, cl_pf=f"{load_pf:g}",
                                                             iref_ua=f"{iref_ua:g}", **shown)
+
+
+def read_parameters(text: str) -> dict:
+    """Each parameter of a written model by name; a parameter line that can't be read is an error."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip().startswith("parameter"):
+            continue
+        match = PARAMETER.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ModelError(f"a parameter line of the model can't be read: {line.strip()}")
+        found[match.group(1)] = value
+    if not found:
+        raise ModelError("the model holds no parameters")
+    return found
+
+
+def parameter_drift(committed: dict, built: dict, tolerance: float = REBUILT_TOLERANCE) -> list:
+    """(name, committed, built, relative difference, within) of every parameter; one on one side only is an error."""
+    if set(committed) != set(built):
+        raise ModelError(f"the committed model's parameters differ from the fresh fit's: "
+                         f"{' '.join(sorted(set(committed) ^ set(built)))}")
+    rows = []
+    for name in committed:
+        old, new = committed[name], built[name]
+        drift = 0.0 if old == new else abs(new - old) / abs(old) if old else math.inf
+        rows.append((name, old, new, drift, drift <= tolerance))
+    return rows
 
 
 def compile_model(source: Path, osdi: Path, timeout: int = 300) -> Path:
