@@ -449,11 +449,14 @@ from its own `signoff sim` runs of the extracted block at tt and 27 C: the
 loop bench into 1 pF and into a second load of 2 pF, so that the capacitance
 at OUT follows, and the slew, supply, swing, amplifier and load benches. The
 committed model therefore depends only on the design and the layout. openvaf
-compiles it into build/views/fc_ota.osdi. The parameters are written to three
-significant digits. The RC extraction splits the wires into a different
-network on each run, which moved the fitted output capacitance by up to a part
-in a thousand over three runs of views ota, and three digits keep the written
-model the same from run to run for signoff's [[rebuilt]] check.
+compiles it into build/views/fc_ota.osdi. signoff's RC extraction splits the
+wires into another network on every run of one GDS, so two fits differ a
+little: the output capacitance, a small difference of two fitted ones, by 0.8 %
+and every other parameter by 0.02 % at most between two runs of views ota. The
+model can't be rebuilt byte for byte, and signoff/pending keeps its [[rebuilt]]
+item open as a tool row. `make check-model` stands in and first holds every
+parameter of the committed model within 5 % of the fit that views ota has just
+made.
 
 The input capacitances come from the amplifier bench, a non-inverting
 amplifier of gain 2 with 100 kOhm resistors into the 1 pF load. At 1 MHz it
@@ -480,7 +483,7 @@ too. Each vsat is fitted so that at the amplifier bench's driven limit the
 full slew current, so faded, carries the load current that the bench prints
 and the currents of the output resistance and the knee. The fade also lowers
 the gain a little near the lower half-gain level, which accounts for most of
-the 8.0 mV by which the model's lower swing limit lies above the block's at tt
+the 7.7 mV by which the model's lower swing limit lies above the block's at tt
 and 27 C.
 
 The block's current from VDD does not follow a moderate load. The PMOS sources
@@ -493,35 +496,35 @@ bench. The model draws its supply current from VDD in the same way, whatever
 the load. It does not follow the change of the block's supply current with the
 output at a limit or with the input pair fully steered.
 
-`make check-model` compiles the committed model, runs the loop, slew, supply,
-swing, amplifier and load benches on it in place of the block, and holds each
-figure against the extracted block's at tt and 27 C. It fails on any miss. The
-same model's error at ss and 125 C and at ff and -40 C is printed as figures,
-not judged. `turquoise-fold check model -j 3` on the committed model gave:
+`make check-model` then compiles the committed model, runs the loop, slew,
+supply, swing, amplifier and load benches on it in place of the block, and
+holds each figure against the extracted block's at tt and 27 C. It fails on any
+miss. The same model's error at ss and 125 C and at ff and -40 C is printed as
+figures, not judged. `make check-model` on the committed model gave:
 
 | figure | allowed | error at tt, 27 C | at ss, 125 C | at ff, -40 C |
 |---|---|---|---|---|
-| DC gain | 1 dB | +0.01 dB | +0.40 dB | -0.12 dB |
-| UGF | 10 % | +0.2 % | +23.9 % | -13.2 % |
-| phase margin | 3 deg | +0.02 deg | -0.61 deg | +0.65 deg |
-| rising slew rate | 10 % | -0.6 % | +1.8 % | -2.3 % |
-| falling slew rate | 10 % | -0.6 % | -0.0 % | -1.2 % |
-| supply current | 5 % | -0.4 % | +0.5 % | -1.4 % |
-| upper swing limit | 50 mV | +0.8 mV | +64.6 mV | -23.7 mV |
-| lower swing limit | 50 mV | +8.0 mV | -99.3 mV | +65.3 mV |
-| gain-of-2 bandwidth | 10 % | +0.0 % | +18.3 % | -9.5 % |
+| DC gain | 1 dB | -0.00 dB | +0.39 dB | -0.13 dB |
+| UGF | 10 % | +0.1 % | +23.8 % | -13.3 % |
+| phase margin | 3 deg | -0.01 deg | -0.64 deg | +0.62 deg |
+| rising slew rate | 10 % | -0.7 % | +1.7 % | -2.3 % |
+| falling slew rate | 10 % | -0.5 % | +0.1 % | -1.1 % |
+| supply current | 5 % | -0.0 % | +0.9 % | -1.0 % |
+| upper swing limit | 50 mV | -0.2 mV | +63.5 mV | -24.8 mV |
+| lower swing limit | 50 mV | +7.7 mV | -99.6 mV | +65.0 mV |
+| gain-of-2 bandwidth | 10 % | -0.0 % | +18.2 % | -9.6 % |
 | gain-of-2 peaking | 0.5 dB | +0.10 dB | +0.95 dB | -0.63 dB |
-| capacitance of INN to VSS | 10 % | -0.0 % | -0.9 % | +0.4 % |
-| capacitance between the inputs | 10 % | -0.0 % | +9.9 % | -8.9 % |
+| capacitance of INN to VSS | 10 % | +0.0 % | -0.9 % | +0.4 % |
+| capacitance between the inputs | 10 % | +0.0 % | +9.9 % | -8.9 % |
 | upper driven limit | 50 mV | -0.0 mV | +6.9 mV | -6.7 mV |
-| lower driven limit | 50 mV | +0.1 mV | -15.2 mV | +18.8 mV |
-| supply current, sourcing 16 uA | 5 % | -0.4 % | +0.5 % | -1.4 % |
-| supply current, sinking 16 uA | 5 % | -0.4 % | +0.5 % | -1.4 % |
+| lower driven limit | 50 mV | +0.0 mV | -15.3 mV | +18.7 mV |
+| supply current, sourcing 16 uA | 5 % | -0.0 % | +0.9 % | -1.0 % |
+| supply current, sinking 16 uA | 5 % | -0.0 % | +0.9 % | -1.0 % |
 
-In the gain-of-2 amplifier at tt and 27 C the block's bandwidth is 42.48 MHz
-with 1.91 dB of peaking, and the model's 42.49 MHz with 2.01 dB. With INP swept
+In the gain-of-2 amplifier at tt and 27 C the block's bandwidth is 42.49 MHz
+with 1.91 dB of peaking, and the model's 42.47 MHz with 2.01 dB. With INP swept
 from 0.25 to 3.05 V, the block's output spans 0.0633 to 3.2566 V and the
-model's 0.0634 to 3.2566 V. The model holds no corner or temperature, so the
+model's 0.0633 to 3.2566 V. The model holds no corner or temperature, so the
 errors at ss and ff are the block's own spread, largest in the UGF, the
 gain-of-2 bandwidth and peaking and the swing limits. To use the model in
 ngspice, load the OSDI with `osdi build/views/fc_ota.osdi` in .spiceinit or a
