@@ -18,10 +18,10 @@ kept beside them.
 | noise_10k | noise | .noise of the buffer from VINP to OUT, one frequency a run, referred to the input. The bench also prints the density at 1 MHz and, on the schematic, each device group's share of the output noise power at 10 kHz from ngspice's per-device contributions, which `signoff sim` of the bench at the commit that added them gave as 60.83 % for the pair, 24.57 % for Q3/Q4, 14.58 % for Q9/Q10 and 0.014 % for the rest at tt and 27 C. |
 | psrr_1k | psrr | An AC source of 1 V on VDD. The buffer's gain is one, so the output's response is the input-referred one, and PSRR is its inverse at 1 kHz. |
 | cmrr | cmrr | An AC source in series with each input, so that both move together while the loop holds the differential input. CMRR is the inverse of the output's response at 10 Hz. |
-| settling | settle | A step from 1.4 V to 1.9 V with a 1 ns edge, a 50 ps time step. The time runs from the input edge to the last exit from a band of 0.5 mV around the value at 290 ns. |
+| settling | settle | A step from 1.4 V to 1.9 V with a 1 ns edge, a 0.2 ns time step. The time runs from the input edge to the last exit from a band of 0.5 mV around the value at 140 ns. |
 | swing_high, swing_low | swing | The OTA in a gain of -1 with 1 GOhm resistors, a DC sweep of the input. The open-loop gain is dVOUT / d(VINP - VINN) along the sweep, and the swing is the output range over which it stays above half its peak. |
-| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current last leaves a band of 5 % around its value at 199 us. |
-| startup_lag, startup_stuck and their cases | startup | The same run. VDD - VBP, VDD - VCP, VBN and VCN are timed by the same band of 5 %, the lines that hang on VDD measured from VDD. lag_us is the latest line's time less the current's. An operating point at the final supply comes first, and stuck_pct is the largest difference of the current and the four lines at 199 us from it. The cases set ramp to 1 us or 100 us, iref_delay to 5 us, or vdd to 3.0 V. |
+| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current last leaves a band of 5 % around its value 1 us before the run's end, 30 us after the ramps. |
+| startup_lag, startup_stuck and their cases | startup | The same run. VDD - VBP, VDD - VCP, VBN and VCN are timed by the same band of 5 %, the lines that hang on VDD measured from VDD. lag_us is the latest line's time less the current's. An operating point at the final supply comes first, and stuck_pct is the largest difference of the current and the four lines 1 us before the run's end from it. The cases set ramp to 1 us or 100 us, iref_delay to 5 us, or vdd to 3.0 V. |
 
 A bench whose measure finds nothing, such as a settling band that the output
 never leaves, fails its run; none of them prints a zero in its place.
@@ -111,6 +111,66 @@ carries a standard error of about 11 %, and the extracted devices are numbered
 differently from the schematic's, so we don't read this as a change of the
 design's mismatch. doc/layout.md compares the phase margin with the estimate
 made before the top cell was drawn.
+
+## Binding rows after RC extraction
+
+The specification asks for RC extraction, and signoff extracts capacitance
+only unless a cell sets parasitics = "rc". Every cell now does, so the block's
+netlist carries 1405 wire resistors and 344 capacitors where it carried 86
+capacitors. The figures below are from `make` at commit 8eed629, whose
+`signoff run signoff/fc_ota.toml` judged every row and goal on that netlist,
+beside the same run on the capacitance-only netlist at commit a6e35b3, before
+the benches' cost was cut. Every binding row, own row and goal passed.
+
+| row | capacitance only | RC | at | specification's limit |
+|---|---|---|---|---|
+| DC gain | 79.54 dB | 79.51 dB | ss 125 C | at least 60 dB |
+| UGF | 37.13 MHz | 37.17 MHz | ss 125 C | at least 25 MHz |
+| phase margin | 68.65 deg | 69.02 deg | fs -40 C | at least 60 deg |
+| supply current | 116.62 uA | 116.66 uA | ff -40 C | at most 250 uA |
+| slew rate, rising | 41.73 V/us | 41.98 V/us | ss 125 C | at least 20 V/us |
+| slew rate, falling | 39.47 V/us | 39.91 V/us | ss -40 C | at least 20 V/us |
+| offset sigma | 1.74 mV | 1.74 mV | sf 125 C | at most 3 mV |
+
+| point | DC gain (dB) | UGF (MHz) | phase margin (deg) | supply (uA) | slew rise (V/us) | slew fall (V/us) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 79.99 | 51.77 | 69.33 | 115.83 | 43.06 | 40.22 | 1.73 |
+| tt 27 C | 79.90 | 45.96 | 69.67 | 115.45 | 42.97 | 40.30 | 1.72 |
+| tt 125 C | 79.56 | 38.00 | 70.06 | 115.03 | 42.77 | 40.36 | 1.73 |
+| ss -40 C | 79.94 | 50.52 | 69.60 | 115.08 | 42.60 | 39.91 | 1.73 |
+| ss 27 C | 79.85 | 44.88 | 69.92 | 114.77 | 42.29 | 40.01 | 1.72 |
+| ss 125 C | 79.51 | 37.17 | 70.30 | 114.44 | 41.98 | 40.08 | 1.73 |
+| ff -40 C | 80.03 | 53.07 | 69.04 | 116.66 | 43.70 | 40.55 | 1.73 |
+| ff 27 C | 79.94 | 47.09 | 69.39 | 116.18 | 43.78 | 40.61 | 1.72 |
+| ff 125 C | 79.60 | 38.86 | 69.79 | 115.67 | 43.49 | 40.65 | 1.73 |
+| sf -40 C | 80.01 | 51.22 | 69.62 | 115.76 | 43.06 | 40.16 | 1.73 |
+| sf 27 C | 79.91 | 45.49 | 69.95 | 115.39 | 43.03 | 40.25 | 1.73 |
+| sf 125 C | 79.57 | 37.63 | 70.33 | 114.98 | 42.84 | 40.31 | 1.74 |
+| fs -40 C | 79.98 | 52.34 | 69.02 | 115.92 | 43.04 | 40.28 | 1.72 |
+| fs 27 C | 79.89 | 46.46 | 69.38 | 115.52 | 42.87 | 40.36 | 1.72 |
+| fs 125 C | 79.56 | 38.38 | 69.78 | 115.09 | 42.68 | 40.42 | 1.73 |
+
+The wire resistance raises the worst phase margin by 0.37 deg. In series with
+the wiring it screens part of each net's capacitance from the folding nodes and
+MG. The slew rates rise by 0.2 to 0.4 V/us, of which the shorter slew run
+accounts for under 0.07 %. The wiring of F1, F2 and MG that check margin reads
+from the cells' RC netlists sums to the same 27.86, 30.83 and 23.40 fF as
+before, so its estimate of 66.63 deg at ff and -40 C is unchanged.
+
+Cutting the benches' cost moved no figure by more than 0.25 %. Each change was
+run against the bench before it, on the capacitance-only netlist at the 15
+points and on the RC netlist at tt and 27 C, and the start-up bench on the RC
+netlist at the 15 points in every case. The loop runs to 1 GHz at 20 points a
+decade, the slew step is 0.4 us long at 1 ns steps, the settling run stops at
+150 ns at 0.2 ns steps, and the swing sweep moves in 10 mV steps. The start-up
+cases take steps of up to a hundredth of their ramp, but for the late
+reference's case, whose rows keep 10 ns steps because longer ones failed to
+converge as IREF starts at some points on the RC netlist. The start-up rows'
+end distances, some 1e-5 %, moved by up to 9e-5 percentage points against their
+limit of 5 %. A slew run then costs about a quarter, a settling run a seventh
+and a start-up point a third of what it did on the RC netlist. The step bench of
+the cross-check runs at 20 ps steps, whose time constant lay within 0.002 % of
+5 ps steps' at tt and 27 C on the schematic.
 
 ## Stretch rows at the 15 points
 

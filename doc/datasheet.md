@@ -8,8 +8,8 @@ every bias.
 
 ## The run
 
-Every figure here is from `signoff run signoff/fc_ota.toml` at commit 15dafd0775d4, with signoff
-1.6c, on 2026-12-26 01:35 UTC, whose verdict was OPEN. The figures are those
+Every figure here is from `signoff run signoff/fc_ota.toml` at commit 8eed629e12ad, with signoff
+1.6c, on 2026-12-26 06:47 UTC, whose verdict was OPEN. The figures are those
 of its spec/values.csv, copied unchanged to doc/datasheet/values.csv, on the extracted block at the 15
 points of the specification. Typical is the figure at tt and 27 C.
 
@@ -30,25 +30,27 @@ The worst of each row is the point nearest its limit, and the margin is its dist
 
 | row | unit | limit | worst | at | typical | best | margin |
 |---|---|---|---|---|---|---|---|
-| dc_gain | dB | >= 60 | 79.54 | ss 125 C | 79.93 | 80.06 | 19.54 |
-| ugf | MHz | >= 25 | 37.13 | ss 125 C | 45.94 | 53.01 | 12.13 |
-| phase_margin | deg | >= 60 | 68.65 | fs -40 C | 69.26 | 69.9 | 8.65 |
-| supply_current | uA | <= 250 | 116.6 | ff -40 C | 115.4 | 114.4 | 133.4 |
-| slew_rise | V/us | >= 20 | 41.73 | ss 125 C | 42.77 | 43.56 | 21.73 |
-| slew_fall | V/us | >= 20 | 39.47 | ss -40 C | 39.87 | 40.24 | 19.47 |
+| dc_gain | dB | >= 60 | 79.51 | ss 125 C | 79.9 | 80.03 | 19.51 |
+| ugf | MHz | >= 25 | 37.17 | ss 125 C | 45.96 | 53.07 | 12.17 |
+| phase_margin | deg | >= 60 | 69.02 | fs -40 C | 69.67 | 70.33 | 9.023 |
+| supply_current | uA | <= 250 | 116.7 | ff -40 C | 115.4 | 114.4 | 133.3 |
+| slew_rise | V/us | >= 20 | 41.98 | ss 125 C | 42.97 | 43.78 | 21.98 |
+| slew_fall | V/us | >= 20 | 39.91 | ss -40 C | 40.3 | 40.65 | 19.91 |
 | offset_sigma | mV | <= 3 | 1.738 | sf 125 C | 1.724 | 1.718 | 1.262 |
-| psrr_1k_mismatch | dB | >= 60 | 82.75 | tt 27 C | 82.75 | 129.1 | 22.75 |
-| cmrr_mismatch | dB | >= 70 | 72.73 | ss -40 C | 73.39 | 125.6 | 2.726 |
-| startup_lag | us | <= 0 | -0.9708 | ff 125 C | -1.272 | -1.512 | 0.9708 |
-| startup_stuck | % | <= 5 | 4.303e-05 | ff 27 C | 2.267e-05 | 1.56e-05 | 5 |
-| startup_lag_iref_late | us | <= 0 | -1.063 | ff 125 C | -1.415 | -1.702 | 1.063 |
-| startup_stuck_iref_late | % | <= 5 | 4.303e-05 | ff 27 C | 2.267e-05 | 1.56e-05 | 5 |
-| startup_lag_ramp_1us | us | <= 0 | -0.1001 | ff 125 C | -0.1329 | -0.1576 | 0.1001 |
-| startup_stuck_ramp_1us | % | <= 5 | 6.801e-05 | fs 125 C | 2.267e-05 | 1.56e-05 | 5 |
-| startup_lag_ramp_100us | us | <= 0 | -9.676 | ff 125 C | -12.67 | -15.05 | 9.676 |
-| startup_stuck_ramp_100us | % | <= 5 | 4.303e-05 | ff 27 C | 2.267e-05 | 1.56e-05 | 5 |
-| startup_lag_vdd_3v0 | us | <= 0 | -0.9758 | ff 125 C | -1.277 | -1.516 | 0.9758 |
-| startup_stuck_vdd_3v0 | % | <= 5 | 4.339e-05 | fs 125 C | 3.048e-05 | 7.728e-06 | 5 |
+| psrr_1k_mismatch | dB | >= 60 | 82.96 | tt 27 C | 82.96 | 121.9 | 22.96 |
+| psrr_1k_mismatch_ss | dB | >= 60 | 84 | ss 125 C | - | 113.4 | 24 |
+| cmrr_mismatch | dB | >= 70 | 73.44 | tt 27 C | 73.44 | 113.7 | 3.436 |
+| cmrr_mismatch_ss | dB | >= 70 | 72.77 | ss -40 C | - | 137.2 | 2.772 |
+| startup_lag | us | <= 0 | -0.9653 | ff 125 C | -1.266 | -1.503 | 0.9653 |
+| startup_stuck | % | <= 5 | 3.614e-05 | sf 125 C | 8.158e-06 | 8.158e-06 | 5 |
+| startup_lag_iref_late | us | <= 0 | -1.06 | ff 125 C | -1.41 | -1.696 | 1.06 |
+| startup_stuck_iref_late | % | <= 5 | 3.614e-05 | sf 125 C | 8.158e-06 | 8.158e-06 | 5 |
+| startup_lag_ramp_1us | us | <= 0 | -0.09742 | ff 125 C | -0.1299 | -0.1552 | 0.09742 |
+| startup_stuck_ramp_1us | % | <= 5 | 7.938e-05 | ff 27 C | 8.158e-06 | 8.158e-06 | 5 |
+| startup_lag_ramp_100us | us | <= 0 | -9.641 | ff 125 C | -12.61 | -14.99 | 9.641 |
+| startup_stuck_ramp_100us | % | <= 5 | 0.0001056 | sf -40 C | 8.158e-06 | 8.158e-06 | 5 |
+| startup_lag_vdd_3v0 | us | <= 0 | -0.9705 | ff 125 C | -1.269 | -1.507 | 0.9705 |
+| startup_stuck_vdd_3v0 | % | <= 5 | 4.014e-05 | fs 125 C | 1.748e-05 | 1.748e-05 | 5 |
 
 ## Stretch rows
 
@@ -56,13 +58,13 @@ A stretch row gates nothing in signoff, and a missed one is listed in signoff/pe
 
 | row | unit | limit | worst | at | typical | best | margin |
 |---|---|---|---|---|---|---|---|
-| noise_10k | nV/rtHz | <= 40 | 77.29 | ss 125 C | 62.64 | 52.31 | -37.29 |
-| psrr_1k | dB | >= 60 | 108.7 | ss 125 C | 116.5 | 125.4 | 48.67 |
-| cmrr | dB | >= 70 | 112.5 | ss -40 C | 114.8 | 119.7 | 42.49 |
-| settling | ns | <= 100 | 32.11 | ss 125 C | 27.95 | 25.68 | 67.89 |
-| swing_high | V | none | 2.494 | fs 125 C | 2.559 | 2.588 | - |
-| swing_low | V | none | 0.5831 | ff -40 C | 0.6404 | 0.7478 | - |
-| startup | us | none | 9.527 | ss 125 C | 9.531 | 9.535 | - |
+| noise_10k | nV/rtHz | <= 40 | 77.3 | ss 125 C | 62.66 | 52.32 | -37.3 |
+| psrr_1k | dB | >= 60 | 105.9 | ss 125 C | 110.2 | 112.5 | 45.92 |
+| cmrr | dB | >= 70 | 123.7 | ff 125 C | 148.2 | 161.2 | 53.66 |
+| settling | ns | <= 100 | 32.41 | ss 125 C | 28.22 | 25.86 | 67.59 |
+| swing_high | V | none | 2.493 | fs 125 C | 2.559 | 2.588 | - |
+| swing_low | V | none | 0.5854 | ff -40 C | 0.6427 | 0.75 | - |
+| startup | us | none | 9.527 | ss 125 C | 9.531 | 9.536 | - |
 
 ## Area
 
@@ -72,7 +74,7 @@ The block is 2792 um2, its five cells fc_pair 277.9, fc_mirror 358.4, fc_fold 70
 
 Design of a folded cascode operational transconductance amplifier for biosignal recording, in its
 section 4, gives a flat gain of 47 dB and an average power of 0.770 mW at 1.8 V in 0.18 um
-CMOS. fc_ota's typical DC gain is 79.93 dB and its typical power 0.3809 mW at 3.3 V. The
+CMOS. fc_ota's typical DC gain is 79.9 dB and its typical power 0.381 mW at 3.3 V. The
 two are set side by side for comparison only, since the process, the supply and the load differ.
 
 ## Plots
@@ -110,4 +112,14 @@ signoff/pending lists what is not met or not built yet:
 - miss:bias_aspect
 - miss:mc_seed_test
 - miss:load_0p55_prediction
+- cell:cgm_ref
+- cell:fc_ota_cgm
+- step:size_cgm
+- step:blocks
+- fault:start_up_removed
+- fault:r_half_length
+- bench:cgm_ref
+- option:cap_cmim
+- variant:sg13_lv
+- fc_ota:rebuilt:views/fc_ota.va
 - check:wide_metal_space
