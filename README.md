@@ -115,7 +115,7 @@ corner and leaves neither tables nor sweep text behind.
 |---|---|
 | id_w | drain current per um of width |
 | gm_id, gm_gds, gmb_gm | gm/ID, intrinsic gain and body-effect ratio |
-| ft | gm / (2 pi cgg), with the overlap capacitances in cgg |
+| ft | gm / (2 pi cgg), with the gate-source and gate-drain overlaps in cgg but not the gate-bulk overlap, which PSP gives only as a model parameter |
 | vth, vdsat | threshold and saturation voltage |
 | cgg_w, cgs_w, cgd_w, cgdol_w, cjd_w | capacitances per um of width |
 | sid_w, sfl_w | the drain's white noise density and its flicker density at 10 kHz per um of width, from PSP's sid and sfl with the model's own flicker exponent (1.0 for sg13_hv_nmos, 1.152 for sg13_hv_pmos), stored in double precision |

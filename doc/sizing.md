@@ -18,8 +18,12 @@ narrow-width effect goes with 1/W. At L = 0.5 um, sg13_hv_nmos changes its
 narrow-width slope at 2.5 um, so the tables hold that width beside the unit
 floor and ceiling.
 
-fT is gm over 2 pi times the whole gate capacitance. PSP reports the overlap
-capacitances apart from cgg, and without them fT read about 28 % high.
+fT is gm over 2 pi times cgg with the gate-source and gate-drain overlaps. PSP
+reports those overlaps apart from cgg, and without them fT read about 28 % high.
+PSP gives the gate-bulk overlap only as a model parameter, and the tables leave
+it out. It is zero for sg13_hv_pmos, and for sg13_hv_nmos it is a fixed
+capacitance that grows with L, so the tables' fT and cgg of sg13_hv_nmos miss
+the most in narrow devices with little channel charge (see below).
 
 ## Accuracy against off-grid points
 
@@ -52,6 +56,37 @@ The goals are a median under 2 % for every quantity and a largest error under
 5 % for ID/W, gm/ID and gm/gds and under 10 % for fT. The test fails on a median
 that misses its goal, and a point over its largest-error goal must be listed in
 signoff/pending. No point is over its goal now.
+
+### Two points of a second draw
+
+A second draw of off-grid points found two points over 2 %, which
+tests/cases/lookup_points.csv holds. tests/test_lookup_accuracy.py simulates
+each in ngspice by a deck of its own and compares it with the lookup. ID/W is
+the drain current over the drawn W, and fT is gm over 2 pi times the whole gate
+capacitance, which the deck reads from the gate's AC current at 1 MHz. A point
+off by 2 % or more must be listed in signoff/pending with its error, and a
+listed point that comes under 2 % must leave the list. The figures below are
+printed by that test on the tables of `make lut`.
+
+| device | L | T | W | VGS | VDS | VSB | quantity | lookup against ngspice |
+|---|---|---|---|---|---|---|---|---|
+| sg13_hv_pmos | 0.5 um | -40 C | 4.215 um | 0.929 V | 2.225 V | 0.687 V | ID/W | -3.24 % |
+| sg13_hv_nmos | 2 um | 125 C | 2.38 um | 1.019 V | 0.562 V | 1.729 V | fT | +4.23 % |
+
+The PMOS point lies in weak inversion at -40 C, halfway between the VSB grid
+points at 0.625 and 0.75 V. There log ID bends along VSB, and the straight line
+that the lookup draws between the two grid points reads it low. A monotone
+cubic along VSB, as along VDS and VGS, would mend it, but it also moves the
+committed sizing, so the lookup stays linear in VSB until the design is sized
+again.
+
+The NMOS point is not an error of the interpolation. There the lookup lies
+within 0.05 % of the table's own fT, which takes cgg with the gate-source and
+gate-drain overlaps only. The gate-bulk overlap of 0.526 fF is 4.11 % of the
+whole gate capacitance at this point, and only a new sweep with that overlap in
+cgg would mend it.
+
+### fT from the current gain
 
 A second simulation holds fT in tests/test_lut.py. An AC current drives the gate
 of one device at the bias of the table's point, and fT is where the drain
