@@ -86,6 +86,80 @@ def test_worst_of_a_row_without_values_is_none():
     assert worst(GAIN, values_of("ugf", (1.0, 2.0))) is None
 
 
+# The exit rule: a run without values, or a binding row missed on all the samples that it names
+
+OFFSET = Row("offset_sigma", "offset", "offset.vos_mv", "mV", None, 3.0, False, (27.0,), 40)
+
+
+def sigma(value, count):
+    return Value("offset_sigma", "tt", 27.0, value, "mV", "schematic", count=count)
+
+
+def gain(value):
+    return Value("dc_gain", "tt", 27.0, value, "dB", "schematic")
+
+
+def test_sample_counts_of_statistics_are_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + "offset_sigma,\"tt temp=27.0, sigma of 4 samples\",3.33,mV,schematic\n")
+    assert read_values(path)[0].count == 4
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("values, words, code", [
+    # A short run that misses is not judged
+    ([sigma(3.33, 4), gain(70.0)], {"offset_sigma": "not judged, 4 of 40 samples", "dc_gain": "met"}, 0),
+    ([sigma(3.33, 39), gain(70.0)], {"offset_sigma": "not judged, 39 of 40 samples", "dc_gain": "met"}, 0),
+    # A full run that misses
+    ([sigma(3.33, 40), gain(70.0)], {"offset_sigma": "MISSED", "dc_gain": "met"}, 1),
+    ([sigma(3.01, 41), gain(70.0)], {"offset_sigma": "MISSED", "dc_gain": "met"}, 1),
+    ([sigma(3.0, 40), gain(70.0)], {"offset_sigma": "met", "dc_gain": "met"}, 0),
+    # A run without values, beside a short run that misses and beside a full one that holds
+    ([sigma(3.33, 4)], {"offset_sigma": "not judged, 4 of 40 samples", "dc_gain": "no values"}, 1),
+    ([sigma(2.0, 40)], {"offset_sigma": "met", "dc_gain": "no values"}, 1),
+])
+def test_exit_rule_in_both_orders_of_the_rows(order, values, words, code):
+    rows = [(OFFSET, GAIN)[index] for index in order]
+    verdicts = sim.judge(rows, values)
+    assert {verdict.row.name: verdict.word for verdict in verdicts} == words
+    assert [verdict.row.name for verdict in verdicts] == [row.name for row in rows]
+    assert sim.exit_code(verdicts, []) == code
+
+
+def test_a_failed_bench_without_rows_fails_the_exit():
+    assert sim.exit_code(sim.judge([GAIN], [gain(70.0)]), ["operating_point"]) == 1
+
+
+def test_rows_left_without_samples_are_not_judged():
+    verdicts = sim.judge([OFFSET, GAIN], [gain(70.0)], left_out=("offset_sigma",))
+    assert [verdict.word for verdict in verdicts] == ["not judged, no samples", "met"]
+    assert sim.exit_code(verdicts, []) == 0
+    table = sim.worst_table(verdicts, [gain(70.0)])
+    assert "offset_sigma" in table and "not judged, no samples" in table
+
+
+def every_sample(samples, value=75.0, corner="tt"):
+    return [Value("cmrr_mismatch", corner, 27.0, value, "dB", "schematic", sample=sample) for sample in samples]
+
+
+@pytest.mark.parametrize("values, word", [
+    (every_sample(range(1, 40)), "not judged, 39 of 40 samples"),
+    (every_sample(range(1, 41)), "met"),
+    (every_sample(range(1, 41), 69.9), "MISSED"),
+    # The fewest samples of any point count
+    (every_sample(range(1, 41)) + every_sample(range(1, 40), corner="ss"), "not judged, 39 of 40 samples"),
+    (every_sample(range(1, 40), corner="ss") + every_sample(range(1, 41)), "not judged, 39 of 40 samples"),
+])
+def test_samples_of_a_row_judged_at_every_sample(values, word):
+    row = Row("cmrr_mismatch", "cmrr", "cmrr.cmrr_db", "dB", 70.0, None, False, (27.0,), 40, ("tt",))
+    assert sim.judge([row], values)[0].word == word
+
+
+def test_sampled_values_without_their_count_fail():
+    with pytest.raises(SimError, match="how many samples"):
+        sim.judge([OFFSET], [Value("offset_sigma", "tt", 27.0, 2.0, "mV", "schematic")])
+
+
 # What signoff sim leaves behind
 
 VALUES = "row,where,value,unit,netlist\n"
@@ -94,6 +168,8 @@ VALUES = "row,where,value,unit,netlist\n"
 @pytest.mark.parametrize("lines, message", [
     ("dc_gain,tt temp=27,79.9,dB,schematic\n", None),
     ("offset_sigma,\"tt temp=27, sigma of 40 samples\",1.7,mV,schematic\n", None),
+    ("offset_sigma,\"tt temp=27, sigma of forty samples\",1.7,mV,schematic\n", "can't be read"),
+    ("offset_sigma,\"tt temp=27, sigma\",1.7,mV,schematic\n", "can't be read"),
     ("dc_gain,tt at 27,79.9,dB,schematic\n", "can't be read"),
     ("dc_gain,tt temp=27,nan,dB,schematic\n", "can't be read"),
     ("dc_gain,tt temp=27,failed,dB,schematic\n", "can't be read"),
@@ -169,6 +245,9 @@ def test_own_rows_of_the_configuration(at_root):
     # signoff runs the nominal row at the 15 points and each sampled row at its own point
     assert sim.bench_runs(load_setup(CONFIG), "psrr", None, None, None) == (15 + 2 * 40, 40)
     assert sim.bench_runs(load_setup(CONFIG), "psrr", ["tt"], [27.0], 5) == (1 + 5, 5)
+    # --mc 0 leaves the rows with samples out, and the offset bench with them
+    assert sim.bench_runs(load_setup(CONFIG), "psrr", None, None, 0) == (15, 0)
+    assert sim.bench_runs(load_setup(CONFIG), "offset", None, None, 0) == (0, 0)
 
 
 def test_own_row_at_an_unknown_corner_is_refused(tmp_path, at_root):
@@ -227,6 +306,39 @@ def test_garbled_runs_fail(tmp_path, name, log, message):
         read_runs(tmp_path, ["tau_ns"])
 
 
+# Runs counted as they end
+
+def test_a_run_ends_once_idle_at_two_looks(tmp_path, monkeypatch):
+    """A log with ngspice still at work in its folder, or one older than the command, is no finished run."""
+    folder = tmp_path / "spec" / "offset"
+    since = 2000.0
+    logs = {}
+    for name, stamp in (("tt_temp_27_sample_1", since - 10), ("tt_temp_27_sample_2", since + 10),
+                        ("tt_temp_27_sample_3", since + 10)):
+        run_folder(folder, name, "")
+        logs[name] = folder / name
+        os.utime(folder / name / "run.log", (stamp, stamp))
+    busy = {logs["tt_temp_27_sample_3"].resolve()}
+    monkeypatch.setattr(sim, "working_folders", lambda: set(busy))
+    watch = sim.RunWatch(folder, since)
+    assert watch.poll() == []
+    assert [path.name for path in watch.poll()] == ["tt_temp_27_sample_2"]
+    assert watch.poll() == []
+    busy.clear()
+    assert [path.name for path in watch.poll(once=True)] == ["tt_temp_27_sample_3"]
+    assert watch.poll(once=True) == []
+
+
+def test_working_folders_hold_this_process():
+    assert Path.cwd().resolve() in sim.working_folders()
+
+
+def test_run_names_read_as_signoff_prints_its_points():
+    assert sim.run_name(Path("ff_ramp_1u_temp_125.0_sample_110003"), ["temp", "vdd", "ramp"]) == \
+        "ff ramp=1u temp=125.0 sample 110003"
+    assert sim.run_name(Path("tt_temp_27"), ["temp", "vdd"]) == "tt temp=27"
+
+
 def test_no_runs_fail(tmp_path):
     with pytest.raises(SimError, match="no runs"):
         read_runs(tmp_path / "none", ["tau_ns"])
@@ -239,7 +351,8 @@ def test_no_runs_fail(tmp_path):
 def test_post_layout_needs_the_layout(at_root, capsys, monkeypatch, tmp_path):
     monkeypatch.setattr(sim, "LAYOUT", tmp_path / "fc_ota.gds")
     monkeypatch.setattr(sim, "EXTRACTED", tmp_path / "fc_ota.spice")
-    assert main(["sim", "ota", "--post-layout", "--bench", "supply", "--out", "build/test_sim"]) == 1
+    assert main(["sim", "ota", "--design", "design/fc_ota.toml", "--post-layout", "--bench", "supply", "--out",
+                 "build/test_sim"]) == 1
     assert "needs the layout" in capsys.readouterr().err
 
 
@@ -259,15 +372,15 @@ def test_post_layout_extracts_only_a_stale_netlist(at_root, capsys, monkeypatch,
     extracted.write_text("")
     os.utime(layout, (1000, 1000))
     os.utime(extracted, (2000, 2000))
-    sim.extract(CONFIG)
+    sim.extract(CONFIG, Path("design/fc_ota.toml"))
     assert not calls and "is newer than" in capsys.readouterr().out
 
     os.utime(extracted, (500, 500))
-    sim.extract(CONFIG)
+    sim.extract(CONFIG, Path("design/fc_ota.toml"))
     assert calls == [["signoff", "extract", str(CONFIG), "fc_ota"]]
 
     extracted.unlink()
-    sim.extract(CONFIG)
+    sim.extract(CONFIG, Path("design/fc_ota.toml"))
     assert len(calls) == 2
 
 
@@ -292,10 +405,41 @@ def test_samples_only_for_rows_that_have_them(at_root, monkeypatch, tmp_path):
     assert asked == {"loop": None, "offset": 40, "slew": None}
 
 
+def test_without_samples_the_rows_that_take_them_are_not_judged(at_root, capsys, tmp_path):
+    assert main(["sim", "ota", "--design", "design/fc_ota.toml", "--bench", "offset", "--corners", "tt", "--temps",
+                 "27", "--mc", "0", "--out", str(tmp_path / "sim")]) == 0
+    out = capsys.readouterr().out
+    assert "--mc 0 draws none" in out
+    assert re.search(r"offset_sigma +mV +<= 3 +not judged, no samples", out)
+
+
+@pytest.mark.parametrize("samples", ["1", "-2"])
+def test_one_sample_or_fewer_is_refused(at_root, capsys, samples):
+    assert main(["sim", "ota", "--design", "design/fc_ota.toml", "--bench", "offset", "--mc", samples,
+                 "--out", "build/test_sim"]) == 1
+    assert "--mc takes 0" in capsys.readouterr().err
+
+
+def test_a_missed_row_of_40_samples_fails_the_command(tmp_path, monkeypatch, capsys, built_cells):
+    """The offset scaled tenfold: signoff sim and sim both fail on the full 40 samples that the row names."""
+    project_copy(tmp_path)
+    deck = tmp_path / "benches" / "offset.sp"
+    deck.write_text(deck.read_text().replace("let vos_mv = (v(out) - v(inp)) * 1e3", "let vos_mv = (v(out) - v(inp)) * 1e4"))
+    monkeypatch.chdir(tmp_path)
+    assert main(["sim", "ota", "--bench", "offset", "--corners", "tt", "--temps", "27", "--mc", "40", "-j", "2"]) == 1
+    captured = capsys.readouterr()
+    assert re.search(r"offset_sigma +\d+\.?\d* +mV +tt 27 C +<= 3 +MISSED", captured.out)
+    assert "[40/40 runs]" in captured.out
+    assert "rows missed: offset_sigma" in captured.err and "simulations failed" not in captured.err
+    assert read_values(tmp_path / "build" / "sim" / "offset" / "spec" / "values.csv")[0].count == 40
+
+
 def test_unknown_corner_or_bench_is_refused(at_root, capsys):
-    assert main(["sim", "ota", "--corners", "tt,nokit", "--out", "build/test_sim"]) == 1
+    assert main(["sim", "ota", "--design", "design/fc_ota.toml", "--corners", "tt,nokit", "--out",
+                 "build/test_sim"]) == 1
     assert "names nokit" in capsys.readouterr().err
-    assert main(["sim", "ota", "--bench", "loop,hum", "--out", "build/test_sim"]) == 1
+    assert main(["sim", "ota", "--design", "design/fc_ota.toml", "--bench", "loop,hum", "--out",
+                 "build/test_sim"]) == 1
     assert "names hum" in capsys.readouterr().err
 
 
@@ -306,8 +450,8 @@ def figures(capsys):
 def test_supply_bench_against_the_branch_currents(at_root, tmp_path, capsys):
     """Design review R10: the supply bench holds the tail once, inside I3 + I4."""
     out = tmp_path / "sim"
-    assert main(["sim", "ota", "--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "1",
-                 "--out", str(out)]) == 0
+    assert main(["sim", "ota", "--design", "design/fc_ota.toml", "--bench", "supply", "--corners", "tt",
+                 "--temps", "27", "-j", "1", "--out", str(out)]) == 0
     idd = read_values(out / "supply" / "spec" / "values.csv")[0].value
     setup = load_setup(CONFIG)
     assert sim.run_signoff(setup, "operating_point", out / "op", ["tt"], [27.0], echo=lambda line: None) == 0
@@ -323,9 +467,6 @@ def offset_sigma(out):
     return read_values(out / "offset" / "spec" / "values.csv")[0].value
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:mc_seed_test: 4 samples at seed 11 give a "
-                                       "sigma of 3.33 mV on the schematic with its dummies, over the 3 mV limit, so "
-                                       "sim exits 1")
 def test_monte_carlo_repeats_with_its_seed(at_root, tmp_path):
     runs = {}
     for label, seed in (("first", 11), ("again", 11), ("other", 12)):
@@ -469,7 +610,8 @@ def test_garbled_ugf_figures_fail():
 
 def test_cross_checks_of_the_committed_design(at_root, tmp_path, capsys):
     """At tt and 27 C and at the worst points of the ugf, slew_rise and slew_fall rows."""
-    assert main(["check", "cross", "-j", "2", "--out", str(tmp_path / "cross")]) == 0
+    assert main(["check", "cross", "--design", "design/fc_ota.toml", "-j", "2", "--out",
+                 str(tmp_path / "cross")]) == 0
     out = capsys.readouterr().out
     assert "tt 27 C rise: SR x CL / ITAIL" in out and "tt 27 C: loop UGF" in out
     assert "CHECK PASS: 2 passed" in out

@@ -3,10 +3,14 @@
 import csv
 import itertools
 import math
+import os
+import queue
 import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,10 +24,14 @@ RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)(?:_
 WHERE = re.compile(r"^(?P<corner>[a-z]+)(?P<settings>(?: [a-z_]\w*=[^\s,=]+)+)(?: sample (?P<sample>\d+))?"
                    r"(?:, (?P<statistic>.+))?$")
 SETTING = re.compile(r" ([a-z_]\w*)=([^\s,=]+)")
+# signoff's statistic of a row's samples at one point, such as "sigma of 40 samples"
+STATISTIC = re.compile(r"^\w+ of (?P<count>\d+) samples$")
 EXTRACTED = Path("build/extracted/fc_ota.spice")
 LAYOUT = Path("build/gds/fc_ota.gds")
-# A line of signoff sim for one finished run: bench, corner and the point, before its figures
-RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[a-z]+) (?:\w+=\S+ )*temp=[^:]*:")
+# The first draw of samples, as make sim and make sim-post take it
+SEED = 11
+# How often the run folders of a signoff sim are looked at for finished runs
+POLL_SECONDS = 1.0
 
 
 class SimError(RuntimeError):
@@ -74,6 +82,8 @@ class Value:
     vdd: float | None = None
     sample: int | None = None
     settings: tuple = ()
+    # The samples behind a statistic such as the sigma of a point
+    count: int | None = None
 
 
 @dataclass(frozen=True)
@@ -134,8 +144,12 @@ def _number(value) -> float | None:
 
 def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list, samples: int | None = None,
                 seed: int | None = None, schematic: bool = True, jobs: int = 1, echo=print, vdd: float | None = None,
-                schematics: Path | None = None, parameters: dict | None = None) -> int:
-    """One `signoff sim` of a bench; its lines are passed on as they come, and its exit code returned."""
+                schematics: Path | None = None, parameters: dict | None = None, progress=None) -> int:
+    """One `signoff sim` of a bench; its lines are passed on as they come, and its exit code returned.
+
+    signoff prints its lines only when every run has ended, so progress, where given, is called with the run
+    folders that have finished since its last call.
+    """
     if shutil.which("signoff") is None:
         raise SimError("signoff is not on PATH")
     if bench not in setup.benches:
@@ -158,11 +172,87 @@ def run_signoff(setup: Setup, bench: str, out: Path, corners: list, temps: list,
         command += ["--samples", str(samples)]
     if seed is not None:
         command += ["--seed", str(seed)]
+    watch = RunWatch(out / "spec" / bench, time.time()) if progress else None
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    for line in process.stdout:
-        line = line.rstrip()
-        echo(f"  {line[:157]}..." if len(line) > 160 else f"  {line}")
-    return process.wait()
+    lines = queue.Queue()
+    threading.Thread(target=_pass_lines, args=(process.stdout, lines), daemon=True).start()
+    looked = time.monotonic()
+    while True:
+        try:
+            line = lines.get(timeout=POLL_SECONDS)
+        except queue.Empty:
+            line = ""
+        if line is None:
+            break
+        if watch and (line or time.monotonic() - looked >= POLL_SECONDS):
+            # signoff prints once its runs have ended, so one idle look at a run is enough from then on
+            _report(progress, watch.poll(once=bool(line)))
+            looked = time.monotonic()
+        if line:
+            line = line.rstrip()
+            echo(f"  {line[:157]}..." if len(line) > 160 else f"  {line}")
+    code = process.wait()
+    if watch:
+        _report(progress, watch.poll(once=True))
+    return code
+
+
+def _pass_lines(stream, lines: queue.Queue) -> None:
+    for line in stream:
+        lines.put(line)
+    lines.put(None)
+
+
+def _report(progress, finished: list) -> None:
+    if finished:
+        progress(finished)
+
+
+class RunWatch:
+    """The runs of one signoff sim that have ended: run folders with a log and no process at work in them.
+
+    signoff opens a run's log just before it starts ngspice in that folder, so a folder counts only once it has
+    been found idle at two looks in a row. Logs older than the command are an earlier run's, which signoff
+    removes as it starts.
+    """
+
+    def __init__(self, folder: Path, since: float):
+        self.folder, self.since = folder.resolve(), since
+        self.idle, self.finished = set(), set()
+
+    def poll(self, once: bool = False) -> list:
+        """The runs that have ended since the last look; once counts a run at its first idle look."""
+        logs = set()
+        for log in self.folder.glob("*/run.log"):
+            try:
+                if log.stat().st_mtime >= self.since:
+                    logs.add(log.parent)
+            except OSError:
+                continue
+        idle = logs - self.finished - working_folders()
+        ended = idle if once else idle & self.idle
+        self.idle = idle - ended
+        self.finished |= ended
+        return sorted(ended)
+
+
+def working_folders() -> set:
+    """The working folders of the processes that this user may read, from /proc."""
+    found = set()
+    for entry in Path("/proc").glob("[0-9]*"):
+        try:
+            found.add(Path(os.readlink(entry / "cwd")))
+        except OSError:
+            continue
+    return found
+
+
+def run_name(folder: Path, settings: list) -> str:
+    """A run folder's name as signoff prints its point, such as "tt ramp=1u temp=125.0 sample 110003"."""
+    name = folder.name
+    for setting in settings:
+        name = name.replace(f"_{setting}_", f" {setting}=")
+    return name.replace("_sample_", " sample ")
 
 
 def read_values(path: Path) -> list:
@@ -177,16 +267,18 @@ def read_values(path: Path) -> list:
         for line in reader:
             where = WHERE.match(line["where"] or "")
             settings = dict(SETTING.findall(where["settings"])) if where else {}
+            statistic = STATISTIC.match(where["statistic"]) if where and where["statistic"] else None
             try:
                 value = float(line["value"])
                 temp = float(settings.pop("temp"))
                 vdd = float(settings.pop("vdd")) if "vdd" in settings else None
             except (KeyError, TypeError, ValueError):
                 value = math.nan
-            if where is None or not math.isfinite(value):
+            if where is None or not math.isfinite(value) or (where["statistic"] and statistic is None):
                 raise SimError(f"{path} holds a line that can't be read: {line}")
             values.append(Value(line["row"], where["corner"], temp, value, line["unit"], line["netlist"], vdd,
-                                int(where["sample"]) if where["sample"] else None, tuple(sorted(settings.items()))))
+                                int(where["sample"]) if where["sample"] else None, tuple(sorted(settings.items())),
+                                int(statistic["count"]) if statistic else None))
     return values
 
 
@@ -244,22 +336,75 @@ def corner_tables(rows: list, values: list, temps: list) -> str:
     return "\n".join(lines)
 
 
-def worst_table(rows: list, values: list) -> str:
-    """The worst point of each row with a limit; a printed row gives its range instead."""
-    width = max([len(row.name) for row in rows] + [15]) + 2
-    lines = [f"{'row':<{width}}{'worst':>10}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
+def samples_behind(row: Row, values: list) -> int:
+    """The fewest samples behind any point of a row that takes samples, or 0 where it has no values."""
+    mine = [value for value in values if value.row == row.name]
+    if not mine:
+        return 0
+    if all(value.count is not None for value in mine):
+        return min(value.count for value in mine)
+    if all(value.sample is not None for value in mine):
+        points = {}
+        for value in mine:
+            points.setdefault((value.corner, value.temp, value.vdd, value.settings), set()).add(value.sample)
+        return min(len(samples) for samples in points.values())
+    raise SimError(f"the values of {row.name} don't say how many samples each point took")
+
+
+@dataclass(frozen=True)
+class Verdict:
+    row: Row
+    worst: Value | None
+    word: str
+
+
+NO_VALUES = "no values"
+
+
+def judge(rows: list, values: list, left_out: tuple = ()) -> list:
+    """Each row's worst value and verdict. A row judged on fewer samples than it names is not judged.
+
+    Rows in left_out take samples that the run did not draw.
+    """
+    verdicts = []
     for row in rows:
-        mine = [value.value for value in values if value.row == row.name]
-        if not mine:
+        found = worst(row, values)
+        if row.name in left_out:
+            word = "not judged, no samples"
+        elif found is None:
+            word = NO_VALUES
+        elif row.samples and (taken := samples_behind(row, values)) < row.samples:
+            word = f"not judged, {taken} of {row.samples} samples"
+        else:
+            word = row.verdict(found.value)
+        verdicts.append(Verdict(row, found, word))
+    return verdicts
+
+
+def exit_code(verdicts: list, failed: list) -> int:
+    """1 for a run without values and for a binding row missed on all its samples, else 0.
+
+    signoff sim's own exit does not count, as it also judges a row on fewer samples than the row names.
+    """
+    return int(bool(failed) or any(verdict.word in (NO_VALUES, "MISSED") for verdict in verdicts))
+
+
+def worst_table(verdicts: list, values: list) -> str:
+    """The worst point of each row with a limit; a printed row gives its range instead."""
+    width = max([len(verdict.row.name) for verdict in verdicts] + [15]) + 2
+    lines = [f"{'row':<{width}}{'worst':>10}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
+    for verdict in verdicts:
+        row, found = verdict.row, verdict.worst
+        if found is None:
+            lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<16}{row.limit():<14}{verdict.word}")
             continue
         if row.minimum is None and row.maximum is None:
+            mine = [value.value for value in values if value.row == row.name]
             lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<16}{'printed':<14}"
                          f"from {min(mine):.4g} to {max(mine):.4g}")
             continue
-        found = worst(row, values)
         at = f"{found.corner} {found.temp:g} C" + (f" #{found.sample}" if found.sample is not None else "")
-        lines.append(f"{row.name:<{width}}{found.value:10.4g}  {row.unit:<8}{at:<16}{row.limit():<14}"
-                     f"{row.verdict(found.value)}")
+        lines.append(f"{row.name:<{width}}{found.value:10.4g}  {row.unit:<8}{at:<16}{row.limit():<14}{verdict.word}")
     return "\n".join(lines)
 
 
@@ -280,11 +425,11 @@ def parse_list(text: str, what: str, allowed: list | None = None) -> list:
     return items
 
 
-def extract(config: Path, echo=print) -> None:
+def extract(config: Path, design: Path, echo=print) -> None:
     """signoff extract of fc_ota where its extracted netlist is missing or older than its GDS."""
     if not LAYOUT.is_file():
         raise SimError(f"--post-layout needs the layout {LAYOUT}, which does not exist yet; run "
-                       "`turquoise-fold layout ota && make gds` first")
+                       f"`turquoise-fold layout ota && make gds DESIGN={design}` first")
     if EXTRACTED.is_file() and EXTRACTED.stat().st_mtime >= LAYOUT.stat().st_mtime:
         echo(f"extracted netlist {EXTRACTED} is newer than {LAYOUT}")
         return
@@ -344,7 +489,8 @@ def describe_points(corners: list | None, temps: list | None) -> str:
 def bench_runs(setup: Setup, bench: str, corners: list | None, temps: list | None, samples: int | None) -> tuple:
     """The ngspice runs of a bench, and the samples of each point of its rows that have any.
 
-    Corners or temperatures of None are each row's own. A row with samples takes them from --mc, or else its own.
+    Corners or temperatures of None are each row's own. A row with samples takes them from --mc, or else its own,
+    and none with --mc 0.
     """
     rows = [row for row in setup.rows if row.bench == bench]
     nominal, sampled, per_point = set(), set(), 0
@@ -354,8 +500,9 @@ def bench_runs(setup: Setup, bench: str, corners: list | None, temps: list | Non
                   for settings in itertools.product(*[[(name, value) for value in values]
                                                       for name, values in row.settings])}
         if row.samples:
-            sampled |= points
-            per_point = max(per_point, samples if samples is not None else row.samples)
+            if samples != 0:
+                sampled |= points
+                per_point = max(per_point, samples if samples is not None else row.samples)
         else:
             nominal |= points
     if not rows:
@@ -365,7 +512,11 @@ def bench_runs(setup: Setup, bench: str, corners: list | None, temps: list | Non
 
 def simulate(setup: Setup, benches: list, corners: list | None, temps: list | None, out: Path, samples: int | None,
              seed: int | None, post_layout: bool, jobs: int, echo=print, parameters: dict | None = None) -> tuple:
-    """Run each bench through signoff sim; returns the rows' values and the benches whose runs failed."""
+    """Run each bench through signoff sim; returns the rows' values and the benches whose runs failed.
+
+    A bench that feeds no row has failed where signoff sim exits non-zero. A bench with rows is judged from its
+    values alone, and has failed only where they can't be read.
+    """
     if post_layout and not EXTRACTED.is_file():
         raise SimError(f"--post-layout needs the extracted netlist of fc_ota ({EXTRACTED}), which does not exist")
 
@@ -377,41 +528,45 @@ def simulate(setup: Setup, benches: list, corners: list | None, temps: list | No
     done = 0
     values, failed = [], []
     for number, bench in enumerate(benches, 1):
-        sampled = plan[bench]
+        count, per_point = runs[bench]
+        rows = [row for row in setup.rows if row.bench == bench]
+        settings = ["temp", "vdd"] + sorted({name for row in rows for name, _ in row.settings} - {"temp", "vdd"})
 
-        # signoff prints one line a point, which under mismatch stands for all of that point's samples
-        def counted(line: str, per_point: int = runs[bench][1]) -> None:
+        def finished(folders: list, bench: str = bench, settings: list = settings) -> None:
             nonlocal done
-            if RUN_LINE.match(line.strip()):
-                done += per_point if " mismatch:" in line else 1
-                echo(f"  [{done}/{total} runs] {line.strip()}")
-            else:
-                echo(line)
+            done += len(folders)
+            echo(f"  [{done}/{total} runs] {bench} {run_name(folders[-1], settings)}"
+                 + (f" and {len(folders) - 1} more" if len(folders) > 1 else ""))
 
-        where = describe_points(corners, temps)
-        echo(f"[{number}/{len(benches)}] {bench} at {where}"
-             + (f", {sampled} samples from seed {seed if seed is not None else 1}" if sampled else ""))
+        echo(f"[{number}/{len(benches)}] {bench} at {describe_points(corners, temps)}"
+             + (f", {per_point} samples a point from seed {seed if seed is not None else 0}" if per_point else ""))
+        if rows and count == 0:
+            echo("  not run: each of its rows takes samples, and --mc 0 draws none")
+            continue
         folder = out / bench
-        code = run_signoff(setup, bench, folder, corners, temps, sampled, seed, not post_layout, jobs, counted,
-                           parameters=used_parameters(setup.benches[bench], parameters or {}))
-        if code != 0:
-            failed.append(bench)
-        if any(row.bench == bench for row in setup.rows):
-            try:
-                values += read_values(folder / "spec" / "values.csv")
-            except SimError as error:
-                echo(f"  {error}")
+        code = run_signoff(setup, bench, folder, corners, temps, plan[bench], seed, not post_layout, jobs,
+                           parameters=used_parameters(setup.benches[bench], parameters or {}), progress=finished)
+        if not rows:
+            if code != 0:
                 failed.append(bench)
-    return values, sorted(set(failed))
+            continue
+        try:
+            values += read_values(folder / "spec" / "values.csv")
+        except SimError as error:
+            echo(f"  {error}")
+            failed.append(bench)
+    return values, failed
 
 
 def main(args) -> int:
     from .netlist import CELLS, CELLS_FOLDER, render_cells
     setup = load_setup(args.config)
+    if args.mc is not None and (args.mc < 0 or args.mc == 1):
+        raise SimError(f"--mc takes 0, which leaves the rows with samples out, or 2 or more samples, not {args.mc}")
     render_cells(args.design, args.kit)
     require_netlists(CELLS_FOLDER, list(CELLS))
     if args.post_layout:
-        extract(args.config)
+        extract(args.config, args.design)
     if args.out is None:
         args.out = Path("build/sim_post" if args.post_layout else "build/sim")
     corners = None if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
@@ -433,21 +588,20 @@ def main(args) -> int:
     values, failed = simulate(setup, benches, corners, temps, args.out, args.mc, args.seed, args.post_layout,
                               args.jobs, parameters=parameters)
     rows = [row for row in setup.rows if row.bench in benches]
+    verdicts = judge(rows, values, tuple(row.name for row in rows if row.samples and args.mc == 0))
     print()
     print(f"Figures on the {'extracted netlist' if args.post_layout else 'schematic'}, by corner")
     print(corner_tables(rows, values, sorted({value.temp for value in values})))
     print("Worst point of each row")
-    print(worst_table(rows, values))
-    if failed:
-        # signoff sim also exits non-zero when a row is missed, which is no failed simulation
-        missed = [row for row in rows if (found := worst(row, values)) and row.verdict(found.value) == "MISSED"]
-        crashed = [bench for bench in failed if not any(row.bench == bench for row in missed)]
-        if missed:
-            print(f"rows missed: {', '.join(row.name for row in missed)}", file=sys.stderr)
-        if crashed:
-            print(f"simulations failed in {', '.join(crashed)}; see {args.out}", file=sys.stderr)
-        return 1
-    return 0
+    print(worst_table(verdicts, values))
+
+    missed = [verdict.row.name for verdict in verdicts if verdict.word == "MISSED"]
+    crashed = sorted(set(failed) | {verdict.row.bench for verdict in verdicts if verdict.word == NO_VALUES})
+    if missed:
+        print(f"rows missed: {', '.join(missed)}", file=sys.stderr)
+    if crashed:
+        print(f"simulations failed in {', '.join(crashed)}; see {args.out}", file=sys.stderr)
+    return exit_code(verdicts, failed)
 
 
 def study(args, setup: Setup, corners: list, temps: list) -> int:
