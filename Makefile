@@ -1,6 +1,7 @@
 # turquoise-fold flow
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# The flow acts on the committed design; DESIGN=build/design/fc_ota.toml takes the one that size wrote last.
 DESIGN = design/fc_ota.toml
 CELLS = fc_pair fc_mirror fc_fold fc_bias fc_clamp fc_ota
 
@@ -56,11 +57,11 @@ views: gds
 
 # The committed Verilog-A model in the benches against the extracted block, at tt and 27 C
 check-model: gds
-	$(TF) check model
+	$(TF) check model --design $(DESIGN)
 
 # doc/datasheet.md and its plots, after a full `signoff run`, which empties build/signoff first
 datasheet:
-	$(TF) datasheet
+	$(TF) datasheet --design $(DESIGN)
 
 # The block's picture in doc/layout.md
 picture: gds
@@ -68,7 +69,7 @@ picture: gds
 
 # The phase margin at ff and -40 C predicted from the extracted cells and the floorplan's routes
 check-margin: cells gds
-	$(TF) check margin
+	$(TF) check margin --design $(DESIGN)
 
 check-ring:
 	$(TF) check ring --design $(DESIGN)
@@ -82,22 +83,23 @@ check-headroom: cells
 
 # The rows' benches at the 15 points, 40 mismatch samples for the offset
 sim: cells
-	$(TF) sim ota --corners all --mc 40 --seed 11
+	$(TF) sim ota --design $(DESIGN) --corners all --mc 40 --seed 11
 
 # The same on the extracted netlist of the laid-out block, which sim extracts where it is older than the GDS
 sim-post: gds
-	$(TF) sim ota --post-layout --corners all --mc 40 --seed 11
+	$(TF) sim ota --design $(DESIGN) --post-layout --corners all --mc 40 --seed 11
 
 # 1000 offset samples at tt and 27 C, outside CI; the sigma goes to build/mc_long/summary.txt with the command
 mc-long: cells
 	mkdir -p build/mc_long
-	$(TF) sim ota --bench offset --corners tt --temps 27 --mc 1000 --seed 1 --out build/mc_long \
+	$(TF) sim ota --design $(DESIGN) --bench offset --corners tt --temps 27 --mc 1000 --seed 1 --out build/mc_long \
 	  > build/mc_long/summary.txt; status=$$?; cat build/mc_long/summary.txt; exit $$status
 
 # The same on the extracted block
 mc-long-post: gds
 	mkdir -p build/mc_long_post
-	$(TF) sim ota --post-layout --bench offset --corners tt --temps 27 --mc 1000 --seed 1 --out build/mc_long_post \
+	$(TF) sim ota --design $(DESIGN) --post-layout --bench offset --corners tt --temps 27 --mc 1000 --seed 1 \
+	  --out build/mc_long_post \
 	  > build/mc_long_post/summary.txt; status=$$?; cat build/mc_long_post/summary.txt; exit $$status
 
 update:

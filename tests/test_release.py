@@ -1,6 +1,7 @@
 """The first release's commands as a new user runs them, on a fresh copy of the project."""
 
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -10,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from turquoise_fold import predict, size
+from turquoise_fold import cli, predict, size, tomlfile
 from turquoise_fold.cli import main, parser
+from turquoise_fold.sim import read_values
 
 from conftest import ROOT
 
@@ -96,6 +98,85 @@ def test_sim_then_post_layout_sim_on_a_fresh_copy(tmp_path):
     # The extracted run has a folder of its own beside the schematic's
     assert (copy / "build" / "sim_post" / "loop" / "spec" / "values.csv").is_file()
     assert (copy / "build" / "sim" / "loop" / "spec" / "values.csv").is_file()
+
+
+def predicted_supply(path: Path) -> float:
+    return tomlfile.read(path, "the design file", AssertionError)["prediction"]["supply_ua"]
+
+
+def test_the_commands_act_on_the_design_that_size_wrote_last(tmp_path):
+    """Without --design, sim and layout take build/design/fc_ota.toml, which size writes; --design names another,
+    and the Makefile's flow keeps to the committed design unless DESIGN names one."""
+    copy = fresh_copy(tmp_path)
+    sized = copy / "build" / "design" / "fc_ota.toml"
+    sized.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "cases" / "design_first_release.toml", sized)
+    committed = copy / "design" / "fc_ota.toml"
+    supply = copy / "build" / "sim" / "supply" / "spec" / "values.csv"
+    header = copy / "build" / "cells" / "fc_bias.spice"
+    bench = ["--bench", "supply", "--corners", "tt", "--temps", "27", "-j", "2"]
+
+    chained = command(copy, "sim", "ota", *bench)
+    assert chained.returncode == 0, chained.stdout[-3000:] + chained.stderr
+    assert "design build/design/fc_ota.toml, the one that size wrote last" in chained.stdout
+    assert "from the design build/design/fc_ota.toml" in chained.stdout
+    assert read_values(supply)[0].value == pytest.approx(predicted_supply(sized), rel=0.01)
+    laid = command(copy, "layout", "ota")
+    assert laid.returncode == 0, laid.stdout[-3000:] + laid.stderr
+    assert "from the design build/design/fc_ota.toml" in laid.stdout
+    assert "from build/design/fc_ota.toml" in header.read_text().splitlines()[0]
+
+    named = command(copy, "sim", "ota", "--design", "design/fc_ota.toml", *bench)
+    assert named.returncode == 0, named.stdout[-3000:] + named.stderr
+    assert "from the design design/fc_ota.toml" in named.stdout and "size wrote last" not in named.stdout
+    assert read_values(supply)[0].value == pytest.approx(predicted_supply(committed), rel=0.01)
+    assert abs(predicted_supply(sized) - predicted_supply(committed)) > 10
+    laid = command(copy, "layout", "ota", "--design", "design/fc_ota.toml")
+    assert laid.returncode == 0, laid.stdout[-3000:] + laid.stderr
+    assert "from design/fc_ota.toml" in header.read_text().splitlines()[0]
+
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    for words, source in ((["cells"], "design/fc_ota.toml"),
+                          (["cells", "DESIGN=build/design/fc_ota.toml"], "build/design/fc_ota.toml")):
+        made = subprocess.run(["make", *words], cwd=copy, env=env, capture_output=True, text=True, timeout=600)
+        assert made.returncode == 0, made.stdout[-3000:] + made.stderr
+        assert header.read_text().splitlines()[0].endswith(f"from {source}")
+
+
+@pytest.mark.parametrize("sized", [True, False])
+@pytest.mark.parametrize("words", [["netlist", "ota"], ["layout", "ota"], ["views", "ota"], ["sim", "ota"],
+                                   ["check", "ring"], ["datasheet"]])
+def test_each_step_names_the_design_that_it_takes(tmp_path, monkeypatch, capsys, sized, words):
+    if sized:
+        (tmp_path / "build" / "design").mkdir(parents=True)
+        (tmp_path / "build" / "design" / "fc_ota.toml").write_text("")
+    monkeypatch.chdir(tmp_path)
+    taken = []
+    for name in ("_netlist", "_layout", "_views", "_sim", "_check", "_datasheet"):
+        monkeypatch.setattr(cli, name, lambda args: taken.append(args.design))
+    assert main(words) == 0
+    expected = Path("build/design/fc_ota.toml" if sized else "design/fc_ota.toml")
+    assert taken == [expected]
+    assert f"design {expected}, " in capsys.readouterr().out
+    assert main(words + ["--design", "other.toml"]) == 0
+    assert taken[-1] == Path("other.toml")
+    assert "design" not in capsys.readouterr().out
+
+
+def test_jobs_count_the_cores_that_the_process_may_use(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2, 3})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    for words in (["sim", "ota"], ["views", "ota"], ["check", "headroom"], ["lut"]):
+        assert parser().parse_args(words).jobs == 4
+
+
+def test_version_and_help_of_views(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["--version"])
+    assert stop.value.code == 0
+    assert re.fullmatch(r"turquoise-fold \d+\.\d+\.\d+", capsys.readouterr().out.strip())
+    views = " ".join(parser()._subparsers._group_actions[0].choices["views"].format_help().split())
+    assert "Verilog-A model" in views and "signoff sim runs of the extracted block" in views
 
 
 def test_post_layout_without_a_layout_names_the_command(tmp_path):

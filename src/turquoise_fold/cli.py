@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import netlist, ngspice, tomlfile
+from . import __version__, netlist, ngspice, tomlfile
 from .design import CONDITIONS, DesignError, load_design
 from .checks.gds import CheckError
 from .kit import KitError, get_kit
@@ -17,11 +17,15 @@ from .layout.magic import cell_tcl
 from .lut import LutError
 from .ngspice import NgspiceError
 from .predict import PredictionMiss
-from .sim import SimError
+from .sim import SEED, SimError
 from .size import SizingError
 from .datasheet import RUN as SIGNOFF_RUN, DatasheetError
 from .vamodel import ModelError
 from .views import ViewError
+
+# size writes its design here, and the other steps take it from here unless --design names another
+SIZED = Path("build/design/fc_ota.toml")
+COMMITTED = Path("design/fc_ota.toml")
 
 
 def _netlist(args) -> None:
@@ -380,7 +384,9 @@ def _size(args) -> None:
     from .kit import get_kit
     kit = get_kit(args.kit)
     spec = size.load_spec(args.spec, args.cl)
+    print(f"size: reading the device tables in {args.lut}")
     sizer = size.Sizer(spec, size.load_tables(args.lut))
+    sizer.progress = print
     figures = sizer.run()
     command = "turquoise-fold size ota"
     text = size.design_text(sizer, figures, str(args.spec), command)
@@ -396,6 +402,7 @@ def _size(args) -> None:
     missed = [name for name, _, _, met in sizer.budgets(figures) if not met and "stretch" not in name]
 
     # Prediction check on the typical buffer at 27 C
+    print("size: prediction check in ngspice, on the typical buffer at 27 C")
     design = load_design(path, args.kit)
     supply = {"vdd": spec.vdd, "vcm": spec.vcm, "iref": spec.iref, "cl": spec.cl}
     simulated = predict.simulate(design, kit, args.benches, args.work, str(path), supply)
@@ -417,7 +424,11 @@ def _size(args) -> None:
         raise predict.PredictionMiss(f"{len(misses)} prediction misses and {len(missed)} budgets missed; the design "
                                      f"is left in {rejected}")
     path.replace(final)
-    print(f"wrote {final}; `make update` copies it to design/fc_ota.toml, the design that sim, layout and views read")
+    if final.absolute() == SIZED.absolute():
+        print(f"wrote {final}, which sim, layout and views now read unless --design names another; `make update` "
+              f"copies it to {COMMITTED}, the committed design")
+    else:
+        print(f"wrote {final}; sim, layout and views read it with --design {final}")
 
 
 def _sim(args) -> int:
@@ -435,8 +446,9 @@ class Help(argparse.ArgumentDefaultsHelpFormatter):
 
 
 def parser() -> argparse.ArgumentParser:
-    cores = os.cpu_count() or 1
+    cores = len(os.sched_getaffinity(0))
     top = argparse.ArgumentParser(prog="turquoise-fold", formatter_class=Help)
+    top.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
     steps = top.add_subparsers(dest="step", required=True)
 
     def step(name: str, about: str, block: bool = True):
@@ -446,19 +458,24 @@ def parser() -> argparse.ArgumentParser:
         return command
 
     def design(command, what: str):
-        command.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"),
-                             help=what)
+        command.add_argument("--design", type=Path, default=None,
+                             help=f"{what} (default: {SIZED}, which size writes, or {COMMITTED} where there is "
+                                  "none)")
         command.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
 
     def jobs(command):
         command.add_argument("-j", "--jobs", type=int, default=cores,
-                             help="cores to share, one ngspice thread each (default: every core, %(default)s here)")
+                             help="cores to share, one ngspice thread each (default: every core that this "
+                                  "process may use, %(default)s here)")
 
     for name, run, out, about in [
         ("netlist", _netlist, "build/cells", "schematic netlists of the cells"),
         ("layout", _layout, "build/layout", "Magic Tcl of the cells, after the netlists into build/cells"),
-        ("views", _views, "build/views", "the xschem symbol, the LEF and the schematic netlist of the block, from "
-                                         "the design and its layout in build/gds"),
+        ("views", _views, "build/views", "the xschem symbol, the LEF, the schematic netlist and the Verilog-A "
+                                         "model of the block, from the design and its layout in build/gds; the "
+                                         "model is fitted to signoff sim runs of the extracted block at tt and "
+                                         "27 C (the loop bench into 1 and 2 pF, and the slew, supply, swing, "
+                                         "amplifier and load benches) and compiled with openvaf"),
     ]:
         command = step(name, about)
         design(command, "design file to render")
@@ -485,7 +502,8 @@ def parser() -> argparse.ArgumentParser:
     table.add_argument("--temps", default="-40,27,125", help="temperatures in C, with commas")
     table.add_argument("--out", type=Path, default=Path("build/lut"), help="folder of the tables and their runs")
     table.add_argument("--jobs", type=int, default=cores,
-                       help="corners swept at once (default: every core, %(default)s here, at most one a corner)")
+                       help="corners swept at once (default: every core that this process may use, %(default)s "
+                            "here, at most one a corner)")
     table.set_defaults(run=_lut)
 
     sizing = step("size", "gm/ID sizing into build/design and its prediction check")
@@ -504,8 +522,9 @@ def parser() -> argparse.ArgumentParser:
     simulation.add_argument("--temps", default="all", help="all, or temperatures in C with commas")
     simulation.add_argument("--bench", default="all", help="all benches that feed a row, or names with commas")
     simulation.add_argument("--mc", type=int, default=None,
-                            help="mismatch samples for the rows that have any (default: none, nominal runs only)")
-    simulation.add_argument("--seed", type=int, default=None, help="first seed of the samples (default: signoff's, 1)")
+                            help="mismatch samples a point for the rows that have any, or 0 to leave those rows "
+                                 "out (default: each row's own, the specification's 40)")
+    simulation.add_argument("--seed", type=int, default=SEED, help="draw of the samples, as signoff sim's --seed")
     simulation.add_argument("--post-layout", action="store_true",
                             help="the extracted netlist of fc_ota, extracted first where it is missing or older "
                                  "than build/gds/fc_ota.gds")
@@ -540,8 +559,25 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
+def _default_design(args) -> Path:
+    """The design that size wrote last, or the committed one where it has written none."""
+    if SIZED.is_file():
+        chosen, why = SIZED, "the one that size wrote last"
+    else:
+        chosen, why = COMMITTED, f"the committed one, as there is no {SIZED} from size"
+    # The checks that read only built files have no use for a design
+    if not (args.step == "check" and args.what in ("rules", "headroom")):
+        print(f"design {chosen}, {why}; --design names another")
+    return chosen
+
+
 def main(argv=None) -> int:
+    # Progress reaches a pipe or a log line by line, as it reaches a terminal
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
     args = parser().parse_args(argv)
+    if getattr(args, "design", COMMITTED) is None:
+        args.design = _default_design(args)
     try:
         return args.run(args) or 0
     except (DesignError, KitError, LayoutError, CheckError, LutError, NgspiceError, SizingError,

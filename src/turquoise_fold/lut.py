@@ -4,6 +4,7 @@ import math
 import multiprocessing
 import signal
 import sys
+import threading
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +41,8 @@ TABLE_QUANTITIES = ["id_w", "gm_id", "gm_gds", "ft", "vth", "vdsat", "gmb_gm", "
 DOUBLE = ("sid_w", "sfl_w")
 # The frequency of the flicker density in the tables
 NOISE_HZ = 10e3
+# How often a corner's sweep files are counted for the temperature that its ngspice run has reached
+POLL_SECONDS = 1.0
 
 
 class LutError(ValueError):
@@ -199,7 +202,15 @@ def sweep_corner(kit: Kit, corner: str, instances: list, temps: list, folder: Pa
         stale.unlink()
     deck = folder / f"lut_{corner}.sp"
     deck.write_text(render_deck(corner, instances, temps))
-    ngspice.run(deck, kit, timeout=3600)
+    stop = threading.Event()
+    watch = threading.Thread(target=_tell_temperatures, args=(folder, corner, temps, stop), daemon=True)
+    watch.start()
+    try:
+        ngspice.run(deck, kit, timeout=3600)
+    finally:
+        stop.set()
+        watch.join()
+    _say(f"lut: {corner} reading its {len(_runs(temps))} sweeps")
     grid = axes(sorted({i.l_um for i in instances}), sorted({i.w_um for i in instances}), temps)
     shape = tuple(len(axis) for axis in grid.values())
     models = sorted({instance.model for instance in instances})
@@ -228,6 +239,21 @@ def sweep_corner(kit: Kit, corner: str, instances: list, temps: list, folder: Pa
     return arrays
 
 
+def _tell_temperatures(folder: Path, corner: str, temps: list, stop: threading.Event) -> None:
+    """Each temperature of a corner's run as it starts, from the count of sweep files written so far.
+
+    ngspice writes one file a sweep, all of one temperature before the next, and keeps them until it ends.
+    """
+    per_temp = len(VSB) * len(VDS)
+    told = 0
+    _say(f"lut: {corner} sweeping at {temps[0]:g} C")
+    while not stop.wait(POLL_SECONDS):
+        reached = min(len(list(folder.glob("sweep_*.txt"))) // per_temp, len(temps) - 1)
+        while told < reached:
+            told += 1
+            _say(f"lut: {corner} sweeping at {temps[told]:g} C")
+
+
 def _say(line: str) -> None:
     """One write a line, so that the workers' lines don't run into each other."""
     sys.stdout.write(line + "\n")
@@ -249,6 +275,7 @@ def _corner_job(kit_name: str, corner: str, instances: list, temps: list, folder
     from .kit import get_kit
     _say(f"lut: {corner} started")
     arrays = sweep_corner(get_kit(kit_name), corner, instances, temps, folder)
+    _say(f"lut: {corner} writing its table")
     with partial.open("wb") as handle:
         np.savez_compressed(handle, **arrays)
     return partial

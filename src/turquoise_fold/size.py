@@ -268,6 +268,9 @@ def check_drawable(devices: dict, spec: Spec, lengths: list) -> None:
 
 
 class Sizer:
+    # Told each step as it starts, where set; the searches for a load that fits leave it unset
+    progress = None
+
     def __init__(self, spec: Spec, tables: dict):
         self.spec = spec
         self.tables = tables
@@ -294,6 +297,10 @@ class Sizer:
         for needed in (NOMINAL, UGF_CORNER, GAIN_CORNER, MARGIN_CORNER):
             if needed not in self.conditions:
                 raise SizingError(f"the tables lack {needed[0]} at {needed[1]:g} C")
+
+    def step(self, text: str) -> None:
+        if self.progress:
+            self.progress(f"size: {text}")
 
     def gm_id(self, name: str) -> float:
         pin = self.spec.pins.get(name, {})
@@ -781,6 +788,7 @@ class Sizer:
         else:
             raise SizingError(f"the currents for a load of {spec.cl * 1e12:g} pF did not settle in "
                               f"{CURRENT_ROUNDS} rounds")
+        self.step(f"predictions at the {len(self.conditions)} points")
         figures = self.predict()
 
         # The supply at the worst of the points, and the phase margin at ff and -40 C
@@ -801,6 +809,7 @@ class Sizer:
         """Every width for the present currents."""
         spec = self.spec
         folded = self.fold - self.tail / 2
+        self.step(f"widths for I3 of {self.fold * 1e6:g} uA and a tail of {self.tail * 1e6:g} uA")
 
         # Mirror references and current sources at their role's gm/ID, typical corner
         for name, current, vds, vsb in (("Q11", spec.iref, 1.0, 0.0), ("QB1", spec.iref, 0.9, 0.0),
@@ -817,17 +826,21 @@ class Sizer:
 
         # Cascode bias diodes for the headroom of Q3/Q4 and Q9/Q10 at every condition: first at the currents of
         # the specification, then once more at those that the network's mirrors give.
+        self.step(f"bias diodes QB4 and QB6 for the headroom of Q3/Q4 and Q9/Q10 at the {len(self.conditions)} "
+                  "points")
         self.size_diodes({c: (self.fold, folded) for c in self.conditions})
         biases = {c: self.bias(c) for c in self.conditions}
         self.size_diodes({c: (b.states["Q3"]["id"], b.states["Q9"]["id"]) for c, b in biases.items()})
 
         # Input pair for the UGF at ss and 125 C, with the output parasitics of its own size,
         # and wide enough for the offset budget
+        self.step("input pair Q1/Q2 for the UGF at ss and 125 C and for the offset budget")
         for _ in range(3):
             bias = self.bias(UGF_CORNER)
             self.size_pair(spec.cl + self.output_capacitance(bias))
         self.widen_pair_for_offset()
         if spec.noise_nv is not None:
+            self.step("input pair Q1/Q2 against the noise target")
             self.widen_pair_for_noise()
         check_drawable(self.devices, spec, self.lengths)
 
