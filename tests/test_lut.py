@@ -3,6 +3,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 
 import pytest
 
@@ -212,6 +214,27 @@ def test_failed_ngspice_run_leaves_no_table(tmp_path, capsys, monkeypatch):
     assert code == 1
     assert "ff: ngspice exited with 1" in capsys.readouterr().err
     assert not list(out.glob("*.npz*")) and not list(out.glob(".*partial"))
+
+
+def test_each_temperature_is_told_as_its_sweeps_begin(tmp_path, capsys, monkeypatch):
+    """The first temperature's sweeps and one of the second's are written; the third has not begun."""
+    monkeypatch.setattr(lut, "POLL_SECONDS", 0.01)
+    for number in range(len(lut.VSB) * len(lut.VDS) + 1):
+        (tmp_path / f"sweep_{number}.txt").write_text("")
+    stop = threading.Event()
+    watch = threading.Thread(target=lut._tell_temperatures, args=(tmp_path, "typ", [-40.0, 27.0, 125.0], stop))
+    watch.start()
+    told = ""
+    # Looked at by count: at most 500 looks for the second temperature's line
+    for _ in range(500):
+        told += capsys.readouterr().out
+        if "27 C" in told:
+            break
+        time.sleep(0.01)
+    stop.set()
+    watch.join()
+    told += capsys.readouterr().out
+    assert told.splitlines() == ["lut: typ sweeping at -40 C", "lut: typ sweeping at 27 C"]
 
 
 def test_deck_loads_the_models_once():

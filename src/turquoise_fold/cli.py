@@ -76,9 +76,8 @@ def _views(args) -> None:
     runs = args.out / "runs"
     print(f"the model's figures of the extracted block at {corner} and {temp:g} C, through signoff sim", flush=True)
     setup = sim.load_setup(args.config)
-    nominal = vamodel.block_figures(setup, runs / "nominal", [corner], [temp], args.jobs, lambda line: None,
-                                    conditions)
-    second = vamodel.block_figures(setup, runs / "second_load", [corner], [temp], args.jobs, lambda line: None,
+    nominal = vamodel.block_figures(setup, runs / "nominal", [corner], [temp], args.jobs, _figures, conditions)
+    second = vamodel.block_figures(setup, runs / "second_load", [corner], [temp], args.jobs, _figures,
                                    dict(conditions, cl=vamodel.SECOND_LOAD),
                                    benches={"loop": vamodel.BENCHES["loop"]})
     load_pf, iref_ua = design.conditions["cl_pf"], design.conditions["iref_ua"]
@@ -91,6 +90,12 @@ def _views(args) -> None:
         print(f"wrote {path}")
     osdi = vamodel.compile_model(args.out / f"{views.CELL}.va", args.out / f"{views.CELL}.osdi")
     print(f"wrote {osdi}")
+
+
+def _figures(line: str) -> None:
+    """signoff sim's line of a run's figures; its verdicts on rows don't apply to the model's runs."""
+    if not line.strip().startswith(("row ", "Not a sign-off")):
+        print(line)
 
 
 def _model(args) -> None:

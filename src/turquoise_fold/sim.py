@@ -392,19 +392,19 @@ def exit_code(verdicts: list, failed: list) -> int:
 def worst_table(verdicts: list, values: list) -> str:
     """The worst point of each row with a limit; a printed row gives its range instead."""
     width = max([len(verdict.row.name) for verdict in verdicts] + [15]) + 2
-    lines = [f"{'row':<{width}}{'worst':>10}  {'unit':<8}{'at':<16}{'limit':<14}verdict"]
+    lines = [f"{'row':<{width}}{'worst':>10}  {'unit':<8}{'at':<18}{'limit':<14}verdict"]
     for verdict in verdicts:
         row, found = verdict.row, verdict.worst
         if found is None:
-            lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<16}{row.limit():<14}{verdict.word}")
+            lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<18}{row.limit():<14}{verdict.word}")
             continue
         if row.minimum is None and row.maximum is None:
             mine = [value.value for value in values if value.row == row.name]
-            lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<16}{'printed':<14}"
+            lines.append(f"{row.name:<{width}}{'':>10}  {row.unit:<8}{'':<18}{'printed':<14}"
                          f"from {min(mine):.4g} to {max(mine):.4g}")
             continue
         at = f"{found.corner} {found.temp:g} C" + (f" #{found.sample}" if found.sample is not None else "")
-        lines.append(f"{row.name:<{width}}{found.value:10.4g}  {row.unit:<8}{at:<16}{row.limit():<14}{verdict.word}")
+        lines.append(f"{row.name:<{width}}{found.value:10.4g}  {row.unit:<8}{at:<18}{row.limit():<14}{verdict.word}")
     return "\n".join(lines)
 
 

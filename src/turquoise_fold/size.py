@@ -829,6 +829,7 @@ class Sizer:
         self.step(f"bias diodes QB4 and QB6 for the headroom of Q3/Q4 and Q9/Q10 at the {len(self.conditions)} "
                   "points")
         self.size_diodes({c: (self.fold, folded) for c in self.conditions})
+        self.step("bias diodes QB4 and QB6 again, at the currents that the mirrors give")
         biases = {c: self.bias(c) for c in self.conditions}
         self.size_diodes({c: (b.states["Q3"]["id"], b.states["Q9"]["id"]) for c, b in biases.items()})
 
