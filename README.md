@@ -41,8 +41,10 @@ not open items of this one.
 
 ## Getting started
 
-On a fresh machine, from the repository's root:
+The flow needs PDK_ROOT to name the folder that holds ihp-sg13g2, and the
+Makefile stops without it. On a fresh machine, from the repository's root:
 
+    export PDK_ROOT=/opt/pdk   # here the kit lies in /opt/pdk/ihp-sg13g2
     make          # installs the package and runs the flow, ending in signoff run signoff/fc_ota.toml
     make test     # sweeps the device tables, installs the test extras and runs pytest on every core
 
@@ -64,32 +66,47 @@ without a new sizing.
 ### The first release's commands
 
 The first release is used through six commands, run in order from the
-repository's root after `make install`. They act on one design: size writes
-build/design/fc_ota.toml, and the later steps read the committed
-design/fc_ota.toml, which `make update` replaces with the sized one. sim,
-layout and views render build/cells from the design file that they print.
+repository's root after `make install`. They act on one design, the one that
+size wrote last into build/design/fc_ota.toml. sim, layout and views take it
+unless --design names another, and each first prints the design that it reads,
+which is the committed design/fc_ota.toml where size has written none. The
+Makefile's targets keep to the committed design unless DESIGN names another,
+so the layout row passes the sized one to make. `make update` copies the sized
+design to design/fc_ota.toml and so still decides what is committed.
 
 | command | writes | time here |
 |---|---|---|
 | `make install` | the package, installed from this tree | 4 s |
-| `turquoise-fold lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss` | build/lut/typ.npz, ff.npz and ss.npz | 51 s |
-| `turquoise-fold size ota --spec specs/fc_ota.toml --cl 1p` | build/design/fc_ota.toml, after its prediction check in build/predict | 34 s |
-| `turquoise-fold sim ota --corners all --mc 40 --seed 11` | build/cells, and the runs and values of every row's bench in build/sim | 104 s |
-| `turquoise-fold layout ota && make gds drc lvs` | build/cells, build/layout/*.tcl, build/gds/*.gds, and signoff's drc and lvs reports in build/signoff | 12 s |
-| `turquoise-fold sim ota --post-layout` | build/extracted/fc_ota.spice, and the runs on it in build/sim_post | 113 s |
-| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef, fc_ota.spice, fc_ota.va and fc_ota.osdi | 35 s |
+| `turquoise-fold lut --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --L 0.5,1,2 --corners typ,ff,ss` | build/lut/typ.npz, ff.npz and ss.npz | 118 s |
+| `turquoise-fold size ota --spec specs/fc_ota.toml --cl 1p` | build/design/fc_ota.toml, after its prediction check in build/predict | 31 s |
+| `turquoise-fold sim ota --corners all --mc 40 --seed 11` | build/cells, and the runs and values of every row's bench in build/sim | 421 s |
+| `turquoise-fold layout ota && make gds drc lvs DESIGN=build/design/fc_ota.toml` | build/cells, build/layout/*.tcl, build/gds/*.gds, and signoff's drc and lvs reports in build/signoff | 13 s |
+| `turquoise-fold sim ota --post-layout` | build/extracted/fc_ota.spice, and the runs on it in build/sim_post | 916 s |
+| `turquoise-fold views ota` | build/cells, and build/views/fc_ota.sym, fc_ota.lef, fc_ota.spice, fc_ota.va and fc_ota.osdi | 37 s |
 
-The times of the first six rows were taken on this 8-core machine on 25
-December 2026, running the commands in order on a fresh copy of the tree of
-the commit that added this table, with an empty HOME. The time of views was
-taken on 26 December 2026 in a working tree, with the GDS already built and
--j 3, and most of it is the model's signoff sim runs. The tables of the first command hold L of
-0.5, 1 and 2 um at typ, ff and ss only, so size covers those three corners and
-says so, and QB6, which needs a long device for VCN, can reach its VGS above
-the unit floor only with its branch raised from 5 to 20 uA. size prints that
-cost in supply current. `make lut` sweeps the longer lengths of 4 and 10 um and
-the corners sf and fs too, which the committed design was sized on, and which
-lut also sweeps by default.
+lut and size print each step as it starts, and sim counts each bench's runs as
+they end. Both sim rows take every corner, each row's 40 samples and seed 11,
+so the two runs use the same seeds. The extracted block numbers its devices
+otherwise, so a seed draws other mismatch values there, and the two offset
+figures are two draws of 40.
+-j, and lut's --jobs, default to every core that the process may use, so a run
+pinned to fewer cores starts no more workers than it has.
+`turquoise-fold --version` prints the package's version, and each command's
+--help gives its options with their defaults.
+
+The time of `make install` was taken on this 8-core machine on 25 December
+2026. The other times were taken on 26 December 2026 with the commands pinned
+to two of its cores, run in order on a fresh copy of the tree of commit 729fb7c
+with an empty HOME, and with the package run from the copy's sources as the
+Makefile runs it. On all eight cores the two sim rows took 104 and 113 s at an
+earlier commit. views found the layout row's GDS newer than the design, and
+most of its time is the model's signoff sim runs. The tables of the first
+command hold L of 0.5, 1 and 2 um at typ, ff and ss only, so size covers those
+three corners and says so, and QB6, which needs a long device for VCN, can
+reach its VGS above the unit floor only with its branch raised from 5 to 20 uA.
+size prints that cost in supply current. `make lut` sweeps the longer lengths
+of 4 and 10 um and the corners sf and fs too, which the committed design was
+sized on, and which lut also sweeps by default.
 
 ## Device tables
 
@@ -98,11 +115,12 @@ sg13_hv_pmos at L of 0.5, 1, 2, 4 and 10 um and W of 2, 2.5 and 5 um over VGS,
 VDS and VSB at -40, 27 and 125 C. These are also the command's defaults. Each
 corner (typ, ff, ss, sf, fs) is one ngspice process that loads the kit's corner
 libraries once and reads the PSP operating-point variables of every instance,
-and a line is printed as each corner starts and finishes. The tables go to
-build/lut/CORNER.npz as compressed NumPy arrays over the full grid, about
-195 MB a corner, and appear only when every corner has finished. The sweep's
-text output is removed as it is read. Ctrl-C, or a failed corner, stops every
-corner and leaves neither tables nor sweep text behind.
+and a line is printed as each corner starts, as its run reaches each
+temperature, as its sweeps are read and its table written, and as it finishes.
+The tables go to build/lut/CORNER.npz as compressed NumPy arrays over the full
+grid, about 195 MB a corner, and appear only when every corner has finished.
+The sweep's text output is removed as it is read. Ctrl-C, or a failed corner,
+stops every corner and leaves neither tables nor sweep text behind.
 
 | axis | grid |
 |---|---|
@@ -255,23 +273,37 @@ A bench whose measure finds nothing fails its run rather than printing a zero.
 
 ## Simulation and characterisation
 
-`turquoise-fold sim ota --corners all --mc 40 --seed 11` runs the benches of
-the specification's rows through `signoff sim`, on the schematic, at the 5
-corners of the locked limits file and at -40, 27 and 125 C. --mc and --seed set
-the number of mismatch samples and the first seed for the benches of rows that
-take samples, as signoff's spec check does, --bench picks benches and -j
-shares the cores, with one ngspice thread a run. It prints each bench's runs as
-they finish, then a table per corner and the worst point of each row with the
-specification's limit, and it exits non-zero only when a simulation fails.
-Each finished point is printed with the count of runs done out of the total.
-The command first renders build/cells from --design (design/fc_ota.toml by
-default) and prints which design it read. --post-layout runs the extracted
-netlist of fc_ota, and first runs `signoff extract` where that netlist is
-missing or older than build/gds/fc_ota.gds. It refuses to start without the
-GDS, which `turquoise-fold layout ota && make gds` writes. The results go to
-build/sim, or to build/sim_post for the extracted block. `make sim` runs the
-command above, `make sim-post` runs it on the extracted block, and `make
-mc-long` runs 1000 offset samples at tt and 27 C.
+`turquoise-fold sim ota` runs the benches of the specification's rows
+through `signoff sim`, on the schematic, at the 5 corners of the locked limits
+file and at -40, 27 and 125 C, and each row that takes samples with the 40
+that it names, drawn with seed 11. These defaults are those of `--corners all
+--mc 40 --seed 11`, with or without --post-layout. --mc sets the number of
+samples of those rows and --seed their draw, as signoff sim's options do, and
+--mc 0 leaves the rows with samples out. `signoff run` draws its samples with
+seeds 1 to 40, so sim's offset figures differ from the sign-off's by the draw.
+--bench picks benches and -j shares the cores, with one ngspice thread a run.
+
+signoff sim prints a bench's lines only when all its runs have ended, so sim
+counts a run as ended once no process works in its run folder any more, and
+prints the count of runs ended out of the total about once a second while
+runs end. It then passes on signoff's lines, and prints a table per corner and
+the worst point of each row with the specification's limit. A row judged on
+fewer samples than it names, such as an offset sigma of 4 samples against the
+row of 40, is printed with its figure as not judged, with its count of
+samples, and so is a row with samples that --mc 0 left out. sim decides its
+exit from this table alone, whatever signoff sim's exit was. It exits 1 when a
+row has no values, when the values can't be read, when a bench that feeds no
+row fails, and when a binding row is missed on at least the samples that it
+names, and 0 otherwise.
+
+The command first renders build/cells from the design that it prints.
+--post-layout runs the extracted netlist of fc_ota, and first runs `signoff
+extract` where that netlist is missing or older than build/gds/fc_ota.gds. It
+refuses to start without the GDS, which `make gds` writes, with DESIGN naming
+the design where it is not the committed one. The results go to build/sim, or
+to build/sim_post for the extracted block. `make sim` runs the command above
+on the committed design, `make sim-post` runs it on the extracted block, and
+`make mc-long` runs 1000 offset samples at tt and 27 C.
 
 signoff/fc_ota.toml adds rows of the project's own beside the specification's.
 psrr_1k_mismatch and cmrr_mismatch hold every one of 40 fixed-seed mismatch
@@ -355,7 +387,7 @@ block's left edge, and F1, F2, MG, TAIL, VBP, VCP and VCN are labelled on their
 columns so that benches can probe them in the flat extracted netlist. Metal4
 and above stay free for the level above.
 
-    turquoise-fold layout ota && make gds drc lvs
+    make gds drc lvs  # the committed design, or the sized one with DESIGN=build/design/fc_ota.toml
     make sim-post     # sim ota --post-layout at the 15 points, extracting fc_ota first where needed
 
 `make check-margin` estimates the phase margin at ff and -40 C from
@@ -400,11 +432,12 @@ must catch, and q11_half_width halves Q11, which the extracted block tolerates
 ## Views
 
 `turquoise-fold views ota` reads the design file, renders build/cells from it,
-and takes the layout from build/gds/fc_ota.gds, running `make gds` first where
-that GDS is missing or older than the design file. It prints which design and
-which layout it read, and writes the views into build/views. `make` builds them
-before the sign-off, and `make update` copies them to views/, where signoff's
-[[rebuilt]] items hold them against the fresh build.
+and takes the layout from build/gds/fc_ota.gds, running `make gds` with DESIGN
+set to that file first where that GDS is missing or older than the design file.
+It prints which design and which layout it read, and writes the views into
+build/views. `make` builds them before the sign-off, and `make update` copies
+them to views/, where signoff's [[rebuilt]] items hold them against the fresh
+build.
 
 | view | holds | checked by |
 |---|---|---|
@@ -447,9 +480,10 @@ gain has halved, and the supply current drawn from VDD in proportion to the
 current into IREF. It carries no device noise. views ota fits its parameters
 from its own `signoff sim` runs of the extracted block at tt and 27 C: the
 loop bench into 1 pF and into a second load of 2 pF, so that the capacitance
-at OUT follows, and the slew, supply, swing, amplifier and load benches. The
-committed model therefore depends only on the design and the layout. openvaf
-compiles it into build/views/fc_ota.osdi. signoff's RC extraction splits the
+at OUT follows, and the slew, supply, swing, amplifier and load benches, and
+it prints each run's figures as its bench ends. The committed model therefore
+depends only on the design and the layout. openvaf compiles it into
+build/views/fc_ota.osdi. signoff's RC extraction splits the
 wires into another network on every run of one GDS, so two fits differ a
 little: the output capacitance, a small difference of two fitted ones, by 0.8 %
 and every other parameter by 0.02 % at most between two runs of views ota. The
