@@ -382,7 +382,7 @@ def judge(rows: list, values: list, left_out: tuple = ()) -> list:
 
 
 def exit_code(verdicts: list, failed: list) -> int:
-    """1 for a run without values and for a binding row missed on all its samples, else 0.
+    """1 for a run without values and for a binding row missed on at least the samples that it names, else 0.
 
     signoff sim's own exit does not count, as it also judges a row on fewer samples than the row names.
     """
