@@ -1,6 +1,6 @@
 * Start-up of the buffer and its bias network, VDD, VINP and IREF ramped from 0, IREF perhaps late
 .param vdd=3.3 cl=1p iref=10u vcm=1.65
-.param ramp=10u iref_delay=0 step={ramp/100}
+.param ramp=10u iref_delay=0 step={min(ramp/100, 20n)}
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/fc_pair.spice
@@ -19,10 +19,10 @@ IREF vdd iref dc {iref} pwl(0 0 {iref_delay} 0 {iref_delay+ramp} {iref})
 XDUT vdd vss inp out out iref fc_ota
 CL out 0 {cl}
 
-* Each case stops 30 us after its ramps end, in steps of up to a hundredth of the ramp. On the RC-extracted
-* block the late reference's case failed to converge at some points with steps of 50 ns and more as IREF
-* starts, so its rows set 10 ns steps.
-.tran 10n {iref_delay+ramp+30u} 0 {step} uic
+* Each case stops 10 us after its ramps end, in steps of up to a hundredth of the ramp and 20 ns at most. As
+* the bias comes up the folding nodes jump by a volt within some 40 ns, and on the RC-extracted block steps of
+* 50 ns and more failed to converge there at some points.
+.tran 10n {iref_delay+ramp+10u} 0 {step} uic
 
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ let vbn_op = v(iref) - v(vss)
 let vcn_op = v(xdut.vcn) - v(vss)
 set op_plot = $curplot
 
-* The ramp from zero, to 30 us past the end of IREF's ramp
+* The ramp from zero, to 10 us past the end of IREF's ramp
 run
 let end = time[length(time) - 1] - 1u
 let idd = -i(vdd)

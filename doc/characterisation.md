@@ -20,7 +20,7 @@ kept beside them.
 | cmrr | cmrr | An AC source in series with each input, so that both move together while the loop holds the differential input. CMRR is the inverse of the output's response at 10 Hz. |
 | settling | settle | A step from 1.4 V to 1.9 V with a 1 ns edge, a 0.2 ns time step. The time runs from the input edge to the last exit from a band of 0.5 mV around the value at 140 ns. |
 | swing_high, swing_low | swing | The OTA in a gain of -1 with 1 GOhm resistors, a DC sweep of the input. The open-loop gain is dVOUT / d(VINP - VINN) along the sweep, and the swing is the output range over which it stays above half its peak. |
-| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current last leaves a band of 5 % around its value 1 us before the run's end, 30 us after the ramps. |
+| startup | startup | VDD, VINP and IREF ramped together from 0 over 10 us. The time runs from the start until the supply current last leaves a band of 5 % around its value 1 us before the run's end, 10 us after the ramps. |
 | startup_lag, startup_stuck and their cases | startup | The same run. VDD - VBP, VDD - VCP, VBN and VCN are timed by the same band of 5 %, the lines that hang on VDD measured from VDD. lag_us is the latest line's time less the current's. An operating point at the final supply comes first, and stuck_pct is the largest difference of the current and the four lines 1 us before the run's end from it. The cases set ramp to 1 us or 100 us, iref_delay to 5 us, or vdd to 3.0 V. |
 
 A bench whose measure finds nothing, such as a settling band that the output
