@@ -13,6 +13,7 @@ import pytest
 from turquoise_fold import views
 from turquoise_fold.checks.nets import Nets, facing_runs
 from turquoise_fold.design import load_design
+from turquoise_fold.families import FamilyError, four_rows
 from turquoise_fold.kit import get_kit
 from turquoise_fold.layout import rules, top
 from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, PORTS, STACK, TIERS, _stack, array_order,
@@ -141,13 +142,13 @@ def resized(design, **units):
     return replace(design, devices=devices)
 
 
-def family_cell(design, family, polarity, rail, name):
-    """One family in two rows with its trunks and ring, as fc_fold and fc_bias draw it."""
+def family_cell(design, family, polarity, rail, name, rows=2):
+    """One family in two or four rows with its trunks and ring, as fc_fold and fc_bias draw it."""
     members, gate, source, drains = family
     diodes = {gate} if polarity == "n" else set()   # fc_bias ties QB1's drains to its gate bar
-    rows = family_rows(design, members, gate, source, drains,
-                       dict(gate_side={gate: "top"}, strap_down={source}, diodes=diodes, bus_order=(source,)),
-                       dict(gate_side={gate: "top"}, diodes=diodes, bus_order=(source,)))
+    upper = dict(gate_side={gate: "top"}, diodes=diodes, bus_order=(source,))
+    rows = family_rows(design, members, gate, source, drains, dict(upper, strap_down={source}),
+                       *[upper] * (rows - 1))
     cell = Cell(name)
     _stack(cell, rows)
     nets = [gate] + sorted(set(drains.values()) - {gate}) + [source]
@@ -156,21 +157,23 @@ def family_cell(design, family, polarity, rail, name):
     return cell
 
 
-@pytest.mark.parametrize("family, polarity, counts", [
-    (VBP_FAMILY, "p", {}),
-    (VBP_FAMILY, "p", {"Q11": 2}),          # the fault q11_half_width: Q11 and QB5 each one finger a row
-    (VBN_FAMILY, "n", {}),
+@pytest.mark.parametrize("family, polarity, counts, rows", [
+    (VBP_FAMILY, "p", {}, 2),
+    (VBP_FAMILY, "p", {"Q11": 2}, 2),       # the fault q11_half_width: Q11 and QB5 each one finger a row
+    (VBN_FAMILY, "n", {}, 2),
+    (VBN_FAMILY, "n", {}, 4),               # fc_bias: rows of 8 and 7 units, QB2 and QB3 single fingers
+    (VBN_FAMILY, "n", {"QB3": 4}, 4),       # four rows of 8 units, QB2 and QB3 single fingers in both pairs
+    (VBN_FAMILY, "n", {"QB2": 8, "QT": 18}, 4),   # QB3 and QT single fingers in the outer rows only
 ])
-def test_two_row_family_shares_one_centroid_in_x_and_y(tmp_path, design, family, polarity, counts):
-    """Design review V4: at the sized counts and at the fault's, every member's centroid is the array's."""
+def test_family_shares_one_centroid_in_x_and_y(tmp_path, design, family, polarity, counts, rows):
+    """Design review V4: at the sized counts and at others, every member's centroid is the array's."""
     chosen = resized(design, **counts)
     members, gate, source, drains = family
-    cell = family_cell(chosen, family, polarity, source, "family")
+    cell = family_cell(chosen, family, polarity, source, "family", rows)
     found = centroids(Nets(build([cell], tmp_path)["family"]).fingers(), gate)
     assert {net: found[net][2] for net in found} == {drains[name]: chosen.device(name).units for name in members}
     assert one_centroid(found)
-    rows = {gate.rect.y1 for gate in cell.gates}
-    assert len(rows) == 2
+    assert len({gate.rect.y1 for gate in cell.gates}) == rows
 
 
 def test_two_rows_refuse_a_third_single_finger(design):
@@ -184,11 +187,71 @@ def test_two_rows_refuse_an_odd_count(design):
         family_cell(resized(design, QB5=3), VBP_FAMILY, "p", "VDD", "family")
 
 
+def test_four_rows_refuse_an_odd_count(design):
+    with pytest.raises(LayoutError, match="QB3 has 3 units"):
+        family_cell(resized(design, QB3=3), VBN_FAMILY, "n", "VSS", "family", rows=4)
+
+
+def test_four_rows_refuse_a_diode_that_would_take_a_single_finger(design):
+    """QB1 at 2 units has one finger in a row of one pair, which must end the row, where its diode can't lie."""
+    with pytest.raises(LayoutError, match="QB1:QB2:QB3:QT at 2:4:2:20 units can't be centred in four rows: "
+                                          ".* with QB1 in pairs"):
+        family_cell(resized(design, QB1=2), VBN_FAMILY, "n", "VSS", "family", rows=4)
+
+
+@pytest.mark.parametrize("length, refused", [(2005, True), (2010, False)])
+def test_four_rows_refuse_a_shift_off_the_grid(design, length, refused):
+    """Rows of 8 and 7 units are centred by half a finger pitch, 380 nm and L, which must lie on the 5 nm grid."""
+    devices = dict(design.devices)
+    for name in VBN_FAMILY[0]:
+        devices[name] = replace(design.device(name), l_nm=length)
+    longer = replace(design, devices=devices)
+    if refused:
+        with pytest.raises(LayoutError, match="can't be centred on the 5 nm grid"):
+            family_cell(longer, VBN_FAMILY, "n", "VSS", "family", rows=4)
+    else:
+        cell = family_cell(longer, VBN_FAMILY, "n", "VSS", "family", rows=4)
+        lefts = sorted({min(gate.rect.x1 for gate in cell.gates if gate.row == row) for row in range(4)})
+        assert lefts[1] - lefts[0] == (380 + length) // 2
+
+
+def test_family_rows_refuse_three_rows(design):
+    members, gate, source, drains = VBN_FAMILY
+    row = dict(gate_side={gate: "top"})
+    with pytest.raises(LayoutError, match="two or four rows, not 3"):
+        family_rows(design, members, gate, source, drains, row, row, row)
+
+
+def test_four_rows_refuse_five_single_fingers():
+    """Five members of one finger a row need five row ends, and the two pairs of rows offer four."""
+    with pytest.raises(FamilyError, match="can't be centred in four rows"):
+        four_rows({name: 2 for name in "ABCDE"})
+    assert [len(row) for row in four_rows({name: 2 for name in "ABCD"})] == [2, 2]
+
+
+def test_four_rows_refuse_empty_inner_rows():
+    with pytest.raises(FamilyError, match="inner rows would be empty"):
+        four_rows({"A": 2})
+    assert four_rows({"A": 2, "B": 2}) == ([("B", 1)], [("A", 1)])
+
+
+def test_four_rows_share_each_member_whatever_the_order():
+    """The least departure from the rows' lengths picks one share per member, listed either way round."""
+    counts = {"QB1": 4, "QB2": 4, "QB3": 2, "QT": 20}
+    shares = []
+    for order in (list(counts), list(counts)[::-1]):
+        outer, inner = four_rows({name: counts[name] for name in order}, {"QB1"})
+        shares.append([{name: sum(n for member, n in row if member == name) for name in counts}
+                       for row in (outer, inner)])
+    assert shares[0] == shares[1] == [{"QB1": 0, "QB2": 1, "QB3": 1, "QT": 6}, {"QB1": 2, "QB2": 1, "QB3": 0, "QT": 4}]
+
+
 def test_bias_cell_holds_the_vbn_family_and_the_vcn_diode(drawn_cells, design):
     fingers = Nets(drawn_cells["fc_bias"]).fingers()
     found = centroids([finger for finger in fingers if finger.source != finger.drain], "VBN")
     assert {net: found[net][2] for net in found} == {"VBN": 4, "VBP": 4, "VCP": 2, "TAIL": 20}
     assert one_centroid(found)
+    assert len({finger.y for finger in fingers if finger.gate == "VBN"}) == 4
     diode = [finger for finger in fingers if finger.gate == "VCN" and finger.source != finger.drain]
     assert len(diode) == design.device("QB6").units
     assert {finger.source, finger.drain} == {"VSS", "VCN"} if (finger := diode[0]) else False

@@ -6,13 +6,13 @@ MACRO fc_ota
   CLASS BLOCK ;
   FOREIGN fc_ota ;
   ORIGIN 2.850 1.980 ;
-  SIZE 54.180 BY 51.540 ;
+  SIZE 54.180 BY 57.730 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 38.060 0.270 39.060 ;
+        RECT -2.850 44.250 0.270 45.250 ;
     END
   END VDD
   PIN VSS
@@ -20,7 +20,7 @@ MACRO fc_ota
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 5.430 0.270 6.430 ;
+        RECT -2.850 8.530 0.270 9.530 ;
     END
   END VSS
   PIN INP
@@ -28,7 +28,7 @@ MACRO fc_ota
     ANTENNAGATEAREA 35.559998 ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 12.040 4.040 12.300 ;
+        RECT -2.850 18.230 4.040 18.490 ;
     END
   END INP
   PIN INN
@@ -36,7 +36,7 @@ MACRO fc_ota
     ANTENNAGATEAREA 35.559998 ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 12.550 2.640 12.810 ;
+        RECT -2.850 18.740 2.640 19.000 ;
     END
   END INN
   PIN OUT
@@ -44,7 +44,7 @@ MACRO fc_ota
     ANTENNADIFFAREA 7.736800 ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 49.280 1.940 49.540 ;
+        RECT -2.850 55.470 1.940 55.730 ;
     END
   END OUT
   PIN IREF
@@ -58,22 +58,22 @@ MACRO fc_ota
   END IREF
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.000 51.060 47.470 ;
+        RECT 0.000 0.000 51.060 53.660 ;
       LAYER Metal1 ;
-        RECT -2.850 -1.980 51.330 49.560 ;
+        RECT -2.850 -1.980 51.330 55.750 ;
       LAYER Metal2 ;
-        RECT 2.150 49.070 51.330 49.560 ;
-        RECT -2.570 39.270 51.330 49.070 ;
-        RECT 0.480 37.850 51.330 39.270 ;
-        RECT -2.570 13.020 51.330 37.850 ;
-        RECT 2.850 12.510 51.330 13.020 ;
-        RECT 4.250 11.830 51.330 12.510 ;
-        RECT -2.570 6.640 51.330 11.830 ;
-        RECT 0.480 5.220 51.330 6.640 ;
-        RECT -2.570 -1.490 51.330 5.220 ;
+        RECT 2.150 55.260 51.330 55.750 ;
+        RECT -2.570 45.460 51.330 55.260 ;
+        RECT 0.480 44.040 51.330 45.460 ;
+        RECT -2.570 19.210 51.330 44.040 ;
+        RECT 2.850 18.700 51.330 19.210 ;
+        RECT 4.250 18.020 51.330 18.700 ;
+        RECT -2.570 9.740 51.330 18.020 ;
+        RECT 0.480 8.320 51.330 9.740 ;
+        RECT -2.570 -1.490 51.330 8.320 ;
         RECT 4.250 -1.980 51.330 -1.490 ;
       LAYER Metal3 ;
-        RECT -2.850 -1.980 51.330 49.560 ;
+        RECT -2.850 -1.980 51.330 55.750 ;
   END
 END fc_ota
 END LIBRARY

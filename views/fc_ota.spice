@@ -151,12 +151,16 @@ XQT_18 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
 XQT_19 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
 XQT_20 TAIL VBN VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
 XQB6_1 VCN VCN VSS VSS sg13_hv_nmos w=2.71u l=10u ng=1
-XDUMMY_1 VCP VSS VCP VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XDUMMY_3 VSS VSS VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XDUMMY_4 VCP VSS VCP VSS sg13_hv_nmos w=2.075u l=2u ng=1
-XDUMMY_5 VSS VSS VSS VSS sg13_hv_nmos w=2.71u l=10u ng=1
-XDUMMY_6 VCN VSS VCN VSS sg13_hv_nmos w=2.71u l=10u ng=1
+XDUMMY_1 VBP VSS VBP VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_2 VCP VSS VCP VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_3 VBP VSS VBP VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_4 VSS VSS VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_5 VSS VSS VSS VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_6 VBP VSS VBP VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_7 VCP VSS VCP VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_8 VBP VSS VBP VSS sg13_hv_nmos w=2.075u l=2u ng=1
+XDUMMY_9 VSS VSS VSS VSS sg13_hv_nmos w=2.71u l=10u ng=1
+XDUMMY_10 VCN VSS VCN VSS sg13_hv_nmos w=2.71u l=10u ng=1
 .ends fc_bias
 
 * fc_clamp, written by turquoise-fold netlist ota from design/fc_ota.toml

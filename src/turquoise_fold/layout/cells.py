@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from ..design import Design, DesignError
-from ..families import FamilyError, centred_pairs, two_rows
-from .rules import BAR_HIGH, GATE_ENDCAP
+from ..design import GRID_NM, Design, DesignError
+from ..families import FamilyError, centred_pairs, four_rows, two_rows
+from .rules import BAR_HIGH, GATE_ENDCAP, INNER_STRIP
 from .geometry import Cell, Finger, Island, LayoutError, RowSpec, draw_ring, draw_row, draw_trunks, row_dummies
 
 ROW_GAP = 400
@@ -64,22 +64,53 @@ def family_row(design: Design, members: tuple, gate: str, source: str, drains: d
     return RowSpec(polarity, first.unit_w_nm, first.l_nm, [Island(nets, fingers)], **row)
 
 
-def family_rows(design: Design, members: tuple, gate: str, source: str, drains: dict, lower: dict,
-                upper: dict) -> list:
-    """A family in two rows, the upper the lower turned about the array's centre, dummies at every row end.
+def family_rows(design: Design, members: tuple, gate: str, source: str, drains: dict, *fields: dict) -> list:
+    """A family in two or four rows, bottom to top, each upper row its lower row turned about the array's centre.
 
-    lower and upper are the two rows' other RowSpec fields, such as their straps.
+    fields holds the other RowSpec fields of each row from the bottom, such as its straps, and their number
+    chooses two_rows or four_rows. Every row has a dummy at each end, and rows shorter than the longest are
+    centred on it. A member whose drain is a diode in any row is kept in pairs.
     """
     devices = [design.device(name) for name in members]
     if len({(device.model, device.l_nm, device.unit_w_nm) for device in devices}) != 1:
         raise LayoutError(f"the array {':'.join(members)} mixes devices of different model, L or unit width; "
                           "one array draws one of each")
+    if len(fields) not in (2, 4):
+        raise LayoutError(f"a family is drawn in two or four rows, not {len(fields)}")
+    counts = {device.name: device.units for device in devices}
+    diodes = set().union(*(row.get("diodes", set()) for row in fields))
     try:
-        order = two_rows({device.name: device.units for device in devices})
+        if len(fields) == 2:
+            lowers = [two_rows(counts)]
+        else:
+            lowers = list(four_rows(counts, {name for name in members if drains[name] in diodes}))
     except FamilyError as error:
         raise LayoutError(f"the array {':'.join(members)} can't be drawn: {error}") from None
 
-    # A single finger at a row end has its drain outside, beside the end dummy
+    # The lower rows from the bottom, then their turned upper rows from the inside out
+    rows = [_family_strips(order, gate, source, drains) for order in lowers]
+    rows += [(nets[::-1], fingers[::-1]) for nets, fingers in rows[::-1]]
+    rows = [_with_dummies(nets, fingers, nets[0], nets[-1]) for nets, fingers in rows]
+
+    # A shorter row starts to the right by half the pitch of the fingers that it lacks
+    first = devices[0]
+    pitch = INNER_STRIP + first.l_nm
+    longest = max(len(fingers) for _, fingers in rows)
+    specs = []
+    for (nets, fingers), row in zip(rows, fields):
+        shift = (longest - len(fingers)) * pitch // 2
+        if (longest - len(fingers)) * pitch % (2 * GRID_NM):
+            raise LayoutError(f"a row of {':'.join(members)} can't be centred on the {GRID_NM} nm grid")
+        specs.append(RowSpec("p" if first.polarity == "p" else "n", first.unit_w_nm, first.l_nm,
+                             [Island(nets, fingers)], shift=shift, **row))
+    return specs
+
+
+def _family_strips(order: list, gate: str, source: str, drains: dict) -> tuple:
+    """The diffusion nets and fingers of one family row, from (member, fingers) left to right.
+
+    A single finger at a row end has its drain outside, beside the end dummy.
+    """
     nets, fingers = [], []
     for index, (name, count) in enumerate(order):
         if count == 1 and index == 0:
@@ -91,12 +122,7 @@ def family_rows(design: Design, members: tuple, gate: str, source: str, drains: 
         fingers += [Finger(name, gate)] * count
     if order[0][1] == 2:
         nets = [source] + nets
-    rows = []
-    for row_nets, row_fingers, fields in ((nets, fingers, lower), (nets[::-1], fingers[::-1], upper)):
-        row_nets, row_fingers = _with_dummies(row_nets, row_fingers, row_nets[0], row_nets[-1])
-        rows.append(RowSpec("p" if devices[0].polarity == "p" else "n", devices[0].unit_w_nm, devices[0].l_nm,
-                            [Island(row_nets, row_fingers)], **fields))
-    return rows
+    return nets, fingers
 
 
 def single_row(design: Design, name: str, gate: str, source: str, drain: str, **row) -> RowSpec:
@@ -210,19 +236,20 @@ def fc_fold_plan(design: Design) -> Plan:
 
 
 def fc_bias_plan(design: Design) -> Plan:
-    """The VBN family in two rows, the lower strapped down to a P+ ring, and the VCN diode QB6 strapped up.
+    """The VBN family in four rows, the bottom one strapped down to a P+ ring, and the VCN diode QB6 strapped up.
 
-    The upper family row reaches VSS through its bus and trunk. QB1's drains are tied to the gate bar beside
-    them, which leaves four buses in a row.
+    The other family rows reach VSS through their buses and trunk. QB1's drains are tied to the gate bar beside
+    them, which leaves four buses in a row. QB6's row, with its two dummies of its own L, is the widest of the
+    cell, and lies on top, where it sets the cell's width but adds only one row to its height.
     """
     buses = ("TAIL", "VCP", "VBP", "VSS")
-    lower, upper = family_rows(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
-                               {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"},
-                               dict(gate_side={"VBN": "top"}, strap_down={"VSS"}, diodes={"VBN"}, bus_order=buses),
-                               dict(gate_side={"VBN": "top"}, diodes={"VBN"}, bus_order=buses[::-1]))
+    lower = dict(gate_side={"VBN": "top"}, diodes={"VBN"}, bus_order=buses)
+    upper = dict(gate_side={"VBN": "top"}, diodes={"VBN"}, bus_order=buses[::-1])
+    rows = family_rows(design, ("QB1", "QB2", "QB3", "QT"), "VBN", "VSS",
+                       {"QB1": "VBN", "QB2": "VBP", "QB3": "VCP", "QT": "TAIL"},
+                       dict(lower, strap_down={"VSS"}), lower, upper, upper)
     qb6 = single_row(design, "QB6", "VCN", "VSS", "VCN", gate_side={"VCN": "bottom"}, strap_up={"VSS"})
-    return Plan("fc_bias", [lower, upper, qb6], ["VCN", "VBN", "VBP", "VCP", "TAIL", "VSS"], "n", RING_GAP,
-                     "VSS")
+    return Plan("fc_bias", rows + [qb6], ["VCN", "VBN", "VBP", "VCP", "TAIL", "VSS"], "n", RING_GAP, "VSS")
 
 
 def fc_clamp_plan(design: Design) -> Plan:
@@ -236,8 +263,8 @@ def fc_clamp_plan(design: Design) -> Plan:
     return Plan("fc_clamp", [row], ["F1", "VBP", None, "F2"], "n", RING_GAP, "VSS")
 
 
-# The top cell's cells in tiers from VSS up to VDD, each tier from left to right. The widths of the tiers are
-# close, which keeps the block filled: fc_bias alone, fc_pair beside fc_mirror, and fc_fold beside fc_clamp.
+# The top cell's cells in tiers from VSS up to VDD, each tier from left to right: fc_bias alone, fc_pair beside
+# fc_mirror, and fc_fold beside fc_clamp. fc_bias in four rows is about three quarters as wide as the others.
 TIERS = [["fc_bias"], ["fc_pair", "fc_mirror"], ["fc_fold", "fc_clamp"]]
 STACK = [name for tier in TIERS for name in tier]
 CELL_GAP = 1000   # at least, between the cells' outer edges, above NW.f1 and the ring's own spaces

@@ -79,6 +79,7 @@ class RowSpec:
     island_gap: int = 420
     # Metal2 buses from the bottom of the row up; a net of no strip here is drawn as a shield line
     bus_order: tuple = ()
+    shift: int = 0                  # of the row's left end from the cell's rows' left
 
 
 @dataclass
@@ -200,7 +201,7 @@ def draw_row(cell: Cell, spec: RowSpec, row: int, y0: int) -> tuple:
     row_gates = []       # (gate over active, side of its contact, None for a dummy)
     gate_centres = {}    # (net, side) -> [x]
     dummies = []         # (x of gate centre, x of outer strip centre)
-    x = 0
+    x = spec.shift
     for number, island in enumerate(spec.islands):
         if len(island.nets) != len(island.fingers) + 1:
             raise LayoutError("an island needs one more diffusion net than fingers")
