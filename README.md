@@ -35,7 +35,7 @@ not open items of this one.
 | fc_pair | Q1/Q2 in two common-centroid rows, a dummy finger at each row end, in a closed P+ ring tied to VSS | laid out, DRC, LVS and extraction pass |
 | fc_mirror | Q9/Q10 in one common-centroid row, Q7/Q8 above in common-centroid islands, dummies and a P+ tie ring | laid out, DRC, LVS and extraction pass |
 | fc_fold | one n-well: the VBP family Q11, Q3, Q4 and QB5 as one common-centroid array in two rows, the cascodes Q5 and Q6 in one row, QB4, and a ring of N+ well ties | laid out, DRC, LVS and extraction pass |
-| fc_bias | the VBN family QB1, QB2, QB3 and QT as one common-centroid array in two rows, the VCN diode QB6 in a row above it, and a P+ tie ring | laid out, DRC, LVS and extraction pass |
+| fc_bias | the VBN family QB1, QB2, QB3 and QT as one common-centroid array in four rows, the VCN diode QB6 in a row above it, and a P+ tie ring | laid out, DRC, LVS and extraction pass |
 | fc_clamp | the clamps Q12/Q13 as one island in the order F1, Q12, VBP, Q13, F2, in a P+ tie ring of their own | laid out, DRC, LVS and extraction pass |
 | fc_ota | the five cells in three tiers, their routes on Metal1 to Metal3, the pins on Metal2 at the left edge | laid out, DRC, LVS and extraction pass |
 
@@ -320,10 +320,11 @@ cell into build/layout. `make gds` runs Magic on each in turn, naming the cell,
 which saves the cell for the cells above it and writes its GDS. Transistors are rows of fingers on shared
 diffusion, in pairs that share a drain, with a dummy at each end of every row
 whose gate is tied to the cell's ring, VSS or VDD; the schematics carry the
-dummies too. The VBP and VBN families are each drawn in two rows, the upper
-the lower turned about the array's centre, so that every member's centroid is
-the array's in x and y, and a member with an odd number of fingers in a row
-takes a single finger at a row end. The other arrays are one palindromic row.
+dummies too. The VBP family is drawn in two rows, the upper the lower turned
+about the array's centre, and the VBN family in four rows, two such pairs about
+one centre, so that every member's centroid is the array's in x and y. A member
+with an odd number of fingers in a row takes a single finger at a row end. The
+other arrays are one palindromic row.
 The generator refuses members that differ in model, L or unit width and counts
 that it can't centre. A single finger's gate bar keeps
 M1.d. Each row's sources and drains reach Metal2 buses in an order that the cell
@@ -341,9 +342,10 @@ and fails on any F1 and F2 shapes on one metal closer than a track of another
 line, 0.68 um.
 
 The top cell fc_ota places its cells in three tiers from VSS up to VDD:
-fc_bias, then fc_pair and fc_mirror, then fc_fold and fc_clamp, so that the
-cells fill 72 % of the block. fc_bias and fc_fold are shifted sideways so that
-their TAIL and F1 trunks lie in line with fc_pair's, and straight Metal3
+fc_bias, then fc_pair and fc_mirror, then fc_fold and fc_clamp. The cells fill
+68 % of the block, and their drawn boxes 65.6 %, under the two thirds that a
+test asks (Layout of fc_ota, Floorplan). fc_bias and fc_fold are shifted
+sideways so that their TAIL and F1 trunks lie in line with fc_pair's, and straight Metal3
 columns join F1, F2 and TAIL across the gaps. fc_clamp's F1 and F2 and
 fc_mirror's MG and OUT reach those columns by Metal2 stubs in the gap under
 fc_fold. VBP, VCP and VCN run in Metal3 columns of a channel left of the cells,
