@@ -103,8 +103,8 @@ def four_rows(counts: dict, paired=()) -> tuple:
           QB2 T R T         inner lower
         QB2 T T T QB3       outer lower
 
-    The outer rows take the odd unit of a row's total, and each member takes the share of the outer rows
-    nearest to their part of the total. A member in paired never takes a single finger.
+    The outer rows take the odd unit of a row's total, and the members' shares of them depart least, in sum,
+    from those rows' part of the total. A member in paired never takes a single finger.
     """
     _even(counts, "in four rows each upper row repeats its lower row turned about the centre")
     shares = {name: count // 2 for name, count in counts.items()}

@@ -75,10 +75,10 @@ fc_bias draws its family as two such pairs of rows about one centre, the outer
 rows of 8 units and the inner rows of 7. The rows keep one pitch, and the inner
 rows start half a finger pitch, 1.19 um, to the right of the outer ones, so all
 four are centred on one point. Each member's centroid is then the array's
-however it is shared between the two pairs. Each member takes the share of the
-outer rows nearest to their part of the family, with at most two single fingers
-a row, and QB1 stays in pairs, since its drains are tied to the gate bar and
-can't end a row. At the sized counts QT has six fingers in each outer row and
+however it is shared between the two pairs. The members' shares of the outer
+rows depart least, in sum, from those rows' part of the family, with at most
+two single fingers a row, and QB1 stays in pairs, since its drains are tied to
+the gate bar and can't end a row. At the sized counts QT has six fingers in each outer row and
 four in each inner row, QB2 one finger in every row, QB3 one in each outer row,
 and QB1 a pair in each inner row. A family that no share fits, such as QB1 at
 2 units, is refused, and so is a shift off the 5 nm grid.
