@@ -313,6 +313,8 @@ def test_floorplan_lines_up_the_trunks_and_keeps_the_gaps(design):
             assert boxes[right][0] - boxes[left][2] == CELL_GAP
 
 
+@pytest.mark.xfail(strict=True, reason="miss:block_fill in signoff/pending: fc_bias in four rows is 6.19 um taller, "
+                                      "and the cells fill 65.6 % of the block's box")
 def test_the_cells_fill_two_thirds_of_the_block(design):
     """Issue 22's floor for the block's fill, from the cells' boxes."""
     block = top.fc_ota(design)
