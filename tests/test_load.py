@@ -55,23 +55,44 @@ def test_tail_against_the_slew_by_hand(two_picofarads):
     assert figures["ss_125"]["slew_vus"] >= 30.0
 
 
-def loop_margin(design, folder, parameters) -> float:
-    """The loop bench at ff and -40 C on a design's netlists, in its own load."""
+def loop_figures(design, folder, corner, temp) -> dict:
+    """The loop bench at one point on a design's netlists, in its own load."""
     cells = netlist.write(netlist.render(design, "turquoise-fold size ota", "test"), folder / "cells")
-    run = ngspice.prepare(folder / "loop", KIT)
+    run = ngspice.prepare(folder / f"loop_{corner}", KIT)
     deck = run / "loop.sp"
     deck.write_text(predict.bench_deck((ROOT / "benches" / "loop.sp").read_text(),
-                                       [str(path.resolve()) for path in cells], "ff", -40.0, parameters))
-    return predict.parse_figures(ngspice.run(deck, KIT, strict=False), ["pm_deg"])["pm_deg"]
+                                       [str(path.resolve()) for path in cells], corner, temp,
+                                       design.bench_parameters()))
+    return predict.parse_figures(ngspice.run(deck, KIT, strict=False), ["ugf_mhz", "pm_deg"])
 
 
-def test_phase_margin_prediction_against_the_loop_bench_at_two_loads(committed, two_picofarads, tmp_path):
-    for label, (sizer, figures) in (("one", committed), ("two", two_picofarads)):
-        path = tmp_path / f"{label}.toml"
-        path.write_text(size.design_text(sizer, figures, "test", "test"))
-        design = load_design(path)
-        simulated = loop_margin(design, tmp_path / label, design.bench_parameters())
-        assert figures["phase_margin"]["pm_deg"] == pytest.approx(simulated, abs=3.0), label
+def refused(tables, load_pf: float, refusal) -> tuple:
+    """A load that size refuses, sized as far as its refusal, with its predictions."""
+    sizer = size.Sizer(size.load_spec(UNPINNED, load_pf), tables)
+    with pytest.raises(refusal):
+        sizer.run(search=False)
+    return sizer, sizer.predict()
+
+
+@pytest.mark.parametrize("load", ["0.55", "1", "2", "2.71"])
+def test_ugf_and_phase_margin_predictions_against_the_loop_bench(load, request, tables, tmp_path):
+    """The UGF at tt and 27 C within the prediction check's 20 % and the phase margin at ff and -40 C within
+    its 1 deg, at the ends of the sweep of doc/sizing.md and between. Size refuses 0.55 pF for its phase margin
+    and 2.71 pF for its supply current, and each is checked as sized up to its refusal; 1 pF is the committed
+    design."""
+    if load == "0.55":
+        sizer, figures = refused(tables, 0.55, size.LoadTooSmall)
+    elif load == "2.71":
+        sizer, figures = refused(tables, 2.71, size.SupplyTooHigh)
+    else:
+        sizer, figures = request.getfixturevalue({"1": "committed", "2": "two_picofarads"}[load])
+    path = tmp_path / "design.toml"
+    path.write_text(size.design_text(sizer, figures, "test", "test"))
+    design = load_design(path)
+    typical = loop_figures(design, tmp_path, "typ", 27.0)
+    margin = loop_figures(design, tmp_path, "ff", -40.0)
+    assert figures["typ_27"]["ugf_mhz"] == pytest.approx(typical["ugf_mhz"], rel=predict.TOLERANCES["ugf"])
+    assert figures["phase_margin"]["pm_deg"] == pytest.approx(margin["pm_deg"], abs=predict.TOLERANCES["pm_deg"])
 
 
 def test_a_load_just_above_the_largest_that_fits_is_refused(tables):
@@ -82,6 +103,60 @@ def test_a_load_just_above_the_largest_that_fits_is_refused(tables):
     largest = float(re.search(r"the largest load that fits is ([0-9.]+) pF", message).group(1))
     assert needed > 225.0
     assert 2.69 <= largest < 2.72
+
+
+def test_a_load_far_above_the_range_names_the_largest_that_fits(tables):
+    """50 pF needs far more than the supply target at rest; the steps of I3 are sized for their own loads, not
+    for 50 pF, whose UGF target no pair meets, so the search finds the same largest load as just above it."""
+    with pytest.raises(size.SupplyTooHigh) as refused_load:
+        size.Sizer(size.load_spec(UNPINNED, 50.0), tables).run()
+    message = str(refused_load.value)
+    assert "at rest" in message
+    largest = float(re.search(r"the largest load that fits is ([0-9.]+) pF", message).group(1))
+    assert 2.69 <= largest < 2.72
+
+
+class Step:
+    """A stand-in for the sizing of one step of I3: I3 above a bound can't be sized, and the supply is twice I3
+    plus a rest, with 50 fF at the output and I3 mirrored as it is."""
+    unsized_above = 75e-6
+    rest = 30e-6
+
+    def __init__(self, spec, tables):
+        self.spec, self.fold = spec, spec.fold
+
+    def size_devices(self):
+        if self.fold > self.unsized_above:
+            raise size.SizingError("planted")
+
+    def worst_supply(self):
+        return ("ff", -40.0), 2 * self.fold + self.rest
+
+    def bias(self, condition):
+        return size.Bias(*condition, states={"Q3": {"id": self.fold}})
+
+    def output_capacitance(self, bias):
+        return 50e-15
+
+
+@pytest.mark.parametrize("unsized_above, rest, fold", [
+    (75e-6, 30e-6, 70e-6),    # 90 and 80 uA can't be sized
+    (85e-6, 30e-6, 80e-6),    # 90 uA can't be sized
+    (85e-6, 66e-6, 70e-6),    # 90 uA can't be sized and 80 uA draws 226 uA
+    (95e-6, 50e-6, 80e-6),    # 90 uA draws 230 uA
+])
+def test_the_largest_load_passes_over_steps_that_dont_fit(monkeypatch, unsized_above, rest, fold):
+    monkeypatch.setattr(Step, "unsized_above", unsized_above)
+    monkeypatch.setattr(Step, "rest", rest)
+    monkeypatch.setattr(size, "Sizer", Step)
+    largest = size.largest_load(size.load_spec(UNPINNED, 50.0), None)
+    assert largest == pytest.approx(fold / 30e6 - 50e-15)
+
+
+def test_no_load_fits_when_no_step_can_be_sized(monkeypatch):
+    monkeypatch.setattr(Step, "unsized_above", 0.0)
+    monkeypatch.setattr(size, "Sizer", Step)
+    assert size.largest_load(size.load_spec(UNPINNED, 50.0), None) is None
 
 
 # Pins of some currents, and the choice of the others
@@ -219,3 +294,15 @@ def test_noise_groups_against_the_operating_point_by_hand(committed, tmp_path):
     total = (predicted["vn_10k_nv"] * 1e-9) ** 2
     for group, name in size.NOISE_GROUPS.items():
         assert predicted[f"share_{group}_pct"] / 100 * total == pytest.approx(by_hand[name], rel=0.10), group
+
+
+def test_a_largest_load_that_never_settles_fails(monkeypatch):
+    """Output parasitics that grow twice as fast as the load they are sized for drive the search away."""
+    def runaway(self, bias):
+        return 50e-15 + 2 * (self.spec.cl - self.fold / 30e6)
+
+    monkeypatch.setattr(Step, "unsized_above", 1.0)
+    monkeypatch.setattr(Step, "output_capacitance", runaway)
+    monkeypatch.setattr(size, "Sizer", Step)
+    with pytest.raises(size.SizingError, match="I3 of 90 uA drives did not settle in 6 rounds"):
+        size.largest_load(size.load_spec(UNPINNED, 50.0), None)

@@ -27,6 +27,7 @@ def committed():
     ("relative", 0.20, 50.0, [59.99, 40.01], [60.01, 39.99]),
     ("relative", 0.15, 1e-4, [1.1499e-4, 0.8501e-4], [1.1501e-4, 0.8499e-4]),
     ("volts", 0.050, 0.9, [0.9499, 0.8501], [0.9501, 0.8499]),
+    ("degrees", 1.0, 65.0, [65.99, 64.01], [66.01, 63.99]),
 ])
 def test_tolerance_edges(kind, tolerance, simulated, inside, outside):
     for predicted in inside:
@@ -50,9 +51,17 @@ def test_absent_figures_are_misses_in_the_check():
     rows = compare(predicted, {"dc_gain_db": 80.0})
     missed = {row.name for row in rows if row.miss}
     assert "dc_gain_db" not in missed
-    assert {"ugf_mhz", "rise_vus", "fall_vus", "gm_Q1", "vgs_QB6", "headroom_Q3", "node_VCP"} <= missed
+    assert {"ugf_mhz", "pm_deg_ff_m40", "rise_vus", "fall_vus", "gm_Q1", "vgs_QB6", "headroom_Q3",
+            "node_VCP"} <= missed
     assert "gm_Q12" not in {row.name for row in rows} and "headroom_Q12" not in {row.name for row in rows}
     assert "vgs_Q12" in missed
+
+
+def test_the_phase_margin_is_held_against_the_loop_at_ff_and_minus_40():
+    """The typical loop's margin is printed beside the check, never compared with the prediction."""
+    for margin, typical, missed in ((63.9, 65.0, True), (65.0, 63.9, False), (66.1, 65.0, True)):
+        rows = {row.name: row for row in compare({"pm_deg": 65.0}, {"pm_deg": typical, "pm_deg_margin": margin})}
+        assert bool(rows["pm_deg_ff_m40"].miss) == missed, (margin, typical)
 
 
 def test_parse_figures_of_a_failed_measure():

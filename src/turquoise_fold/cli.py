@@ -400,7 +400,7 @@ def _size(args) -> None:
     supply = {"vdd": spec.vdd, "vcm": spec.vcm, "iref": spec.iref, "cl": spec.cl}
     simulated = predict.simulate(design, kit, args.benches, args.work, str(path), supply)
     bias = figures["operating_point"]
-    predicted = dict(figures["typ_27"])
+    predicted = dict(figures["typ_27"], pm_deg=figures["phase_margin"]["pm_deg"])
     predicted.update(figures["noise"]["typ_27"])
     for name in predict.DEVICES:
         state = bias.states[name]

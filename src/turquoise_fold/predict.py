@@ -39,7 +39,9 @@ OFF_AT_REST = {"Q12", "Q13"}
 BIAS_LINES = ("VBP", "VCP", "VCN")
 
 TOLERANCES = {"gain_db": 3.0, "ugf": 0.20, "slew": 0.20, "gm": 0.15, "vgs_v": 0.050, "headroom_v": 0.025,
-              "bias_v": 0.025, "noise": 0.20, "share_points": 10.0}
+              "bias_v": 0.025, "noise": 0.20, "share_points": 10.0, "pm_deg": 1.0}
+# Where the sizing holds its phase margin, and the loop bench checks it
+MARGIN_POINT = ("ff", -40.0)
 
 
 class PredictionMiss(RuntimeError):
@@ -51,7 +53,7 @@ class Row:
     name: str
     predicted: float | None
     simulated: float | None
-    kind: str          # "db", "relative", "volts" or "points" of a percentage
+    kind: str          # "db", "relative", "volts", "degrees" or "points" of a percentage
     tolerance: float
     miss: str = ""
 
@@ -66,7 +68,7 @@ class Row:
             if self.simulated == 0 or abs(self.predicted - self.simulated) / abs(self.simulated) > self.tolerance:
                 self.miss = f"off by more than {self.tolerance:.0%}"
         elif abs(self.predicted - self.simulated) > self.tolerance:
-            unit = {"db": "dB", "volts": "V", "points": "points"}[self.kind]
+            unit = {"db": "dB", "volts": "V", "degrees": "deg", "points": "points"}[self.kind]
             self.miss = f"off by more than {self.tolerance:g} {unit}"
         return self
 
@@ -107,7 +109,8 @@ def bench_deck(text: str, cells: list, corner: str, temp: float, parameters: dic
 
 
 def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str, supply: dict) -> dict:
-    """Figures of the loop and slew benches and the operating point, at tt and 27 C.
+    """Figures of the loop, slew and noise benches and the operating point at tt and 27 C, and the loop's phase
+    margin at ff and -40 C.
 
     supply holds vdd, vcm, iref and cl of the sizing, for the operating point; the benches take the
     design's conditions through their .param lines.
@@ -128,6 +131,19 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str,
             simulated[f"{bench}_error"] = str(error)
             continue
         simulated.update(parse_figures(log, names))
+
+    # The loop at the sizing's phase-margin point
+    run = ngspice.prepare(folder / "loop_margin", kit)
+    deck = run / "loop.sp"
+    deck.write_text(bench_deck((benches / "loop.sp").read_text(), cells, *MARGIN_POINT, design.bench_parameters()))
+    try:
+        log = ngspice.run(deck, kit, timeout=600, strict=False)
+    except ngspice.NgspiceError as error:
+        simulated["loop_margin_error"] = str(error)
+    else:
+        margin = parse_figures(log, ["pm_deg"])
+        if "pm_deg" in margin:
+            simulated["pm_deg_margin"] = margin["pm_deg"]
 
     run = ngspice.prepare(folder / "op", kit)
     # gm of every unit, and VDS and VDSAT of each device's first unit
@@ -168,11 +184,13 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str,
 
 
 def compare(predicted: dict, simulated: dict) -> list:
-    """Rows of the check; predicted holds the typical figures, each device's gm, VGS and VDS - VDSAT, and the
-    bias lines."""
+    """Rows of the check; predicted holds the typical figures, the phase margin at ff and -40 C (pm_deg), each
+    device's gm, VGS and VDS - VDSAT, and the bias lines."""
     rows = [
         Row("dc_gain_db", predicted.get("dc_gain_db"), simulated.get("dc_gain_db"), "db", TOLERANCES["gain_db"]),
         Row("ugf_mhz", predicted.get("ugf_mhz"), simulated.get("ugf_mhz"), "relative", TOLERANCES["ugf"]),
+        Row("pm_deg_ff_m40", predicted.get("pm_deg"), simulated.get("pm_deg_margin"), "degrees",
+            TOLERANCES["pm_deg"]),
         Row("rise_vus", predicted.get("slew_vus"), simulated.get("rise_vus"), "relative", TOLERANCES["slew"]),
         Row("fall_vus", predicted.get("slew_vus"), simulated.get("fall_vus"), "relative", TOLERANCES["slew"]),
         Row("vn_10k_nv", predicted.get("vn_10k_nv"), simulated.get("vn_10k_nv"), "relative", TOLERANCES["noise"]),
@@ -196,7 +214,7 @@ def compare(predicted: dict, simulated: dict) -> list:
 
 def report(rows: list, simulated: dict) -> str:
     lines = ["check            predicted   simulated  verdict"] + [row.line() for row in rows]
-    for key in ("loop_error", "slew_error", "noise_error", "op_error"):
+    for key in ("loop_error", "slew_error", "noise_error", "loop_margin_error", "op_error"):
         if key in simulated:
             lines.append(f"{key}: {simulated[key]}")
     if "pm_deg" in simulated:

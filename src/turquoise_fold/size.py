@@ -1,9 +1,13 @@
 """gm/ID sizing of the folded-cascode OTA and its bias network from the device tables."""
 
+import cmath
 import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
 
 from . import tomlfile
 from .design import CONDITIONS, GRID_NM
@@ -52,6 +56,8 @@ OFF_AT_REST = ("Q12", "Q13")
 
 # The pair grows for the noise target to at most this many times the width that the offset asks
 NOISE_WIDENING = 8
+# The narrowest and widest pair, in um, that the UGF target is sought between
+PAIR_WIDTHS = (8.0, 2000.0)
 
 # The noise bench's groups, each by the device of one side whose drain noise the pair's side carries
 NOISE_GROUPS = {"pair": "Q1", "fold": "Q3", "mirror": "Q9"}
@@ -62,6 +68,20 @@ BRANCH_STEPS = 6
 CURRENT_ROUNDS = 6
 # The search for the smallest load that holds the phase margin: this many steps, each this factor larger
 LOAD_SEARCH = (8, 1.1)
+# The search for the largest load that fits settles to this, in F
+LOAD_RESOLUTION = 1e-15
+
+# The drain's share of a saturated channel's charge, which the tables don't hold: the long-channel split of two
+# fifths to the drain. ngspice's operating points of the sized designs give cdg of 0.37 to 0.40 times cgs.
+DRAIN_SHARE = 0.4
+# The band of frequencies, in Hz, in which the loop gain must cross unity
+CROSSING_BAND = (1e3, 1e11)
+# The layout's dummy fingers on the loop's nodes, by the device each copies (Layout): the cascodes' row and the
+# clamps' row each end on a folding node, the cascodes' islands end on S7, and the pair's rows on TAIL.
+NODE_DUMMIES = {"F1": ("Q5", "Q12"), "F2": ("Q6", "Q13"), "S7": ("Q7", "Q7"), "TAIL": ("Q1", "Q1", "Q2", "Q2")}
+# The drain whose junction stands for a source's, a clamp's or a dummy's on the same node, by node and type
+JUNCTIONS = {("F1", "n"): "Q1", ("F1", "p"): "Q3", ("F2", "n"): "Q2", ("F2", "p"): "Q4", ("S7", "n"): "Q9",
+             ("S8", "n"): "Q10", ("TAIL", "n"): "QT"}
 
 # The reference paper's figures, from a 0.18 um node at 1.8 V, printed for comparison only
 PAPER = {"dc_gain_db": 47.0, "power_mw": 0.770}
@@ -241,6 +261,64 @@ class Bias:
     temp: float
     nodes: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)
+
+
+@dataclass
+class Loop:
+    """The buffer's loop broken at INN, from the tables at one operating point, in S and F.
+
+    nodes holds each node's conductance and capacitance, and passes each device's conductance and feedforward
+    capacitance, so that the current it passes on is (g - s c) times its input voltage. pair and gate hold the
+    input devices' terms and Q2's gate; rout is the output resistance at OUT.
+    """
+    rout: float
+    nodes: dict
+    passes: dict
+    pair: dict
+    gate: dict
+
+    def gain(self, frequency: float) -> complex:
+        """A(f) from INN round to OUT, positive at DC."""
+        s = 2j * math.pi * frequency
+        node = {name: g + s * c for name, (g, c) in self.nodes.items()}
+        passed = {name: g - s * c for name, (g, c) in self.passes.items()}
+        pair, gate = self.pair, self.gate
+
+        # The tail follows INN, and both input devices' drain currents with it
+        tail = (pair["gm"] + s * pair["tail_gate"]) / node["TAIL"]
+        source = pair["source"] - s * pair["drain_source"]
+        q2 = pair["gm"] - s * pair["drain_gate"] - source * tail
+        q1 = -source * tail
+
+        # F2 through Q6 to OUT; Q2's gate-drain overlap feeds F2 from INN
+        f2 = -(q2 - s * gate["drain"]) / node["F2"]
+        direct = passed["Q6"] * f2
+
+        # F1 through Q5 into the mirror's diode, Q9 under the cascode Q7, and out of Q10 through Q8
+        f1 = -q1 / node["F1"]
+        diode = passed["Q7"] / node["S7"] * passed["Q9"]
+        mg = passed["Q5"] * f1 / (node["MG"] + diode)
+        mirrored = passed["Q8"] / node["S8"] * passed["Q10"] * mg
+
+        # OUT, loaded by INN's gate, which the closed loop ties to it
+        inn = s * (gate["total"] - gate["source"] * tail - gate["drain"] * f2)
+        return (mirrored - direct) / (1 / self.rout + node["OUT"] + inn)
+
+
+def crossing(gain, band: tuple = CROSSING_BAND) -> tuple:
+    """The frequency in Hz where |A(f)| falls to one, and the phase margin 180 + arg A there in degrees."""
+    low, high = (math.log10(f) for f in band)
+
+    def level(exponent):
+        return math.log(abs(gain(10 ** exponent)))
+
+    ends = [level(low), level(high)]
+    if not all(math.isfinite(end) for end in ends) or not ends[0] > 0 > ends[1]:
+        raise SizingError(f"the loop gain does not fall through unity between {band[0]:g} and {band[1]:g} Hz")
+    unity = brentq(level, low, high, xtol=1e-10)
+    # The phase unwrapped from the band's low end, so that a lag past 180 deg reads as such
+    phases = np.unwrap([cmath.phase(gain(10 ** exponent)) for exponent in np.linspace(low, unity, 400)])
+    return 10 ** unity, 180 + math.degrees(phases[-1])
 
 
 def check_drawable(devices: dict, spec: Spec, lengths: list) -> None:
@@ -500,11 +578,25 @@ class Sizer:
                 low = middle
         at(high)
 
-    def size_pair(self, cl_total: float) -> None:
-        """W of Q1/Q2 for the UGF target at ss and 125 C."""
-        required = 2 * math.pi * self.spec.ugf * cl_total
-        self.narrowest_pair(lambda: self.bias(UGF_CORNER).states["Q1"]["gm"] >= required, 8.0, 2000.0,
-                            "the UGF target at ss and 125 C")
+    def size_pair(self) -> None:
+        """W of Q1/Q2 for the UGF target at ss and 125 C, at the unity crossing of the loop gain.
+
+        A wider pair loads INN and the folding nodes more as its gm grows less, so the UGF passes a peak. The
+        narrowest width that meets the target is sought below the first of a doubling series of widths that does.
+        """
+        def fast():
+            return self.phase_margin(self.bias(UGF_CORNER))["ugf_mhz"] * 1e6 >= self.spec.ugf
+
+        low, high = PAIR_WIDTHS[0], PAIR_WIDTHS[0]
+        while True:
+            self.set_width("Q1", high, round_up=True)
+            if fast():
+                break
+            if high >= PAIR_WIDTHS[1]:
+                raise SizingError(f"no width of Q1/Q2 up to {PAIR_WIDTHS[1]:.0f} um meets the UGF target at ss "
+                                  "and 125 C")
+            low, high = high, min(2 * high, PAIR_WIDTHS[1])
+        self.narrowest_pair(fast, low, high, "the UGF target at ss and 125 C")
 
     def widen_pair_for_noise(self) -> None:
         """Grow Q1/Q2 until the predicted noise at ss and 125 C meets its target, but not past the width at which
@@ -737,7 +829,8 @@ class Sizer:
                    f"{spec.supply * 1e6:g} uA (I3 {self.fold * 1e6:g} uA, tail {self.tail * 1e6:g} uA)")
         if search:
             largest = largest_load(spec, self.tables)
-            message += f"; the largest load that fits is {largest * 1e12:.2f} pF" if largest else "; no load fits"
+            message += (f"; the largest load that fits is {named_load(largest, up=False)} pF" if largest
+                        else "; no load fits")
         raise SupplyTooHigh(message)
 
     def worst_supply(self) -> tuple:
@@ -792,7 +885,7 @@ class Sizer:
                        f"under the target of {spec.phase_margin:g} deg, at a load of {spec.cl * 1e12:g} pF")
             if free and search:
                 smallest = smallest_load(spec, self.tables)
-                message += (f"; the smallest load that holds it is {smallest * 1e12:.2f} pF" if smallest else
+                message += (f"; the smallest load that holds it is {named_load(smallest, up=True)} pF" if smallest else
                             f"; no load up to {LOAD_SEARCH[1] ** LOAD_SEARCH[0]:.1f} times this one holds it")
             raise LoadTooSmall(message)
         return figures
@@ -821,11 +914,8 @@ class Sizer:
         biases = {c: self.bias(c) for c in self.conditions}
         self.size_diodes({c: (b.states["Q3"]["id"], b.states["Q9"]["id"]) for c, b in biases.items()})
 
-        # Input pair for the UGF at ss and 125 C, with the output parasitics of its own size,
-        # and wide enough for the offset budget
-        for _ in range(3):
-            bias = self.bias(UGF_CORNER)
-            self.size_pair(spec.cl + self.output_capacitance(bias))
+        # Input pair for the UGF at ss and 125 C, and wide enough for the offset budget
+        self.size_pair()
         self.widen_pair_for_offset()
         if spec.noise_nv is not None:
             self.widen_pair_for_noise()
@@ -851,7 +941,7 @@ class Sizer:
             gm1 = bias.states["Q1"]["gm"]
             figures[label] = {
                 "dc_gain_db": 20 * math.log10(self.gain(bias)),
-                "ugf_mhz": gm1 / (2 * math.pi * cl_total) / 1e6,
+                "ugf_mhz": self.phase_margin(bias)["ugf_mhz"],
                 "slew_vus": bias.states["Q3"]["id"] / cl_total / 1e6,
                 "gm1_us": gm1 * 1e6,
                 "cout_pf": (cl_total - spec.cl) * 1e12,
@@ -871,31 +961,102 @@ class Sizer:
         figures["operating_point"] = biases[NOMINAL]
         return figures
 
-    def phase_margin(self, bias: Bias) -> dict:
-        """The phase margin from the folding pole and the mirror's pole-zero doublet, with the tables' capacitances.
+    def loop(self, bias: Bias) -> Loop:
+        """The buffer's loop at an operating point, every node's capacitance from the tables.
 
-        Half of gm1 reaches the output through F2 and Q6, the other half through F1, Q5 and the mirror, so the
-        loop gain carries the folding pole once and the mirror's pole with a zero at twice its frequency.
+        The tables hold the gate's capacitances only, so the drain's and the source's share of the channel charge
+        are taken as the long-channel split (DRAIN_SHARE), each moved by the bulk in the ratio of gmb to gm. The
+        source junctions, the clamps and the layout's dummies take the junction of a drain on their node.
         """
         s, d = bias.states, self.devices
 
-        def drain(name):
-            return (s[name]["cgd_w"] + s[name]["cgdol_w"] + s[name]["cjd_w"]) * d[name].w_um
+        def table(name, key):
+            value = s[name].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise SizingError(f"the tables give no {key} of {name} at {bias.corner} and {bias.temp:g} C, "
+                                  "so the loop's poles can't be placed")
+            return value
 
-        # F1 holds Q1's and Q3's drains, Q5's source and the clamp's source; the junction of a source is taken
-        # as that of a drain.
-        folding = ((s["Q1"]["cgdol_w"] + s["Q1"]["cjd_w"]) * d["Q1"].w_um + drain("Q3")
-                   + (s["Q5"]["cgs_w"] + s["Q5"]["cgdol_w"] + s["Q5"]["cjd_w"]) * d["Q5"].w_um
-                   + s["Q1"]["cjd_w"] * d["Q12"].w_um)
-        mirror = s["Q9"]["cgg_w"] * d["Q9"].w_um + s["Q10"]["cgg_w"] * d["Q10"].w_um + drain("Q7") + drain("Q5")
-        folding_pole = s["Q5"]["gm"] * (1 + s["Q5"]["gmb_gm"]) / (2 * math.pi * folding)
-        mirror_pole = s["Q9"]["gm"] / (2 * math.pi * mirror)
-        cl_total = self.spec.cl + self.output_capacitance(bias)
-        ugf = s["Q1"]["gm"] / (2 * math.pi * cl_total)
-        pm = 90 - math.degrees(math.atan(ugf / folding_pole) + math.atan(ugf / mirror_pole)
-                               - math.atan(ugf / (2 * mirror_pole)))
-        return {"pm_deg": pm, "ugf_mhz": ugf / 1e6, "folding_pole_mhz": folding_pole / 1e6,
-                "mirror_pole_mhz": mirror_pole / 1e6, "folding_ff": folding * 1e15, "mirror_ff": mirror * 1e15}
+        def width(name, quantity):
+            return table(name, quantity) * d[name].w_um
+
+        def polarity(name):
+            return "p" if model(name) == PMOS else "n"
+
+        def overlap(name):
+            # The clamps are off and outside the tables; their overlap per um is taken as the pair's
+            return table("Q1" if name in CLAMPS else name, "cgdol_w")
+
+        def junction(node, name):
+            return table(JUNCTIONS[(node, polarity(name))], "cjd_w")
+
+        def drain(name):
+            return width(name, "cgdol_w") + width(name, "cjd_w")
+
+        def off(name, node):
+            return (overlap(name) + junction(node, name)) * d[name].w_um
+
+        def source(name, node):
+            return (1 - DRAIN_SHARE) * width(name, "cgs_w") * (1 + table(name, "gmb_gm")) + off(name, node)
+
+        def dummies(node):
+            # One unit each, with both its strips on the node
+            copies = NODE_DUMMIES.get(node, ())
+            return sum(2 * (overlap(name) + junction(node, name)) * d[name].unit_um for name in copies)
+
+        def cascode(name):
+            return table(name, "gm") * (1 + table(name, "gmb_gm")) + table(name, "gds")
+
+        def drain_source(name):
+            return DRAIN_SHARE * width(name, "cgs_w") * (1 + table(name, "gmb_gm"))
+
+        def drain_gate(name):
+            return DRAIN_SHARE * width(name, "cgs_w")
+
+        gm = table("Q2", "gm")
+        pair = {"gm": gm, "source": gm * (1 + table("Q2", "gmb_gm")), "drain_gate": drain_gate("Q2"),
+                "drain_source": drain_source("Q2"),
+                "tail_gate": (1 - DRAIN_SHARE) * width("Q2", "cgs_w") + width("Q2", "cgdol_w")}
+        capacitance = {
+            "OUT": self.spec.cl + drain("Q6") + drain("Q8"),
+            "F1": drain("Q1") + drain("Q3") + source("Q5", "F1") + off("Q12", "F1"),
+            "F2": drain("Q2") + drain("Q4") + source("Q6", "F2") + off("Q13", "F2"),
+            "MG": width("Q9", "cgg_w") + width("Q10", "cgg_w") + drain("Q7") + drain("Q5"),
+            "S7": drain("Q9") + source("Q7", "S7"),
+            "S8": drain("Q10") + source("Q8", "S8"),
+            "TAIL": source("Q1", "TAIL") + source("Q2", "TAIL") + drain("QT"),
+        }
+        capacitance = {node: value + dummies(node) for node, value in capacitance.items()}
+        conductance = {
+            "OUT": 0.0,
+            "F1": cascode("Q5") + table("Q1", "gds") + table("Q3", "gds"),
+            "F2": cascode("Q6") + table("Q2", "gds") + table("Q4", "gds"),
+            # The mirror's diode conducts through Q7 and Q9, which the loop gain adds
+            "MG": 0.0,
+            "S7": cascode("Q7") + table("Q9", "gds"),
+            "S8": cascode("Q8") + table("Q10", "gds"),
+            "TAIL": 2 * pair["source"] + table("QT", "gds"),
+        }
+        passes = {name: (cascode(name), drain_source(name)) for name in ("Q5", "Q6", "Q7", "Q8")}
+        passes.update({name: (table(name, "gm"), drain_gate(name) + width(name, "cgdol_w")) for name in ("Q9", "Q10")})
+        gate = {"total": width("Q2", "cgg_w"), "source": width("Q2", "cgs_w") + width("Q2", "cgdol_w"),
+                "drain": width("Q2", "cgd_w") + width("Q2", "cgdol_w")}
+        for node, value in capacitance.items():
+            if not value > 0 or not math.isfinite(value):
+                raise SizingError(f"the tables give no capacitance on {node} at {bias.corner} and {bias.temp:g} C")
+        return Loop(self.gain(bias) / gm, {node: (conductance[node], capacitance[node]) for node in capacitance},
+                    passes, pair, gate)
+
+    def phase_margin(self, bias: Bias) -> dict:
+        """The UGF and the phase margin at the unity crossing of the loop gain, and its folding and mirror poles."""
+        loop = self.loop(bias)
+        unity, margin = crossing(loop.gain)
+        (folding, folding_c), mirror_c = loop.nodes["F1"], loop.nodes["MG"][1]
+        mirror = loop.passes["Q9"][0]
+        return {"pm_deg": margin, "ugf_mhz": unity / 1e6,
+                "folding_pole_mhz": folding / (2 * math.pi * folding_c) / 1e6,
+                "mirror_pole_mhz": mirror / (2 * math.pi * mirror_c) / 1e6,
+                "folding_ff": folding_c * 1e15, "mirror_ff": mirror_c * 1e15}
 
     def noise(self, bias: Bias) -> dict:
         """The input-referred noise density at 10 kHz from the tables, and each group's share of its power.
@@ -951,21 +1112,39 @@ def largest_load(spec: Spec, tables: dict) -> float | None:
 
     I3 steps down from the most that the target allows at rest until a sizing at it fits at every point; the
     load is then what that I3, as mirrored at ss and 125 C, drives at the slew target with the sized parasitics.
+    The pair is sized for that load, whose UGF target sets the pair's share of the output's parasitics, so the
+    load is sought again until it settles. A step that can't be sized is passed over.
     """
     rest = 2 * spec.iref + 2 * spec.branch
     fold = spec.iref * math.floor((spec.supply - rest) / 2 / spec.iref + 1e-9)
     while fold > 0:
         tail = spec.iref / 2 * math.ceil(fold / spec.clamp_ratio / (spec.iref / 2) - 1e-9)
-        sizer = Sizer(dataclasses.replace(spec, fold=fold, tail=tail), tables)
-        try:
-            sizer.size_devices()
-        except SizingError:
-            return None
-        if sizer.worst_supply()[1] <= spec.supply:
+        load = fold / spec.slew
+        for _ in range(CURRENT_ROUNDS):
+            sizer = Sizer(dataclasses.replace(spec, fold=fold, tail=tail, cl=load), tables)
+            try:
+                sizer.size_devices()
+                fits = sizer.worst_supply()[1] <= spec.supply
+            except SizingError:
+                fits = False
+            if not fits:
+                break
             bias = sizer.bias(UGF_CORNER)
-            return bias.states["Q3"]["id"] / spec.slew - sizer.output_capacitance(bias)
+            driven = bias.states["Q3"]["id"] / spec.slew - sizer.output_capacitance(bias)
+            if abs(driven - load) < LOAD_RESOLUTION:
+                return driven
+            load = driven
+        else:
+            raise SizingError(f"the load that I3 of {fold * 1e6:g} uA drives did not settle in {CURRENT_ROUNDS} rounds")
         fold -= spec.iref
     return None
+
+
+def named_load(load: float, up: bool) -> str:
+    """A load in pF to the fF, rounded towards the loads that hold: up for the smallest, down for the largest."""
+    femtofarads = load * 1e15
+    femtofarads = math.ceil(femtofarads - 1e-6) if up else math.floor(femtofarads + 1e-6)
+    return f"{femtofarads / 1000:.3f}"
 
 
 def smallest_load(spec: Spec, tables: dict) -> float | None:

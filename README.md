@@ -186,11 +186,22 @@ branches stay at half of IREF.
 The supply current is held to the sizing target of 225 uA twice, at rest
 before the widths are sized and at the worst of the 15 points after. A load
 that doesn't fit is refused with the current that it needs and the largest
-load that fits. The phase margin at ff and -40 C is predicted from the folding
-pole at F1, whose capacitance holds the drains of Q1 and Q3 and the sources of
-Q5 and Q12, and from the mirror's pole at MG with its zero at twice its
-frequency, with the tables' capacitances. It is held to 65 deg, and a smaller
-load that misses it is refused with the smallest that holds it. A design sized
+load that fits. Each step of I3 that the search tries is sized for the load
+that it drives, and a step that can't be sized is passed over.
+
+The UGF and the phase margin are read from one open-loop transfer function,
+with the loop broken at INN and INN's gate left on OUT, solved numerically for
+its unity crossing. It holds the dominant pole at OUT, the folding poles on F1
+and F2, the mirror's pole on MG with its zero, the poles of S7, S8 and TAIL,
+and the zeros of the current that each device's drain charge feeds forward.
+Every capacitance comes from the tables. They hold the gate's capacitances
+only, so the drain's share of the channel charge is taken as two fifths, the
+long-channel split in saturation, and the junctions of the sources, the clamps
+and the layout's dummies as those of a drain on the same node. The pair is sized
+for the UGF target at ss and 125 C at that crossing. The phase margin at ff and
+-40 C is held to 65 deg, and a smaller load that misses it is refused with the
+smallest that holds it. doc/sizing.md compares the prediction with the loop
+bench. A design sized
 for a load other than the specification's 1 pF names its load, reference
 current and common mode in a [conditions] table, and sim and the prediction
 check pass them to the benches by name. doc/sizing.md gives a sweep of loads.
@@ -204,9 +215,10 @@ than the predicted phase margin allows. It is a stretch goal, printed and not
 enforced. doc/sizing.md records the noise study with three attempts.
 
 The prediction check then runs the typical unity-gain buffer at 27 C in
-ngspice through benches/loop.sp, slew.sp and noise.sp and an operating point.
-The gain must fall within 3 dB, the UGF, slew rate and noise density at 10 kHz
-within 20 %, each noise group's share within 10 points of the noise bench's,
+ngspice through benches/loop.sp, slew.sp and noise.sp and an operating point,
+and benches/loop.sp once more at ff and -40 C. The gain must fall within 3 dB,
+the phase margin at ff and -40 C within 1 deg, the UGF, slew rate and noise
+density at 10 kHz within 20 %, each noise group's share within 10 points of the noise bench's,
 each device's gm within 15 %, VGS within 50 mV and VDS - VDSAT within 25 mV,
 and VBP, VCP and VCN within 25 mV. A missing or non-numeric figure is a miss, and any miss makes
 the command fail. The clamps are off at rest, so only their VGS is compared.
@@ -216,9 +228,9 @@ committed in design/fc_ota.toml.
 | figure | predicted, tt 27 C | ngspice, tt 27 C | predicted at the budget's corner |
 |---|---|---|---|
 | DC gain | 80.0 dB | 79.9 dB | 79.7 dB at ff and 125 C |
-| UGF | 53.5 MHz | 46.6 MHz | 43.0 MHz at ss and 125 C |
-| slew rate | 40.7 V/us | 44.0 rising, 40.9 falling | 40.3 V/us at ss and 125 C |
-| phase margin | not predicted at tt | 70.1 deg | 71.7 deg at ff and -40 C |
+| UGF | 47.2 MHz | 46.8 MHz | 38.2 MHz at ss and 125 C |
+| slew rate | 40.7 V/us | 44.2 rising, 40.4 falling | 40.3 V/us at ss and 125 C |
+| phase margin | not predicted at tt | 70.1 deg | 69.9 deg at ff and -40 C, where ngspice gives 69.5 deg |
 | supply current | 115.4 uA | | |
 | offset sigma | 2.0 mV | | |
 
