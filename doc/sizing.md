@@ -121,70 +121,90 @@ as equal.
 
 With specs/fc_ota_unpinned.toml the sizing chooses I3 and the tail current from
 the load (README, Sizing for the load). The figures below are from
-`turquoise-fold size ota --spec specs/fc_ota_unpinned.toml --cl LOAD` on the
-tables of `make lut`, each in a copy of the tree at the commit that added this
-section, and from `turquoise-fold sim ota --design build/design/fc_ota.toml
---bench loop,supply,slew,offset --mc 40 --seed 11` on each design that size
-wrote, on the schematic at the 15 points in the design's own load.
+`turquoise-fold size ota --spec specs/fc_ota_unpinned.toml --cl LOAD --out
+build/design_LOAD --work build/predict_LOAD` on the tables of `make lut`, each
+in a copy of the tree at commit a7f800b, and from `turquoise-fold sim ota
+--design build/design_LOAD/fc_ota.toml --bench loop,supply,slew,offset --mc 40
+--seed 11 -j 3 --out build/sim_LOAD` on each design that size wrote, on the
+schematic at the 15 points in the design's own load.
 
 | load | I3 | tail | pair's gm/ID, tt 27 C | supply, worst point | predicted phase margin, ff -40 C | size |
 |---|---|---|---|---|---|---|
-| 0.5 pF | | | | | 64.8 deg | refused: under 65 deg; the smallest load that holds it is 0.55 pF |
-| 0.55 pF | 20 uA | 25 uA | 18.0 | 75.4 uA | 66.4 deg | failed its prediction check: UGF 62.8 MHz predicted, 50.8 MHz simulated |
-| 1 pF | 40 uA | 50 uA | 13.9 | 116.5 uA | 71.7 deg | passed |
-| 2 pF | 60 uA | 75 uA | 12.8 | 162.2 uA | 77.0 deg | passed |
-| 2.71 pF | 80 uA | 100 uA | 13.0 | 201.6 uA | 76.9 deg | passed; the largest load that fits |
-| 2.72 pF | 90 uA | 115 uA | | 227.4 uA | | refused: over the supply target of 225 uA |
-| 3 pF | 100 uA | 125 uA | | 230 uA at rest | | refused: over the supply target |
+| 0.5 pF | | | | | 62.6 deg | refused: under 65 deg; the smallest load that holds it is 0.605 pF |
+| 0.55 pF | | | | | 64.4 deg | refused as at 0.5 pF |
+| 0.605 pF | 20 uA | 25 uA | 18.1 | 75.4 uA | 66.1 deg | passed; the smallest load that holds 65 deg |
+| 1 pF | 30 uA | 40 uA | 15.0 | 95.3 uA | 71.5 deg | passed |
+| 2 pF | 60 uA | 75 uA | 14.0 | 162.2 uA | 74.2 deg | passed |
+| 2.708 pF | 80 uA | 100 uA | 14.3 | 201.6 uA | 73.9 deg | passed; the largest load that fits |
+| 2.71 pF | 90 uA | 115 uA | | 227.4 uA | | refused: over the supply target of 225 uA; the largest load that fits is 2.708 pF |
+| 2.72 pF | 90 uA | 115 uA | | 227.4 uA | | refused as at 2.71 pF |
+| 3 pF | 100 uA | 125 uA | | 230 uA at rest | | refused as at 2.71 pF |
+| 50 pF | 1510 uA | 1890 uA | | 3050 uA at rest | | refused as at 2.71 pF |
 
-The prediction check at tt and 27 C, predicted against ngspice:
+The prediction check, predicted against ngspice, at tt and 27 C but for the
+phase margin, which is compared at ff and -40 C:
 
-| load | DC gain | UGF | slew, rising and falling |
-|---|---|---|---|
-| 0.55 pF | 80.89 / 80.83 dB | 62.78 / 50.76 MHz, missed | 37.26 / 37.68 and 35.67 V/us |
-| 1 pF | 80.00 / 79.93 dB | 53.45 / 46.61 MHz | 40.71 / 43.97 and 40.88 V/us |
-| 2 pF | 79.53 / 79.47 dB | 37.37 / 34.19 MHz | 31.38 / 37.96 and 30.53 V/us |
-| 2.71 pF | 79.72 / 79.66 dB | 37.11 / 33.94 MHz | 30.34 / 35.35 and 30.92 V/us |
+| load | DC gain | UGF | phase margin, ff -40 C | slew, rising and falling |
+|---|---|---|---|---|
+| 0.605 pF | 80.89 / 80.83 dB | 47.71 / 47.28 MHz | 66.1 / 65.67 deg | 34.00 / 35.05 and 32.32 V/us |
+| 1 pF | 80.99 / 80.90 dB | 41.20 / 40.89 MHz | 71.46 / 70.98 deg | 30.74 / 34.67 and 32.36 V/us |
+| 2 pF | 80.15 / 80.09 dB | 37.15 / 36.89 MHz | 74.22 / 73.94 deg | 31.31 / 37.70 and 30.16 V/us |
+| 2.708 pF | 80.35 / 80.29 dB | 37.14 / 36.89 MHz | 73.86 / 73.48 deg | 30.29 / 35.01 and 30.54 V/us |
 
 The binding rows on the schematic, worst of the 15 points in the design's own
 load:
 
 | load | DC gain | UGF | phase margin | supply | slew rise | slew fall | offset sigma |
 |---|---|---|---|---|---|---|---|
-| 0.55 pF | 80.45 dB | 40.65 MHz | 64.27 deg | 75.46 uA | 36.48 V/us | 35.31 V/us | 2.23 mV |
-| 1 pF | 79.54 dB | 37.66 MHz | 69.44 deg | 116.6 uA | 42.68 V/us | 40.43 V/us | 2.13 mV |
-| 2 pF | 79.08 dB | 27.53 MHz | 75.45 deg | 162.4 uA | 36.68 V/us | 30.13 V/us | 2.03 mV |
-| 2.71 pF | 79.30 dB | 27.50 MHz | 75.13 deg | 201.7 uA | 34.22 V/us | 30.54 V/us | 1.58 mV |
+| 0.605 pF | 80.45 dB | 37.84 MHz | 65.57 deg | 75.46 uA | 33.62 V/us | 32.02 V/us | 2.365 mV |
+| 1 pF | 80.48 dB | 32.94 MHz | 70.91 deg | 95.35 uA | 33.26 V/us | 31.78 V/us | 2.406 mV |
+| 2 pF | 79.72 dB | 29.80 MHz | 73.89 deg | 162.4 uA | 36.22 V/us | 29.76 V/us | 1.636 mV |
+| 2.708 pF | 79.91 dB | 29.80 MHz | 73.45 deg | 201.7 uA | 33.83 V/us | 30.16 V/us | 1.248 mV |
 
-Every design that size wrote meets every binding row of the specification on
-the schematic. The 0.55 pF design, which size names as the smallest load that
-holds the phase-margin target, misses its own prediction check on the UGF by
-24 %, and its simulated phase margin at ff and -40 C is 64.35 deg, under the
-sizing target of 65 deg though above the specification's 60 deg. Its non-
-dominant poles lie closest to its UGF, which the prediction of gm1 / (2 pi CL)
-does not see. It is listed in signoff/pending. At 2 and 2.71 pF the UGF at ss
-and 125 C is 27.5 MHz, above the specification's 25 MHz but under the sizing
-target of 30 MHz, for the same reason.
+Every design that size wrote passes its prediction check and meets every
+binding row of the specification on the schematic. The predicted UGF lies 0.7
+to 0.9 % above the loop bench at tt and 27 C, and the predicted phase margin
+0.28 to 0.48 deg above it at ff and -40 C. The worst phase margin falls at fs
+and -40 C, 0.03 to 0.10 deg under ff and -40 C, where the sizing holds it. The
+pair is sized for the UGF target at the loop gain's unity crossing, so at 2 and
+2.708 pF the UGF at ss and 125 C is predicted at 30.00 MHz and simulated at
+29.80 MHz. The falling slew at 2 pF, 29.76 V/us at ss and -40 C, lies under the
+sizing target of 30 V/us, which the sizing holds at ss and 125 C only. The
+specification asks 20 V/us.
 
-The predicted phase margin lies 1.5 to 2.2 deg above the loop bench at ff and
--40 C at every load: 66.4 against 64.35 deg at 0.55 pF, 71.7 against 69.47 deg at
-1 pF, 77.0 against 75.47 deg at 2 pF and 76.9 against 75.15 deg at 2.71 pF.
-tests/test_load.py holds it within 3 deg at 1 and 2 pF.
+size refuses 0.5 and 0.55 pF for their phase margin and 2.71 pF and above for
+their supply current. tests/test_load.py sizes 0.55 and 2.71 pF up to their
+refusal and holds their UGF at tt and 27 C and their phase margin at ff and
+-40 C against the loop bench too, within the check's 20 % and 1 deg, with the
+committed design and the 2 pF design beside them. The smallest load is sought
+in steps of a tenth from the refused one, so both 0.5 and 0.55 pF name
+0.605 pF, and the predicted phase margin crosses 65 deg between 0.55 and
+0.605 pF. The largest load is sought down the steps of I3, each sized for the
+load that it drives, so a request of 50 pF names the same 2.708 pF as 2.71 pF
+does.
 
-At 1 pF the free currents are the pinned ones, 40 uA of I3 and 50 uA of tail,
-and the design file equals the committed design/fc_ota.toml in every value but
-the name of the target file in its first line. The branch currents of the
-operating point are therefore the committed ones too: I3 of 42.0 uA a side at
-tt and 27 C, Q11 at 10.6 uA, and the VCP and VCN branches at 5.3 and 5.4 uA, with
-IREF's 10 uA. Its headroom report passes at the 15 points with the committed
-figures (doc/characterisation.md, Headroom).
+Before commit a7f800b the UGF was predicted as gm1 / (2 pi CL) with the
+output's own parasitics, and the phase margin from the folding pole and the
+mirror's doublet at that UGF. In the earlier sweep of this section, that missed
+the loop bench by 24 % at 0.55 pF (62.78 against 50.76 MHz) and ran 1.5 to
+2.2 deg above it at every load. The loop gain of README, Sizing for the load,
+adds the gate of Q2, which the buffer ties to OUT, the right-half-plane zeros of
+the current that the drain charge of Q2, Q5 to Q8 and Q10 feeds forward, the
+poles of S7, S8 and TAIL, and the junctions, the cascodes' sources and the
+layout's dummies on the folding nodes.
+
+At 1 pF the free currents are 30 uA of I3 and 40 uA of tail, less than the
+committed design's pinned 40 and 50 uA. I3 as mirrored at ss and 125 C carries
+30.46 V/us into 1 pF and its parasitics, so the sizing keeps the smaller step.
+The committed design is sized from specs/fc_ota.toml with its pinned currents
+and passes its own check (README, Sizing).
 
 Above 1 pF the currents grow with the load, in steps of 10 uA of I3, and the
-pair's gm/ID stays near 13 because gm1 grows with the tail. The supply target of
+pair's gm/ID stays near 14 because gm1 grows with the tail. The supply target of
 225 uA at the worst point, a tenth under the specification's limit, ends the
-range at 2.71 pF, where I3 is 80 uA. The next step, 90 uA, draws 227.4 uA at ff
+range at 2.708 pF, where I3 is 80 uA. The next step, 90 uA, draws 227.4 uA at ff
 and -40 C. Below 1 pF the pair keeps the area that the offset budget asks, so
-its gm/ID rises to 18 at 0.55 pF while the folded current halves, and the
+its gm/ID rises to 18 at 0.605 pF while the folded current halves, and the
 folding and mirror poles fall towards the UGF.
 
 ## Noise
