@@ -77,9 +77,9 @@ def refused(tables, load_pf: float, refusal) -> tuple:
 @pytest.mark.parametrize("load", ["0.55", "1", "2", "2.71"])
 def test_ugf_and_phase_margin_predictions_against_the_loop_bench(load, request, tables, tmp_path):
     """The UGF at tt and 27 C within the prediction check's 20 % and the phase margin at ff and -40 C within
-    its 1 deg, at the ends of the sweep of doc/sizing.md and between. Size refuses 0.55 pF for its phase margin
-    and 2.71 pF for its supply current, and each is checked as sized up to its refusal; 1 pF is the committed
-    design."""
+    its 1 deg, at the ends of the earlier sweep in Sizing of fc_ota and between. Size refuses 0.55 pF for its
+    phase margin and 2.71 pF for its supply current, and each is checked as sized up to its refusal; 1 pF is the
+    committed design."""
     if load == "0.55":
         sizer, figures = refused(tables, 0.55, size.LoadTooSmall)
     elif load == "2.71":

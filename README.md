@@ -200,11 +200,10 @@ long-channel split in saturation, and the junctions of the sources, the clamps
 and the layout's dummies as those of a drain on the same node. The pair is sized
 for the UGF target at ss and 125 C at that crossing. The phase margin at ff and
 -40 C is held to 65 deg, and a smaller load that misses it is refused with the
-smallest that holds it. doc/sizing.md compares the prediction with the loop
-bench. A design sized
-for a load other than the specification's 1 pF names its load, reference
-current and common mode in a [conditions] table, and sim and the prediction
-check pass them to the benches by name. doc/sizing.md gives a sweep of loads.
+smallest that holds it. A design sized for a load other than the
+specification's 1 pF names its load, reference current and common mode in a
+[conditions] table, and sim and the prediction check pass them to the benches
+by name. doc/sizing.md gives a sweep of loads.
 
 The sizing also predicts the input-referred noise density at 10 kHz at every
 point from the tables. The drain noise of Q1/Q2, Q3/Q4 and Q9/Q10 is referred
