@@ -12,6 +12,7 @@ from . import netlist, ngspice
 from .design import Design
 from .kit import Kit
 from .lut import CORNERS
+from .size import MARGIN_CORNER
 
 NOISE_SHARES = ["share_pair_pct", "share_fold_pct", "share_mirror_pct", "share_other_pct"]
 BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"],
@@ -40,8 +41,6 @@ BIAS_LINES = ("VBP", "VCP", "VCN")
 
 TOLERANCES = {"gain_db": 3.0, "ugf": 0.20, "slew": 0.20, "gm": 0.15, "vgs_v": 0.050, "headroom_v": 0.025,
               "bias_v": 0.025, "noise": 0.20, "share_points": 10.0, "pm_deg": 1.0}
-# Where the sizing holds its phase margin, and the loop bench checks it
-MARGIN_POINT = ("ff", -40.0)
 
 
 class PredictionMiss(RuntimeError):
@@ -135,7 +134,7 @@ def simulate(design: Design, kit: Kit, benches: Path, folder: Path, source: str,
     # The loop at the sizing's phase-margin point
     run = ngspice.prepare(folder / "loop_margin", kit)
     deck = run / "loop.sp"
-    deck.write_text(bench_deck((benches / "loop.sp").read_text(), cells, *MARGIN_POINT, design.bench_parameters()))
+    deck.write_text(bench_deck((benches / "loop.sp").read_text(), cells, *MARGIN_CORNER, design.bench_parameters()))
     try:
         log = ngspice.run(deck, kit, timeout=600, strict=False)
     except ngspice.NgspiceError as error:
