@@ -20,8 +20,9 @@ XDUT vdd vss inp out out iref fc_ota
 CL out 0 {cl}
 
 * Each case stops 10 us after its ramps end, in steps of up to a hundredth of the ramp and 20 ns at most. As
-* the bias comes up the folding nodes jump by a volt within some 40 ns, and on the RC-extracted block steps of
-* 50 ns and more failed to converge there at some points.
+* the output catches up with the input the folding nodes jump by a volt within some 40 ns, and on the
+* RC-extracted block longer steps failed to converge there at some points. The late reference's case, which
+* failed so with 20 ns steps too, sets 10 ns steps in its rows.
 .tran 10n {iref_delay+ramp+10u} 0 {step} uic
 
 .control

@@ -114,7 +114,7 @@ def listed_misses() -> set:
 
 LINES = ("vbp", "vcp", "vbn", "vcn")
 # The runs of the start-up cases at tt and 27 C, by their folders, and the end of their rows' names
-STARTUP_CASES = {"startup": "", "startup tt_iref_delay_5u_temp_27.0": "_iref_late",
+STARTUP_CASES = {"startup": "", "startup tt_iref_delay_5u_step_10n_temp_27.0": "_iref_late",
                  "startup tt_ramp_1u_temp_27.0": "_ramp_1us", "startup tt_ramp_100u_temp_27.0": "_ramp_100us",
                  "startup tt_temp_27.0_vdd_3.0": "_vdd_3v0"}
 STARTUP_FIGURES = {"lag": "lag_us", "stuck": "stuck_pct"}
@@ -160,7 +160,7 @@ def test_startup_time_follows_the_reference(typical):
     start = typical["startup"]["t_start_us"]
     assert typical["startup tt_ramp_1u_temp_27.0"]["t_start_us"] == pytest.approx(start / 10, rel=0.02)
     assert typical["startup tt_ramp_100u_temp_27.0"]["t_start_us"] == pytest.approx(start * 10, rel=0.02)
-    assert typical["startup tt_iref_delay_5u_temp_27.0"]["t_start_us"] == pytest.approx(start + 5, abs=0.2)
+    assert typical["startup tt_iref_delay_5u_step_10n_temp_27.0"]["t_start_us"] == pytest.approx(start + 5, abs=0.2)
 
 
 # The start-up bench's measures on a stand-in for fc_ota whose current and lines are ramps of known ends
@@ -258,7 +258,8 @@ def startup_in_a_copy(folder, patches) -> str:
     """signoff sim of the start-up bench at tt and 27 C in a project copy with the bench patched, and its output,
     which must fail.
 
-    The cases' parameters are set to their defaults, so that every start-up row takes the one run."""
+    The cases' parameters are set to their defaults, the step to the 10 us ramp's 20 ns, so that every start-up
+    row takes the one run."""
     project_copy(folder)
     deck = folder / "benches" / "startup.sp"
     text = deck.read_text()
@@ -267,7 +268,7 @@ def startup_in_a_copy(folder, patches) -> str:
         text = text.replace(old, new)
     deck.write_text(text)
     command = ["signoff", "sim", "signoff/fc_ota.toml", "startup", "--schematic", "--corner", "tt", "--at", "temp=27",
-               "--at", "ramp=10u", "--at", "iref_delay=0", "--at", "vdd=3.3", "-j", "1", "--out", str(folder / "runs")]
+               "--at", "ramp=10u", "--at", "iref_delay=0", "--at", "step=20n", "--at", "vdd=3.3", "-j", "1", "--out", str(folder / "runs")]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=os.environ | {"PDK": "ihp-sg13g2"})
     assert done.returncode == 1, done.stdout + done.stderr
     return done.stdout
