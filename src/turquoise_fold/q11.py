@@ -13,13 +13,18 @@ gain is taken as one.
 """
 
 import argparse
+import copy
+import dataclasses
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 from .design import DesignError, load_design
 from .lut import LutError
-from .size import ORDER, Sizer, SizingError, least, load_spec, load_tables, model, supply_current
+from .families import family_of
+from .size import (DEVICES, ORDER, Sizer, SizingError, design_text, least, load_spec, load_tables, model,
+                   supply_current)
 
 # The tables' lowest VDS, which Q7 and Q9 must keep
 VDS_FLOOR = 0.1
@@ -96,6 +101,46 @@ def solver(design, spec, tables: dict) -> TableSolver:
     return found
 
 
+def with_pins(spec, pins: list, tail_ua: float | None = None):
+    """The sizing targets with pins of the form DEVICE.KEY=VALUE added, and another tail current where given."""
+    pinned = copy.deepcopy(spec.pins)
+    for text in pins:
+        try:
+            where, value = text.split("=")
+            name, key = where.split(".")
+            number = float(value)
+        except ValueError:
+            raise Q11Error(f"the pin '{text}' is not of the form DEVICE.KEY=VALUE") from None
+        if name not in DEVICES:
+            raise Q11Error(f"the pin '{text}' names {name}, which is not a device of the OTA")
+        if key not in ("l_um", "gm_id", "w_um"):
+            raise Q11Error(f"the pin '{text}' sets {key}; only l_um, gm_id and w_um can be pinned")
+        members = family_of(name)
+        if members and name != members[0]:
+            raise Q11Error(f"the pin '{text}' names {name}, which takes the model, L and unit width of {members[0]}")
+        if not math.isfinite(number) or number <= 0:
+            raise Q11Error(f"the pin '{text}' is not a positive number")
+        pinned.setdefault(name, {})[key] = number
+    changed = dataclasses.replace(spec, pins=pinned)
+    if tail_ua is not None:
+        tail = tail_ua * 1e-6
+        if spec.fold is None or not spec.fold < tail < 2 * spec.fold:
+            raise Q11Error(f"a tail of {tail_ua:g} uA must lie between I3 and twice I3, so that current folds and "
+                           "the clamps conduct")
+        changed = dataclasses.replace(changed, tail=tail)
+    return changed
+
+
+def sized(spec, tables: dict):
+    """The design that the sizing makes of the targets, without its prediction check."""
+    sizer = Sizer(spec, tables)
+    figures = sizer.run(search=False)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "fc_ota.toml"
+        path.write_text(design_text(sizer, figures, "the sizing targets", "turquoise_fold.q11 --size"))
+        return load_design(path)
+
+
 def halve_q11(found: TableSolver) -> TableSolver:
     """The same solver with Q11 at half width in half its units, so that its unit stays the family's."""
     q11 = found.devices["Q11"]
@@ -137,7 +182,7 @@ def gain_terms(states: dict) -> dict:
     gain = transconductance * rout
     return {"gain_db": 20 * math.log10(gain), "gm1_us": s["Q1"]["gm"] * 1e6, "share_f1": into5,
             "share_f2": into6, "r_up_mohm": up / 1e6, "r_down_mohm": down / 1e6, "r_out_mohm": rout / 1e6,
-            "ro_f2_kohm": f2 / 1e3}
+            "ro_f2_kohm": f2 / 1e3, "gm6_ro6": gm("Q6") * ro("Q6")}
 
 
 def point(found: TableSolver, condition) -> dict:
@@ -193,7 +238,8 @@ def least_gain(points: dict) -> tuple:
 
 COLUMNS = [("gain_db", "gain dB", "{:7.2f}"), ("i3_ua", "I3 uA", "{:6.1f}"), ("folded_ua", "Q5 uA", "{:6.1f}"),
            ("vsg5_v", "VSG5 V", "{:6.3f}"), ("vsd3_v", "VSD3 V", "{:6.3f}"), ("vdsat3_v", "VDSAT3", "{:6.3f}"),
-           ("room3_mv", "room3 mV", "{:8.1f}"), ("gm_gds3", "gm/gds3", "{:7.1f}"), ("r_up_mohm", "Rup M", "{:6.2f}"),
+           ("room3_mv", "room3 mV", "{:8.1f}"), ("gm_gds3", "gm/gds3", "{:7.1f}"), ("ro_f2_kohm", "ro4||ro2 k", "{:10.1f}"),
+           ("gm6_ro6", "gm6ro6", "{:6.0f}"), ("r_up_mohm", "Rup M", "{:6.2f}"),
            ("r_down_mohm", "Rdown M", "{:7.2f}"), ("share_f1", "Gm/gm1", "{:6.3f}"), ("vcn_v", "VCN V", "{:6.3f}"),
            ("room9_mv", "room9 mV", "{:8.1f}"), ("supply_ua", "IDD uA", "{:6.1f}")]
 
@@ -232,10 +278,26 @@ def main(argv=None) -> int:
     parser.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"),
                         help="sizing targets that pin the currents and give the supply")
     parser.add_argument("--lut", type=Path, default=Path("build/lut"), help="folder of the device tables")
+    parser.add_argument("--size", action="store_true",
+                        help="size the targets first, with their pins and those of --pin, without the prediction "
+                             "check, and take that design in place of --design")
+    parser.add_argument("--pin", action="append", default=[], metavar="DEVICE.KEY=VALUE",
+                        help="with --size, a pin added to the targets, such as Q5.gm_id=8")
+    parser.add_argument("--tail-ua", type=float, default=None, help="with --size, the tail current in uA")
     args = parser.parse_args(argv)
     try:
-        result = study(load_design(args.design), load_spec(args.spec), load_tables(args.lut))
-        print(f"design {args.design}, sizing targets {args.spec}, tables in {args.lut}")
+        if (args.pin or args.tail_ua is not None) and not args.size:
+            raise Q11Error("--pin and --tail-ua change the targets, so they need --size")
+        spec = with_pins(load_spec(args.spec), args.pin, args.tail_ua)
+        tables = load_tables(args.lut)
+        if args.size:
+            design = sized(spec, tables)
+            source = f"the sizing of {args.spec}" + "".join(f", {pin}" for pin in args.pin) + (
+                f", a tail of {args.tail_ua:g} uA" if args.tail_ua is not None else "")
+        else:
+            design, source = load_design(args.design), f"design {args.design}, sizing targets {args.spec}"
+        result = study(design, spec, tables)
+        print(f"{source}, tables in {args.lut}")
         print(report(result))
         least_gain(result["patched"])
     except (DesignError, LutError, SizingError) as error:
