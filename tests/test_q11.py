@@ -182,3 +182,44 @@ def test_the_command_on_the_committed_design(made_tables, capsys):
     printed = capsys.readouterr().out
     assert "least gain with Q11 at half width: 62.94 dB at ss and 125 C" in printed
     assert "not solved" not in printed
+
+
+# Targets with added pins or another tail current
+
+def test_pins_are_added_and_the_targets_kept(spec):
+    changed = q11.with_pins(spec, ["Q5.gm_id=8", "Q11.l_um=2"])
+    assert changed.pins["Q5"] == {"gm_id": 8.0}
+    assert changed.pins["Q11"] == {"l_um": 2.0}
+    assert changed.pins["Q1"] == spec.pins["Q1"]
+    assert "Q5" not in spec.pins
+
+
+@pytest.mark.parametrize("pin", ["Q5.gm_id", "Q5gm_id=8", "Q5.gm_id=eight", "Q5.gm_id=8=9", "Q99.l_um=1",
+                                 "Q5.area=3", "Q3.l_um=2", "Q5.gm_id=-1", "Q5.gm_id=nan", "Q5.gm_id=inf"])
+def test_a_garbled_pin_is_refused(spec, pin):
+    with pytest.raises(q11.Q11Error):
+        q11.with_pins(spec, [pin])
+
+
+@pytest.mark.parametrize("tail_ua, accepted", [(40.0, False), (40.01, True), (79.99, True), (80.0, False)])
+def test_the_tail_just_inside_and_just_past_its_limits(spec, tail_ua, accepted):
+    """I3 is pinned at 40 uA: the tail must exceed it for the clamps to conduct and stay under twice it for
+    current to fold."""
+    if accepted:
+        assert q11.with_pins(spec, [], tail_ua).tail == pytest.approx(tail_ua * 1e-6)
+    else:
+        with pytest.raises(q11.Q11Error, match="between I3 and twice I3"):
+            q11.with_pins(spec, [], tail_ua)
+
+
+def test_a_pin_without_sizing_fails_the_command(made_tables, capsys):
+    assert q11.main(["--pin", "Q5.gm_id=8", "--lut", str(made_tables)]) == 1
+    assert "need --size" in capsys.readouterr().err
+
+
+def test_the_cascodes_at_gm_id_8_sized_and_patched(made_tables, capsys):
+    """The targets of attempt 1, given as a pin: the cascodes' VSG grows more under the patch, so Q3 leaves
+    saturation and the gain falls under 60 dB at ss and 125 C."""
+    assert q11.main(["--size", "--pin", "Q5.gm_id=8", "--spec", str(ROOT / "specs" / "fc_ota.toml"),
+                     "--lut", str(made_tables)]) == 0
+    assert "least gain with Q11 at half width: 56.02 dB at ss and 125 C" in capsys.readouterr().out
