@@ -215,11 +215,15 @@ def test_the_tail_just_inside_and_just_past_its_limits(spec, tail_ua, accepted):
 def test_a_pin_without_sizing_fails_the_command(made_tables, capsys):
     assert q11.main(["--pin", "Q5.gm_id=8", "--lut", str(made_tables)]) == 1
     assert "need --size" in capsys.readouterr().err
+    assert q11.main(["--write", "fc_ota.toml", "--lut", str(made_tables)]) == 1
 
 
-def test_the_cascodes_at_gm_id_8_sized_and_patched(made_tables, capsys):
+def test_the_cascodes_at_gm_id_8_sized_and_patched(made_tables, capsys, tmp_path):
     """The targets of attempt 1, given as a pin: the cascodes' VSG grows more under the patch, so Q3 leaves
-    saturation and the gain falls under 60 dB at ss and 125 C."""
+    saturation and the gain falls under 60 dB at ss and 125 C. The sizing kept is that of attempt 1's design."""
+    kept = tmp_path / "fc_ota.toml"
     assert q11.main(["--size", "--pin", "Q5.gm_id=8", "--spec", str(ROOT / "specs" / "fc_ota.toml"),
-                     "--lut", str(made_tables)]) == 0
+                     "--lut", str(made_tables), "--write", str(kept)]) == 0
     assert "least gain with Q11 at half width: 56.02 dB at ss and 125 C" in capsys.readouterr().out
+    q5 = load_design(kept).device("Q5")
+    assert (q5.w_um, q5.l_um, q5.units) == (8.74, 0.5, 4)

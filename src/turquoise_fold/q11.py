@@ -131,13 +131,19 @@ def with_pins(spec, pins: list, tail_ua: float | None = None):
     return changed
 
 
-def sized(spec, tables: dict):
-    """The design that the sizing makes of the targets, without its prediction check."""
+def sized(spec, tables: dict, keep: Path | None = None):
+    """The design that the sizing makes of the targets, without its prediction check, kept in a file where asked."""
     sizer = Sizer(spec, tables)
     figures = sizer.run(search=False)
+    text = design_text(sizer, figures, "the sizing targets with the pins given",
+                       "python3 -m turquoise_fold.q11 --size")
+    if keep is not None:
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        keep.write_text(text)
+        return load_design(keep)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "fc_ota.toml"
-        path.write_text(design_text(sizer, figures, "the sizing targets", "turquoise_fold.q11 --size"))
+        path.write_text(text)
         return load_design(path)
 
 
@@ -238,10 +244,10 @@ def least_gain(points: dict) -> tuple:
 
 COLUMNS = [("gain_db", "gain dB", "{:7.2f}"), ("i3_ua", "I3 uA", "{:6.1f}"), ("folded_ua", "Q5 uA", "{:6.1f}"),
            ("vsg5_v", "VSG5 V", "{:6.3f}"), ("vsd3_v", "VSD3 V", "{:6.3f}"), ("vdsat3_v", "VDSAT3", "{:6.3f}"),
-           ("room3_mv", "room3 mV", "{:8.1f}"), ("gm_gds3", "gm/gds3", "{:7.1f}"), ("ro_f2_kohm", "ro4||ro2 k", "{:10.1f}"),
-           ("gm6_ro6", "gm6ro6", "{:6.0f}"), ("r_up_mohm", "Rup M", "{:6.2f}"),
-           ("r_down_mohm", "Rdown M", "{:7.2f}"), ("share_f1", "Gm/gm1", "{:6.3f}"), ("vcn_v", "VCN V", "{:6.3f}"),
-           ("room9_mv", "room9 mV", "{:8.1f}"), ("supply_ua", "IDD uA", "{:6.1f}")]
+           ("room3_mv", "room3 mV", "{:8.1f}"), ("gm_gds3", "gm/gds3", "{:7.1f}"),
+           ("ro_f2_kohm", "ro4||ro2 k", "{:10.1f}"), ("gm6_ro6", "gm6ro6", "{:6.0f}"),
+           ("r_up_mohm", "Rup M", "{:6.2f}"), ("r_down_mohm", "Rdown M", "{:7.2f}"), ("share_f1", "Gm/gm1", "{:6.3f}"),
+           ("vcn_v", "VCN V", "{:6.3f}"), ("room9_mv", "room9 mV", "{:8.1f}"), ("supply_ua", "IDD uA", "{:6.1f}")]
 
 
 def table(points: dict) -> str:
@@ -284,14 +290,16 @@ def main(argv=None) -> int:
     parser.add_argument("--pin", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="with --size, a pin added to the targets, such as Q5.gm_id=8")
     parser.add_argument("--tail-ua", type=float, default=None, help="with --size, the tail current in uA")
+    parser.add_argument("--write", type=Path, default=None,
+                        help="with --size, the design file to keep the sizing in, such as for the layout step")
     args = parser.parse_args(argv)
     try:
-        if (args.pin or args.tail_ua is not None) and not args.size:
-            raise Q11Error("--pin and --tail-ua change the targets, so they need --size")
+        if (args.pin or args.tail_ua is not None or args.write) and not args.size:
+            raise Q11Error("--pin, --tail-ua and --write act on a sizing, so they need --size")
         spec = with_pins(load_spec(args.spec), args.pin, args.tail_ua)
         tables = load_tables(args.lut)
         if args.size:
-            design = sized(spec, tables)
+            design = sized(spec, tables, args.write)
             source = f"the sizing of {args.spec}" + "".join(f", {pin}" for pin in args.pin) + (
                 f", a tail of {args.tail_ua:g} uA" if args.tail_ua is not None else "")
         else:
