@@ -25,6 +25,7 @@ from .lut import LutError
 from .families import family_of
 from .size import (DEVICES, ORDER, Sizer, SizingError, design_text, least, load_spec, load_tables, model,
                    supply_current)
+from .size import report as size_report
 
 # The tables' lowest VDS, which Q7 and Q9 must keep
 VDS_FLOOR = 0.1
@@ -131,8 +132,11 @@ def with_pins(spec, pins: list, tail_ua: float | None = None):
     return changed
 
 
-def sized(spec, tables: dict, keep: Path | None = None):
-    """The design that the sizing makes of the targets, without its prediction check, kept in a file where asked."""
+def sized(spec, tables: dict, keep: Path | None = None) -> tuple:
+    """The design that the sizing makes of the targets, without its prediction check, and the sizing's report.
+
+    The design is kept in a file where asked.
+    """
     sizer = Sizer(spec, tables)
     figures = sizer.run(search=False)
     text = design_text(sizer, figures, "the sizing targets with the pins given",
@@ -140,11 +144,11 @@ def sized(spec, tables: dict, keep: Path | None = None):
     if keep is not None:
         keep.parent.mkdir(parents=True, exist_ok=True)
         keep.write_text(text)
-        return load_design(keep)
+        return load_design(keep), size_report(sizer, figures)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "fc_ota.toml"
         path.write_text(text)
-        return load_design(path)
+        return load_design(path), size_report(sizer, figures)
 
 
 def halve_q11(found: TableSolver) -> TableSolver:
@@ -299,7 +303,9 @@ def main(argv=None) -> int:
         spec = with_pins(load_spec(args.spec), args.pin, args.tail_ua)
         tables = load_tables(args.lut)
         if args.size:
-            design = sized(spec, tables, args.write)
+            design, sizing = sized(spec, tables, args.write)
+            print(sizing)
+            print()
             source = f"the sizing of {args.spec}" + "".join(f", {pin}" for pin in args.pin) + (
                 f", a tail of {args.tail_ua:g} uA" if args.tail_ua is not None else "")
         else:
