@@ -21,8 +21,8 @@ import tempfile
 from pathlib import Path
 
 from .design import DesignError, load_design
-from .lut import LutError
 from .families import family_of
+from .lut import LutError
 from .size import (DEVICES, ORDER, Sizer, SizingError, design_text, least, load_spec, load_tables, model,
                    supply_current)
 from .size import report as size_report
@@ -157,7 +157,6 @@ def halve_q11(found: TableSolver) -> TableSolver:
     if q11.units < 2 or q11.units % 2:
         raise Q11Error(f"Q11 has {q11.units} units, which can't be halved in whole units")
     q11.w_um, q11.units = q11.w_um / 2, q11.units // 2
-    found._lines.clear()
     # The operating point's search starts from the mirror's new ratio, twice the design's I3
     found.fold = 2 * found.fold
     return found
