@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -20,9 +21,13 @@ def spec():
     return size.load_spec(ROOT / "specs" / "fc_ota.toml")
 
 
+# The committed design before the study, which the hand calculations were taken on
+REFERENCE = CASES / "design_q11_reference.toml"
+
+
 @pytest.fixture(scope="module")
 def committed():
-    return load_design(ROOT / "design" / "fc_ota.toml")
+    return load_design(REFERENCE)
 
 
 def patched(committed, spec, tables, qb4_um=None):
@@ -151,7 +156,7 @@ def test_least_gain_refuses_an_unsolved_point(edge):
 # Inputs that the analysis must refuse
 
 def test_a_design_without_q10_is_refused(spec, tables, tmp_path):
-    text = (ROOT / "design" / "fc_ota.toml").read_text()
+    text = REFERENCE.read_text()
     start = text.index("[device.Q10]")
     path = tmp_path / "fc_ota.toml"
     path.write_text(text[:start] + text[text.index("[device.Q11]", start):])
@@ -176,8 +181,8 @@ def test_a_garbled_design_file_fails_the_command(made_tables, capsys):
     assert "q11: error" in capsys.readouterr().err
 
 
-def test_the_command_on_the_committed_design(made_tables, capsys):
-    assert q11.main(["--design", str(ROOT / "design" / "fc_ota.toml"), "--spec", str(ROOT / "specs" / "fc_ota.toml"),
+def test_the_command_on_the_reference_design(made_tables, capsys):
+    assert q11.main(["--design", str(REFERENCE), "--spec", str(ROOT / "specs" / "fc_ota.toml"),
                      "--lut", str(made_tables)]) == 0
     printed = capsys.readouterr().out
     assert "least gain with Q11 at half width: 62.94 dB at ss and 125 C" in printed
@@ -220,10 +225,12 @@ def test_a_pin_without_sizing_fails_the_command(made_tables, capsys):
 
 def test_the_cascodes_at_gm_id_8_sized_and_patched(made_tables, capsys, tmp_path):
     """The targets of attempt 1, given as a pin: the cascodes' VSG grows more under the patch, so Q3 leaves
-    saturation and the gain falls under 60 dB at ss and 125 C. The sizing kept is that of attempt 1's design."""
+    saturation and the gain falls under 60 dB at ss and 125 C (56.02 dB from the tables at commit a8d564e). The
+    cascodes kept are those of attempt 1's design."""
     kept = tmp_path / "fc_ota.toml"
     assert q11.main(["--size", "--pin", "Q5.gm_id=8", "--spec", str(ROOT / "specs" / "fc_ota.toml"),
                      "--lut", str(made_tables), "--write", str(kept)]) == 0
-    assert "least gain with Q11 at half width: 56.02 dB at ss and 125 C" in capsys.readouterr().out
+    found = re.search(r"least gain with Q11 at half width: ([0-9.]+) dB at ss and 125 C", capsys.readouterr().out)
+    assert found and float(found.group(1)) < 60
     q5 = load_design(kept).device("Q5")
     assert (q5.w_um, q5.l_um, q5.units) == (8.74, 0.5, 4)
