@@ -39,29 +39,21 @@ XQ4_15 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQ4_16 F2 VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQB5_1 VCN VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XQB5_2 VCN VBP VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
-XQ5_1 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_2 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_3 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_4 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_5 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_6 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_7 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ5_8 MG VCP F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_1 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_2 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_3 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_4 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_5 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_6 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_7 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQ6_8 OUT VCP F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XQB4_1 VCP VCP VDD VDD sg13_hv_pmos w=2.11u l=2u ng=1
+XQ5_1 MG VCP F1 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ5_2 MG VCP F1 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ5_3 MG VCP F1 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ5_4 MG VCP F1 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ6_1 OUT VCP F2 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ6_2 OUT VCP F2 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ6_3 OUT VCP F2 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQ6_4 OUT VCP F2 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XQB4_1 VCP VCP VDD VDD sg13_hv_pmos w=3.52u l=4u ng=1
 XDUMMY_1 VCN VDD VCN VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XDUMMY_2 VDD VDD VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XDUMMY_3 VDD VDD VDD VDD sg13_hv_pmos w=3.185u l=1u ng=1
 XDUMMY_4 VCN VDD VCN VDD sg13_hv_pmos w=3.185u l=1u ng=1
-XDUMMY_5 F1 VDD F1 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XDUMMY_6 F2 VDD F2 VDD sg13_hv_pmos w=3.18u l=0.5u ng=1
-XDUMMY_7 VDD VDD VDD VDD sg13_hv_pmos w=2.11u l=2u ng=1
-XDUMMY_8 VCP VDD VCP VDD sg13_hv_pmos w=2.11u l=2u ng=1
+XDUMMY_5 F1 VDD F1 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XDUMMY_6 F2 VDD F2 VDD sg13_hv_pmos w=2.965u l=0.5u ng=1
+XDUMMY_7 VDD VDD VDD VDD sg13_hv_pmos w=3.52u l=4u ng=1
+XDUMMY_8 VCP VDD VCP VDD sg13_hv_pmos w=3.52u l=4u ng=1
 .ends fc_fold

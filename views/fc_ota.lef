@@ -6,13 +6,13 @@ MACRO fc_ota
   CLASS BLOCK ;
   FOREIGN fc_ota ;
   ORIGIN 2.850 1.980 ;
-  SIZE 54.180 BY 57.730 ;
+  SIZE 54.180 BY 58.920 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 44.250 0.270 45.250 ;
+        RECT -2.850 45.230 0.270 46.230 ;
     END
   END VDD
   PIN VSS
@@ -41,10 +41,10 @@ MACRO fc_ota
   END INN
   PIN OUT
     DIRECTION OUTPUT ;
-    ANTENNADIFFAREA 7.736800 ;
+    ANTENNADIFFAREA 5.156600 ;
     PORT
       LAYER Metal2 ;
-        RECT -2.850 55.470 1.940 55.730 ;
+        RECT -2.850 56.660 1.940 56.920 ;
     END
   END OUT
   PIN IREF
@@ -58,14 +58,14 @@ MACRO fc_ota
   END IREF
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.000 51.060 53.660 ;
+        RECT 0.000 0.000 51.060 54.855 ;
       LAYER Metal1 ;
-        RECT -2.850 -1.980 51.330 55.750 ;
+        RECT -2.850 -1.980 51.330 56.940 ;
       LAYER Metal2 ;
-        RECT 2.150 55.260 51.330 55.750 ;
-        RECT -2.570 45.460 51.330 55.260 ;
-        RECT 0.480 44.040 51.330 45.460 ;
-        RECT -2.570 19.210 51.330 44.040 ;
+        RECT 2.150 56.450 51.330 56.940 ;
+        RECT -2.570 46.440 51.330 56.450 ;
+        RECT 0.480 45.020 51.330 46.440 ;
+        RECT -2.570 19.210 51.330 45.020 ;
         RECT 2.850 18.700 51.330 19.210 ;
         RECT 4.250 18.020 51.330 18.700 ;
         RECT -2.570 9.740 51.330 18.020 ;
@@ -73,7 +73,7 @@ MACRO fc_ota
         RECT -2.570 -1.490 51.330 8.320 ;
         RECT 4.250 -1.980 51.330 -1.490 ;
       LAYER Metal3 ;
-        RECT -2.850 -1.980 51.330 55.750 ;
+        RECT -2.850 -1.980 51.330 56.940 ;
   END
 END fc_ota
 END LIBRARY

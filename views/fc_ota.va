@@ -20,28 +20,28 @@ module fc_ota_va(VDD, VSS, INP, INN, OUT, IREF);
     parameter real vos = 0.0;
     // Capacitance of each input to VSS, and between the inputs, which is mostly the input pair's gate-source
     // capacitances in series through the tail
-    parameter real cin = 4.89097e-14 from [0:inf);
-    parameter real cdiff = 3.86337e-14 from [0:inf);
+    parameter real cin = 4.89272e-14 from [0:inf);
+    parameter real cdiff = 3.95957e-14 from [0:inf);
     // Transconductance and output resistance, which give the DC gain
-    parameter real gm = 0.000339956 from (0:inf);
-    parameter real rout = 2.91586e+07 from (0:inf);
+    parameter real gm = 0.000337042 from (0:inf);
+    parameter real rout = 2.82333e+07 from (0:inf);
     // Output capacitance of the block, beside the load and the inputs' capacitance at INN
-    parameter real cout = 1.48535e-14 from [0:inf);
+    parameter real cout = 4.05332e-15 from [0:inf);
     // Time constant of the non-dominant pole, which sets the phase margin
-    parameter real tau2 = 1.28025e-09 from [0:inf);
+    parameter real tau2 = 1.31377e-09 from [0:inf);
     // Output current at slew, sourced on a rising edge and sunk on a falling one
-    parameter real irise = 4.80713e-05 from (0:inf);
-    parameter real ifall = 4.43077e-05 from (0:inf);
+    parameter real irise = 4.78177e-05 from (0:inf);
+    parameter real ifall = 4.3984e-05 from (0:inf);
     // Output levels where the open-loop gain has fallen to half, and the width of the knee
-    parameter real vhigh = 2.55804;
-    parameter real vlow = 0.643427;
+    parameter real vhigh = 2.49036;
+    parameter real vlow = 0.637988;
     parameter real knee = 0.01 from (0:inf);
     // Distance from each rail over which the output's drive towards it fades, as tanh(distance / vsat), so
     // that the output stops short of the rail whatever the drive
-    parameter real vsat_high = 0.254733 from (0:inf);
-    parameter real vsat_low = 0.346242 from (0:inf);
+    parameter real vsat_high = 0.283526 from (0:inf);
+    parameter real vsat_low = 0.34509 from (0:inf);
     // Supply current from VDD for each ampere into IREF, and the IREF pin's resistance to VSS
-    parameter real kdd = 10.5788 from [0:inf);
+    parameter real kdd = 10.5778 from [0:inf);
     parameter real riref = 81340 from (0:inf);
 
     real vd, drive, iout, vo, over, under;
