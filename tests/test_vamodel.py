@@ -264,3 +264,25 @@ def test_a_garbled_parameter_line_is_refused(line):
         vamodel.read_parameters(f"module m;\n{line}\nendmodule\n")
     with pytest.raises(vamodel.ModelError, match="no parameters"):
         vamodel.read_parameters("module m;\nendmodule\n")
+
+
+# The block's figures through signoff sim, whose exit also counts a figure that misses its row
+
+@pytest.mark.parametrize("printed, exit_code, fits", [(True, 1, True), (True, 0, True), (False, 1, False),
+                                                      (False, 0, False)])
+def test_the_fit_reads_the_printed_figures_whatever_signoffs_exit(tmp_path, monkeypatch, printed, exit_code, fits):
+    def run_signoff(setup, bench, folder, *args, **options):
+        run = folder / "spec" / bench / "tt_cl_2p_temp_27.0"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("ugf_mhz = 24.98\ndc_gain_db = 79.9\npm_deg = 74.1\n" if printed else "")
+        return exit_code
+
+    monkeypatch.setattr(vamodel, "run_signoff", run_signoff)
+    setup = type("Setup", (), {"benches": {"loop": ROOT / "benches" / "loop.sp"}, "config": "signoff/fc_ota.toml"})
+    benches = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"]}
+    if fits:
+        found = vamodel.block_figures(setup, tmp_path, ["tt"], [27.0], 1, benches=benches)
+        assert found[("tt", 27.0)]["ugf_mhz"] == 24.98
+    else:
+        with pytest.raises(vamodel.ModelError, match=f"exited {exit_code}, left no figures"):
+            vamodel.block_figures(setup, tmp_path, ["tt"], [27.0], 1, benches=benches)

@@ -69,14 +69,15 @@ def block_figures(setup, out: Path, corners: list, temps: list, jobs: int, echo=
             raise ModelError(f"{setup.config} has no [[bench]] named {bench}")
         folder = out / bench
         shutil.rmtree(folder, ignore_errors=True)
+        # signoff sim also exits 1 where a figure misses its row, as the loop's UGF into the second load may;
+        # the fit needs the figures, so only a figure that no run printed fails it
         code = run_signoff(setup, bench, folder, corners, temps, jobs=jobs, schematic=False, echo=echo,
                            parameters=used_parameters(setup.benches[bench], parameters or {}))
-        if code != 0:
-            raise ModelError(f"signoff sim of {bench} on the extracted block failed; see {folder}")
         try:
             runs = read_runs(folder / "spec" / bench, names, RUN)
         except SimError as error:
-            raise ModelError(str(error)) from None
+            raise ModelError(f"signoff sim of {bench} on the extracted block, which exited {code}, left no "
+                             f"figures to fit: {error}") from None
         for point, figures in runs.items():
             found.setdefault(point, {}).update(figures)
     return found
