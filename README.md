@@ -161,7 +161,7 @@ device that is the reference of its group.
 |---|---|---|---|
 | input pair | Q1, Q2 | set by the UGF at ss and 125 C and by the offset budget | 1 (pinned) |
 | folding sources and their diode | Q3, Q4, Q11, QB5 | 8 | 1 |
-| PMOS cascodes | Q5, Q6 | 12 | 0.5 |
+| PMOS cascodes | Q5, Q6 | 9 (pinned, so that Q11 at half width drops the gain under 60 dB) | 0.5 |
 | NMOS cascodes | Q7, Q8 | 12 | 1 |
 | mirror | Q9, Q10 | 8 | 2 |
 | tail and bias sinks | QT, QB1, QB2, QB3 | 8 | 2 |

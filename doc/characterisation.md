@@ -385,6 +385,11 @@ Q9/Q10 saturated (design review L1). signoff's faults check confirms that the
 gain row does not catch the patch, which stays on signoff/pending, and the
 headroom report does.
 
+That was the design before the Q11 study (Sizing of fc_ota, The Q11 study). Since its attempt 2, with the
+cascodes Q5/Q6 at a gm/ID of 9, became the design, the full `make` at commit 739b9d7 gives on the patched
+RC-extracted block 58.17 dB at ss and 125 C and 58.17 to 61.99 dB over the 15 points, 7 of them under 60 dB,
+and signoff's faults check catches q11_half_width by the gain row as the specification asks.
+
 ## Clamp study
 
 `turquoise-fold sim ota --study clamps` runs the clamps bench, the slew step of

@@ -552,6 +552,12 @@ design 25.17 MHz in `turquoise-fold views ota` at commit f56378c.
 
 Attempt 2 drops the gain to 58.09 dB at ss and 125 C, 1.9 dB under the limit and four times the analysis's
 largest error on it, at a cost of 0.50 dB of gain at rest and 0.45 deg of phase margin, and its whole `signoff
-run` passed but for the pending row that it asks to remove. We propose attempt 2 as the design. Until it is
-made the design, the committed design stays and fc_ota:faults:q11_half_width stays listed, and the change that
-makes it the design removes that row. The bias that lets VCN follow I3 is unchanged in every attempt.
+run` passed but for the pending row that it asks to remove. Attempt 2 became the design at commit 739b9d7,
+whose change removed that row, with `[device.Q5] gm_id = 9.0` in specs/fc_ota.toml. It was sized there again
+by the sizing of that commit, which reads the UGF and the phase margin from one transfer function, and drawn
+with fc_bias in four rows; the widths equal the attempt's. The full `make` of that commit judged the
+RC-extracted block: the DC gain 79.04 dB, the UGF 37.12 MHz, the phase margin 68.58 deg, the supply current
+117.04 uA and the slew rates 42.71 and 39.87 V/us at their worst points, and with the patch 58.17 dB at ss and
+125 C, 7 of the 15 points under 60 dB, so its faults check caught q11_half_width. The offset sigma of its
+40 samples came to 2.013 mV against the goal of 2 mV, a draw of the renumbered extracted devices, which
+signoff/pending lists. The bias that lets VCN follow I3 is unchanged in every attempt.
