@@ -306,7 +306,7 @@ def test_a_measure_that_finds_nothing_voids_the_run(tmp_path, monkeypatch, capsy
 
 def test_clamps_conduct_at_tt(at_root, tmp_path):
     """Design review R3: on the rising step Q12 holds F1 up against the run without the clamps."""
-    from turquoise_fold import study
+    from turquoise_fold.blocks.fc_ota import study
     found = study.clamps(load_setup(CONFIG), ROOT / "design" / "fc_ota.toml", ["tt"], [27.0], tmp_path / "clamps", 1,
                          echo=lambda line: None)
     point = ("tt", 27.0)

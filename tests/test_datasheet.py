@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT
 
-from turquoise_fold import datasheet
+from turquoise_fold.blocks.fc_ota import datasheet
 from turquoise_fold.sim import load_setup
 
 SHEET = ROOT / "doc" / "datasheet.md"

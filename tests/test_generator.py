@@ -11,13 +11,16 @@ import klayout.db as db
 import pytest
 
 from turquoise_fold import views
+from turquoise_fold.blocks.fc_ota import top
+from turquoise_fold.blocks.fc_ota.cells import CELLS, PORTS
+from turquoise_fold.blocks.fc_ota.floorplan import ALIGN, CELL_GAP, STACK, TIERS, floorplan, gap_heights
 from turquoise_fold.checks.nets import Nets, facing_runs
 from turquoise_fold.design import load_design
 from turquoise_fold.families import FamilyError, four_rows
 from turquoise_fold.kit import get_kit
-from turquoise_fold.layout import rules, top
-from turquoise_fold.layout.cells import (ALIGN, CELL_GAP, CELLS, PORTS, STACK, TIERS, _stack, array_order,
-                                         family_rows, floorplan, gap_heights, single_row, trunks)
+from turquoise_fold.layout import rules
+from turquoise_fold.layout.arrays import array_order, family_rows, single_row, trunks
+from turquoise_fold.layout.arrays import stack as _stack
 from turquoise_fold.layout.geometry import Cell, LayoutError, draw_ring, draw_trunks, route, via
 from turquoise_fold.layout.magic import cell_tcl
 
@@ -403,7 +406,7 @@ def test_a_gap_that_cannot_hold_its_stubs_is_refused(design, monkeypatch):
     """The floorplan sizes the gaps from cells.EXITS, so a stub added after it was made has no room."""
     heights = gap_heights()
     monkeypatch.setattr(top, "EXITS", top.EXITS + [("fc_mirror", "S7", "up", "pin")])
-    monkeypatch.setattr("turquoise_fold.layout.cells.gap_heights", lambda: heights)
+    monkeypatch.setattr("turquoise_fold.blocks.fc_ota.floorplan.gap_heights", lambda: heights)
     with pytest.raises(LayoutError, match="gap below fc_fold, fc_clamp can't hold"):
         top.fc_ota(design)
 

@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES
 
 from turquoise_fold.design import load_design
-from turquoise_fold.layout.cells import CELLS
+from turquoise_fold.blocks.fc_ota.cells import CELLS
 from turquoise_fold.layout.geometry import Cell, Finger, Island, LayoutError, RowSpec, draw_row
 
 MATCHED = {"fc_pair": [("Q1", "Q2")], "fc_mirror": [("Q7", "Q8"), ("Q9", "Q10")]}

@@ -5,7 +5,9 @@ import re
 
 import pytest
 
-from turquoise_fold import netlist, ngspice, predict, sim, size
+from turquoise_fold import ngspice, operating, sim
+from turquoise_fold.blocks.fc_ota import check as predict
+from turquoise_fold.blocks.fc_ota import netlist, predictions, size
 from turquoise_fold.design import CONDITIONS, load_design
 from turquoise_fold.kit import get_kit
 
@@ -133,7 +135,7 @@ class Step:
         return ("ff", -40.0), 2 * self.fold + self.rest
 
     def bias(self, condition):
-        return size.Bias(*condition, states={"Q3": {"id": self.fold}})
+        return operating.Bias(*condition, states={"Q3": {"id": self.fold}})
 
     def output_capacitance(self, bias):
         return 50e-15
@@ -292,7 +294,7 @@ def test_noise_groups_against_the_operating_point_by_hand(committed, tmp_path):
     assert op["ef_Q3"] == pytest.approx(1.152) and op["ef_Q1"] == pytest.approx(1.0)
     predicted = figures["noise"]["typ_27"]
     total = (predicted["vn_10k_nv"] * 1e-9) ** 2
-    for group, name in size.NOISE_GROUPS.items():
+    for group, name in predictions.NOISE_GROUPS.items():
         assert predicted[f"share_{group}_pct"] / 100 * total == pytest.approx(by_hand[name], rel=0.10), group
 
 

@@ -7,8 +7,10 @@ from collections import Counter
 import pytest
 
 from turquoise_fold.design import load_design
-from turquoise_fold.layout.cells import PLANS, dummies
-from turquoise_fold.size import NODE_DUMMIES, Loop, SizingError, crossing, named_load
+from turquoise_fold.blocks.fc_ota.cells import PLANS, dummies
+from turquoise_fold.blocks.fc_ota.predictions import NODE_DUMMIES, Loop, crossing
+from turquoise_fold.blocks.fc_ota.size import named_load
+from turquoise_fold.operating import SizingError
 
 from conftest import ROOT
 

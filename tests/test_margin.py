@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from turquoise_fold import margin
+from turquoise_fold.blocks.fc_ota import margin
 from turquoise_fold.kit import get_kit
 from turquoise_fold.layout.geometry import Cell, Label, route
 from turquoise_fold.layout.magic import cell_tcl

@@ -2,7 +2,7 @@ import re
 
 from turquoise_fold.cli import main
 from turquoise_fold.design import load_design
-from turquoise_fold.netlist import render
+from turquoise_fold.blocks.fc_ota.netlist import render
 
 
 def test_one_instance_per_unit(design_file):
@@ -41,8 +41,8 @@ def test_clamps_can_be_left_out(design_file):
 
 
 def test_every_family_sits_in_one_cell(design_file):
-    from turquoise_fold.families import FAMILIES
-    from turquoise_fold.netlist import CELLS
+    from turquoise_fold.blocks.fc_ota.devices import FAMILIES
+    from turquoise_fold.blocks.fc_ota.netlist import CELLS
     for members in FAMILIES.values():
         homes = {cell for cell, names in CELLS.items() for name in members if name in names}
         assert len(homes) == 1, members

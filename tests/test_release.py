@@ -11,7 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from turquoise_fold import cli, predict, size, tomlfile
+from turquoise_fold import cli, tomlfile
+from turquoise_fold.blocks.fc_ota import check as predict
+from turquoise_fold.blocks.fc_ota import size
 from turquoise_fold.cli import main, parser
 from turquoise_fold.sim import read_values
 

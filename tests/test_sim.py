@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from turquoise_fold import ngspice, sim
-from turquoise_fold.checks.cross import slew_rows, ugf_rows
+from turquoise_fold.blocks.fc_ota.cross import slew_rows, ugf_rows
+from turquoise_fold.blocks.fc_ota.headroom import LIMITS, NAMES, check_headroom
 from turquoise_fold.checks.gds import CheckError
-from turquoise_fold.checks.headroom import LIMITS, NAMES, check_headroom
 from turquoise_fold.cli import main
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
@@ -266,7 +266,7 @@ def test_values_and_runs_at_another_supply(tmp_path):
 
 
 def test_crossing_table_marks_a_miss():
-    from turquoise_fold import study
+    from turquoise_fold.blocks.fc_ota import study
     values = [Value("dc_gain", corner, temp, 59.0 if corner == "ff" else 70.0, "dB", "schematic",
                     vdd if vdd != 3.3 else None) for corner, temp, vdd in study.CROSSINGS]
     table = study.crossing_table([GAIN], values)

@@ -7,10 +7,14 @@ from turquoise_fold import predict
 from turquoise_fold.cli import _capacitance, main
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
-from turquoise_fold.predict import Row, compare, parse_figures
-from turquoise_fold.families import FAMILIES, FamilyError, centrable_counts, centred_pairs
-from turquoise_fold.size import (DEVICES, Bias, Device, SizingError, check_drawable, greatest, headrooms, least,
-                                 least_room, load_spec)
+from turquoise_fold.predict import Row, parse_figures
+from turquoise_fold.blocks.fc_ota.check import compare
+from turquoise_fold.blocks.fc_ota.devices import DEVICES, FAMILIES
+from turquoise_fold.blocks.fc_ota.network import headrooms
+from turquoise_fold.blocks.fc_ota.size import check_drawable
+from turquoise_fold.blocks.fc_ota.spec import load_spec
+from turquoise_fold.families import FamilyError, centrable_counts, centred_pairs
+from turquoise_fold.operating import Bias, Device, SizingError, greatest, least, least_room
 
 from conftest import CASES, ROOT
 
@@ -162,7 +166,7 @@ def test_load_capacitance():
 
 
 def test_a_loop_that_does_not_settle_is_an_error():
-    from turquoise_fold.size import settle
+    from turquoise_fold.operating import settle
     assert settle(lambda x: 0.5 * x + 1.0, 0.0, "a test loop", ("typ", 27.0)) == pytest.approx(2.0, abs=1e-5)
     with pytest.raises(SizingError, match="a test loop did not settle at typ and 27 C"):
         settle(lambda x: 2.0 * x + 1.0, 0.0, "a test loop", ("typ", 27.0), damping=1.0)

@@ -5,7 +5,8 @@ import pytest
 
 from conftest import CASES, ROOT
 
-from turquoise_fold import ngspice, vamodel
+from turquoise_fold import ngspice
+from turquoise_fold.blocks.fc_ota import vamodel
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
 from turquoise_fold.predict import bench_deck, parse_figures

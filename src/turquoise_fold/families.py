@@ -1,38 +1,11 @@
-"""Mirror families and matched devices, and the unit counts that a common centroid allows."""
+"""Common-centroid patterns of matched devices, and the unit counts that they allow."""
 
 import math
 from fractions import Fraction
 
-# Each family is one array, its reference first; every member takes the reference's model, L and unit width.
-FAMILIES = {
-    "VBP": ("Q11", "Q3", "Q4", "QB5"),
-    "VBN": ("QB1", "QB2", "QB3", "QT"),
-    "cascode": ("Q7", "Q8"),
-    "mirror": ("Q9", "Q10"),
-    "p_cascode": ("Q5", "Q6"),
-}
-
-# The pair is drawn in two cross-coupled rows, and the clamps as single fingers on either side of VBP.
-PAIR = ("Q1", "Q2")
-CLAMPS = ("Q12", "Q13")
-MATCHED = {**FAMILIES, "pair": PAIR, "clamp": CLAMPS}
-
 
 class FamilyError(ValueError):
     pass
-
-
-def family_of(name: str) -> tuple | None:
-    """The matched group that a device belongs to, if any."""
-    for members in MATCHED.values():
-        if name in members:
-            return members
-    return None
-
-
-def reference_of(name: str) -> str:
-    members = family_of(name)
-    return members[0] if members else name
 
 
 def describe(members: tuple) -> str:

@@ -558,21 +558,25 @@ def simulate(setup: Setup, benches: list, corners: list | None, temps: list | No
     return values, failed
 
 
-def main(args) -> int:
-    from .netlist import CELLS, CELLS_FOLDER, render_cells
+def prepare(args, netlist) -> tuple:
+    """The configuration, the block's netlists rendered from the design, the extracted netlist where asked, and the
+    corners and temperatures of the command line; netlist is the block's netlist module."""
     setup = load_setup(args.config)
     if args.mc is not None and (args.mc < 0 or args.mc == 1):
         raise SimError(f"--mc takes 0, which leaves the rows with samples out, or 2 or more samples, not {args.mc}")
-    render_cells(args.design, args.kit)
-    require_netlists(CELLS_FOLDER, list(CELLS))
+    netlist.render_cells(args.design, args.kit)
+    require_netlists(netlist.CELLS_FOLDER, list(netlist.CELLS))
     if args.post_layout:
         extract(args.config, args.design)
     if args.out is None:
         args.out = Path("build/sim_post" if args.post_layout else "build/sim")
     corners = None if args.corners == "all" else parse_list(args.corners, "--corners", setup.corners)
     temps = None if args.temps == "all" else [float(t) for t in parse_list(args.temps, "--temps")]
-    if args.study:
-        return study(args, setup, corners or setup.corners, temps or setup.temps)
+    return setup, corners, temps
+
+
+def main(args, setup: Setup, corners: list | None, temps: list | None) -> int:
+    """The benches of the rows, or those that --bench names, and the table of their worst points."""
     if args.bench == "all":
         benches = [bench for bench in setup.benches if any(row.bench == bench for row in setup.rows)]
     else:
@@ -602,21 +606,3 @@ def main(args) -> int:
     if crashed:
         print(f"simulations failed in {', '.join(crashed)}; see {args.out}", file=sys.stderr)
     return exit_code(verdicts, failed)
-
-
-def study(args, setup: Setup, corners: list, temps: list) -> int:
-    from . import study as studies
-    if args.post_layout:
-        raise SimError("the studies run on the schematic only")
-    out = args.out / "study" / args.study
-    if args.study == "clamps":
-        found = studies.clamps(setup, args.design, corners, temps, out, args.jobs)
-        print()
-        print("The slew step with and without the clamps Q12/Q13, on the schematic")
-        print(studies.clamp_table(found))
-    else:
-        values = studies.crossings(setup, out, args.jobs)
-        print()
-        print("The loop and slew rows at the crossings, on the schematic")
-        print(studies.crossing_table(setup.rows, values))
-    return 0

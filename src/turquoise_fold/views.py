@@ -1,21 +1,13 @@
-"""The block's views for its users: an xschem symbol, a LEF abstract and the schematic netlist they point to."""
+"""A block's views for its users: an xschem symbol, a LEF abstract and the schematic netlist they point to."""
 
 import re
 import subprocess
 from pathlib import Path
 
-from .layout.top import PINS
-
+# The block whose views are written when a caller names none
 CELL = "fc_ota"
 COMMAND = "turquoise-fold views ota"
 
-# Where each pin leaves the symbol's triangle, in xschem units with y downwards, and its direction
-PLACES = {
-    "INP": (-80, -30, "in"), "INN": (-80, 30, "in"), "OUT": (80, 0, "out"),
-    "VDD": (-20, -80, "inout"), "IREF": (20, -80, "in"), "VSS": (0, 80, "inout"),
-}
-# The end of each pin's lead on the triangle's edge
-LEADS = {"INP": (-60, -30), "INN": (-60, 30), "OUT": (60, 0), "VDD": (-20, -40), "IREF": (20, -20), "VSS": (0, 30)}
 LEF_DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 
 # The level above routes over the block on Metal4 and up; Metal1 to Metal3 are the block's own
@@ -28,31 +20,35 @@ class ViewError(ValueError):
     pass
 
 
-def subckt_ports(text: str, cell: str = CELL) -> list:
-    """The port order of a cell's .subckt line."""
+def subckt_ports(text: str, cell: str = CELL, pins: list | None = None) -> list:
+    """The port order of a cell's .subckt line, which must hold the block's pins where they are given."""
     found = [line.split()[2:] for line in text.splitlines()
              if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == cell]
     if len(found) != 1:
         raise ViewError(f"{len(found)} .subckt lines of {cell}, not one")
     ports = [port for port in found[0] if "=" not in port]
-    if sorted(ports) != sorted(PINS):
-        raise ViewError(f"the .subckt of {cell} has the ports {' '.join(ports)}, not the block's {' '.join(PINS)}")
+    if pins is not None and sorted(ports) != sorted(pins):
+        raise ViewError(f"the .subckt of {cell} has the ports {' '.join(ports)}, not the block's {' '.join(pins)}")
     return ports
 
 
-def symbol(ports: list, source: str) -> str:
-    """An xschem symbol of type subcircuit whose format string gives the pins in the .subckt's order."""
+def symbol(ports: list, source: str, places: dict, leads: dict, cell: str = CELL, command: str = COMMAND) -> str:
+    """An xschem symbol of type subcircuit whose format string gives the pins in the .subckt's order.
+
+    places holds where each pin leaves the symbol's triangle, in xschem units with y downwards, and its direction;
+    leads holds the end of each pin's lead on the triangle's edge.
+    """
     pins = " ".join(f"@@{port}" for port in ports)
     lines = [
         "v {xschem version=3.4.7 file_version=1.2",
-        f"* {CELL}, written by {COMMAND} from {source}",
+        f"* {cell}, written by {command} from {source}",
         "}",
         "G {}",
         "K {type=subcircuit",
         f'format="@name {pins} @model"',
-        f'template="name=x1 model={CELL}"',
+        f'template="name=x1 model={cell}"',
         # xschem finds the netlist beside the symbol on its library path and writes its whole path
-        f'spice_sym_def="tcleval(.include [abs_sym_path {CELL}.spice])"',
+        f'spice_sym_def="tcleval(.include [abs_sym_path {cell}.spice])"',
         "}",
         "V {}",
         "S {}",
@@ -62,10 +58,10 @@ def symbol(ports: list, source: str) -> str:
         "L 4 -60 60 60 0 {}",
     ]
     for port in ports:
-        (x, y, _), (end_x, end_y) = PLACES[port], LEADS[port]
+        (x, y, _), (end_x, end_y) = places[port], leads[port]
         lines.append(f"L 7 {x} {y} {end_x} {end_y} {{}}")
     for port in ports:
-        x, y, direction = PLACES[port]
+        x, y, direction = places[port]
         lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={port} dir={direction}}}")
     lines += [
         "T {+} -55 -37.5 0 0 0.2 0.2 {}",
@@ -74,14 +70,14 @@ def symbol(ports: list, source: str) -> str:
         "T {@name} 25 -45 0 0 0.2 0.2 {}",
     ]
     for port in ports:
-        x, y, _ = PLACES[port]
+        x, y, _ = places[port]
         lines.append(f"T {{{port}}} {x + 4} {y - 14} 0 0 0.12 0.12 {{}}")
     return "\n".join(lines) + "\n"
 
 
-def netlist_view(cells: dict, source: str) -> str:
+def netlist_view(cells: dict, source: str, cell: str = CELL, command: str = COMMAND) -> str:
     """The block's schematic netlist, its six cells in one file, for the symbol's .include."""
-    head = f"* {CELL}, written by {COMMAND} from {source}: the schematic netlists of its cells\n"
+    head = f"* {cell}, written by {command} from {source}: the schematic netlists of its cells\n"
     return head + "\n".join(cells[name].rstrip("\n") + "\n" for name in cells)
 
 
@@ -112,7 +108,7 @@ def gds_outline(gds: Path) -> tuple:
     return tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
 
 
-def lef_script(gds: Path, out: Path, outline: tuple) -> str:
+def lef_script(gds: Path, out: Path, outline: tuple, cell: str = CELL, command: str = COMMAND) -> str:
     """Magic Tcl that writes the LEF of the top cell with Metal1 to Metal3 blocked over the whole cell.
 
     Magic's -hide writes one obstruction a layer over the extent of that layer's shapes, with the pins cut
@@ -123,10 +119,10 @@ def lef_script(gds: Path, out: Path, outline: tuple) -> str:
     """
     x1, y1, x2, y2 = outline
     return "\n".join([
-        f"# The LEF of {CELL}, written by {COMMAND}",
+        f"# The LEF of {cell}, written by {command}",
         "gds readonly false",
         f"gds read {gds}",
-        f"load {CELL}",
+        f"load {cell}",
         f"box values {x1:g}um {y1:g}um {x2:g}um {y2:g}um",
         "lassign [box values] x1 y1 x2 y2",
         "tech unlock obsm1",
@@ -141,12 +137,12 @@ def lef_script(gds: Path, out: Path, outline: tuple) -> str:
     ]) + "\n"
 
 
-def finish_lef(text: str, source: str, directions: dict) -> str:
+def finish_lef(text: str, source: str, directions: dict, cell: str = CELL, command: str = COMMAND) -> str:
     """Magic's LEF with a first line that names its writer and a direction for each pin.
 
     Magic writes NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and OpenROAD warns about, so it is dropped.
     """
-    lines = [f"# {CELL}, written by {COMMAND} with Magic's lef write from {source}"]
+    lines = [f"# {cell}, written by {command} with Magic's lef write from {source}"]
     named = set()
     for line in text.splitlines():
         if line.strip() == "NOWIREEXTENSIONATPIN ON ;":
@@ -215,12 +211,12 @@ def read_lef(text: str) -> dict:
     return found
 
 
-def lef_problems(text: str, ports: list) -> list:
+def lef_problems(text: str, ports: list, cell: str = CELL) -> list:
     """What keeps a LEF from serving the level above: an empty list passes."""
     lef = read_lef(text)
     problems = []
-    if lef["name"] != CELL:
-        problems.append(f"the macro is {lef['name']}, not {CELL}")
+    if lef["name"] != cell:
+        problems.append(f"the macro is {lef['name']}, not {cell}")
     if lef["class"] != "BLOCK":
         problems.append(f"the macro is of CLASS {lef['class']}, not BLOCK")
     if sorted(lef["pins"]) != sorted(ports):
@@ -258,12 +254,13 @@ def outline_problems(text: str, outline: tuple) -> list:
     return problems
 
 
-def magic_lef(gds: Path, out: Path, magicrc: Path, timeout: int = 600) -> str:
+def magic_lef(gds: Path, out: Path, magicrc: Path, timeout: int = 600, cell: str = CELL,
+              command: str = COMMAND) -> str:
     """Run Magic's lef write on a GDS and return the raw LEF."""
     out.parent.mkdir(parents=True, exist_ok=True)
     raw, script, log = (out.parent / f"lef_write.{suffix}" for suffix in ("lef", "tcl", "log"))
     raw.unlink(missing_ok=True)
-    script.write_text(lef_script(gds.resolve(), raw.resolve(), gds_outline(gds)))
+    script.write_text(lef_script(gds.resolve(), raw.resolve(), gds_outline(gds), cell, command))
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
                               cwd=out.parent, capture_output=True, text=True, timeout=timeout)

@@ -9,10 +9,12 @@ from pathlib import Path
 
 import jinja2
 
-from . import ngspice, tomlfile
-from .kit import Kit
-from .predict import bench_deck, parse_figures
-from .sim import SimError, read_runs, run_signoff, used_parameters
+from ... import ngspice, tomlfile
+from ...design import CONDITIONS, load_design
+from ...kit import Kit, get_kit
+from ...predict import bench_deck, parse_figures
+from ...sim import SimError, load_setup, read_runs, run_signoff, used_parameters
+from .. import BlockError
 
 # The figures that the model is made from and judged on, by the bench that prints them
 BENCHES = {"loop": ["dc_gain_db", "ugf_mhz", "pm_deg"], "slew": ["rise_vus", "fall_vus"], "supply": ["idd_ua"],
@@ -56,7 +58,7 @@ NMODEL VDD VSS INP INN OUT IREF fc_ota_model
 """
 
 
-class ModelError(ValueError):
+class ModelError(BlockError):
     pass
 
 
@@ -159,7 +161,7 @@ def fit(nominal: dict, second: dict, load: float, second_load: float, iref: floa
 
 
 def render(parameters: dict, command: str, source: str, load_pf: float, iref_ua: float) -> str:
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("turquoise_fold", "templates"),
+    environment = jinja2.Environment(loader=jinja2.PackageLoader(__package__, "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     shown = {name: f"{value:.6g}" for name, value in parameters.items()}
     return environment.get_template("fc_ota.va.j2").render(command=command, source=source, cl_pf=f"{load_pf:g}",
@@ -294,3 +296,68 @@ def compare(block: dict, model: dict) -> list:
 def table(rows: list) -> str:
     head = f"{'figure':<12}{'block':>12}{'model':>12}{'error':>14}{'allowed':>10}"
     return "\n".join([head] + [row.line() for row in rows])
+
+
+def fitted(config: Path, design_path: Path, kit: str, gds: Path, out: Path, jobs: int, command: str) -> str:
+    """The model's text, its parameters fitted to signoff sim runs of the extracted block at FIT_POINT."""
+    design = load_design(design_path, kit)
+    conditions = design.bench_parameters() if design.conditions != CONDITIONS else {}
+    corner, temp = FIT_POINT
+    runs = out / "runs"
+    print(f"the model's figures of the extracted block at {corner} and {temp:g} C, through signoff sim", flush=True)
+    setup = load_setup(config)
+    nominal = block_figures(setup, runs / "nominal", [corner], [temp], jobs, figures_line, conditions)
+    second = block_figures(setup, runs / "second_load", [corner], [temp], jobs, figures_line,
+                           dict(conditions, cl=SECOND_LOAD), benches={"loop": BENCHES["loop"]})
+    load_pf, iref_ua = design.conditions["cl_pf"], design.conditions["iref_ua"]
+    parameters = fit(nominal[(corner, temp)], second[(corner, temp)], load_pf * 1e-12, ngspice.number(SECOND_LOAD),
+                     iref_ua * 1e-6, reference_voltage(design_path))
+    return render(parameters, command, f"{design_path} and {gds}", load_pf, iref_ua)
+
+
+def figures_line(line: str) -> None:
+    """signoff sim's line of a run's figures; its verdicts on rows don't apply to the model's runs."""
+    if not line.strip().startswith(("row ", "Not a sign-off")):
+        print(line)
+
+
+def check(model: Path, config: Path, design_path: Path, kit: str, out: Path, jobs: int) -> None:
+    """The committed model in the benches against the extracted block, as a user would run it; prints its figures
+    and raises ModelError on a miss."""
+    setup = load_setup(config)
+
+    # The committed model against the fit that views ota made from this layout's extraction
+    built = Path("build/views") / model.name
+    if not built.is_file():
+        raise ModelError(f"no fresh fit at {built}; run make views first")
+    drift = parameter_drift(read_parameters(model.read_text()), read_parameters(built.read_text()))
+    print(f"{model} against the fresh fit {built}, each parameter within {REBUILT_TOLERANCE:.0%}")
+    for name, old, new, share, within in drift:
+        print(f"  {name:<10}{old:>14.6g}{new:>14.6g}{share:>10.3%}  {'within' if within else 'OUTSIDE'}")
+    moved = [name for name, *_, within in drift if not within]
+    if moved:
+        raise ModelError(f"the committed model lies more than {REBUILT_TOLERANCE:.0%} from a fresh "
+                         f"fit on {', '.join(moved)}; make update takes the fresh one")
+
+    osdi = compile_model(model, out / "fc_ota.osdi")
+    points = [FIT_POINT] + OTHER_POINTS
+    design = load_design(design_path, kit)
+    conditions = design.bench_parameters() if design.conditions != CONDITIONS else {}
+    print(f"the extracted block at {', '.join(f'{c} and {t:g} C' for c, t in points)}, through signoff sim",
+          flush=True)
+    block = {}
+    for point in points:
+        block.update(block_figures(setup, out / "block" / f"{point[0]}_{point[1]:g}", [point[0]], [point[1]], jobs,
+                                   lambda line: None, conditions))
+    corner, temp = FIT_POINT
+    figures = model_figures(osdi, Path("benches"), out / "model", get_kit(kit), temp)
+    print(f"{model} against the extracted block at {corner} and {temp:g} C")
+    rows = compare(block[FIT_POINT], figures)
+    print(table(rows))
+    for point in OTHER_POINTS:
+        print(f"\nthe same model against the block at {point[0]} and {point[1]:g} C, as figures only")
+        print(table(compare(block[point], figures)).replace("MISSED", "outside"))
+    missed = [row.name for row in rows if not row.met]
+    if missed:
+        raise ModelError(f"the model misses the block at {corner} and {temp:g} C on {', '.join(missed)}")
+    print(f"CHECK PASS: the model meets the block on all {len(rows)} figures at {corner} and {temp:g} C")

@@ -2,8 +2,12 @@
 and the UGF against the time constant of the buffer's small-step response."""
 
 import math
+from pathlib import Path
 
-from .gds import CheckError, Result
+from ...checks.gds import CheckError, Result
+from ...design import Design
+from ...sim import Setup, read_values, run_signoff, worst
+from .spec import load_spec
 
 # In this buffer both edges are limited by I3, which is 0.8 of the tail current
 SLEW_RATIO = (0.6, 1.0)
@@ -61,3 +65,40 @@ def ugf_rows(points: dict, ugf: dict, tau: dict) -> Result:
         else:
             result.lines.append(line)
     return result
+
+
+def check(setup: Setup, runs, design: Design, spec: Path, out: Path, corners: list, temps: list, jobs: int) -> list:
+    """Both cross-checks at tt and 27 C and at the worst points of the ugf and slew rows, in the load of the sizing
+    targets; runs(bench, names, out, corners, temps) reads a bench that feeds no row, run by run."""
+    load_f = load_spec(spec).cl
+
+    # The rows' worst points come from the loop and slew benches at every point
+    values = []
+    for bench in ("loop", "slew"):
+        if run_signoff(setup, bench, out / bench, corners, temps, jobs=jobs) != 0:
+            raise CheckError(f"the runs of the {bench} bench failed; see {out / bench}")
+        values += read_values(out / bench / "spec" / "values.csv")
+    rows = {row.name: row for row in setup.rows}
+    points = {("tt", 27.0)}
+    for name in ("ugf", "slew_rise", "slew_fall"):
+        found = worst(rows[name], values)
+        if found is None:
+            raise CheckError(f"the {name} row has no values")
+        points.add((found.corner, found.temp))
+
+    def at(row, point):
+        found = [v.value for v in values if v.row == row and (v.corner, v.temp) == point]
+        if len(found) != 1:
+            raise CheckError(f"the {row} row has {len(found)} values at {point[0]} {point[1]:g} C")
+        return found[0]
+
+    needed_corners = sorted({corner for corner, _ in points})
+    needed_temps = sorted({temp for _, temp in points})
+    operating = runs("operating_point", ["ids_q3", "ids_qt"], out / "operating_point", needed_corners, needed_temps)
+    step = runs("step", ["tau_ns"], out / "step", needed_corners, needed_temps)
+    points = sorted(points)
+    currents = {p: {"i3": abs(operating[p]["ids_q3"]) * design.device("Q3").units,
+                    "tail": abs(operating[p]["ids_qt"]) * design.device("QT").units} for p in points}
+    slew = {p: {"rise_vus": at("slew_rise", p), "fall_vus": at("slew_fall", p)} for p in points}
+    return [slew_rows(points, slew, currents, load_f),
+            ugf_rows(points, {p: at("ugf", p) for p in points}, {p: step[p]["tau_ns"] for p in points})]

@@ -2,10 +2,18 @@
 
 import math
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from ... import ngspice, sim
+from ...checks.gds import CheckError
+from ...design import load_design
+from ...layout.arrays import trunks
+from . import netlist
+from .cells import CELLS, PORTS
+from .floorplan import floorplan
 
 # Loss of phase margin at ff and -40 C for each fF added on the schematic (design review L4)
 SENSITIVITY = {"F1": 0.061, "F2": 0.061, "MG": 0.038, "F1-F2": 0.12}
@@ -165,3 +173,76 @@ def verdict(estimate_deg: float) -> bool:
     if not math.isfinite(estimate_deg):
         raise MarginError(f"the estimate {estimate_deg} is not a number")
     return estimate_deg >= GOAL_DEG
+
+
+def check(config: Path, design_path: Path, kit: str, out: Path) -> None:
+    """The estimate at ff and -40 C from the drawn cells and the floorplan's routes, held against the loop bench with
+    the same capacitance added and against the goal; prints its figures and raises CheckError on a miss."""
+    setup = sim.load_setup(config)
+
+    # Wiring of the drawn cells, from signoff's extraction
+    done = subprocess.run(["signoff", "extract", str(config)] + list(CELLS), capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CheckError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    try:
+        capacitance = wiring({cell: Path("build/extracted") / f"{cell}.spice" for cell in CELLS},
+                             {cell: PORTS[cell] for cell in CELLS})
+    except MarginError as error:
+        raise CheckError(str(error)) from None
+
+    # Routes of the first floorplan, trunk to trunk
+    design = load_design(design_path, kit)
+    cells = {name: CELLS[name](design) for name in CELLS}
+    ends = {(name, net): span for name, cell in cells.items() for net, span in trunks(cell).items()}
+    routing = routes(floorplan(cells), ends)
+
+    def loop_pm(schematics, folder) -> float:
+        shutil.rmtree(folder, ignore_errors=True)
+        code = sim.run_signoff(setup, "loop", folder, [CORNER[0]], [CORNER[1]], jobs=1,
+                               schematics=schematics, echo=lambda line: None)
+        values = [v for v in sim.read_values(folder / "spec" / "values.csv") if v.row == "phase_margin"]
+        if code != 0 or len(values) != 1:
+            raise CheckError(f"the loop bench failed at ff and -40 C; see {folder}")
+        return values[0].value
+
+    schematic = loop_pm(None, out / "schematic")
+
+    # This design's own sensitivities, 10 fF on one term at a time, which the estimate uses
+    probes = {"F1": ("F1", "VSS"), "F2": ("F2", "VSS"), "MG": ("MG", "VSS"), "F1-F2": ("F1", "F2")}
+    measured = {}
+    for term, (first, second) in probes.items():
+        name = f"probe_{term.replace('-', '')}"
+        texts = netlist.render(design, "turquoise-fold check margin", str(design_path),
+                               loads={"PROBE": (first, second, 10.0)})
+        netlist.write(texts, out / f"{name}_cells")
+        measured[term] = (schematic - loop_pm(out / f"{name}_cells", out / name)) / 10.0
+    estimated, added = estimate(schematic, capacitance, routing, measured)
+
+    # The second simulation: the same capacitance as capacitors on the schematic, and OUT's too
+    out_ff = sum(capacitance.nodes["OUT"].values()) + route_capacitance(routing, "OUT")
+    loads = {"F1": ("F1", "VSS", added["F1"]), "F2": ("F2", "VSS", added["F2"]), "MG": ("MG", "VSS", added["MG"]),
+             "F1F2": ("F1", "F2", added["F1-F2"]), "OUT": ("OUT", "VSS", out_ff)}
+    netlist.write(netlist.render(design, "turquoise-fold check margin", str(design_path), loads=loads),
+                  out / "loaded_cells")
+    simulated = loop_pm(out / "loaded_cells", out / "loaded")
+
+    print(f"{'node':<7}" + "".join(f"{cell:>11}" for cell in CELLS) + f"{'routes':>11}{'added':>11}  fF")
+    for node in ("F1", "F2", "MG", "OUT"):
+        total = added.get(node, out_ff)
+        print(f"{node:<7}" + "".join(f"{capacitance.nodes[node].get(cell, 0.0):11.2f}" for cell in CELLS)
+              + f"{route_capacitance(routing, node):11.2f}{total:11.2f}")
+    route_coupling = added["F1-F2"] - sum(capacitance.coupling.values())
+    print(f"{'F1-F2':<7}" + "".join(f"{capacitance.coupling.get(cell, 0.0):11.2f}" for cell in CELLS)
+          + f"{route_coupling:11.2f}{added['F1-F2']:11.2f}")
+    print("routes (um): " + ", ".join(f"{net} {route.length:.1f}" for net, route in sorted(routing.items())))
+    print("loss in deg per fF, measured here and used, against design review L4's: " + ", ".join(
+        f"{term} {measured[term]:.3f} against {SENSITIVITY[term]:.3f}" for term in probes))
+    print(f"phase margin at ff and -40 C: schematic {schematic:.2f} deg, estimated {estimated:.2f} deg, "
+          f"schematic with the capacitance added {simulated:.2f} deg ({estimated - simulated:+.2f} deg)")
+    if not agrees(estimated, simulated):
+        raise CheckError(f"the estimate {estimated:.2f} deg lies more than {AGREEMENT_DEG:g} deg from the "
+                         f"loop bench with the same capacitance added, {simulated:.2f} deg")
+    if not verdict(estimated):
+        raise CheckError(f"the estimated phase margin {estimated:.2f} deg lies under the goal of "
+                         f"{GOAL_DEG:g} deg")
+    print(f"CHECK PASS: the estimate meets the goal of {GOAL_DEG:g} deg")

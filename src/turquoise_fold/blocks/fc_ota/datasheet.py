@@ -7,14 +7,16 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import netlist, ngspice
-from .design import load_design
-from .kit import Kit
-from .predict import bench_deck, parse_figures
-from .sim import RUN_FOLDER, Row, SimError, read_values, worst
-from .views import LEF_DIRECTIONS, PLACES
+from ... import ngspice
+from ...design import load_design
+from ...kit import Kit
+from ...predict import bench_deck, parse_figures
+from ...sim import RUN_FOLDER, Row, SimError, load_setup, read_values, worst
+from ...views import LEF_DIRECTIONS
+from .. import BlockError
+from . import netlist
+from .symbol import PLACES
 
-RUN = Path("build/signoff/fc_ota")
 OUT = Path("doc/datasheet.md")
 PLOTS = Path("doc/datasheet")
 COMMAND = "turquoise-fold datasheet"
@@ -37,7 +39,7 @@ PINS = {
 }
 
 
-class DatasheetError(ValueError):
+class DatasheetError(BlockError):
     pass
 
 
@@ -354,7 +356,6 @@ def load_values(path: Path) -> list:
 
 def build(run: Path, config: Path, design: Path, kit: Kit, out: Path = OUT, plots_folder: Path = PLOTS,
           echo=print) -> Path:
-    from .sim import load_setup
     setup = load_setup(config)
     values = load_values(run / "spec" / "values.csv")
     facts = run_facts(run)

@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
+from ...design import load_design
+from ...sim import SimError, Setup, read_runs, read_values, run_signoff
 from . import netlist
-from .design import load_design
-from .sim import SimError, Setup, read_runs, read_values, run_signoff
 
 CLAMP_FIGURES = ["rise_vus", "fall_vus", "f1_low_rise_v", "f2_low_rise_v", "f1_low_fall_v", "f2_low_fall_v",
                  "f1_recovery_rise_ns", "f2_recovery_rise_ns", "f1_recovery_fall_ns", "f2_recovery_fall_ns"]
@@ -73,3 +73,21 @@ def crossing_table(rows: list, values: list) -> str:
         lines.append(f"{corner:>3} {temp:5g} C {vdd:4.1f} V   " + "".join(cells))
     lines.append("!! marks a value that misses the row's limit")
     return "\n".join(lines)
+
+
+def main(args, setup: Setup, corners: list, temps: list) -> int:
+    """The study that --study names, on the schematic only."""
+    if args.post_layout:
+        raise SimError("the studies run on the schematic only")
+    out = args.out / "study" / args.study
+    if args.study == "clamps":
+        found = clamps(setup, args.design, corners, temps, out, args.jobs)
+        print()
+        print("The slew step with and without the clamps Q12/Q13, on the schematic")
+        print(clamp_table(found))
+    else:
+        values = crossings(setup, out, args.jobs)
+        print()
+        print("The loop and slew rows at the crossings, on the schematic")
+        print(crossing_table(setup.rows, values))
+    return 0

@@ -1,15 +1,18 @@
 """The top cell fc_ota: the five cells where the floorplan puts them, their routes and the block's pins."""
 
-from ..design import Design
-from . import rules as r
-from .cells import CELLS, EXITS, STACK, STUB_MARGIN, STUB_PITCH, TIERS, floorplan, gap_of, trunks
-from .geometry import Cell, Label, LayoutError, route, via
+from ...design import Design
+from ...layout import rules as r
+from ...layout.arrays import trunks
+from ...layout.geometry import Cell, Label, LayoutError, route, via
+from ...layout.magic import cell_tcl
+from .cells import CELLS
+from .floorplan import EXITS, STACK, STUB_MARGIN, STUB_PITCH, TIERS, floorplan, gap_of
 
 PINS = ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
 PROBES = ["F1", "F2", "MG", "TAIL", "VBP", "VCP", "VCN"]
 
 # Nets joined by Metal3 columns: each stands on the trunk of the cell named, and the same net's trunks in
-# other cells meet it in line (cells.ALIGN) or by a stub in a gap (cells.EXITS)
+# other cells meet it in line (floorplan.ALIGN) or by a stub in a gap (floorplan.EXITS)
 COLUMNS = {"F1": "fc_pair", "F2": "fc_pair", "MG": "fc_fold", "OUT": "fc_fold", "TAIL": "fc_pair"}
 
 # The bias lines run in a channel left of the cells, nearest first
@@ -186,3 +189,10 @@ def fc_ota(design: Design) -> Cell:
     if found != set(PINS):
         raise LayoutError(f"the block's pins are {sorted(found)}, not {sorted(PINS)}")
     return top
+
+
+def scripts(design: Design, command: str) -> dict:
+    """Magic Tcl of every cell by file name, fc_ota's last, since it places the others."""
+    texts = {f"{name}.tcl": cell_tcl(build(design), command) for name, build in CELLS.items()}
+    texts["fc_ota.tcl"] = cell_tcl(fc_ota(design), command)
+    return texts

@@ -1,7 +1,7 @@
 """VDS - VDSAT of every device of the buffer at rest, from the schematic's operating points at each corner."""
 
-from ..size import HEADROOM_DEVICES, OFF_AT_REST, ORDER
-from .gds import CheckError, Result
+from ...checks.gds import CheckError, Result
+from .devices import HEADROOM_DEVICES, OFF_AT_REST, ORDER
 
 # Q3/Q4 and Q9/Q10 are the devices that the cascode bias lines exist for; the rest keep saturation.
 LIMITS = {name: (0.100 if name in HEADROOM_DEVICES else 0.050) for name in ORDER if name not in OFF_AT_REST}
