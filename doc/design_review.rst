@@ -307,10 +307,10 @@ the kit's Magic extraction coefficients for capacitance. No limit was changed.
        overwritten by the unit rounding; QT pinned to L = 1 um gave about
        100 uA of tail against 80 uA of I3 + I4.
      - wrong circuit, unclear failure
-     - Each family is defined once, in turquoise_fold.families, with the
-       reference's model, L and unit width for every member, and a pin on any
-       other member is refused. The layout checks the same before it draws an
-       array.
+     - Each family is defined once, in turquoise_fold.blocks.fc_ota.devices,
+       with the reference's model, L and unit width for every member, and a
+       pin on any other member is refused. The layout checks the same before
+       it draws an array.
      - Tests of both refusals.
      - Yes. tests/test_size.py refuses pins on QT, Q3, Q13 and Q10 and takes
        one on QB1, and tests/test_generator.py holds the generator's refusal of

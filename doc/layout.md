@@ -1,8 +1,8 @@
 # Layout of fc_ota
 
 The OTA is drawn as five leaf cells, one per mirror family, and a top cell
-fc_ota that places them in three tiers. The generator in turquoise_fold.layout writes Magic Tcl
-for each cell, and `make gds` runs it. All six cells pass signoff's drc, lvs and
+fc_ota that places them in three tiers. fc_ota's cells and floorplan in turquoise_fold.blocks.fc_ota,
+drawn by the generator in turquoise_fold.layout, give Magic Tcl for each cell, and `make gds` runs it. All six cells pass signoff's drc, lvs and
 pex.
 
 ## Partition
