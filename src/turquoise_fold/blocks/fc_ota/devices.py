@@ -1,4 +1,4 @@
-"""The devices of fc_ota, their roles and matched groups, and the points that the sizing meets its budgets at."""
+"""The devices of fc_ota, their roles and matched groups, and the points of its budgets."""
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 

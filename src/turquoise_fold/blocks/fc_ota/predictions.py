@@ -1,5 +1,4 @@
-"""fc_ota's figures predicted from the tables at an operating point: gain, the loop's UGF and phase margin,
-slew rate, noise, offset, supply current and headroom."""
+"""fc_ota's figures predicted from the tables at its operating point."""
 
 import cmath
 import math

@@ -1,5 +1,4 @@
-"""fc_ota's sizing rules: the currents from the load, the pair for the UGF, offset and noise, the bias diodes
-for the headroom, and the searches for the loads that fit; and the size step that writes the design file."""
+"""fc_ota's sizing rules, the searches for the loads that fit, and the size step."""
 
 import dataclasses
 import math

@@ -1,4 +1,4 @@
-"""fc_ota's xschem symbol: a triangle with the inputs on the left, OUT on the right and the supplies on top and below."""
+"""Where the pins of fc_ota's xschem symbol lie."""
 
 # Where each pin leaves the symbol's triangle, in xschem units with y downwards, and its direction
 PLACES = {
