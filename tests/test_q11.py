@@ -3,7 +3,9 @@ import re
 
 import pytest
 
-from turquoise_fold import q11, size
+from turquoise_fold.blocks.fc_ota import q11
+from turquoise_fold.blocks.fc_ota.spec import load_spec
+from turquoise_fold.operating import load_tables
 from turquoise_fold.design import load_design
 
 from conftest import CASES, ROOT
@@ -13,12 +15,12 @@ HOT = ("ss", 125.0)
 
 @pytest.fixture(scope="module")
 def tables(made_tables):
-    return size.load_tables(made_tables)
+    return load_tables(made_tables)
 
 
 @pytest.fixture(scope="module")
 def spec():
-    return size.load_spec(ROOT / "specs" / "fc_ota.toml")
+    return load_spec(ROOT / "specs" / "fc_ota.toml")
 
 
 # The committed design before the study, which the hand calculations were taken on
@@ -173,7 +175,7 @@ def test_q11_in_odd_units_can_not_be_halved(committed, spec, tables):
 
 def test_targets_without_pinned_currents_are_refused(committed, tables):
     with pytest.raises(q11.Q11Error, match="pin I3"):
-        q11.solver(committed, size.load_spec(ROOT / "specs" / "fc_ota_unpinned.toml"), tables)
+        q11.solver(committed, load_spec(ROOT / "specs" / "fc_ota_unpinned.toml"), tables)
 
 
 def test_a_garbled_design_file_fails_the_command(made_tables, capsys):
@@ -196,7 +198,8 @@ def test_pins_are_added_and_the_targets_kept(spec):
     assert changed.pins["Q5"] == {"gm_id": 8.0}
     assert changed.pins["Q11"] == {"l_um": 2.0}
     assert changed.pins["Q1"] == spec.pins["Q1"]
-    assert "Q5" not in spec.pins
+    # The targets read are left as they were: the committed ones pin Q5 at 9 and leave Q11 free
+    assert spec.pins["Q5"] == {"gm_id": 9.0} and "Q11" not in spec.pins
 
 
 @pytest.mark.parametrize("pin", ["Q5.gm_id", "Q5gm_id=8", "Q5.gm_id=eight", "Q5.gm_id=8=9", "Q99.l_um=1",

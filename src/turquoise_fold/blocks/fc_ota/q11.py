@@ -20,12 +20,15 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .design import DesignError, load_design
-from .families import family_of
-from .lut import LutError
-from .size import (DEVICES, ORDER, Sizer, SizingError, design_text, least, load_spec, load_tables, model,
-                   supply_current)
-from .size import report as size_report
+from ...design import DesignError, load_design
+from ...lut import LutError
+from ...operating import SizingError, least, load_tables
+from .devices import DEVICES, ORDER, family_of, model
+from .network import supply_current
+from .report import design_text
+from .report import report as size_report
+from .size import Sizer
+from .spec import load_spec
 
 # The tables' lowest VDS, which Q7 and Q9 must keep
 VDS_FLOOR = 0.1
@@ -140,7 +143,7 @@ def sized(spec, tables: dict, keep: Path | None = None) -> tuple:
     sizer = Sizer(spec, tables)
     figures = sizer.run(search=False)
     text = design_text(sizer, figures, "the sizing targets with the pins given",
-                       "python3 -m turquoise_fold.q11 --size")
+                       "python3 -m turquoise_fold.blocks.fc_ota.q11 --size")
     if keep is not None:
         keep.parent.mkdir(parents=True, exist_ok=True)
         keep.write_text(text)
@@ -281,7 +284,7 @@ def report(result: dict) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m turquoise_fold.q11",
+    parser = argparse.ArgumentParser(prog="python3 -m turquoise_fold.blocks.fc_ota.q11",
                                      description="fc_ota at rest and with Q11 at half width, from the device tables")
     parser.add_argument("--design", type=Path, default=Path("design/fc_ota.toml"), help="design file")
     parser.add_argument("--spec", type=Path, default=Path("specs/fc_ota.toml"),

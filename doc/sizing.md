@@ -366,9 +366,9 @@ is Gm Rout, with each cascode's gm taken with its body effect (gm' = gm (1 + gmb
 
 k is the share of a folding node's signal current that reaches its cascode's source. It is 0.98 at rest and
 falls to 0.93 on the committed design under the patch, where ro3 comes down to about 30 kOhm, and it matters
-once Q3 nears triode. The mirror's gain is taken as one. The module turquoise_fold.q11 solves the sizing's own
+once Q3 nears triode. The mirror's gain is taken as one. The module turquoise_fold.blocks.fc_ota.q11 (turquoise_fold.q11 before the package was arranged by block) solves the sizing's own
 operating point from the tables at each of the 15 points with Q11 halved, the wide-swing mirror bracketed on
-S7, and forms the gain from the states. `python3 -m turquoise_fold.q11` prints both operating points of a
+S7, and forms the gain from the states. `python3 -m turquoise_fold.blocks.fc_ota.q11` prints both operating points of a
 design, and with `--size` and `--pin DEVICE.KEY=VALUE` or `--tail-ua` it sizes the targets first, without the
 prediction check.
 
