@@ -80,12 +80,13 @@ def refused(tables, load_pf: float, refusal) -> tuple:
 def test_ugf_and_phase_margin_predictions_against_the_loop_bench(load, request, tables, tmp_path):
     """The UGF at tt and 27 C within the prediction check's 20 % and the phase margin at ff and -40 C within
     its 1 deg, at the ends of the earlier sweep in Sizing of fc_ota and between. Size refuses 0.55 pF for its
-    phase margin and 2.71 pF for its supply current, and each is checked as sized up to its refusal; 1 pF is the
-    committed design."""
+    phase margin, which is checked as sized up to its refusal; 1 pF is the committed design. With the cascodes
+    at a gm/ID of 9, 2.71 pF fits the supply target."""
     if load == "0.55":
         sizer, figures = refused(tables, 0.55, size.LoadTooSmall)
     elif load == "2.71":
-        sizer, figures = refused(tables, 2.71, size.SupplyTooHigh)
+        sizer = size.Sizer(size.load_spec(UNPINNED, 2.71), tables)
+        figures = sizer.run(search=False)
     else:
         sizer, figures = request.getfixturevalue({"1": "committed", "2": "two_picofarads"}[load])
     path = tmp_path / "design.toml"

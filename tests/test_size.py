@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from turquoise_fold import predict
+from turquoise_fold import operating, predict
 from turquoise_fold.cli import _capacitance, main
 from turquoise_fold.design import load_design
 from turquoise_fold.kit import get_kit
@@ -324,3 +324,21 @@ def test_diode_room_picks_the_tightest_condition_in_both_orders(vgs, tightest, r
 
 def test_diode_room_is_negative_outside_the_window():
     assert least_room({"a": 1.10, "b": 1.30}, {"a": (1.15, 1.40), "b": (1.15, 1.40)}) == ("a", pytest.approx(-0.05))
+
+
+# A width that swings between two unit counts
+
+def test_the_wider_of_two_widths_that_swing_is_taken():
+    """Below 20 um four units ask for 20.17 um, above it five units ask for 19.59 um, as Q5 at a gm/ID of 9 did
+    at 2 pF; the swing starts from either side."""
+    def step(width):
+        return 20.17 if width <= 20.0 else 19.59
+
+    for start in (19.0, 21.0):
+        assert operating.two_counts(step, start, "the width of Q5", ("typ", 27.0)) == 20.17
+
+
+@pytest.mark.parametrize("step", [lambda width: 2 * width, lambda width: {1.0: 2.0, 2.0: 3.0}.get(width, 1.0)])
+def test_a_width_that_runs_away_or_cycles_over_three_is_refused(step):
+    with pytest.raises(operating.SizingError, match="the width of Q5 did not settle at typ and 27 C"):
+        operating.two_counts(step, 1.0, "the width of Q5", ("typ", 27.0))

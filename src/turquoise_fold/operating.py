@@ -31,6 +31,23 @@ def settle(step, start: float, what: str, condition, damping: float = 0.5, floor
     raise SizingError(f"{what} did not settle at {condition[0]} and {condition[1]:g} C")
 
 
+def two_counts(step, start: float, what: str, condition, tolerance: float = 1e-4) -> float:
+    """The wider of two widths that the steps swing between, each asked for at the other's unit count.
+
+    Where the unit count changes with the width, the narrow width's units are too wide for the pinned gm/ID and
+    the wide width's too narrow, so no width holds the pin exactly. The wider one keeps at least the current
+    density asked. Any other failure to settle is an error.
+    """
+    value = start
+    for _ in range(80):
+        value = step(value)
+    first = step(value)
+    second = step(first)
+    if abs(second - value) < tolerance and abs(first - value) >= tolerance:
+        return max(value, first)
+    raise SizingError(f"{what} did not settle at {condition[0]} and {condition[1]:g} C")
+
+
 def least(values: dict) -> tuple:
     """The key and value of the smallest entry; ties go to the first."""
     if not values:
@@ -185,8 +202,11 @@ class Solver:
                 raise SizingError(f"{name}: {error}") from None
             return current / id_w
 
-        return settle(width, width(self.max_unit_um), f"the width of {name}", condition, damping=1.0,
-                      tolerance=1e-4)
+        start = width(self.max_unit_um)
+        try:
+            return settle(width, start, f"the width of {name}", condition, damping=1.0, tolerance=1e-4)
+        except SizingError:
+            return two_counts(width, start, f"the width of {name}", condition)
 
     def size_diode(self, name: str, line, windows: dict, shortest: float) -> None:
         """The bias diode at the shortest L of the tables from shortest up at which a drawable width reaches every

@@ -117,6 +117,14 @@ least VCN crossed it; it does not on this design.
 | QB1:QB2:QB3:QT | 8.30, 8.30, 4.15, 41.5 | 2 | 4:4:2:20 of 2.075 um |
 | Q11:Q3:Q4:QB5 | 12.74, 50.96, 50.96, 6.37 | 1 | 4:16:16:2 of 3.185 um |
 
+A device whose gm/ID is pinned takes the width at which its units, drawn at that
+width's count, give the pin at its current. Where the count steps up with the
+width the unit narrows, and a device just under the step may ask for a width
+just over it while the narrower units over it ask for one under it. The steps
+then swing between the two, and the sizing takes the wider, which keeps at
+least the current density that the pin asks. Any other width that does not
+settle is an error.
+
 ## Headroom
 
 The sizing prints VDS - VDSAT of every device at its worst of the 15 points, and
@@ -241,6 +249,16 @@ range at 2.708 pF, where I3 is 80 uA. The next step, 90 uA, draws 227.4 uA at ff
 and -40 C. Below 1 pF the pair keeps the area that the offset budget asks, so
 its gm/ID rises to 18 at 0.605 pF while the folded current halves, and the
 folding and mirror poles fall towards the UGF.
+
+This sweep was made before the Q11 study pinned the cascodes Q5/Q6 at a gm/ID of
+9 in both sizing targets, and it was not run again. With that pin, `turquoise-fold
+size ota --spec specs/fc_ota_unpinned.toml` at 0.5 and 50 pF at commit c927b5f
+names 0.605 pF as the smallest load and 2.719 pF as the largest, so 2.71 pF now
+fits the supply target. At 2 pF the pinned Q5 then asked for 20.17 um in four
+units near the 5 um ceiling, and for 19.59 um in the eight units of 2.5 um that
+any width over 20 um takes, so no width held the pin exactly; the sizing now
+takes the wider of the two (Sizing of fc_ota, Units, families and the bias
+diodes).
 
 ## Noise
 
