@@ -44,7 +44,7 @@ not open items of this one.
 The flow needs PDK_ROOT to name the folder that holds ihp-sg13g2, and the
 Makefile stops without it. On a fresh machine, from the repository's root:
 
-    export PDK_ROOT=/opt/pdk   # here the kit lies in /opt/pdk/ihp-sg13g2
+    export PDK_ROOT=...        # the folder that holds ihp-sg13g2
     make          # installs the package and runs the flow, ending in signoff run signoff/fc_ota.toml
     make test     # sweeps the device tables, installs the test extras and runs pytest on every core
 
